@@ -1,0 +1,64 @@
+la_dc: DC transfer of la_first, gain, full swing and the signed correction range
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 20u
+
+* INPUT: 1.3 V common mode, 100 Ohm a side
+Vcm cm 0 1.3
+Vdif dif 0 0
+Einp inpx cm dif 0 0.5
+Einn innx cm dif 0 -0.5
+Rinp inpx inp 100
+Rinn innx inn 100
+
+* CORRECTION DRIVE: ctln at the offset_comp reference level, ctlp swept about it
+Vctln ctln 0 0.93
+Vctl ctlp ctln 0
+
+X1 inp inn outp outn ctlp ctln pkp pkn ibias vdd 0 la_first
+
+* STAND-IN FOR LA_STAGE
+XL1 lon outp lt 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XL2 lop outn lt 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Ilt lt 0 1m
+Rlon vdd lon 500
+Rlop vdd lop 500
+
+.control
+op
+let out_cm_mv = 500*(v(outp)+v(outn))
+print out_cm_mv
+
+* small-signal DC gain
+dc Vdif -0.05 0.05 0.001
+let vo = v(outp)-v(outn)
+let g = deriv(vo)
+meas dc gain_vv find g at=0
+let gain_db = 20*log10(gain_vv)
+print gain_db
+
+* full swing with the input overdriven both ways
+dc Vdif -1 1 0.01
+let vo = v(outp)-v(outn)
+let full_swing_mv = 1000*(vecmax(vo)-vecmin(vo))
+print full_swing_mv
+
+* correction referred to the input through the gain above, positive when it opposes the
+* offset that drives ctlp above ctln; the slope is input-referred mV per mV of ctlp-ctln
+dc Vctl -0.3 0.3 0.005
+let vo = v(outp)-v(outn)
+let s = -deriv(vo)
+meas dc vo_low find vo at=-0.3
+meas dc vo_mid find vo at=0
+meas dc vo_high find vo at=0.3
+meas dc slope_out find s at=0
+let correction_high_mv = -1000*(vo_high-vo_mid)/dc1.gain_vv
+let correction_low_mv = 1000*(vo_low-vo_mid)/dc1.gain_vv
+let correction_range_mv = (correction_high_mv+correction_low_mv-abs(correction_high_mv-correction_low_mv))/2
+let correction_slope = slope_out/dc1.gain_vv
+print correction_high_mv correction_low_mv
+print correction_range_mv
+print correction_slope
+.endc
+.end

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and recomputed its budgets. A second review of the revised plan added three cases (S1 to S3). The table keeps each fault, what was done about it and the test or run that covers it. A test marked *not built* does not exist yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Loop zero above crossover, so the slow closed-loop pole sits near 0.7 of crossover and settling takes 42 to 80 ns.
+     - serious
+     - Zero on the detectors' effective pole, crossover about 25 MHz, constant-gm bias for the OTA and the correction pair (bias_gen).
+     - amp_settle and offset_settle_model (*not built*), loop_ac (*not built*).
+   * - R2
+     - Settling read on the peak detectors, whose pattern ripple exceeds 1 mV on the 8-UI average.
+     - serious
+     - Settling read on the applied correction referred through la_dc's slope, detectors that droop only during transitions, a 0.5 mV ripple budget.
+     - Unit test of the settle measurement on an exponential with PRBS ripple (tests/test_measure.py). amp_settle ripple row (*not built*).
+   * - R3
+     - A PWL source holds its first bit through the operating point, so the correction rails and needs 95 UI to recover.
+     - serious
+     - The bench transmitter holds zero differential at the common mode through the operating point with ``run`` high.
+     - lane_long and lane_short print start_offset_mv with a row of 1 mV. Unit tests of the transmitter's quiet start and of a railed start reading 40 mV or more.
+   * - R4
+     - The code found on the model can put the transistor slicers on the eye edge.
+     - serious
+     - Absolute delays measured per corner, mean code over the CDR's last 64 updates (model, *not built*). Until then the code comes from the transistors.
+     - Rows margin_left and margin_right of at least 0.15 UI on both lane benches. Unit test of the margins with a 0.25 UI shift.
+   * - R5
+     - Edge retiming windows shorter than the 1.1 ns budget, so edges pair with the wrong bits at ss_hot.
+     - serious
+     - D0 and E0 retimed on ckd, D1 and E1 on ckd_b, the ckd_b pair crossing at the 400 MHz stage.
+     - Rows edge_pairing on both lane benches. demux_timing (*not built*).
+   * - R6
+     - An offset beyond the correction range still slices on the long channel and raises no flag.
+     - major
+     - ``sat`` on offset_comp. The sequencer flags ``fail`` when it stays high after the settle wait.
+     - Logic bench cases at 50, 70, 120 and 250 mV (*not built*).
+   * - R7
+     - A multi-bit code change glitches the recovered clock and slips the divider.
+     - major
+     - Thermometer weights with odd quadrants counting backwards, code retimed inside phase_interp away from the output edge, one step an update.
+     - pi_sweep rows. pi_step at every corner (*not built*).
+   * - R8
+     - la_first near 80 % of full swing on the long channel, where its incremental gain falls.
+     - major
+     - Budget on the 1010 pattern, long-setting DC gain of -7 dB with 15 dB boost, amp_settle scale from a held-loop companion run.
+     - lane_long prints first_stage_swing_pct. Unit test in which a scale of 2 moves the settle result. amp_settle scale (*not built*).
+   * - R9
+     - An inverted correction pair still reads 60 mV, and a tenfold detector capacitor barely moves settling.
+     - major
+     - Correction range signed in the loop's polarity. The second circuit fault is a compensator capacitor four times too large.
+     - la_dc prints the signed range. The four faults (*not built*).
+   * - R10
+     - CPU budget undercounted.
+     - major
+     - Re-budgeted at about 100 CPU-minutes with a 10-minute critical path.
+     - CI prints the CPU seconds of each bench.
+   * - R11
+     - A 16 dB long-setting boost over-equalises by 4 dB.
+     - minor
+     - Aim at 15 dB typical, the least that keeps 14 dB at every corner.
+     - ctle_ac at every corner. Eye rows at ss_hot.
+   * - R12
+     - A registered ``run`` behind the wake synchroniser starts the loop 20 to 30 ns late.
+     - minor
+     - ``run`` is ``wake`` AND an enable register. Hold opens the OTA output from its capacitors.
+     - Model wake case and logic check that ``run`` follows ``wake`` (*not built*).
+   * - S1
+     - A binary code bus captured mid-change (31 to 32) can jump the clock by 180 degrees.
+     - serious
+     - ``code`` is a registered Gray code, synchronised inside phase_interp and decoded after the synchroniser.
+     - pi_sweep drives the Gray code. pi_step with the arrival swept over 1.25 ns at every corner (*not built*).
+   * - S2
+     - The clk200 edge on which data and edge change is undefined, so the routed logic can capture the next byte.
+     - serious
+     - The demux launches data and edge on the falling edge of clk200, and the logic captures on the rising edge.
+     - Lane benches sample on the rising edge. demux_timing output delays against the SDC (*not built*).
+   * - S3
+     - The host has no clock for the 100 MHz word and register ports.
+     - major
+     - clk100 becomes an output of lucor_rx_logic, and word, status and register ports are synchronous to its rising edge.
+     - Logic and flow (*not built*).

@@ -1,0 +1,1 @@
+"""Measurements and bench commands of the LUCOR receive slice."""

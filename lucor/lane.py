@@ -1,0 +1,343 @@
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lucor import measure, waveform
+from lucor.prbs import prbs7
+from lucor.tx import tx_netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+
+UI = 625e-12
+STEP = 1.25e-9 / 64  # one interpolator code
+CODES = 64
+
+RUN_IN = 40  # UI at the slicer inputs before the eye window
+PREAMBLE = 32
+COUNTED = 136
+TAIL = 24  # UI for the demux pipeline at the end of the record
+
+T_START = 2e-9  # transmitter leaves zero differential
+T_RESET = 3e-9  # demux divider released
+CHANNEL_DELAY_MAX = {"short": 4e-9, "long": 16e-9}  # line delay plus the front end
+
+# Sampling instant of the StrongARM slicer after its clock's 50 % rise, by corner,
+# from a ramp crossing zero at the slicer pins (10 fF load, 50 ps clock edges).
+SLICER_APERTURE = {"tt": 18.6e-12, "ss_hot": 24.2e-12, "ff_cold": 14.2e-12}
+
+FRONT = ["v(sp)", "v(sn)", "v(xfront.ctlp)", "v(xfront.ctln)"]
+LANE = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.xfront.l1p)", "v(xlane.xfront.l1n)",
+        "v(xlane.xfront.ctlp)", "v(xlane.xfront.ctln)", "v(xlane.ckd)", "v(xlane.ckd_b)",
+        "v(clk200)", "i(vdd)"] + [f"v(data{i})" for i in range(8)] + [f"v(edge{i})" for i in range(8)]
+CLOCK = ["v(ckd)", "v(ckd_b)"]
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LaneError("not set: " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise LaneError(f"{name} names no file: {os.environ[name]}")
+    return {name: os.environ[name] for name in names}
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def run_ngspice(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "simulation(s) aborted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise LaneError(f"ngspice failed on {name} (exit {done.returncode}): " + "; ".join(bad[:3]))
+    return text
+
+
+def simulate(env, deck, name, vectors):
+    run_ngspice(deck, env["SIGNOFF_DIR"], name)
+    return waveform.read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.txt", vectors)
+
+
+def preamble(env, title):
+    return f"""* {title}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+Vdd vdd 0 {env['SIGNOFF_VDD']}
+"""
+
+
+def transient(stop, out_file, vectors):
+    listed = " ".join(vectors)
+    return f"""
+.tran 10p {stop:.4g} 0 10p
+.control
+save {listed}
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {out_file} {listed}
+.endc
+.end
+"""
+
+
+def static(name, level, vdd):
+    return f"V{name} {name}_src 0 {level * vdd}\nR{name} {name}_src {name} 1k\n"
+
+
+def front_deck(env, channel, bits, stop):
+    vdd = float(env["SIGNOFF_VDD"])
+    return preamble(env, f"LUCOR front end to the slicer inputs, {channel} channel") + f"""
+.include {ROOT}/circuits/rx_front.spice
+.include {ROOT}/benches/channel_{channel}.spice
+{tx_netlist(bits, ui=UI, t_start=T_START)}
+Iref vdd iref 20u
+{static("long", channel == "long", vdd)}{static("run", 1, vdd)}{static("clk", 0, vdd)}
+Xtx txp txn 0 tx_prbs
+Xchannel txp txn padp padn 0 channel_{channel}
+Xfront padp padn long run sat sp sn ib_ctle1 ib_ctle2 ib_la1 ib_comp ib_la2 ib_la3 vdd 0 rx_front
+Xbias iref ib_ctle1 ib_ctle2 ib_la1 ib_comp ib_la2 ib_la3 ib_pid ib_pie vdd 0 bias_gen
+Rpid ib_pid 0 30k
+Rpie ib_pie 0 30k
+Xs1 sp sn clk q1 qb1 vdd 0 slicer
+Xs2 sp sn clk q2 qb2 vdd 0 slicer
+Xs3 sp sn clk q3 qb3 vdd 0 slicer
+Xs4 sp sn clk q4 qb4 vdd 0 slicer
+Cw_sp sp 0 25f
+Cw_sn sn 0 25f
+""" + transient(stop, "front.txt", FRONT)
+
+
+def clock_deck(env):
+    vdd = float(env["SIGNOFF_VDD"])
+    codes = "".join(static(f"code{bit}", 0, vdd) for bit in range(6))
+    return preamble(env, "LUCOR data interpolator at code 0, loaded as in the lane") + f"""
+.include {ROOT}/benches/clock_quad.spice
+Ibias vdd ib 20u
+{codes}
+Xclock ip in qp qn 0 clock_quad
+Xpid ip in qp qn code5 code4 code3 code2 code1 code0 ckd ckd_b ib vdd 0 phase_interp
+Vin_p inp 0 1.35
+Vin_n inn 0 1.3
+Xs1 inp inn ckd q1 qb1 vdd 0 slicer
+Xs2 inp inn ckd_b q2 qb2 vdd 0 slicer
+Cw_ckd ckd 0 50f
+Cw_ckdb ckd_b 0 50f
+""" + transient(15e-9, "clock.txt", CLOCK)
+
+
+def lane_deck(env, channel, code, bits, stop):
+    vdd = float(env["SIGNOFF_VDD"])
+    word = gray(code)
+    codes = "".join(static(f"code{bit}", word >> bit & 1, vdd) for bit in range(6))
+    loads = "\n".join(f"Cl_{name} {name} 0 10f" for name in
+                      [f"data{i}" for i in range(8)] + [f"edge{i}" for i in range(8)] + ["clk200"])
+    data_ports = " ".join(f"data{i}" for i in range(8))
+    edge_ports = " ".join(f"edge{i}" for i in range(8))
+    return preamble(env, f"LUCOR lane, {channel} channel, code {code}") + f"""
+.include {ROOT}/circuits/rx_front.spice
+.include {ROOT}/circuits/rx_lane.spice
+.include {ROOT}/benches/channel_{channel}.spice
+.include {ROOT}/benches/clock_quad.spice
+{tx_netlist(bits, ui=UI, t_start=T_START)}
+Iref vdd iref 20u
+{codes}{static("long", channel == "long", vdd)}{static("run", 1, vdd)}
+Vrstb rstb_src 0 PWL(0 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})
+Rrstb rstb_src rstb 1k
+Xtx txp txn 0 tx_prbs
+Xchannel txp txn padp padn 0 channel_{channel}
+Xclock ip in qp qn 0 clock_quad
+Xlane padp padn ip in qp qn code5 code4 code3 code2 code1 code0 long run rstb iref
++ {data_ports} {edge_ports} clk200 sat vdd 0 rx_lane
+{loads}
+""" + transient(stop, "lane.txt", LANE)
+
+
+def first_stage_deck(env, ctl_cm):
+    return preamble(env, "la_first DC transfer for the lane's referral") + f"""
+Ibias vdd ibias 20u
+Vin_cm cm 0 1.3
+Ein_p inp cm vin 0 0.5
+Ein_n inn cm vin 0 -0.5
+Vin vin 0 0
+Vctl_cm ccm 0 {ctl_cm}
+Ectl_p ctlp ccm vctl 0 0.5
+Ectl_n ctln ccm vctl 0 -0.5
+Vctl vctl 0 0
+Xfirst inp inn outp outn ctlp ctln pkp pkn ibias vdd 0 la_first
+.control
+dc vin -0.01 0.01 0.001
+let gain = deriv(v(outp) - v(outn))
+let gain0 = gain[10]
+echo "gain0 = $&gain0"
+dc vctl -0.01 0.01 0.001
+let slope = deriv(v(outp) - v(outn))
+let slope0 = slope[10]
+echo "ctl0 = $&slope0"
+dc vin -0.8 0.8 0.8
+let swing = (v(outp) - v(outn))
+let full = swing[2] - swing[0]
+echo "full = $&full"
+.endc
+.end
+"""
+
+
+def echoed(text, name):
+    for line in text.splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split("=", 1)[1])
+    raise LaneError(f"no '{name}' in the log")
+
+
+def slicer_eye(time, sp, sn, bits, channel):
+    diff = sp - sn
+    delay = measure.align_delay(time, diff, bits, UI, T_START, CHANNEL_DELAY_MAX[channel])
+    t_ref = T_START + delay
+    t_from = t_ref + RUN_IN * UI
+    t_to = t_ref + (len(bits) - TAIL) * UI
+    return measure.eye(time, diff, UI, t_ref, bits, t_from, t_to), t_ref, t_from, t_to
+
+
+def clock_phases(time, vectors, names, vdd, t_from, t_to, corner):
+    rises = []
+    for name in names:
+        rises += [edge for edge in waveform.crossings(time, vectors[name], vdd / 2, rising=True)
+                  if t_from <= edge <= t_to]
+    if not rises:
+        raise LaneError("no data clock edge in the window")
+    if corner not in SLICER_APERTURE:
+        raise LaneError(f"no slicer sampling instant for corner {corner}")
+    return np.array(rises) + SLICER_APERTURE[corner]
+
+
+def unwrap_about(phases, centre):
+    return (phases - centre + 0.5) % 1.0 - 0.5 + centre
+
+
+def choose_code(env, channel, sent):
+    """The code that puts the data clock on the eye centre, from the transistors."""
+    vdd = float(env["SIGNOFF_VDD"])
+    stop = T_START + CHANNEL_DELAY_MAX[channel] + len(sent) * UI
+    time, front = simulate(env, front_deck(env, channel, sent, stop), "front", FRONT)
+    eye, t_ref, _, _ = slicer_eye(time, front["v(sp)"], front["v(sn)"], sent, channel)
+    if eye["width_ui"] <= 0:
+        raise LaneError(f"the eye at the slicer inputs is closed (height {eye['height_mv']:.1f} mV)")
+    ctl_cm = float(front["v(xfront.ctlp)"][0] + front["v(xfront.ctln)"][0]) / 2
+
+    time, clock = simulate(env, clock_deck(env), "clock", CLOCK)
+    instants = clock_phases(time, clock, CLOCK, vdd, 5e-9, 15e-9, env["SIGNOFF_CORNER"])
+    centre = (t_ref / UI + eye["centre_ui"]) % 1.0
+    phase0 = float(np.mean(unwrap_about((instants / UI) % 1.0, centre)))
+    return code_for(centre, phase0), ctl_cm
+
+
+def code_for(centre, phase0):
+    """Code whose delay moves a sampling instant at phase0 onto the eye centre, both in UI."""
+    return int(round(((centre - phase0) % 1.0) * UI / STEP)) % CODES
+
+
+def lane(channel, counted=COUNTED):
+    env = environment()
+    vdd = float(env["SIGNOFF_VDD"])
+    sent = prbs7(RUN_IN + PREAMBLE + counted + TAIL)
+    stop = T_START + CHANNEL_DELAY_MAX[channel] + len(sent) * UI
+
+    # CODE FROM THE TRANSISTORS
+    # Until the logic trains on the model, the code puts the data clock of code 0,
+    # measured on the interpolator, on the eye centre measured at the slicer inputs.
+    code, ctl_cm = choose_code(env, channel, sent)
+
+    # LANE AT THAT CODE
+    time, vectors = simulate(env, lane_deck(env, channel, code, sent, stop), "lane", LANE)
+    eye, t_ref, t_from, t_to = slicer_eye(time, vectors["v(xlane.sp)"], vectors["v(xlane.sn)"], sent, channel)
+    instants = clock_phases(time, vectors, ["v(xlane.ckd)", "v(xlane.ckd_b)"], vdd, t_from, t_to,
+                            env["SIGNOFF_CORNER"])
+    sample = unwrap_about(((instants - t_ref) / UI) % 1.0, eye["centre_ui"])
+    left = min(measure.margins(eye, value)["margin_left_ui"] for value in sample)
+    right = min(measure.margins(eye, value)["margin_right_ui"] for value in sample)
+
+    # BITS
+    keep = time >= t_from
+    data_bits, edge_bits = measure.decode_words(
+        time[keep], vectors["v(clk200)"][keep],
+        [vectors[f"v(data{i})"][keep] for i in range(8)], [vectors[f"v(edge{i})"][keep] for i in range(8)], vdd)
+    errors, counted, shift = measure.align_and_count(sent, data_bits, PREAMBLE, 126)
+    edge_errors = measure.edge_errors(data_bits, edge_bits)
+
+    # LOOP, FIRST STAGE AND ENERGY
+    referral = run_ngspice(first_stage_deck(env, ctl_cm), env["SIGNOFF_DIR"], "first_stage")
+    gain = echoed(referral, "gain0")
+    slope = echoed(referral, "ctl0")
+    full = echoed(referral, "full")
+    if gain <= 0 or full <= 0:
+        raise LaneError(f"la_first referral is not usable: gain {gain}, full swing {full}")
+    correction = vectors["v(xlane.xfront.ctlp)"] - vectors["v(xlane.xfront.ctln)"]
+    record = time <= t_to
+    start_offset = measure.start_error(time[record], correction[record], t_from + PREAMBLE * UI, 127 * UI,
+                                       1e3 * abs(slope) / gain)
+    first = vectors["v(xlane.xfront.l1p)"] - vectors["v(xlane.xfront.l1n)"]
+    window = (time >= t_from) & (time <= t_to)
+    swing = measure.swing_pct(first[window], full)
+    energy = measure.energy_pj_per_bit(time, -vectors["i(vdd)"], vdd, UI, t_from, t_to)
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures = {
+        "errors": errors,
+        "bits": counted,
+        "edge_errors": edge_errors,
+        "eye_width_ui": eye["width_ui"],
+        "eye_height_mv": eye["height_mv"],
+        "margin_left_ui": left,
+        "margin_right_ui": right,
+        "start_offset_mv": abs(start_offset),
+        "first_stage_swing_pct": swing,
+        "energy_pj_per_bit": energy,
+        "code": code,
+        "alignment_shift": shift,
+        "cpu_seconds": sum(item.ru_utime + item.ru_stime for item in usage),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sample_ui = float(np.mean(sample)) % 1.0
+    np.savetxt(Path(env["SIGNOFF_DIR"]) / "eye.txt",
+               np.column_stack([time[window] - t_ref, (vectors["v(xlane.sp)"] - vectors["v(xlane.sn)"])[window]]),
+               header=f"ui={UI} sample_ui={sample_ui}")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="PRBS7 through the transistor lane")
+    parser.add_argument("channel", choices=["long", "short"])
+    parser.add_argument("--counted", type=int, default=COUNTED,
+                        help="bits after the preamble; fewer than 127 only for quick runs by hand")
+    args = parser.parse_args(argv)
+    try:
+        lane(args.channel, args.counted)
+    except (LaneError, ValueError) as problem:
+        print(f"lane failed: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from lucor import lane
+
+
+def test_gray_changes_one_bit_a_step():
+    words = [lane.gray(code) for code in range(lane.CODES)]
+    assert words[:4] == [0, 1, 3, 2]
+    assert words[31] == 0b010000 and words[32] == 0b110000
+    for first, second in zip(words, words[1:] + words[:1]):
+        assert bin(first ^ second).count("1") == 1
+
+
+def test_code_moves_the_clock_later_onto_the_centre():
+    # a quarter UI later is 156.25 ps, eight steps of 19.53 ps
+    assert lane.code_for(0.50, 0.25) == 8
+    assert lane.code_for(0.25, 0.50) == 24
+    assert lane.code_for(0.10, 0.90) == 6
+    assert lane.code_for(0.40, 0.40) == 0
+
+
+def test_unwrap_keeps_phases_beside_the_centre():
+    phases = np.array([0.98, 0.02, 0.05])
+    assert np.allclose(lane.unwrap_about(phases, 0.0), [-0.02, 0.02, 0.05])
+    assert np.allclose(lane.unwrap_about(phases, 1.0), [0.98, 1.02, 1.05])
+
+
+def test_clock_phases_add_the_corner_sampling_instant():
+    time = np.linspace(0, 5e-9, 5001)
+    clock = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 800e6 * (time - 0.1e-9)))
+    found = lane.clock_phases(time, {"v(ckd)": clock}, ["v(ckd)"], 1.8, 0, 5e-9, "ss_hot")
+    assert np.allclose(found[:2], [0.1e-9 + 24.2e-12, 1.35e-9 + 24.2e-12], atol=2e-12)
+    with pytest.raises(lane.LaneError):
+        lane.clock_phases(time, {"v(ckd)": clock}, ["v(ckd)"], 1.8, 0, 5e-9, "nokit_corner")
+    with pytest.raises(lane.LaneError):
+        lane.clock_phases(time, {"v(ckd)": np.zeros_like(time)}, ["v(ckd)"], 1.8, 0, 5e-9, "tt")
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(lane.LaneError):
+        lane.environment()
+    assert lane.main(["long"]) == 1
+
+
+def test_header_that_is_not_there_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(lane.LaneError):
+        lane.environment()
+
+
+def test_lane_deck_carries_the_gray_code_and_channel(tmp_path):
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.8"}
+    deck = lane.lane_deck(env, "long", 31, [1, 0, 1, 1], 10e-9)
+    # code 31 is Gray 010000: only code4 high
+    assert "Vcode4 code4_src 0 1.8" in deck and "Vcode5 code5_src 0 0.0" in deck
+    assert "Vcode0 code0_src 0 0.0" in deck
+    assert "channel_long" in deck and "Vlong long_src 0 1.8" in deck
+    assert ".include h.spice" in deck and ".include n.spice" in deck
+
+
+def test_echoed_value_must_be_there():
+    assert lane.echoed("gain0 = 1.5\nfull = 0.9", "full") == pytest.approx(0.9)
+    with pytest.raises(lane.LaneError):
+        lane.echoed("gain0 = 1.5", "ctl0")

@@ -1,0 +1,66 @@
+# LUCOR receive slice
+
+LUCOR is the receive slice of a 1.6 Gb/s NRZ host link on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It takes the stream from a pad behind a short (4 dB at 800 MHz) or a long (16 dB) channel and delivers 8 data and 8 edge bits at 200 MHz to the logic, which builds 16-bit words. Its first amplifier stage carries a peak-detector offset loop with lag-lead compensation, so the offset settles within 60 ns of wake and the CDR, not the offset loop, sets wake latency.
+
+The lane is hand-written SPICE on the kit's devices, one block a file in `circuits/`. Every block of the data path is transistors. The real-number model, the logic, its flow and the drawn first stage are not built yet (see Status).
+
+## Block diagram
+
+```
+ bench TX ─ pad ─ channel ─┐
+ (800 mVppd, 50 Ω)          │
+            rx_term ─ ctle_stage ─ ctle_stage ─ la_first ─ la_stage ─ la_stage ─┬─ slicer D0 (ckd)
+            (pad, ESD,   (long/short RC          │  ▲  pkp,pkn                   ├─ slicer E0 (cke)
+             100 Ω)       degeneration)          │  └── offset_comp (OTA lag-lead)├─ slicer D1 (ckd_b)
+                                                 └──────────▲ ctlp,ctln ─ sat    └─ slicer E1 (cke_b)
+ bench I/Q 800 MHz ─ phase_interp (data) ─ ckd, ckd_b                                  │
+                   └ phase_interp (edge, Q and -I) ─ cke, cke_b    demux 1:4 + ÷4 ─────┘
+ code[5:0] (Gray) ─ both interpolators                             data[7:0] edge[7:0] clk200
+ iref ─ bias_gen ─ every tail and bias (constant-gm for la_first and offset_comp)
+```
+
+`circuits/rx_front.spice` holds the pad-to-slicer chain and `circuits/rx_lane.spice` the whole lane. Both are levels above the leaf blocks, which sign-off supplies.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs these tools on the machine: ngspice, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+On a fresh machine of this kind:
+
+```
+make lane          # typical long-channel lane: errors, bits, eye width and height at the slicer inputs
+bash .ci/run       # installs what the tests use, runs the unit tests and signoff run on signoff/lucor.toml
+```
+
+`make test` is the test command that `.ci/run` calls. It byte-compiles the measurement package, runs the unit tests in `tests/`, runs `signoff run signoff/lucor.toml` whole, prints `signoff/pending` and the CPU seconds of each bench, and fails when sign-off says FAIL. `make plots` redraws the PNGs in `doc/` (it needs matplotlib).
+
+## How the lane benches work
+
+`lane_long` and `lane_short` run `python3 -m lucor.lane long|short` at each corner. The command writes its own decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs three simulations:
+
+1. The front end (pad to slicer inputs, with four slicers as load) under PRBS7, for the eye at the slicer inputs.
+2. The data interpolator at code 0, loaded as in the lane, for its absolute delay from the bench clock.
+3. The whole lane at the code that puts the data clock of step 2 on the eye centre of step 1.
+
+Until the logic and the model exist, the code comes from the transistors in this way, and not from the CDR trained on the model. The lane starts from the operating point with `run` high and the transmitter at zero differential, then sends 40 UI of run-in, 32 UI of preamble and 160 bits. The words at the demux outputs are sampled on clk200's rising edge, the alignment is found once on the preamble and then held, and every counted bit is compared with the bit sent. Each edge bit is checked against its data neighbours. The eye and the margins are measured at the slicer inputs against the sampling instants that the lane's own data clocks apply.
+
+## Status
+
+What is not met or not built is listed in `signoff/pending`, which CI prints. The main open parts are the real-number model and the `model` bench, the logic with its bench and flow, the drawn la_first, the four planted faults, `amp_settle` and `offset_mc`, and the project benches `pi_step` and `loop_ac`. `doc/design_review.rst` keeps the review findings and the test that covers each, and `doc/failures.rst` the design failures met so far.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| `circuits/` | one leaf block a file, with `rx_front` and `rx_lane` above them |
+| `benches/` | sign-off decks, the channels and the quadrature clock source |
+| `lucor/` | the lane command, the measurements, the transmitter, PRBS7 and the channel reference |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `doc/` | design review, failure notes, plots and their scripts |
+
+The channels are the project's own RLGC ladders with skin and dielectric loss, fitted to the telegrapher S21 of their lines. `python3 -m lucor.channel` regenerates them. No compliance with a standard is claimed.
