@@ -13,7 +13,7 @@ Rinp inpx inp 100
 Rinn innx inn 100
 
 * CORRECTION DRIVE: ctln at the offset_comp reference level, ctlp swept about it
-Vctln ctln 0 0.93
+Vctln ctln 0 1.05
 Vctl ctlp ctln 0
 
 X1 inp inn outp outn ctlp ctln pkp pkn ibias vdd 0 la_first

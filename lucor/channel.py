@@ -1,10 +1,11 @@
 import argparse
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from lucor import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,7 +19,7 @@ F_GIVEN = 1e9  # frequency at which r_skin, c and tan_d are stated
 DIELECTRIC_BAND = (1e6, 100e9)  # Hz, relaxation band of the wideband Debye dielectric
 
 
-class ChannelError(RuntimeError):
+class ChannelError(spice.SpiceError):
     pass
 
 
@@ -344,17 +345,7 @@ def deck_text(line, ladder):
 # NGSPICE RUNS
 
 def run_ngspice(deck, folder, name):
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [text for text in log.splitlines()
-           if text.lower().startswith(("error", "fatal")) or "aborted" in text.lower()
-           or "timestep too small" in text.lower()]
-    if done.returncode != 0 or bad:
-        raise ChannelError(f"ngspice failed on {name} (exit {done.returncode}): " + "; ".join(bad[:3]))
-    return log
+    return spice.run(deck, folder, name, ChannelError)
 
 
 def read_columns(path, count):

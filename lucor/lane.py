@@ -1,13 +1,12 @@
 import argparse
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lucor import measure, waveform
+from lucor import measure, spice, waveform
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
@@ -17,7 +16,7 @@ UI = 625e-12
 STEP = 1.25e-9 / 64  # one interpolator code
 CODES = 64
 
-RUN_IN = 40  # UI at the slicer inputs before the eye window
+RUN_IN = 60  # UI at the slicer inputs before the eye window
 PREAMBLE = 32
 COUNTED = 136
 TAIL = 24  # UI for the demux pipeline at the end of the record
@@ -37,7 +36,7 @@ LANE = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.xfront.l1p)", "v(xlane.xfront.l1n
 CLOCK = ["v(ckd)", "v(ckd_b)"]
 
 
-class LaneError(RuntimeError):
+class LaneError(spice.SpiceError):
     pass
 
 
@@ -57,18 +56,7 @@ def gray(code):
 
 
 def run_ngspice(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation(s) aborted" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise LaneError(f"ngspice failed on {name} (exit {done.returncode}): " + "; ".join(bad[:3]))
-    return text
+    return spice.run(deck, folder, name, LaneError)
 
 
 def simulate(env, deck, name, vectors):

@@ -4,21 +4,13 @@ import pytest
 from lucor.measure import (AVERAGE_WINDOW, PRBS7_PERIOD, UI, UNKNOWN, align_and_count, align_delay,
                            decode_words, edge_errors, energy_pj_per_bit, eye, margins, moving_average,
                            open_span, ripple_pp, settle_time, start_error, swing_pct)
+from lucor.prbs import prbs7
 
 VDD = 1.8
 MV_PER_V = 100.0  # referral scale of the correction used by the settling cases
 
 
 # SIGNALS
-
-def prbs7(count, seed=0x7F):
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
 
 def nrz_points(bits, t_first, amplitude, ramp, jitter=lambda k: 0.0, offset=0.0):
     """Breakpoints of an NRZ wave with bit k from t_first + k*UI, each change ramped about its boundary."""
