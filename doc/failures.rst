@@ -105,6 +105,30 @@ INL near the sine-wave error at ss_hot
 Phase jumps in the sweep after a code change
    Cause: the measured edge was the first after the change, which still carries the filter's transient. Fix: the sweep changes the bus 30 degrees after I and measures after three periods.
 
+la_first swing and common mode over corners
+   Cause: a resistive load on a fixed tail follows the poly spread, so the output common mode reached 1.54 to 1.59 V at ff_cold and the full swing ranged from 729 to 1233 mV. Fix: a common-mode loop sets the main tails from a replica of one load and the common drop, so the drop I R holds. Sensing the real common mode first let the correction current move the main tail, so the replica senses the main tail alone.
+
+Detector gain low and corner-dependent
+   Cause: the strong-inversion steering pair shared about half its tail with the common-mode device even at the peak, so the detector gain fell from 0.31 at tt to 0.19 at ss_hot. Fix: each held node is discharged by its own pair, which compares an always-on follower copy of the output with the held node. The gain is now 0.58 to 0.62.
+
+Steering split off by a factor of 20
+   Cause: at L = 0.15 um the drain at vdd gave one side of the pair extra drain-induced barrier lowering. Fix: L = 0.5 um.
+
+Best cross-coupling capacitor moved with the corner
+   Cause: the MIM spread of 12 % against the FET parasitics it balances. Fix: FET dummies held off, whose overlap follows the FET corners.
+
+Loop overshoot of 20 %
+   Cause: the OTA's L = 4 um pfet mirror put a pole near 50 MHz. Fix: L = 1 um.
+
+Loop gain meaningless with no data
+   Cause: with a static zero input both detectors sit at one level and do not behave as under data, so a small-signal break read 3.8 MHz. Fix: loop_ac breaks the loop with one copy of la_first held at a static one and another at a static zero.
+
+Charge step when the loop holds
+   Cause: the run switches inject charge into the compensator when ``run`` falls, 3.1 mV of correction. Fix: half-size dummy switches, which leave 2.4 mV of correction (1.25 mV input-referred).
+
+Detector pattern ripple in the loop band (open)
+   Cause: the detectors keep a pattern-dependent memory of 1 to 2 mV, and PRBS7's 12.6 MHz line sits inside the loop band. The balance is sensitive, since 6 % on the dummy size doubles the ripple. Not fixed: the ripple stays at 0.85 to 2 mV against the 0.5 mV budget, so settling to 1 mV fails at ss_hot.
+
 Demultiplexer
 -------------
 
