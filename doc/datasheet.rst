@@ -90,6 +90,82 @@ Unless stated, figures are at the typical corner (tt, 1.8 V, 27 C), with the ben
 Results
 -------
 
-RESULTS_TABLE
+All figures come from the schematic in the CI run of ``signoff run signoff/lucor.toml`` on commit e8a4d65. Each is the bench's figure at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Bench
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - PRBS7 errors, long channel (160 bits or more)
+     - lane_long
+     - 0
+     - 0
+     - 0
+     - 0
+   * - PRBS7 errors, short channel (160 bits or more)
+     - lane_short
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Eye width at the slicer inputs, long / short (UI)
+     - lane_long, lane_short
+     - 0.45 at ss_hot, long
+     - 0.76 / 0.95
+     - 0.56 / 0.96
+     - 0.86 / 0.95
+   * - Eye height at the slicer inputs, long / short (mV)
+     - lane_long, lane_short
+     - 80 at ss_hot, long
+     - 453 / 463
+     - 551 / 606
+     - 354 / 363
+   * - CTLE boost at 800 MHz, long / short setting (dB)
+     - ctle_ac
+     - at least 14 / at most 3
+     - 16.2 / 1.34
+     - 15.2 / 1.88
+     - 15.0 / 0.75
+   * - Offset correction range at la_first's input (mV)
+     - la_dc
+     - at least 40
+     - 68.6
+     - 89.8
+     - 54.4
+   * - First-stage swing, short / long channel (% of full swing)
+     - lane_short, lane_long
+     - at most 75 on the short channel
+     - 57 / 84
+     - 60 / 98
+     - 52 / 60
+   * - Offset loop phase margin (deg)
+     - loop_ac
+     - at least 45
+     - 91.1
+     - 92.0
+     - 87.4
+   * - Interpolator smallest step / INL (deg)
+     - pi_sweep
+     - at least 0 / at most 15
+     - 3.95 / 2.14
+     - 3.08 / 4.22
+     - 4.15 / 3.51
+   * - Loop correction error at the first counted bit, long / short (mV)
+     - lane_long, lane_short
+     - at most 1
+     - 0.04 / 2.20
+     - 3.58 / 2.48
+     - 0.25 / 2.58
+   * - Lane energy (pJ/bit)
+     - lane_long
+     - at most 35 (stretch)
+     - 14.8
+     - 12.2
+     - 18.1
 
 Wake timing comes from the real-number model, which is not built yet. The offset loop's settling on transistors (amp_settle) is not built yet either. Both stand in signoff/pending.

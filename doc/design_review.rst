@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases through it and recomputed its budgets. A second review of the revised plan added three cases (S1 to S3). The table keeps each fault, what was done about it and the test or run that covers it. A test marked *not built* does not exist yet and stands in signoff/pending.
+Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. The table keeps each fault, what was done about it and the test or run that covers it. A test marked *not built* does not exist yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Loop zero above crossover, so the slow closed-loop pole sits near 0.7 of crossover and settling takes 42 to 80 ns.
      - serious
      - Zero on the detectors' effective pole, crossover about 25 MHz, constant-gm bias for the OTA and the correction pair (bias_gen).
-     - amp_settle and offset_settle_model (*not built*), loop_ac (*not built*).
+     - loop_ac at every corner prints crossover and phase margin, with a phase-margin row of 45 degrees (crossover 24.6 MHz at tt). amp_settle and offset_settle_model (*not built*).
    * - R2
      - Settling read on the peak detectors, whose pattern ripple exceeds 1 mV on the 8-UI average.
      - serious
      - Settling read on the applied correction referred through la_dc's slope, detectors that droop only during transitions, a 0.5 mV ripple budget.
-     - Unit test of the settle measurement on an exponential with PRBS ripple (tests/test_measure.py). amp_settle ripple row (*not built*).
+     - Unit test of the settle measurement on an exponential with PRBS ripple (tests/test_measure.py). amp_settle ripple row (*not built*). The block-level loop bench still shows 0.85 to 2 mV of ripple, see the failure notes.
    * - R3
      - A PWL source holds its first bit through the operating point, so the correction rails and needs 95 UI to recover.
      - serious
      - The bench transmitter holds zero differential at the common mode through the operating point with ``run`` high.
-     - lane_long and lane_short print start_offset_mv with a row of 1 mV. Unit tests of the transmitter's quiet start and of a railed start reading 40 mV or more.
+     - lane_long and lane_short print start_offset_mv with a row of 1 mV, still missed at some corners (signoff/pending). Unit tests of the transmitter's quiet start and of a railed start reading 40 mV or more.
    * - R4
      - The code found on the model can put the transistor slicers on the eye edge.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Edge retiming windows shorter than the 1.1 ns budget, so edges pair with the wrong bits at ss_hot.
      - serious
      - D0 and E0 retimed on ckd, D1 and E1 on ckd_b, the ckd_b pair crossing at the 400 MHz stage.
-     - Rows edge_pairing on both lane benches. demux_timing (*not built*).
+     - Rows edge_pairing on both lane benches. demux_timing at every corner, with cke skewed by 104 ps either way and rows on setup slack, hold slack and output words.
    * - R6
      - An offset beyond the correction range still slices on the long channel and raises no flag.
      - major
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - la_first near 80 % of full swing on the long channel, where its incremental gain falls.
      - major
      - Budget on the 1010 pattern, long-setting DC gain of -7 dB with 15 dB boost, amp_settle scale from a held-loop companion run.
-     - lane_long prints first_stage_swing_pct. Unit test in which a scale of 2 moves the settle result. amp_settle scale (*not built*).
+     - lane_long prints first_stage_swing_pct. Unit test in which a scale of 2 moves the settle result. amp_settle scale (*not built*). On the long channel the first stage still runs at 84 % of full swing at tt and 98 % at ss_hot, over the 70 % budget (no locked row; see the failure notes).
    * - R9
      - An inverted correction pair still reads 60 mV, and a tenfold detector capacitor barely moves settling.
      - major
@@ -81,7 +81,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The clk200 edge on which data and edge change is undefined, so the routed logic can capture the next byte.
      - serious
      - The demux launches data and edge on the falling edge of clk200, and the logic captures on the rising edge.
-     - Lane benches sample on the rising edge. demux_timing output delays against the SDC (*not built*).
+     - Lane benches sample on the rising edge. demux_timing prints the loaded output delays from clk200 falling. Holding them to the SDC's input delays waits for the flow (*not built*).
    * - S3
      - The host has no clock for the 100 MHz word and register ports.
      - major

@@ -129,6 +129,12 @@ Charge step when the loop holds
 Detector pattern ripple in the loop band (open)
    Cause: the detectors keep a pattern-dependent memory of 1 to 2 mV, and PRBS7's 12.6 MHz line sits inside the loop band. The balance is sensitive, since 6 % on the dummy size doubles the ripple. Not fixed: the ripple stays at 0.85 to 2 mV against the 0.5 mV budget, so settling to 1 mV fails at ss_hot.
 
+First stage near full swing on the long channel (open)
+   Cause: the long-setting CTLE gives la_first more than the budgeted 640 mVppd at the 1010 fundamental, and the stage gain rises at ss_hot. The lane reads 84 % of full swing at tt and 98 % at ss_hot, against the 70 % budget that keeps the loop gain. Not fixed yet.
+
+Correction swing when data starts (open)
+   Cause: with zero differential at the operating point both detectors sit about 130 mV below their level under data, and PRBS7 from its all-ones seed starts with a run of identical bits, so one detector charges long before the other. The correction swings by 36 to 46 mV and needs 37 to 43 ns to return within 1 mV at tt and ff_cold, and 181 ns at ss_hot. Not fixed yet.
+
 Demultiplexer
 -------------
 

@@ -3,8 +3,25 @@ import sys
 from pathlib import Path
 
 # ngspice's analysis time is process CPU time (getrusage); the lane command prints its own total.
-PATTERNS = [re.compile(r"^cpu_seconds = ([0-9.eE+-]+)\s*$", re.M),
-            re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)]
+COMMAND = re.compile(r"^cpu_seconds = ([0-9.eE+-]+)\s*$", re.M)
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+
+
+def run_seconds(run):
+    """(CPU seconds, wall seconds) of one run folder; either may be None where nothing tells it."""
+    command = run / "command.log"
+    if command.is_file():
+        found = COMMAND.findall(command.read_text(errors="replace"))
+        if found:
+            return sum(map(float, found)), None
+    cpu = [float(value) for log in sorted(run.glob("*.log")) for value in ANALYSIS.findall(log.read_text(errors="replace"))]
+    if cpu:
+        return sum(cpu), None
+    deck, log = run / "run.sp", run / "run.log"
+    if deck.is_file() and log.is_file():
+        # One ngspice thread: the time from writing the deck to the last line of its log.
+        return None, max(0.0, log.stat().st_mtime - deck.stat().st_mtime)
+    return None, None
 
 
 def bench_seconds(folder):
@@ -13,19 +30,17 @@ def bench_seconds(folder):
         raise FileNotFoundError(f"no bench runs under {spec}")
     table = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        total, runs = 0.0, 0
+        cpu, wall, runs, unknown = 0.0, 0.0, 0, 0
         for run in sorted({log.parent for log in bench.rglob("*.log")}):
-            command = PATTERNS[0].findall((run / "command.log").read_text(errors="replace")) \
-                if (run / "command.log").is_file() else []
-            if command:
-                total += sum(map(float, command))
-                runs += 1
-                continue
-            for log in sorted(run.glob("*.log")):
-                found = PATTERNS[1].findall(log.read_text(errors="replace"))
-                total += sum(map(float, found))
-                runs += bool(found)
-        table[bench.name] = (total, runs)
+            seconds = run_seconds(run)
+            runs += 1
+            if seconds[0] is not None:
+                cpu += seconds[0]
+            elif seconds[1] is not None:
+                wall += seconds[1]
+            else:
+                unknown += 1
+        table[bench.name] = (cpu, wall, runs, unknown)
     return table
 
 
@@ -38,10 +53,12 @@ def main(argv):
     except FileNotFoundError as problem:
         print(problem, file=sys.stderr)
         return 1
-    print(f"{'bench':<16}{'CPU s':>10}{'logs':>6}")
-    for name, (seconds, runs) in table.items():
-        print(f"{name:<16}{seconds:>10.1f}{runs:>6}" if runs else f"{name:<16}{'no timed log':>16}")
-    print(f"{'total':<16}{sum(value[0] for value in table.values()):>10.1f}")
+    print(f"{'bench':<16}{'CPU s':>10}{'deck wall s':>13}{'runs':>6}  untimed")
+    for name, (cpu, wall, runs, unknown) in table.items():
+        print(f"{name:<16}{cpu:>10.1f}{wall:>13.1f}{runs:>6}  {unknown}")
+    print(f"{'total':<16}{sum(row[0] for row in table.values()):>10.1f}{sum(row[1] for row in table.values()):>13.1f}")
+    print("CPU s: ngspice analysis time or the lane command's own count. "
+          "deck wall s: elapsed time of single-thread deck runs, which print no CPU time.")
     return 0
 
 

@@ -23,7 +23,40 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (every leaf block as transistors, no layout extracted), in the CI run of `signoff run signoff/lucor.toml` on commit e8a4d65. Lane figures are from lane_long and lane_short, the others from the bench named in the Figure column. A dash is a corner that the row does not hold.
+
+| Row | Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| prbs_typical, prbs_long | lane_long.errors | 0 bits | 0 | 0 | 0 |
+| prbs_long_bits | lane_long.bits | at least 127 | 160 | 160 | 160 |
+| prbs_short | lane_short.errors | 0 bits | 0 | 0 | 0 |
+| prbs_short_bits | lane_short.bits | at least 127 | 160 | 168 | 160 |
+| eye_width_slow | lane_long.eye_width_ui | at least 0.45 UI | (0.762) | 0.561 | (0.864) |
+| eye_height_slow | lane_long.eye_height_mv | at least 80 mV | (453) | 551 | (354) |
+| correction_range | la_dc.correction_range_mv | at least 40 mV | 68.6 | 89.8 | 54.4 |
+| first_stage_linear | lane_short.first_stage_swing_pct | at most 75 % | 57.0 | 60.3 | 51.6 |
+| ctle_boost_long | ctle_ac.boost_long_db | at least 14 dB | 16.2 | 15.2 | 15.0 |
+| ctle_boost_short | ctle_ac.boost_short_db | at most 3 dB | 1.34 | 1.88 | 0.75 |
+| pi_monotonic | pi_sweep.min_step_deg | at least 0 deg | 3.95 | 3.08 | 4.15 |
+| pi_inl | pi_sweep.inl_deg | at most 15 deg | 2.14 | 4.22 | 3.51 |
+| edge_pairing_long, _short | edge_errors | 0 bits | 0, 0 | 0, 0 | 0, 0 |
+| margin_left_long, _right_long | lane_long margins | at least 0.15 UI | 0.37, 0.39 | 0.29, 0.27 | 0.42, 0.44 |
+| margin_left_short, _right_short | lane_short margins | at least 0.15 UI | 0.47, 0.49 | 0.44, 0.52 | 0.48, 0.47 |
+| start_offset_long | lane_long.start_offset_mv | at most 1 mV | 0.04 | **3.58** | 0.25 |
+| start_offset_short | lane_short.start_offset_mv | at most 1 mV | **2.20** | **2.48** | **2.58** |
+| demux_setup, demux_hold | demux_timing slack | at least 0 ps | 183, 185 | 164, 185 | 197, 185 |
+| demux_words | demux_timing.errors | 0 bits | 0 | 0 | 0 |
+| loop_phase_margin | loop_ac.phase_margin_deg | at least 45 deg | 91.1 | 92.0 | 87.4 |
+| energy (stretch) | lane_long.energy_pj_per_bit | at most 35 pJ/bit | 14.8 | (12.2) | (18.1) |
+
+Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. Not built yet, and so without a figure: offset_settle (amp_settle), offset_settle_model, offset_residual (offset_mc), eye_agreement, wake_short, wake_long, the logic and flow rows, and the stretch rows cold_train_short and cold_train_long.
+
+Other figures of the same run: the long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 60 % at ff_cold, over the 70 % budget (no locked row). The short channel's eye at the slicer inputs is 0.95 UI and 463 mV at tt. Each lane bench costs 30 to 36 CPU minutes a corner, and the whole CI run took 36 minutes on 8 cores. A short run proves no low error rate: each lane run compares 160 to 168 bits, and ngspice's devices add no noise in transient.
+
+![Eye at the slicer inputs, long channel, tt](doc/eye_long_tt.png)
+![Channel loss](doc/channel_loss.png)
+
+The eye plot comes from the same lane_long run at tt (schematic). The channel plot compares each ladder's ngspice AC response with the telegrapher S21 of its line.
 
 ## Running it
 
