@@ -1,6 +1,6 @@
 # LUCOR receive slice
 
-LUCOR is the receive slice of a 1.6 Gb/s NRZ host link on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It takes the stream from a pad behind a short (4 dB at 800 MHz) or a long (16 dB) channel and delivers 8 data and 8 edge bits at 200 MHz to the logic, which builds 16-bit words. Its first amplifier stage carries a peak-detector offset loop with lag-lead compensation, so the offset settles within 60 ns of wake and the CDR, not the offset loop, sets wake latency.
+LUCOR is the receive slice of a 1.6 Gb/s NRZ host link on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It takes the stream from a pad behind a short (4 dB at 800 MHz) or a long (16 dB) channel and delivers 8 data and 8 edge bits at 200 MHz to the logic, which builds 16-bit words. Its first amplifier stage carries a peak-detector offset loop with lag-lead compensation, designed to settle the offset within 60 ns of wake so that the CDR, not the offset loop, sets wake latency. That settling is not yet shown on transistors (see Status).
 
 The lane is hand-written SPICE on the kit's devices, one block a file in `circuits/`. Every block of the data path is transistors. The real-number model, the logic, its flow and the drawn first stage are not built yet (see Status).
 
@@ -23,7 +23,7 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-All figures come from the schematic (every leaf block as transistors, no layout extracted), in the CI run of `signoff run signoff/lucor.toml` on commit e8a4d65. Lane figures are from lane_long and lane_short, the others from the bench named in the Figure column. A dash is a corner that the row does not hold.
+All figures come from the schematic (every leaf block as transistors, no layout extracted), in the CI run of `signoff run signoff/lucor.toml` on commit e8a4d65. Lane figures are from lane_long and lane_short, the others from the bench named in the Figure column.
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ make lane          # typical long-channel lane: errors, bits, eye width and heig
 bash .ci/run       # installs what the tests use, runs the unit tests and signoff run on signoff/lucor.toml
 ```
 
-`make test` is the test command that `.ci/run` calls. It byte-compiles the measurement package, runs the unit tests in `tests/`, runs `signoff run signoff/lucor.toml` whole, prints `signoff/pending` and the CPU seconds of each bench, and fails when sign-off says FAIL. `make plots` redraws the PNGs in `doc/` (it needs matplotlib).
+`make test` is the test command that `.ci/run` calls. It byte-compiles the measurement package, runs the unit tests in `tests/`, runs `signoff run signoff/lucor.toml` whole, prints `signoff/pending` and the CPU seconds of each bench (elapsed seconds for the decks, which print no CPU time), and fails unless sign-off ends in PASS or OPEN. `make plots` redraws the PNGs in `doc/` (it needs matplotlib).
 
 ## How the lane benches work
 
