@@ -130,10 +130,10 @@ Detector pattern ripple in the loop band (open)
    Cause: the detectors keep a pattern-dependent memory of 1 to 2 mV, and PRBS7's 12.6 MHz line sits inside the loop band. The balance is sensitive, since 6 % on the dummy size doubles the ripple. Not fixed: the ripple stays at 0.85 to 2 mV against the 0.5 mV budget, so settling to 1 mV fails at ss_hot.
 
 First stage near full swing on the long channel (open)
-   Cause: the long-setting CTLE gives la_first more than the budgeted 640 mVppd at the 1010 fundamental, and the stage gain rises at ss_hot. The lane reads 84 % of full swing at tt and 98 % at ss_hot, against the 70 % budget that keeps the loop gain. Not fixed yet.
+   Cause not yet isolated: the lane reads 84 % of full swing at tt and 98 % at ss_hot on the long channel, against the 70 % budget that keeps the loop gain, while the short channel stays at 52 to 60 %. The CTLE's long-setting output and la_first's gain at ss_hot were not measured in the lane separately. Not fixed yet.
 
 Correction swing when data starts (open)
-   Cause: with zero differential at the operating point both detectors sit about 130 mV below their level under data, and PRBS7 from its all-ones seed starts with a run of identical bits, so one detector charges long before the other. The correction swings by 36 to 46 mV and needs 37 to 43 ns to return within 1 mV at tt and ff_cold, and 181 ns at ss_hot. Not fixed yet.
+   Cause: with zero differential at the operating point both detectors sit about 130 mV below their level under data, and PRBS7 from its all-ones seed starts with a run of identical bits, so one detector charges long before the other. On the block-level loop bench the correction swings by 36 to 46 mV and needs 37 to 43 ns to return within 1 mV at tt and ff_cold, and 181 ns at ss_hot. Not fixed yet.
 
 Demultiplexer
 -------------
@@ -161,6 +161,15 @@ Every measure judged by sign-off
 
 Simulator step failure at a PWL corner
    Cause: with ``.tran 1p`` the step control failed at the end of a data ramp while an edge slicer was evaluating. Fix: the lane benches use a 10 ps print and maximum step.
+
+Lane run-in shorter than planned
+   Cause: the run-in was cut to 40 UI to save CPU time, which left the offset loop less time to recover from the start of data before the first counted bit. Fix: back to the planned 60 UI.
+
+Whole-lane runs three times the CPU budget
+   Cause: the lane holds about 1,500 MOSFETs (682 in the demux, 288 in each interpolator), and each whole-lane transient costs 30 to 36 CPU minutes a corner. Running it twice (once at code 0 to find the clock) doubled that. Fix: the eye and the interpolator's delay come from two small runs (front end alone, interpolator alone), so the whole lane runs once a corner. The budget is still missed.
+
+Stand-in slicer errors on every other bit
+   Cause: the behavioural stand-in slicer sampled through a narrow pulse made from a delayed copy of its clock, which missed decisions on one clock phase. Fix: none needed in the product, since the transistor slicer replaced it and the lane then made no errors.
 
 Long channel outside the search window
    Cause: the lane's delay search allowed 3 ns, but the long channel delays by 13.5 ns. Fix: the search and the record length allow 4 ns on the short channel and 16 ns on the long one.

@@ -79,7 +79,7 @@ bash .ci/run       # installs what the tests use, runs the unit tests and signof
 2. The data interpolator at code 0, loaded as in the lane, for its absolute delay from the bench clock.
 3. The whole lane at the code that puts the data clock of step 2 on the eye centre of step 1.
 
-Until the logic and the model exist, the code comes from the transistors in this way, and not from the CDR trained on the model. The lane starts from the operating point with `run` high and the transmitter at zero differential, then sends 252 bits of PRBS7. The first 60 UI at the slicer inputs are run-in, and the demux words after them give a 32-bit preamble and at least 127 counted bits (160 to 168 at tt). The words at the demux outputs are sampled on clk200's rising edge, the alignment is found once on the preamble and then held, and every counted bit is compared with the bit sent. Each edge bit is checked against its data neighbours. The eye and the margins are measured at the slicer inputs against the sampling instants that the lane's own data clocks apply.
+Until the logic and the model exist, the code comes from the transistors in this way, and not from the CDR trained on the model. The lane starts from the operating point with `run` high and the transmitter at zero differential, then sends 252 bits of PRBS7. The first 60 UI at the slicer inputs are run-in, and the demux words after them give a 32-bit preamble and at least 127 counted bits (160 to 168 in the CI run). The words at the demux outputs are sampled on clk200's rising edge, the alignment is found once on the preamble and then held, and every counted bit is compared with the bit sent. Each edge bit is checked against its data neighbours. The eye and the margins are measured at the slicer inputs against the sampling instants that the lane's own data clocks apply.
 
 ## Status
 
