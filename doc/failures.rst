@@ -169,7 +169,7 @@ Whole-lane runs three times the CPU budget
    Cause: the lane holds about 1,500 MOSFETs (682 in the demux, 288 in each interpolator), and each whole-lane transient costs 30 to 36 CPU minutes a corner. Running it twice (once at code 0 to find the clock) doubled that. Fix: the eye and the interpolator's delay come from two small runs (front end alone, interpolator alone), so the whole lane runs once a corner. The budget is still missed.
 
 Stand-in slicer errors on every other bit
-   Cause: the behavioural stand-in slicer sampled through a narrow pulse made from a delayed copy of its clock, which missed decisions on one clock phase. Fix: none needed in the product, since the transistor slicer replaced it and the lane then made no errors.
+   Cause not isolated: with the behavioural stand-in slicer (a sampling switch driven by a pulse made from a delayed copy of its clock) the lane made 27 errors in 200 bits, all on even bits. Fix: the transistor slicer replaced the stand-in, and the lane then made no errors.
 
 Long channel outside the search window
    Cause: the lane's delay search allowed 3 ns, but the long channel delays by 13.5 ns. Fix: the search and the record length allow 4 ns on the short channel and 16 ns on the long one.
