@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lucor.toml
 
-.PHONY: all build unit signoff test lane lane-short plots clean
+.PHONY: all build unit signoff test lane lane-short amp-settle offset-mc demux-stimulus plots clean logic-bin logic crossed model
 
 all: test
 
@@ -14,7 +14,7 @@ build:
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build model logic-bin
 	mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "--- signoff/pending"
@@ -31,6 +31,46 @@ lane: build
 
 lane-short: build
 	signoff sim $(CONFIG) lane_short --corner tt
+
+# Offset loop settling on both channels at the typical corner, about 11 CPU minutes
+amp-settle: build
+	signoff sim $(CONFIG) amp_settle --corner tt
+
+# Residual offset after the loop over the twelve mismatch samples, both channels
+offset-mc: build
+	signoff sim $(CONFIG) offset_mc --corner tt
+
+# Rewrites the stand-in slicer stimulus of the demux_timing deck
+demux-stimulus:
+	$(PYTHON) -m lucor.demux_stimulus benches/demux_timing.sp
+
+# Logic bench around the lane model (Verilator) and the reset test (Icarus)
+LOGIC_SOURCES := rtl/lucor_pkg.sv $(filter-out rtl/lucor_pkg.sv,$(wildcard rtl/*.sv))
+LOGIC_MODEL := $(shell cat model/files.f)
+
+logic-bin: build/tb/Vlucor_tb
+
+build/tb/Vlucor_tb: $(LOGIC_SOURCES) model/files.f $(LOGIC_MODEL) tb/lucor_tb.sv tb/lint.vlt
+	mkdir -p build/tb
+	verilator --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style -CFLAGS -O2 \
+	  tb/lint.vlt $(LOGIC_SOURCES) -f model/files.f tb/lucor_tb.sv --top-module lucor_tb -Mdir build/tb -o Vlucor_tb
+
+logic: build logic-bin
+	$(PYTHON) -m lucor.logic
+
+# Block benches at the crossings of process, supply, temperature and passives, outside CI
+crossed: build
+	$(PYTHON) -m lucor.crossed 2
+
+# Real-number model harnesses under build/model/, each its own top
+MODEL_SOURCES := $(shell cat model/files.f)
+MODEL_BINARIES := $(foreach top,lucor_settle_tb lucor_sweep_tb lucor_check_tb,build/model/$(top)/V$(top))
+
+model: $(MODEL_BINARIES)
+
+$(MODEL_BINARIES): model/files.f $(MODEL_SOURCES) $(wildcard model/lucor_*_tb.sv)
+	verilator --binary --timing --timescale 1ps/1fs -O3 -Wno-fatal -fno-inline --build-jobs 2 \
+		--top-module $(notdir $(@D)) -Mdir $(@D) -o $(@F) -f model/files.f model/$(notdir $(@D)).sv
 
 plots:
 	$(PYTHON) doc/plot_channels.py

@@ -1,4 +1,4 @@
-demux_timing: demux retiming slack, word check and output delay
+demux_timing: demux retiming slack, word check and output delay (slicer stimulus written by python3 -m lucor.demux_stimulus)
 .param tck=1.25n t0=1.25n tre=50p tsl=40p
 .param skew=0 fon=1 son=0 sig=1
 .param lo_d0=0 dl_d0=0 lo_d1=0 dl_d1=0 lo_e0=0 dl_e0=0 lo_e1=0 dl_e1=0
@@ -30,40 +30,33 @@ Rrst rstb_s rstb 100
 * neighbours where they agree and is a fixed random choice where they differ. Each bit
 * leaves 0.2 or 0.6 ns after its clock, and each edge bit also moves by -104 or +104 ps.
 Vd0w d0_w 0 PWL(
-+ 0 {vdd*fon} 6.8300n {vdd*fon} 6.8700n 0 14.3300n 0 14.3700n {vdd*fon} 15.5800n {vdd*fon}
-+ 15.6200n 0 21.8300n 0 21.8700n {vdd*fon} 24.3300n {vdd*fon} 24.3700n 0 28.9300n 0
-+ 28.9700n {vdd*fon} 30.1800n {vdd*fon} 30.2200n 0 31.8300n 0 31.8700n {vdd*fon} 33.0800n {vdd*fon}
-+ 33.1200n 0 36.8300n 0 36.8700n {vdd*fon} 41.8300n {vdd*fon} 41.8700n 0 43.9300n 0
-+ 43.9700n {vdd*fon} 45.5800n {vdd*fon} 45.6200n 0 49.3300n 0 49.3700n {vdd*fon} 50.5800n {vdd*fon}
-+ 50.6200n 0 51.4300n 0 51.4700n {vdd*fon} 54.3300n {vdd*fon} 54.3700n 0)
++ 0 {vdd*fon} 6.8300n {vdd*fon} 6.8700n 0 14.3300n 0 14.3700n {vdd*fon} 15.5800n {vdd*fon} 15.6200n 0
++ 21.8300n 0 21.8700n {vdd*fon} 24.3300n {vdd*fon} 24.3700n 0 28.9300n 0 28.9700n {vdd*fon} 30.1800n {vdd*fon} 30.2200n 0
++ 31.4300n 0 31.4700n {vdd*fon} 33.0800n {vdd*fon} 33.1200n 0 36.8300n 0 36.8700n {vdd*fon} 41.8300n {vdd*fon} 41.8700n 0
++ 44.3300n 0 44.3700n {vdd*fon} 45.1800n {vdd*fon} 45.2200n 0 48.9300n 0 48.9700n {vdd*fon} 50.5800n {vdd*fon} 50.6200n 0
++ 51.4300n 0 51.4700n {vdd*fon} 54.3300n {vdd*fon} 54.3700n 0)
 Vd1w d1_w 0 PWL(
-+ 0 {vdd*fon} 5.8050n {vdd*fon} 5.8450n 0 9.5550n 0 9.5950n {vdd*fon} 11.2050n {vdd*fon}
-+ 11.2450n 0 13.7050n 0 13.7450n {vdd*fon} 14.5550n {vdd*fon} 14.5950n 0 17.4550n 0
-+ 17.4950n {vdd*fon} 19.9550n {vdd*fon} 19.9950n 0 20.8050n 0 20.8450n {vdd*fon} 23.7050n {vdd*fon}
-+ 23.7450n 0 24.9550n 0 24.9950n {vdd*fon} 26.2050n {vdd*fon} 26.2450n 0 27.4550n 0
-+ 27.4950n {vdd*fon} 29.5550n {vdd*fon} 29.5950n 0 30.8050n 0 30.8450n {vdd*fon} 35.8050n {vdd*fon}
-+ 35.8450n 0 37.0550n 0 37.0950n {vdd*fon} 39.5550n {vdd*fon} 39.5950n 0 43.3050n 0
-+ 43.3450n {vdd*fon} 46.2050n {vdd*fon} 46.2450n 0 47.4550n 0 47.4950n {vdd*fon} 48.7050n {vdd*fon}
-+ 48.7450n 0 50.8050n 0 50.8450n {vdd*fon} 52.4550n {vdd*fon} 52.4950n 0 53.7050n 0
-+ 53.7450n {vdd*fon})
++ 0 {vdd*fon} 6.2050n {vdd*fon} 6.2450n 0 9.9550n 0 9.9950n {vdd*fon} 11.2050n {vdd*fon} 11.2450n 0
++ 13.3050n 0 13.3450n {vdd*fon} 14.5550n {vdd*fon} 14.5950n 0 17.0550n 0 17.0950n {vdd*fon} 19.9550n {vdd*fon} 19.9950n 0
++ 20.8050n 0 20.8450n {vdd*fon} 23.7050n {vdd*fon} 23.7450n 0 24.9550n 0 24.9950n {vdd*fon} 25.8050n {vdd*fon} 25.8450n 0
++ 27.0550n 0 27.0950n {vdd*fon} 29.5550n {vdd*fon} 29.5950n 0 31.2050n 0 31.2450n {vdd*fon} 36.2050n {vdd*fon} 36.2450n 0
++ 37.0550n 0 37.0950n {vdd*fon} 39.5550n {vdd*fon} 39.5950n 0 43.7050n 0 43.7450n {vdd*fon} 45.8050n {vdd*fon} 45.8450n 0
++ 47.4550n 0 47.4950n {vdd*fon} 48.7050n {vdd*fon} 48.7450n 0 50.8050n 0 50.8450n {vdd*fon} 52.4550n {vdd*fon} 52.4950n 0
++ 53.7050n 0 53.7450n {vdd*fon})
 Ve0w e0_w 0 PWL(
-+ 0 {vdd*fon} 7.0385n {vdd*fon} 7.0785n 0 22.2465n 0 22.2865n {vdd*fon} 22.8885n {vdd*fon}
-+ 22.9285n 0 24.3465n 0 24.3865n {vdd*fon} 25.9965n {vdd*fon} 26.0365n 0 29.1385n 0
-+ 29.1785n {vdd*fon} 30.7885n {vdd*fon} 30.8285n 0 32.2465n 0 32.2865n {vdd*fon} 33.0965n {vdd*fon}
-+ 33.1365n 0 34.3465n 0 34.3865n {vdd*fon} 35.3885n {vdd*fon} 35.4285n 0 36.8465n 0
-+ 36.8865n {vdd*fon} 39.7465n {vdd*fon} 39.7865n 0 40.3885n 0 40.4285n {vdd*fon} 42.2465n {vdd*fon}
-+ 42.2865n 0 43.2885n 0 43.3285n {vdd*fon} 45.9965n {vdd*fon} 46.0365n 0 52.0385n 0
-+ 52.0785n {vdd*fon} 54.1385n {vdd*fon} 54.1785n 0 55.7885n 0 55.8285n {vdd*fon})
++ 0 {vdd*fon} 6.6385n {vdd*fon} 6.6785n 0 14.5385n 0 14.5785n {vdd*fon} 15.5965n {vdd*fon} 15.6365n 0
++ 17.2465n 0 17.2865n {vdd*fon} 18.0965n {vdd*fon} 18.1365n 0 22.2465n 0 22.2865n {vdd*fon} 22.8885n {vdd*fon} 22.9285n 0
++ 24.1385n 0 24.1785n {vdd*fon} 25.7885n {vdd*fon} 25.8285n 0 32.2465n 0 32.2865n {vdd*fon} 33.4965n {vdd*fon} 33.5365n 0
++ 37.2465n 0 37.2865n {vdd*fon} 39.3465n {vdd*fon} 39.3865n 0 44.3465n 0 44.3865n {vdd*fon} 45.3885n {vdd*fon} 45.4285n 0
++ 49.5385n 0 49.5785n {vdd*fon} 50.3885n {vdd*fon} 50.4285n 0 53.2885n 0 53.3285n {vdd*fon} 54.3465n {vdd*fon} 54.3865n 0
++ 55.5965n 0 55.6365n {vdd*fon})
 Ve1w e1_w 0 PWL(
-+ 0 {vdd*fon} 6.6215n {vdd*fon} 6.6615n 0 9.7635n 0 9.8035n {vdd*fon} 11.4135n {vdd*fon}
-+ 11.4535n 0 13.5135n 0 13.5535n {vdd*fon} 14.7635n {vdd*fon} 14.8035n 0 17.6635n 0
-+ 17.7035n {vdd*fon} 18.5135n {vdd*fon} 18.5535n 0 21.4135n 0 21.4535n {vdd*fon} 23.9135n {vdd*fon}
-+ 23.9535n 0 24.9715n 0 25.0115n {vdd*fon} 26.6215n {vdd*fon} 26.6615n 0 28.7215n 0
-+ 28.7615n {vdd*fon} 29.7635n {vdd*fon} 29.8035n 0 31.0135n 0 31.0535n {vdd*fon} 32.4715n {vdd*fon}
-+ 32.5115n 0 37.2635n 0 37.3035n {vdd*fon} 39.9715n {vdd*fon} 40.0115n 0 43.7215n 0
-+ 43.7615n {vdd*fon} 45.3715n {vdd*fon} 45.4115n 0 47.4715n 0 47.5115n {vdd*fon} 48.7215n {vdd*fon}
-+ 48.7615n 0 51.6215n 0 51.6615n {vdd*fon} 52.2635n {vdd*fon} 52.3035n 0 56.0135n 0
-+ 56.0535n {vdd*fon})
++ 0 {vdd*fon} 6.2215n {vdd*fon} 6.2615n 0 10.3715n 0 10.4115n {vdd*fon} 11.4135n {vdd*fon} 11.4535n 0
++ 13.9135n 0 13.9535n {vdd*fon} 15.1635n {vdd*fon} 15.2035n 0 18.5135n 0 18.5535n {vdd*fon} 19.9715n {vdd*fon} 20.0115n 0
++ 21.2215n 0 21.2615n {vdd*fon} 24.1215n {vdd*fon} 24.1615n 0 27.4715n 0 27.5115n {vdd*fon} 29.9715n {vdd*fon} 30.0115n 0
++ 31.4135n 0 31.4535n {vdd*fon} 36.2215n {vdd*fon} 36.2615n 0 37.4715n 0 37.5115n {vdd*fon} 41.2215n {vdd*fon} 41.2615n 0
++ 43.7215n 0 43.7615n {vdd*fon} 46.0135n {vdd*fon} 46.0535n 0 48.7215n 0 48.7615n {vdd*fon} 49.9715n {vdd*fon} 50.0115n 0
++ 51.0135n 0 51.0535n {vdd*fon})
 
 * Ramp for the slack searches: the input toggles every cycle and each bit leaves later
 * (setup, sig=1) or earlier (hold, sig=0) than the one before by dl.
@@ -139,7 +132,7 @@ let slack = 0*vector(8)
 
 * EXPECTED WORDS
 compose expd values 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0
-compose expe values 0 0 0 0 0 1 0 0 0 0 0 1 0 0 0 0 0 1 1 1 0 0 1 1 0 0 0 0 0 1 1 0 0 1 1 0 0 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 1 1 0 0 0 0 1 0 0 0 0
+compose expe values 0 0 0 0 0 1 1 0 0 0 1 0 0 1 0 0 0 1 1 1 0 0 1 0 0 0 0 1 0 1 0 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 0 1 0 0 0 0 0 1 1 1 0 0 0 0 0 1 1 0
 
 * WORD CHECK
 save v(vdd) v(clk200) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(edge5) v(edge6) v(edge7) vdd#branch

@@ -18,12 +18,17 @@ Vctl ctlp ctln 0
 
 X1 inp inn outp outn ctlp ctln pkp pkn ibias vdd 0 la_first
 
-* STAND-IN FOR LA_STAGE
-XL1 lon outp lt 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2 lop outn lt 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Ilt lt 0 1m
-Rlon vdd lon 500
-Rlop vdd lop 500
+* LOAD: BOTH LIMITING STAGES AS IN THE LANE
+Ibl2 vdd ibl2 20u
+Ibl3 vdd ibl3 20u
+X2 outp outn l2p l2n ibl2 vdd 0 la_stage
+X3 l2p l2n sp sn ibl3 vdd 0 la_stage
+Cw_outp outp 0 10f
+Cw_outn outn 0 10f
+Cw_l2p l2p 0 10f
+Cw_l2n l2n 0 10f
+Cw_sp sp 0 25f
+Cw_sn sn 0 25f
 
 .control
 op

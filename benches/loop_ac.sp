@@ -34,17 +34,27 @@ Lbrk ctlp ctla 1e6
 Cinj inj ctla 1
 Vinj inj 0 dc 0 ac 1
 
-* STAND-INS FOR LA_STAGE
-XL1 lo1 outpp lt1 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2 lo2 outnp lt1 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-It1 lt1 0 1m
-Rl1 vdd lo1 500
-Rl2 vdd lo2 500
-XL3 lo3 outpn lt2 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL4 lo4 outnn lt2 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-It2 lt2 0 1m
-Rl3 vdd lo3 500
-Rl4 vdd lo4 500
+* LOADS: BOTH LIMITING STAGES BEHIND EACH COPY, AS IN THE LANE
+Ibl2p vdd ibl2p 20u
+Ibl3p vdd ibl3p 20u
+Ibl2n vdd ibl2n 20u
+Ibl3n vdd ibl3n 20u
+X2p outpp outnp l2pp l2np ibl2p vdd 0 la_stage
+X3p l2pp l2np spp snp ibl3p vdd 0 la_stage
+X2n outpn outnn l2pn l2nn ibl2n vdd 0 la_stage
+X3n l2pn l2nn spn snn ibl3n vdd 0 la_stage
+Cw_outpp outpp 0 10f
+Cw_outnp outnp 0 10f
+Cw_outpn outpn 0 10f
+Cw_outnn outnn 0 10f
+Cw_l2pp l2pp 0 10f
+Cw_l2np l2np 0 10f
+Cw_l2pn l2pn 0 10f
+Cw_l2nn l2nn 0 10f
+Cw_spp spp 0 25f
+Cw_snp snp 0 25f
+Cw_spn spn 0 25f
+Cw_snn snn 0 25f
 
 .control
 op

@@ -24,7 +24,9 @@ XMC4 g1 g2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58
 * START-UP
 XMS1 st vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, under 1 uA
 XMS2 st g1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls st low once the core runs
-XMS3 g2 st g1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kicks the core out of the zero-current state
+* The kick feeds the unit diode from vdd, not from g2. At ss, 1.71 V and -40 C the pfet diode
+* holds g2 below g1, so a kick from g2 shorted the two gates and latched the core at 0.5 uA.
+XMS3 vdd st g1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kicks the core out of the zero-current state, off once st falls
 
 * CONSTANT-GM OUTPUTS
 XMP7 ib_la1 g2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 of the constant-gm core

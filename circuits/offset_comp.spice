@@ -22,7 +22,7 @@ XSN ota run ctlp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 
 XSP ota runb ctlp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ completes the gate around 1.05 V
 XDN ctlp runb ctlp vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy takes back XSN's channel charge
 XDP ctlp run ctlp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummy takes back XSP's channel charge
-XSK ota runb ctln vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the OTA output on its balance level while held
+XSK ota runb da vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the OTA output on its mirror diode while held, which keeps its current off the ctln reference
 
 * LAG-LEAD NETWORK
 XRZ ctlp cz sky130_fd_pr__res_generic_po W=1 L=78 $ 4.0 kOhm, zero near 32 MHz on the detectors' effective pole

@@ -169,3 +169,86 @@ All figures come from the schematic in the CI run of ``signoff run signoff/lucor
      - 18.1
 
 Wake timing comes from the real-number model, which is not built yet. The offset loop's settling on transistors (amp_settle) is not built yet either. Both stand in signoff/pending.
+
+Register map
+------------
+
+The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_logic`` outputs. A register is written when ``reg_write`` is high at a rising edge of ``clk100``. After each rising edge, ``reg_rdata`` holds the register that ``reg_addr`` selected at that edge. Because reset is released through a synchroniser on ``clk100``, writes are taken from the third rising edge of ``clk100`` after ``rstb`` rises. Unused addresses read zero and ignore writes. Bits not listed read zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Meaning
+   * - 0x00
+     - CTRL
+     - 0 ENABLE, 1 LONG
+     - 0x0001
+     - read/write
+     - ENABLE is ANDed with ``wake`` to give ``run``. LONG drives ``long``, the long-channel CTLE setting.
+   * - 0x01
+     - CDR_GAIN
+     - 3:0 KP_SHIFT, 7:4 KI_SHIFT
+     - 0x006E
+     - read/write
+     - Proportional step of 2^KP_SHIFT and integral step of 2^KI_SHIFT, in units of 1/65536 code an update. The reset values give 0.25 code and 1/1024 code.
+   * - 0x02
+     - SETTLE
+     - 7:0
+     - 0x0004
+     - read/write
+     - Offset loop settle wait after a wake, in ``clk100`` cycles counted from the wake synchroniser's output. ``sat`` is read at its end.
+   * - 0x03
+     - STATUS
+     - 0 TRAINED, 1 LOCKED, 2 FAIL, 6:4 STATE
+     - 0x0000
+     - read only
+     - Sequencer state: 0 idle, 1 settle, 2 frequency acquisition, 3 checker seeding, 4 tracking, 5 halted after a time-out.
+   * - 0x04
+     - CAUSE
+     - 0 SAT, 1 NO_TRANSITIONS, 2 NO_LOCK, 3 NO_SEED
+     - 0x0000
+     - read only
+     - Why FAIL is set. Cleared when ``wake`` rises again.
+   * - 0x05
+     - CODE
+     - 5:0
+     - 0x0000
+     - read only
+     - Interpolator code in binary. The ``code`` port carries it as a Gray code.
+   * - 0x06
+     - FREQ
+     - 15:0
+     - 0x0000
+     - read only
+     - CDR frequency word, two's complement, in units of 1/65536 code an update. A transmitter 100 ppm fast reads about -3355. The word saturates at ±16384, about ±490 ppm.
+   * - 0x07
+     - ERRORS
+     - 15:0
+     - 0x0000
+     - read only
+     - Bit errors counted by the PRBS7 checker since it was last seeded, saturating.
+
+Cold training after reset waits 64 cycles for the offset loop, because the loop starts from zero rather than from its held state. Frequency acquisition then lasts at least 512 cycles and ends on the first window of 64 updates that holds at least 16 votes, with early and late votes differing by at most 8. The checker is seeded from the received word and must then see 8 error-free words in a row, or 1 after a wake. Each wait ends in a bounded number of cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wait
+     - Limit (``clk100`` cycles)
+     - Cause bit
+   * - no data transition during acquisition or seeding
+     - 64
+     - NO_TRANSITIONS
+   * - frequency acquisition without a balanced window
+     - 1536
+     - NO_LOCK
+   * - checker seeding
+     - 64
+     - NO_SEED
+
+A time-out halts the sequencer until ``wake`` falls. SAT does not halt it, so training can end with FAIL and TRAINED both set.

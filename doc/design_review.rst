@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. The table keeps each fault, what was done about it and the test or run that covers it. A test marked *not built* does not exist yet and stands in signoff/pending.
+Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. A review of the model and logic section added M1 to M5, and a reading of the first lane as built added L1 to L5. The table keeps each fault, what was done about it and the test or run that covers it. A test marked *not built* does not exist yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ Before any design work, reviewers with no part in the plan worked concrete cases
      - Loop zero above crossover, so the slow closed-loop pole sits near 0.7 of crossover and settling takes 42 to 80 ns.
      - serious
      - Zero on the detectors' effective pole, crossover about 25 MHz, constant-gm bias for the OTA and the correction pair (bias_gen).
-     - loop_ac at every corner prints crossover and phase margin, with a phase-margin row of 45 degrees (crossover 24.6 MHz at tt). amp_settle and offset_settle_model (*not built*).
+     - loop_ac at every corner prints crossover and phase margin, with a phase-margin row of 45 degrees (crossover 24.6 MHz at tt). amp_settle on both channels at every corner and offset_settle_model over every spread combination, both missed (signoff/pending).
    * - R2
      - Settling read on the peak detectors, whose pattern ripple exceeds 1 mV on the 8-UI average.
      - serious
      - Settling read on the applied correction referred through la_dc's slope, detectors that droop only during transitions, a 0.5 mV ripple budget.
-     - Unit test of the settle measurement on an exponential with PRBS ripple (tests/test_measure.py). amp_settle ripple row (*not built*). The block-level loop bench still shows 0.85 to 2 mV of ripple, see the failure notes.
+     - Unit test of the settle measurement on an exponential with PRBS ripple (tests/test_measure.py). amp_settle prints ripple_mv with the offset_ripple row of 0.5 mV, missed with 6 to 25 mV at the corners (see the failure notes).
    * - R3
      - A PWL source holds its first bit through the operating point, so the correction rails and needs 95 UI to recover.
      - serious
@@ -30,7 +30,7 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - R4
      - The code found on the model can put the transistor slicers on the eye edge.
      - serious
-     - Absolute delays measured per corner, mean code over the CDR's last 64 updates (model, *not built*). Until then the code comes from the transistors.
+     - The model bench measures the absolute delays at each corner, and the testbench prints the CDR's last 64 codes for the circular mean. The lanes still take the code from the transistors (signoff/pending).
      - Rows margin_left and margin_right of at least 0.15 UI on both lane benches. Unit test of the margins with a 0.25 UI shift.
    * - R5
      - Edge retiming windows shorter than the 1.1 ns budget, so edges pair with the wrong bits at ss_hot.
@@ -41,22 +41,22 @@ Before any design work, reviewers with no part in the plan worked concrete cases
      - An offset beyond the correction range still slices on the long channel and raises no flag.
      - major
      - ``sat`` on offset_comp. The sequencer flags ``fail`` when it stays high after the settle wait.
-     - Logic bench cases at 50, 70, 120 and 250 mV (*not built*).
+     - Logic bench cases offset_below, offset_above, offset_twice and offset_four, set as 0.8, 1.2, 2 and 4 times the correction range in the parameters.
    * - R7
      - A multi-bit code change glitches the recovered clock and slips the divider.
      - major
      - Thermometer weights with odd quadrants counting backwards, code retimed inside phase_interp away from the output edge, one step an update.
-     - pi_sweep rows. pi_step at every corner (*not built*).
+     - pi_sweep rows. A code-step monitor in every logic bench case. pi_step at every corner (*not built*).
    * - R8
      - la_first near 80 % of full swing on the long channel, where its incremental gain falls.
      - major
      - Budget on the 1010 pattern, long-setting DC gain of -7 dB with 15 dB boost, amp_settle scale from a held-loop companion run.
-     - lane_long prints first_stage_swing_pct. Unit test in which a scale of 2 moves the settle result. amp_settle scale (*not built*). On the long channel the first stage still runs at 84 % of full swing at tt and 98 % at ss_hot, over the 70 % budget (no locked row; see the failure notes).
+     - lane_long prints first_stage_swing_pct. Unit test in which a scale of 2 moves the settle result. amp_settle prints its scale from a held-loop companion run. On the long channel the first stage still runs at 84 % of full swing at tt and 98 % at ss_hot, over the 70 % budget (no locked row; see the failure notes).
    * - R9
      - An inverted correction pair still reads 60 mV, and a tenfold detector capacitor barely moves settling.
      - major
      - Correction range signed in the loop's polarity. The second circuit fault is a compensator capacitor four times too large.
-     - la_dc prints the signed range. The four faults (*not built*).
+     - la_dc prints the signed range. Faults correction_sign (caught by correction_range at every corner) and compensator_capacitor (built, not yet catchable because offset_settle_model misses without it).
    * - R10
      - CPU budget undercounted.
      - major
@@ -71,7 +71,7 @@ Before any design work, reviewers with no part in the plan worked concrete cases
      - A registered ``run`` behind the wake synchroniser starts the loop 20 to 30 ns late.
      - minor
      - ``run`` is ``wake`` AND an enable register. Hold opens the OTA output from its capacitors.
-     - Model wake case and logic check that ``run`` follows ``wake`` (*not built*).
+     - Logic bench case run_wake. Model wake cases count from ``wake``.
    * - S1
      - A binary code bus captured mid-change (31 to 32) can jump the clock by 180 degrees.
      - serious
@@ -86,4 +86,54 @@ Before any design work, reviewers with no part in the plan worked concrete cases
      - The host has no clock for the 100 MHz word and register ports.
      - major
      - clk100 becomes an output of lucor_rx_logic, and word, status and register ports are synchronous to its rising edge.
-     - Logic and flow (*not built*).
+     - Logic bench case registers, with every host access on the clk100 port. The SDC waits for the flow (*not built*).
+   * - M1
+     - The mean code straddles the 63 to 0 wrap, and a delay table measured from clock I jumps by a period.
+     - serious
+     - Circular mean of the decoded codes. The model schedules each sampling edge from the previous one plus 1.25 ns plus the table difference wrapped into 0.625 ns either way.
+     - tests/test_cdr.py on a dither across 63 and 0. Logic bench case full_circle at 100 ppm.
+   * - M2
+     - The model's offset loop cannot show the detector ripple that fails the transistors.
+     - serious
+     - Detector attack, droop and the held node's steps measured under PRBS7 at the corner.
+     - model_ripple_agreement row of 0.3 mV, met at tt and ff_cold and missed at ss_hot (signoff/pending).
+   * - M3
+     - The model's correction has no range, so calibration always succeeds.
+     - serious
+     - Correction as a tanh with the signed range from la_dc, OTA output clipped at its swing, ``sat`` at 90 % of the range.
+     - Logic bench offset cases as multiples of the range in use.
+   * - M4
+     - The CPU budget is 3 to 4 times low.
+     - major
+     - Lane deck profiled, interpolator table from a coarse pass, CPU printed for every bench.
+     - The CPU table in the README from the CI run.
+   * - M5
+     - A fixed step of one code makes the stated jitter vanish.
+     - major
+     - Each slicer is read at its real instant by interpolating between steps.
+     - tests/test_model.py: 2 ps rms of jitter gives 2.1 ps of spread in sampled crossing times.
+   * - L1
+     - The correction wanders 7 to 17 mV under PRBS7 in the lane.
+     - serious
+     - Split into its parts on amp_settle's waveforms: pattern-dependent peaks at la_first's output dominate. Not fixed.
+     - amp_settle settle_ns and ripple_mv at every corner, missed (signoff/pending).
+   * - L2
+     - Every wake from an idle line swings the correction by 36 to 46 mV.
+     - serious
+     - Not fixed. A wait with ``run`` low until data has run 64 UI avoids it but costs wake time.
+     - start_offset rows in both lanes (signoff/pending).
+   * - L3
+     - The slicer's sampling instant was a typed-in table by corner.
+     - major
+     - Measured at the corner by a short slicer run.
+     - The lane and model benches measure and print it.
+   * - L4
+     - la_dc and loop_ac loaded la_first with an ideal-tail stand-in.
+     - major
+     - la_stage followed by la_stage, as in the lane.
+     - la_dc and loop_ac at every corner.
+   * - L5
+     - The lane's step cap, not the circuit, set most of its time points.
+     - major
+     - Profiled, step cap set from accuracy.
+     - The CPU table in the README from the CI run.

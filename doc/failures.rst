@@ -57,6 +57,9 @@ Loop five times too slow
 Residual of 12 mV at ss_hot
    Cause: the OTA input devices went into triode with the correction at 1.2 V and the detectors at 0.72 V. Fix: a wider OTA load lowers the correction level to about 0.95 V.
 
+Constant-gm bias latched at ss, 1.71 V and -40 C
+   Found by ``make crossed``: the start-up kick ran from g2 to g1, and g2 sits below g1 at that crossing, so the kick shorted the two gates and the core stayed at 0.46 uA. Fix: the kick runs from vdd into the unit diode. The core now gives 13.4 uA there, and the currents at the locked corners are unchanged to five digits.
+
 Limiting stages and slicers
 ---------------------------
 
@@ -127,13 +130,25 @@ Charge step when the loop holds
    Cause: the run switches inject charge into the compensator when ``run`` falls, 3.1 mV of correction. Fix: half-size dummy switches, which leave 2.4 mV of correction (1.25 mV input-referred).
 
 Detector pattern ripple in the loop band (open)
-   Cause: the detectors keep a pattern-dependent memory of 1 to 2 mV, and PRBS7's 12.6 MHz line sits inside the loop band. The balance is sensitive, since 6 % on the dummy size doubles the ripple. Not fixed: the ripple stays at 0.85 to 2 mV against the 0.5 mV budget, so settling to 1 mV fails at ss_hot.
+   Cause: on the block-level bench the detectors kept a pattern-dependent memory of 1 to 2 mV, with PRBS7's 12.6 MHz line inside the loop band. The amp_settle bench, which runs the whole front end from rx_term under PRBS7, shows a far larger term (next note). Not fixed.
+
+Correction wander under PRBS7 in the front end (open)
+   Cause: the peaks at la_first's output depend on the pattern. On the short channel at tt a run of ones rises from 253 to 315 mV (under-equalised), and on the long channel the first bit after a transition reaches 333 to 424 mV while later bits stay at 217 to 246 mV (the long setting over-equalises). Each detector follows the peaks of its own side, so pkp minus pkn moves 14.8, 18.1 and 5.8 mV (long) and 9.8, 7.5 and 11.3 mV (short, input-referred, 8-UI average) over a PRBS7 period at tt, ss_hot and ff_cold with the loop held. A loop fast enough to settle in 60 ns passes PRBS7's 12.6 MHz line, so the correction carries that wander: amp_settle reads 6.0 to 25.4 mV of ripple and never settles. Droop per transition (0.5 to 1.2 mV), kickback on the held correction (0.7 to 1.5 mV) and la_first's common mode (0.1 to 3.4 mV) are smaller parts. Ideal peak detectors run on the same waveforms give 14 to 27 mV at 0.3 to 1 mV/ns of droop and reach 0.8 mV only at 0.01 mV/ns, which needs microseconds to follow a falling peak. Three attempts, none kept: an OTA tail of 20 uA (10.3 mV of ripple, no settling), steering tails of 3 uA (the detectors no longer see the offset step), and a long-setting boost of 14.5 dB (6.5 mV of ripple, settling 208 ns, and ff_cold would fall under the 14 dB row). Not fixed: the sense node needs peaks that hardly depend on the pattern, or a detector whose pattern memory is far below 1 mV.
 
 First stage near full swing on the long channel (open)
-   Cause not yet isolated: the lane reads 84 % of full swing at tt and 98 % at ss_hot on the long channel, against the 70 % budget that keeps the loop gain, while the short channel stays at 52 to 60 %. The CTLE's long-setting output and la_first's gain at ss_hot were not measured in the lane separately. Not fixed yet.
+   Cause: the long setting over-equalises, so the first bit after a transition overshoots (previous note). The lane reads 84 % of full swing at tt and 98 % at ss_hot. At ss_hot the sense moves only 0.70 mV per input mV against 1.11 at tt. The short channel, which stays at 52 to 60 %, misses the ripple row too, so the swing is not the binding cause. Not fixed.
 
 Correction swing when data starts (open)
-   Cause: with zero differential at the operating point both detectors sit about 130 mV below their level under data, and PRBS7 from its all-ones seed starts with a run of identical bits, so one detector charges long before the other. On the block-level loop bench the correction swings by 36 to 46 mV and needs 37 to 43 ns to return within 1 mV at tt and ff_cold, and 181 ns at ss_hot. Not fixed yet.
+   Cause: with zero differential at the operating point both detectors sit about 130 mV below their level under data, and PRBS7 from its all-ones seed starts with a run of identical bits, so one detector charges long before the other. In a front-end run from an idle line with ``run`` high, the 8-UI average of ctlp minus ctln swings 66 mV at tt and 58 mV at ss_hot on the long channel. No circuit fix was found. With the hold repaired (next note), keeping ``run`` low until data has run 64 UI at la_first avoids the swing, but a wait of 40 ns after the first transition would push the 250 ns wake budget, and shorter waits were not measured. Not fixed.
+
+Correction moved while held
+   Cause: XSK parked the OTA output on ctln, so while ``run`` was low the OTA current flowed into the reference diode, and the held correction swung about 107 mV when data started. Fix: XSK parks the output on the OTA's own mirror diode. The held correction now stays within 1.4 mV through the start of data.
+
+Residual offset after the loop (open)
+   Cause: with the loop closed and zero input, the offset at la_first's output has a sigma of 9.7 mV over the twelve mismatch samples, against the 0.8 mV budget, and under PRBS7 it grows to 22 mV at the sense node in one sample. The correction at the operating point reaches 179 mV of ctlp minus ctln in one sample. From device area alone the detector followers and steering pairs (L of 0.15 and 0.5 um) are the likely cause rather than the OTA's 48 um2 inputs. The contributions have not been split by device. The pattern term alone is 2.8 mV at the pad on the long channel with no mismatch, against 1 mV budgeted. Not fixed.
+
+Interpolator not monotonic at ss, 1.71 V and -40 C (open)
+   Found by ``make crossed``: the smallest step is -0.34 degrees there, against 3.9 to 4.2 degrees at the other crossings. The crossing of the mixing nodes is monotonic, with steps of 4.7 to 6.2 degrees, but the delay from that crossing to ckd moves by 16 degrees with the code, so the limiter and inverter chain has a slope-dependent delay. Two attempts: mixing MIMs 15 % larger (-0.27 degrees, INL 9.08 degrees) and sign switches of 8 um instead of 16 um (-0.37 degrees, INL 9.18 degrees). Not fixed. More limiter gain ahead of the inverters is untried.
 
 Demultiplexer
 -------------
@@ -173,3 +188,42 @@ Stand-in slicer errors on every other bit
 
 Long channel outside the search window
    Cause: the lane's delay search allowed 3 ns, but the long channel delays by 13.5 ns. Fix: the search and the record length allow 4 ns on the short channel and 16 ns on the long one.
+
+Real-number model
+-----------------
+
+Settle harness slow to build
+   Cause: Verilator copied the parameter reader into every call that looked up a parameter, and the harness took 6 minutes to build. Fix: the reader is a class, and the model builds with ``-fno-inline``.
+
+Compensator R and C read low
+   Cause: the OTA's own output capacitance loads ctlp, so a plain fit read 3.5 kOhm and 0.61 pF. Fix: the characterisation runs with ``run`` low and solves the node capacitance from 10 and 100 MHz, which gives 3.98 kOhm and 1.265 pF, the values of the lone elements.
+
+Interpolator table too expensive
+   Cause: sweeping all 64 codes of both interpolators cost 630 CPU seconds a corner. Fix: a coarse pass over every eighth code with the others interpolated, a 5-period dwell and a 20 ps step. A 3-period dwell read 34 ps wrong, because the output edge needs about four periods to settle after an 8-code jump. Against a full sweep at tt the measured codes agree within 5 ps and the interpolated ones within 10 ps.
+
+Model ripple against the block run at ss_hot (open)
+   Cause: the detector's attack and the held node's steps at each transition are fitted from one PRBS7 run, and at ss_hot the fit leaves the model's ripple 0.52 to 0.58 mV above the transistors' against the 0.3 mV row. Three attempts: attack fitted to the charge from an idle line (0.52 mV), attack fitted on the last two PRBS7 periods with the rising step read 0.1 UI after the crossing (0.58 mV, kept, because it fits tt and ff_cold best), and a joint fit of attack and both steps by hand (0.37 mV, too slow for the bench's CPU budget). Not fixed.
+
+Compensator capacitor fault cannot be caught yet
+   Cause: offset_settle_model already misses without the fault, because the model's correction carries the same pattern wander as the transistors. The patch is built and listed, and the fault counts once the row is met.
+
+Logic
+-----
+
+Channel-mode write lost after reset
+   Cause: the testbench wrote the control register while the clk100 reset synchroniser still held the register block, so the long-channel cases ran with the short CTLE setting. Fix: the testbench waits three clk100 edges, writes, and reads the register back.
+
+Offset below the range flagged in cold training
+   Cause: the loop starts from zero after reset, and a settle wait of 4 cycles read ``sat`` before the loop had come off its limit. Fix: cold training waits 64 cycles.
+
+Time-out before the flag at four times the range
+   Cause: the watch for transitions ran during the settle wait. Fix: it starts after the wait, so ``sat`` is read first.
+
+Unknown outputs in the reset test
+   Cause: ``rstb`` started low with no edge, so the asynchronous reset never fired in Icarus and 43 bits read unknown. Fix: ``rstb`` starts unknown and falls at 1 ps, as at power-up. With one reset removed on purpose the test counts 16 unknown bits.
+
+Host writes racing clk100 under Verilator
+   Cause: the testbench host changed register inputs on the clk100 edge itself. Fix: the host acts 1 ps after each rising edge.
+
+Reset in mid-burst against the model's code check
+   Cause: the model's interpolator stopped the run on any Gray change of more than one bit, and an asynchronous reset clears the code in one jump, although the demux is held in reset by the same ``rstb``. Fix: the model's check holds only while ``rstb`` is high, and the testbench asserts reset at whatever code the CDR has reached.

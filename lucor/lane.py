@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lucor import measure, spice, waveform
+from lucor import aperture, measure, spice, waveform
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
@@ -21,13 +21,13 @@ PREAMBLE = 32
 COUNTED = 136
 TAIL = 24  # UI for the demux pipeline at the end of the record
 
+# Truncation error sets most lane steps below this cap. A 10 ps cap doubled the
+# time points and moved the data clock edges by 3 ps.
+MAX_STEP = 25e-12
+
 T_START = 2e-9  # transmitter leaves zero differential
 T_RESET = 3e-9  # demux divider released
 CHANNEL_DELAY_MAX = {"short": 4e-9, "long": 16e-9}  # line delay plus the front end
-
-# Sampling instant of the StrongARM slicer after its clock's 50 % rise, by corner,
-# from a ramp crossing zero at the slicer pins (10 fF load, 50 ps clock edges).
-SLICER_APERTURE = {"tt": 18.6e-12, "ss_hot": 24.2e-12, "ff_cold": 14.2e-12}
 
 FRONT = ["v(sp)", "v(sn)", "v(xfront.ctlp)", "v(xfront.ctln)"]
 LANE = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.xfront.l1p)", "v(xlane.xfront.l1n)",
@@ -72,10 +72,13 @@ Vdd vdd 0 {env['SIGNOFF_VDD']}
 """
 
 
-def transient(stop, out_file, vectors):
+# ngspice here defaults to its older sparse solver. KLU gave the same time points
+# with a tenth of the factor and solve time.
+def transient(stop, out_file, vectors, max_step=10e-12):
     listed = " ".join(vectors)
     return f"""
-.tran 10p {stop:.4g} 0 10p
+.option klu
+.tran 10p {stop:.4g} 0 {max_step:.3g}
 .control
 save {listed}
 run
@@ -112,7 +115,7 @@ Xs3 sp sn clk q3 qb3 vdd 0 slicer
 Xs4 sp sn clk q4 qb4 vdd 0 slicer
 Cw_sp sp 0 25f
 Cw_sn sn 0 25f
-""" + transient(stop, "front.txt", FRONT)
+""" + transient(stop, "front.txt", FRONT, MAX_STEP)
 
 
 def clock_deck(env):
@@ -130,7 +133,7 @@ Xs1 inp inn ckd q1 qb1 vdd 0 slicer
 Xs2 inp inn ckd_b q2 qb2 vdd 0 slicer
 Cw_ckd ckd 0 50f
 Cw_ckdb ckd_b 0 50f
-""" + transient(15e-9, "clock.txt", CLOCK)
+""" + transient(15e-9, "clock.txt", CLOCK, MAX_STEP)
 
 
 def lane_deck(env, channel, code, bits, stop):
@@ -157,7 +160,7 @@ Xclock ip in qp qn 0 clock_quad
 Xlane padp padn ip in qp qn code5 code4 code3 code2 code1 code0 long run rstb iref
 + {data_ports} {edge_ports} clk200 sat vdd 0 rx_lane
 {loads}
-""" + transient(stop, "lane.txt", LANE)
+""" + transient(stop, "lane.txt", LANE, MAX_STEP)
 
 
 def first_stage_deck(env, ctl_cm):
@@ -206,23 +209,21 @@ def slicer_eye(time, sp, sn, bits, channel):
     return measure.eye(time, diff, UI, t_ref, bits, t_from, t_to), t_ref, t_from, t_to
 
 
-def clock_phases(time, vectors, names, vdd, t_from, t_to, corner):
+def clock_phases(time, vectors, names, vdd, t_from, t_to, instant):
     rises = []
     for name in names:
         rises += [edge for edge in waveform.crossings(time, vectors[name], vdd / 2, rising=True)
                   if t_from <= edge <= t_to]
     if not rises:
         raise LaneError("no data clock edge in the window")
-    if corner not in SLICER_APERTURE:
-        raise LaneError(f"no slicer sampling instant for corner {corner}")
-    return np.array(rises) + SLICER_APERTURE[corner]
+    return np.array(rises) + instant
 
 
 def unwrap_about(phases, centre):
     return (phases - centre + 0.5) % 1.0 - 0.5 + centre
 
 
-def choose_code(env, channel, sent):
+def choose_code(env, channel, sent, instant):
     """The code that puts the data clock on the eye centre, from the transistors."""
     vdd = float(env["SIGNOFF_VDD"])
     stop = T_START + CHANNEL_DELAY_MAX[channel] + len(sent) * UI
@@ -233,7 +234,7 @@ def choose_code(env, channel, sent):
     ctl_cm = float(front["v(xfront.ctlp)"][0] + front["v(xfront.ctln)"][0]) / 2
 
     time, clock = simulate(env, clock_deck(env), "clock", CLOCK)
-    instants = clock_phases(time, clock, CLOCK, vdd, 5e-9, 15e-9, env["SIGNOFF_CORNER"])
+    instants = clock_phases(time, clock, CLOCK, vdd, 5e-9, 15e-9, instant)
     centre = (t_ref / UI + eye["centre_ui"]) % 1.0
     phase0 = float(np.mean(unwrap_about((instants / UI) % 1.0, centre)))
     return code_for(centre, phase0), ctl_cm
@@ -253,13 +254,13 @@ def lane(channel, counted=COUNTED):
     # CODE FROM THE TRANSISTORS
     # Until the logic trains on the model, the code puts the data clock of code 0,
     # measured on the interpolator, on the eye centre measured at the slicer inputs.
-    code, ctl_cm = choose_code(env, channel, sent)
+    instant = aperture.sampling_instant(env)
+    code, ctl_cm = choose_code(env, channel, sent, instant)
 
     # LANE AT THAT CODE
     time, vectors = simulate(env, lane_deck(env, channel, code, sent, stop), "lane", LANE)
     eye, t_ref, t_from, t_to = slicer_eye(time, vectors["v(xlane.sp)"], vectors["v(xlane.sn)"], sent, channel)
-    instants = clock_phases(time, vectors, ["v(xlane.ckd)", "v(xlane.ckd_b)"], vdd, t_from, t_to,
-                            env["SIGNOFF_CORNER"])
+    instants = clock_phases(time, vectors, ["v(xlane.ckd)", "v(xlane.ckd_b)"], vdd, t_from, t_to, instant)
     sample = unwrap_about(((instants - t_ref) / UI) % 1.0, eye["centre_ui"])
     left = min(measure.margins(eye, value)["margin_left_ui"] for value in sample)
     right = min(measure.margins(eye, value)["margin_right_ui"] for value in sample)
@@ -300,6 +301,7 @@ def lane(channel, counted=COUNTED):
         "start_offset_mv": abs(start_offset),
         "first_stage_swing_pct": swing,
         "energy_pj_per_bit": energy,
+        "sampling_instant_ps": instant * 1e12,
         "code": code,
         "alignment_shift": shift,
         "cpu_seconds": sum(item.ru_utime + item.ru_stime for item in usage),
@@ -321,7 +323,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         lane(args.channel, args.counted)
-    except (LaneError, ValueError) as problem:
+    except (spice.SpiceError, ValueError) as problem:
         print(f"lane failed: {problem}", file=sys.stderr)
         return 1
     return 0

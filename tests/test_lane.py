@@ -26,15 +26,29 @@ def test_unwrap_keeps_phases_beside_the_centre():
     assert np.allclose(lane.unwrap_about(phases, 1.0), [0.98, 1.02, 1.05])
 
 
-def test_clock_phases_add_the_corner_sampling_instant():
+def test_clock_phases_add_the_sampling_instant():
     time = np.linspace(0, 5e-9, 5001)
     clock = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 800e6 * (time - 0.1e-9)))
-    found = lane.clock_phases(time, {"v(ckd)": clock}, ["v(ckd)"], 1.8, 0, 5e-9, "ss_hot")
+    found = lane.clock_phases(time, {"v(ckd)": clock}, ["v(ckd)"], 1.8, 0, 5e-9, 24.2e-12)
     assert np.allclose(found[:2], [0.1e-9 + 24.2e-12, 1.35e-9 + 24.2e-12], atol=2e-12)
+    found = lane.clock_phases(time, {"v(ckd)": clock}, ["v(ckd)"], 1.8, 0, 5e-9, 0.0)
+    assert np.allclose(found[:2], [0.1e-9, 1.35e-9], atol=2e-12)
     with pytest.raises(lane.LaneError):
-        lane.clock_phases(time, {"v(ckd)": clock}, ["v(ckd)"], 1.8, 0, 5e-9, "nokit_corner")
-    with pytest.raises(lane.LaneError):
-        lane.clock_phases(time, {"v(ckd)": np.zeros_like(time)}, ["v(ckd)"], 1.8, 0, 5e-9, "tt")
+        lane.clock_phases(time, {"v(ckd)": np.zeros_like(time)}, ["v(ckd)"], 1.8, 0, 5e-9, 24.2e-12)
+
+
+def test_failed_aperture_run_stops_the_lane(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+        monkeypatch.setenv(name, str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+    def fail(env):
+        raise lane.aperture.ApertureError("slicer unresolved")
+    monkeypatch.setattr(lane.aperture, "sampling_instant", fail)
+    assert lane.main(["short"]) == 1
 
 
 def test_missing_environment_fails(monkeypatch):
@@ -63,6 +77,11 @@ def test_lane_deck_carries_the_gray_code_and_channel(tmp_path):
     assert "Vcode0 code0_src 0 0.0" in deck
     assert "channel_long" in deck and "Vlong long_src 0 1.8" in deck
     assert ".include h.spice" in deck and ".include n.spice" in deck
+    assert ".option klu" in deck and ".tran 10p 1e-08 0 2.5e-11" in deck
+
+
+def test_other_transients_keep_the_10ps_cap():
+    assert ".tran 10p 2e-08 0 1e-11" in lane.transient(20e-9, "out.txt", ["v(a)"])
 
 
 def test_echoed_value_must_be_there():

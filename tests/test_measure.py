@@ -401,6 +401,16 @@ def test_ripple_pp_of_a_sinusoid():
     v = 0.01 + 0.005 * np.sin(2 * np.pi * t / PRBS7_PERIOD)
     x = np.pi * 8 / 127
     assert ripple_pp(t, v, PRBS7_PERIOD, MV_PER_V) == pytest.approx(np.sin(x) / x, abs=1e-3)
+    assert ripple_pp(t, v, PRBS7_PERIOD, -MV_PER_V) == pytest.approx(np.sin(x) / x, abs=1e-3)
+
+
+def test_ripple_pp_refuses_a_window_before_a_whole_average():
+    t = np.arange(0, 80e-9, 5e-12)
+    v = 0.01 + 0.005 * np.sin(2 * np.pi * t / PRBS7_PERIOD)
+    with pytest.raises(ValueError):
+        ripple_pp(t, v, PRBS7_PERIOD, MV_PER_V)
+    with pytest.raises(ValueError):
+        ripple_pp(t, np.where(t > 70e-9, np.nan, v), 40e-9, MV_PER_V)
 
 
 # SWING AND ENERGY

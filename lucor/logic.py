@@ -1,0 +1,181 @@
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from lucor import cdr
+
+ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "tb" / "Vlucor_tb"
+PARAMS = ROOT / "model" / "default.params"
+SEED = 1
+
+CASES = [
+    "cold_short", "cold_long",
+    "wake_short_pos", "wake_short_neg", "wake_long_pos", "wake_long_neg",
+    "offset_below", "offset_above", "offset_twice", "offset_four",
+    "no_transitions", "no_lock", "reset_mid_burst", "wake_toggle", "full_circle",
+    "registers", "run_wake", "lane_code_short", "lane_code_long",
+]
+RANGE_CASES = {"offset_below", "offset_above", "offset_twice", "offset_four", "no_transitions"}
+
+RESET_SOURCES = ["rtl/lucor_pkg.sv"]
+RESET_BENCH = "tb/reset_tb.sv"
+
+VERDICT = re.compile(r"^case (\S+): (pass|fail)(?: \((.*)\))?\s*$", re.M)
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.M)
+
+
+class LogicError(Exception):
+    pass
+
+
+def read_params(path):
+    """Entries NAME COUNT V0 .. V(COUNT-1) of a model parameter file, '#' starting a comment."""
+    path = Path(path)
+    if not path.is_file():
+        raise LogicError(f"no parameter file {path}")
+    tokens = []
+    for line in path.read_text().splitlines():
+        tokens += line.split("#", 1)[0].split()
+    params, position = {}, 0
+    while position < len(tokens):
+        name = tokens[position]
+        if name in params:
+            raise LogicError(f"{path}: {name} given twice")
+        try:
+            count = int(tokens[position + 1])
+            values = [float(token) for token in tokens[position + 2:position + 2 + count]]
+        except (IndexError, ValueError) as problem:
+            raise LogicError(f"{path}: entry {name} is not NAME COUNT VALUES") from problem
+        if count < 1 or len(values) != count:
+            raise LogicError(f"{path}: entry {name} has {len(values)} of {count} values")
+        params[name] = values
+        position += 2 + count
+    return params
+
+
+def correction_range(params):
+    """Magnitude of the correction range in volts; the sign is the loop's polarity."""
+    values = params.get("correction_range")
+    if values is None or len(values) != 1:
+        raise LogicError("the parameters give no single correction_range")
+    if not 0.0 < abs(values[0]) < 1.0:
+        raise LogicError(f"correction_range {values[0]} V is not usable")
+    return abs(values[0])
+
+
+def parse_case(name, text):
+    """(failed checks, figures) of one case's output; anything missing or garbled raises."""
+    verdicts = VERDICT.findall(text)
+    if len(verdicts) != 1:
+        raise LogicError(f"{name}: {len(verdicts)} verdict lines")
+    case, verdict, _ = verdicts[0]
+    if case != name:
+        raise LogicError(f"{name}: verdict is for case {case}")
+    figures = {}
+    for figure, value in FIGURE.findall(text):
+        try:
+            figures[figure] = float(value)
+        except ValueError as problem:
+            raise LogicError(f"{name}: figure {figure} = {value} is not a number") from problem
+    if "failed_checks" not in figures or figures["failed_checks"] != int(figures["failed_checks"]):
+        raise LogicError(f"{name}: no count of failed checks")
+    failed = int(figures.pop("failed_checks"))
+    if (verdict == "pass") != (failed == 0):
+        raise LogicError(f"{name}: verdict {verdict} with {failed} failed checks")
+    if name.startswith("lane_code"):
+        figures["mean_code"] = cdr.circular_mean(cdr.parse_codes(text))
+    return failed, figures
+
+
+def run_case(binary, name, folder, params_file, seed, range_v):
+    command = [str(binary), f"+case={name}", f"+params={params_file}", f"+seed={seed}"]
+    if name in RANGE_CASES:
+        command.append(f"+range={range_v:.6g}")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise LogicError(f"{name}: simulation exited with {result.returncode}: {text.strip().splitlines()[-1:]}")
+    return parse_case(name, text)
+
+
+def reset_test(folder):
+    """Unknown output bits of the Icarus reset test."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise LogicError(f"missing tool: {tool}")
+    sources = RESET_SOURCES + sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv")
+                                     if path.name != "lucor_pkg.sv")
+    program = Path(folder) / "reset_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources + [RESET_BENCH],
+                              cwd=ROOT, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise LogicError(f"reset test does not compile: {compiled.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(program)], cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / "reset_tb.log").write_text(result.stdout + result.stderr)
+    found = re.findall(r"^unknown_outputs = (\d+)\s*$", result.stdout, re.M)
+    if result.returncode != 0 or len(found) != 1:
+        raise LogicError("reset test printed no count of unknown outputs")
+    return int(found[0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="self-checking logic bench around the lane model")
+    parser.add_argument("--params", default=str(PARAMS))
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--binary", default=str(BINARY))
+    parser.add_argument("--case", action="append", choices=CASES, help="run only these cases")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    broken = []
+    try:
+        range_v = correction_range(read_params(args.params))
+        if not Path(args.binary).is_file():
+            raise LogicError(f"no bench binary {args.binary} (make logic-bin)")
+    except LogicError as problem:
+        print(problem, file=sys.stderr)
+        return 1
+
+    failures, cases = 0, 0
+    for name in args.case or CASES:
+        try:
+            failed, figures = run_case(args.binary, name, folder, args.params, args.seed, range_v)
+        except LogicError as problem:
+            print(problem, file=sys.stderr)
+            broken.append(name)
+            continue
+        cases += 1
+        failures += failed
+        print(f"case {name}: {'pass' if failed == 0 else 'fail'}")
+        for figure, value in figures.items():
+            print(f"{name}_{figure} = {value:.6g}")
+
+    try:
+        unknown = reset_test(folder)
+    except LogicError as problem:
+        print(problem, file=sys.stderr)
+        broken.append("reset_test")
+        unknown = None
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"failures = {failures + len(broken)}")
+    print(f"cases = {cases}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
+    print(f"cpu_seconds = {sum(item.ru_utime + item.ru_stime for item in usage):.6g}")
+    if broken:
+        print("no verdict from: " + ", ".join(broken), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

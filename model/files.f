@@ -1,0 +1,16 @@
+model/lint.vlt
+model/lucor_model_pkg.sv
+model/step_clock.sv
+model/bench_tx.sv
+model/channel_fir.sv
+model/channel_short.sv
+model/channel_long.sv
+model/ctle_stage.sv
+model/la_first.sv
+model/offset_comp.sv
+model/la_stage.sv
+model/slicer.sv
+model/phase_interp.sv
+model/demux.sv
+model/lucor_front.sv
+model/lucor_link_model.sv

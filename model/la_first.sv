@@ -1,0 +1,74 @@
+// First limiting stage with its correction pair and the two peak detectors.
+module la_first #(
+  parameter real DETECTOR_SCALE = 1.0  // detector attack time constant multiplier
+) (
+  input logic tick,
+  input real in,
+  input real offset_v,  // extra input-referred offset
+  input real ctl,  // ctlp - ctln
+  output real out,
+  output real correction,  // input-referred
+  output real pkp,
+  output real pkn
+);
+  import lucor_model_pkg::*;
+
+  real gain, half_swing, offset, range, magnitude, slope;
+  real attack, rise_p, fall_p, rise_n, fall_n;
+  real held_p = 0.0, held_n = 0.0;
+  real last = 0.0;
+
+  initial begin
+    gain = param("la_first_gain");
+    half_swing = param("la_first_full_swing") / 2.0;
+    offset = param("la_first_offset");
+    range = param("correction_range");
+    slope = param("correction_slope");
+    magnitude = range < 0.0 ? -range : range;
+    attack = 1.0 - $exp(-STEP / (param("detector_attack_tau") * PS * DETECTOR_SCALE));
+    rise_p = param("detector_p_rise_step");
+    fall_p = param("detector_p_fall_step");
+    rise_n = param("detector_n_rise_step");
+    fall_n = param("detector_n_fall_step");
+    assert (gain > 0.5 && gain < 5.0) else $fatal(1, "la_first: gain %g", gain);
+    assert (half_swing > 0.1 && half_swing < 1.0) else $fatal(1, "la_first: full swing %g", 2.0 * half_swing);
+    assert (range != 0.0 && range > -0.5 && range < 0.5) else $fatal(1, "la_first: correction range %g", range);
+    assert (slope != 0.0 && slope > -2.0 && slope < 2.0) else $fatal(1, "la_first: correction slope %g", slope);
+    assert (attack > 0.0 && attack < 1.0) else $fatal(1, "la_first: detector attack %g per step", attack);
+  end
+
+  // CORRECTION PAIR
+  // The slope carries the pair's polarity, so an inverted pair turns the loop's feedback positive.
+  always_comb correction = -magnitude * tanh(slope * ctl / magnitude);
+
+  // AMPLIFIER AND DETECTORS
+  always @(posedge tick) begin
+    real y, up_p, up_n;
+    assert (in == in && in < 2.0 && in > -2.0) else $fatal(1, "la_first: input %g", in);
+    assert (offset_v == offset_v && offset_v < 1.0 && offset_v > -1.0) else $fatal(1, "la_first: offset_v %g", offset_v);
+    y = half_swing * tanh(gain * (in + offset + offset_v + correction) / half_swing);
+
+    // Each held node tracks its own output upwards and moves only by its step at a transition.
+    up_p = held_p;
+    up_n = held_n;
+    if (y > 0.0 && last <= 0.0) begin
+      up_p += rise_p;
+      up_n += fall_n;
+    end else if (y < 0.0 && last >= 0.0) begin
+      up_p += fall_p;
+      up_n += rise_n;
+    end
+    if (y / 2.0 > up_p) up_p += attack * (y / 2.0 - up_p);
+    if (-y / 2.0 > up_n) up_n += attack * (-y / 2.0 - up_n);
+    assert (up_p < half_swing + 0.1 && up_p > -half_swing - 0.5 && up_n < half_swing + 0.1 && up_n > -half_swing - 0.5)
+      else $fatal(1, "la_first: held nodes %g %g out of range", up_p, up_n);
+
+    held_p <= up_p;
+    held_n <= up_n;
+    last <= y;
+    out <= y;
+  end
+
+  assign pkp = held_p;
+  assign pkn = held_n;
+endmodule

@@ -1,0 +1,57 @@
+// Register map, sequencer states and sizes shared by the receive logic.
+package lucor_pkg;
+
+  // REGISTER ADDRESSES
+  localparam logic [5:0] AddrCtrl    = 6'h00;
+  localparam logic [5:0] AddrCdrGain = 6'h01;
+  localparam logic [5:0] AddrSettle  = 6'h02;
+  localparam logic [5:0] AddrStatus  = 6'h03;
+  localparam logic [5:0] AddrCause   = 6'h04;
+  localparam logic [5:0] AddrCode    = 6'h05;
+  localparam logic [5:0] AddrFreq    = 6'h06;
+  localparam logic [5:0] AddrErrors  = 6'h07;
+
+  // RESET VALUES
+  localparam logic        EnableReset   = 1'b1;
+  localparam logic        LongReset     = 1'b0;
+  localparam logic [3:0]  KpShiftReset  = 4'd14;  // 0.25 code an update
+  localparam logic [3:0]  KiShiftReset  = 4'd6;   // 1/1024 code an update per update
+  localparam logic [7:0]  SettleReset   = 8'd4;   // clk100 cycles after the wake synchroniser
+
+  // PHASE ACCUMULATOR
+  localparam int unsigned FracBits = 16;          // below one interpolator code
+  localparam int unsigned PhaseBits = 6 + FracBits;
+  localparam int unsigned FreqBits = 16;
+
+  // WAITS AND TIME-OUTS IN CLK100 CYCLES
+  localparam int unsigned ColdSettleCycles   = 64;  // the loop starts from zero, not from its held state
+  localparam int unsigned NoTransitionCycles = 64;
+  localparam int unsigned AcquireMinCycles   = 512;
+  localparam int unsigned LockTimeoutCycles  = 1536;
+  localparam int unsigned SeedTimeoutCycles  = 64;
+
+  // LOCK DETECTOR
+  localparam int unsigned LockWindowBits = 6;     // 64 updates a window
+  localparam int unsigned LockBalanceMax = 8;     // largest vote sum of a balanced window
+  localparam int unsigned LockVotesMin   = 16;    // fewest updates with a vote in a balanced window
+
+  // CHECKER
+  localparam int unsigned ColdGoodWords = 8;
+  localparam int unsigned WakeGoodWords = 1;
+
+  // CAUSE BITS
+  localparam int unsigned CauseSat          = 0;
+  localparam int unsigned CauseNoTransition = 1;
+  localparam int unsigned CauseNoLock       = 2;
+  localparam int unsigned CauseNoSeed       = 3;
+
+  typedef enum logic [2:0] {
+    IDLE    = 3'd0,
+    SETTLE  = 3'd1,
+    ACQUIRE = 3'd2,
+    SEED    = 3'd3,
+    TRACK   = 3'd4,
+    HALT    = 3'd5
+  } seq_state_e;
+
+endpackage

@@ -1,0 +1,182 @@
+// Receive logic of the LUCOR lane: 2:1 stage, CDR, PRBS7 checker, sequencer and registers.
+module lucor_rx_logic
+  import lucor_pkg::*;
+(
+  input  logic        clk200,
+  input  logic        rstb,
+  input  logic [7:0]  data,
+  input  logic [7:0]  \edge ,         // keyword, so the port name is escaped
+  input  logic        wake,           // asynchronous, low is idle
+  input  logic        sat,
+  output logic        clk100,
+
+  input  logic [5:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_write,
+  output logic [15:0] reg_rdata,
+
+  output logic [5:0]  code,           // Gray
+  output logic        long,
+  output logic        run,
+
+  output logic [15:0] word,
+  output logic        word_valid,
+  output logic        locked,
+  output logic        trained,
+  output logic        fail
+);
+
+  // RESETS AND CLOCKS
+  logic        rst200_n, rst100_n;
+  logic [15:0] pair_data, pair_edge;
+
+  lucor_reset_sync u_reset200 (
+    .clk_i  (clk200),
+    .rst_ni (rstb),
+    .rst_no (rst200_n)
+  );
+
+  lucor_deser u_deser (
+    .clk200_i (clk200),
+    .rst_ni   (rst200_n),
+    .data_i   (data),
+    .edge_i   (\edge ),
+    .clk100_o (clk100),
+    .data_o   (pair_data),
+    .edge_o   (pair_edge)
+  );
+
+  lucor_reset_sync u_reset100 (
+    .clk_i  (clk100),
+    .rst_ni (rstb),
+    .rst_no (rst100_n)
+  );
+
+  // HOST INPUTS
+  logic wake_sync, sat_sync;
+
+  lucor_sync u_wake_sync (
+    .clk_i  (clk100),
+    .rst_ni (rst100_n),
+    .d_i    (wake),
+    .q_o    (wake_sync)
+  );
+
+  lucor_sync u_sat_sync (
+    .clk_i  (clk100),
+    .rst_ni (rst100_n),
+    .d_i    (sat),
+    .q_o    (sat_sync)
+  );
+
+  // REGISTERS
+  logic                enable;
+  logic [3:0]          kp_shift, ki_shift;
+  logic [7:0]          settle;
+  seq_state_e          state;
+  logic [3:0]          cause;
+  logic [5:0]          code_binary;
+  logic [FreqBits-1:0] freq;
+  logic [15:0]         errors;
+
+  lucor_regs u_regs (
+    .clk_i       (clk100),
+    .rst_ni      (rst100_n),
+    .reg_addr_i  (reg_addr),
+    .reg_wdata_i (reg_wdata),
+    .reg_write_i (reg_write),
+    .reg_rdata_o (reg_rdata),
+    .enable_o    (enable),
+    .long_o      (long),
+    .kp_shift_o  (kp_shift),
+    .ki_shift_o  (ki_shift),
+    .settle_o    (settle),
+    .trained_i   (trained),
+    .locked_i    (locked),
+    .fail_i      (fail),
+    .state_i     (state),
+    .cause_i     (cause),
+    .code_i      (code_binary),
+    .freq_i      (freq),
+    .errors_i    (errors)
+  );
+
+  // The offset loop starts with wake itself, ahead of the synchroniser, and this AND is
+  // constrained as an asynchronous path.
+  assign run = wake & enable;
+
+  // CDR
+  logic track, clear_freq, transition, window_done, balanced;
+
+  lucor_cdr u_cdr (
+    .clk_i         (clk100),
+    .rst_ni        (rst100_n),
+    .data_i        (pair_data),
+    .edge_i        (pair_edge),
+    .track_i       (track),
+    .clear_freq_i  (clear_freq),
+    .kp_shift_i    (kp_shift),
+    .ki_shift_i    (ki_shift),
+    .code_o        (code_binary),
+    .code_gray_o   (code),
+    .freq_o        (freq),
+    .transition_o  (transition),
+    .window_done_o (window_done),
+    .balanced_o    (balanced)
+  );
+
+  // CHECKER
+  logic        seed, check, checked, word_error, valid;
+  logic [15:0] word_q;
+  logic        word_valid_q;
+
+  lucor_prbs_check u_check (
+    .clk_i     (clk100),
+    .rst_ni    (rst100_n),
+    .word_i    (pair_data),
+    .seed_i    (seed),
+    .check_i   (check),
+    .checked_o (checked),
+    .error_o   (word_error),
+    .errors_o  (errors)
+  );
+
+  // SEQUENCER
+  lucor_sequencer u_sequencer (
+    .clk_i         (clk100),
+    .rst_ni        (rst100_n),
+    .wake_i        (wake_sync),
+    .sat_i         (sat_sync),
+    .settle_i      (settle),
+    .transition_i  (transition),
+    .window_done_i (window_done),
+    .balanced_i    (balanced),
+    .checked_i     (checked),
+    .error_i       (word_error),
+    .state_o       (state),
+    .track_o       (track),
+    .clear_freq_o  (clear_freq),
+    .seed_o        (seed),
+    .check_o       (check),
+    .word_valid_o  (valid),
+    .trained_o     (trained),
+    .locked_o      (locked),
+    .fail_o        (fail),
+    .cause_o       (cause)
+  );
+
+  // WORD OUTPUT
+  always_ff @(posedge clk100 or negedge rst100_n) begin
+    if (!rst100_n) begin
+      word_q       <= '0;
+      word_valid_q <= 1'b0;
+    end else begin
+      word_q       <= pair_data;
+      word_valid_q <= valid;
+    end
+  end
+
+  assign word       = word_q;
+  assign word_valid = word_valid_q;
+
+endmodule

@@ -1,0 +1,157 @@
+// Wake and training sequencer with a time-out on every wait.
+module lucor_sequencer
+  import lucor_pkg::*;
+(
+  input  logic       clk_i,
+  input  logic       rst_ni,
+  input  logic       wake_i,          // synchronised
+  input  logic       sat_i,           // synchronised
+  input  logic [7:0] settle_i,
+  input  logic       transition_i,
+  input  logic       window_done_i,
+  input  logic       balanced_i,
+  input  logic       checked_i,
+  input  logic       error_i,
+
+  output seq_state_e state_o,
+  output logic       track_o,
+  output logic       clear_freq_o,
+  output logic       seed_o,
+  output logic       check_o,
+  output logic       word_valid_o,
+  output logic       trained_o,
+  output logic       locked_o,
+  output logic       fail_o,
+  output logic [3:0] cause_o
+);
+
+  seq_state_e  state_q, state_d;
+  logic [15:0] count_q, count_d;
+  logic [7:0]  quiet_q, quiet_d;
+  logic [3:0]  good_q, good_d;
+  logic [3:0]  cause_q, cause_d;
+  logic        trained_q, trained_d;
+  logic        locked_q, locked_d;
+  logic        first_q;
+  logic        watching, quiet_timeout;
+
+  // The transition watch starts after the settle wait, which has its own end, so sat is always read
+  assign watching      = (state_q == ACQUIRE) || (state_q == SEED);
+  assign quiet_timeout = watching && (quiet_q >= 8'(NoTransitionCycles - 1)) && !transition_i;
+
+  always_comb begin
+    state_d      = state_q;
+    count_d      = (count_q == '1) ? count_q : count_q + 1'b1;
+    quiet_d      = (watching && !transition_i) ? quiet_q + 1'b1 : '0;
+    good_d       = good_q;
+    cause_d      = cause_q;
+    trained_d    = trained_q;
+    locked_d     = locked_q;
+    clear_freq_o = 1'b0;
+    seed_o       = 1'b0;
+
+    if (!wake_i && state_q != IDLE) begin
+      // Idle line: the offset loop holds through run and the CDR turns at its frequency word
+      state_d  = IDLE;
+      locked_d = 1'b0;
+    end else if (quiet_timeout) begin
+      cause_d[CauseNoTransition] = 1'b1;
+      state_d = HALT;
+    end else begin
+      unique case (state_q)
+        IDLE: begin
+          if (wake_i) begin
+            state_d = SETTLE;
+            cause_d = '0;
+          end
+        end
+
+        // Offset loop settle wait, then sat flags a correction beyond its range
+        SETTLE: begin
+          if (count_q >= (trained_q ? 16'(settle_i) : 16'(ColdSettleCycles))) begin
+            if (sat_i) begin
+              cause_d[CauseSat] = 1'b1;
+            end
+            if (trained_q) begin
+              state_d = SEED;
+            end else begin
+              state_d      = ACQUIRE;
+              clear_freq_o = 1'b1;
+            end
+          end
+        end
+
+        // Frequency acquisition from zero, ended by a balanced vote window
+        ACQUIRE: begin
+          if (count_q >= 16'(AcquireMinCycles) && window_done_i && balanced_i) begin
+            state_d = SEED;
+          end else if (count_q >= 16'(LockTimeoutCycles)) begin
+            cause_d[CauseNoLock] = 1'b1;
+            state_d = HALT;
+          end
+        end
+
+        // Checker seeding, again after every word with an error
+        SEED: begin
+          seed_o = first_q || (checked_i && error_i);
+          if (seed_o) begin
+            good_d = '0;
+          end else if (checked_i) begin
+            good_d = good_q + 1'b1;
+          end
+          if (good_d >= (trained_q ? 4'(WakeGoodWords) : 4'(ColdGoodWords))) begin
+            state_d   = TRACK;
+            trained_d = 1'b1;
+            locked_d  = 1'b1;
+          end else if (count_q >= 16'(SeedTimeoutCycles)) begin
+            cause_d[CauseNoSeed] = 1'b1;
+            state_d = HALT;
+          end
+        end
+
+        TRACK: ;
+
+        HALT: ;
+
+        default: state_d = IDLE;
+      endcase
+    end
+
+    if (state_d != state_q) begin
+      count_d = '0;
+      good_d  = '0;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q   <= IDLE;
+      count_q   <= '0;
+      quiet_q   <= '0;
+      good_q    <= '0;
+      cause_q   <= '0;
+      trained_q <= 1'b0;
+      locked_q  <= 1'b0;
+      first_q   <= 1'b0;
+    end else begin
+      state_q   <= state_d;
+      count_q   <= count_d;
+      quiet_q   <= quiet_d;
+      good_q    <= good_d;
+      cause_q   <= cause_d;
+      trained_q <= trained_d;
+      locked_q  <= locked_d;
+      first_q   <= (state_d == SEED) && (state_q != SEED);
+    end
+  end
+
+  assign state_o      = state_q;
+  assign track_o      = (state_q == SETTLE) || (state_q == ACQUIRE) || (state_q == SEED) || (state_q == TRACK);
+  assign check_o      = ((state_q == SEED) && !seed_o) || (state_q == TRACK);
+  assign word_valid_o = (state_q == ACQUIRE) || (state_q == SEED) || (state_q == TRACK);
+  assign trained_o    = trained_q;
+  assign locked_o     = locked_q;
+  assign fail_o       = cause_q != '0;
+  assign cause_o      = cause_q;
+
+endmodule

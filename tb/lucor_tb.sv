@@ -1,0 +1,505 @@
+// Self-checking bench of lucor_rx_logic closed around lucor_link_model, one case a run.
+`timescale 1ps/1fs
+module lucor_tb;
+
+  localparam longint TrainLimitPs = 25_000_000; // cold training must end within this
+  localparam longint SeqEndLimitPs = 30_000_000; // a case with a flag or a time-out must end within this
+  localparam longint BurstPs = 2_500_000;
+  localparam longint IdlePs = 1_000_000;
+  localparam real WakeLimitNs = 250.0;
+
+  // REGISTER ADDRESSES AND FIELDS
+  localparam logic [5:0] AddrCtrl = 6'h00, AddrCdrGain = 6'h01, AddrSettle = 6'h02, AddrStatus = 6'h03;
+  localparam logic [5:0] AddrCause = 6'h04, AddrCode = 6'h05, AddrFreq = 6'h06, AddrErrors = 6'h07;
+  localparam logic [3:0] CauseSat = 4'b0001, CauseTimeouts = 4'b1110, CauseNoTransition = 4'b0010;
+  localparam logic [3:0] CauseNoLock = 4'b0100;
+  localparam logic [2:0] StateTrack = 3'd4, StateHalt = 3'd5;
+
+  // LINK AND LOGIC
+  logic        rstb = 1'b0;
+  logic        wake = 1'b0;
+  logic        channel_long = 1'b0;
+  logic        tx_active = 1'b1;
+  real         tx_ppm = 0.0;
+  real         offset_v = 0.0;
+  logic [7:0]  data, edge_bits;
+  logic        clk200, clk100, sat;
+  logic [5:0]  code;
+  logic        long, run;
+  logic [5:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_write = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [15:0] word;
+  logic        word_valid, locked, trained, fail;
+
+  lucor_link_model u_model (
+    .rstb, .code, .long, .run, .channel_long, .tx_active, .tx_ppm, .offset_v,
+    .data, .\edge (edge_bits), .clk200, .sat
+  );
+
+  lucor_rx_logic u_logic (
+    .clk200, .rstb, .data, .\edge (edge_bits), .wake, .sat, .clk100,
+    .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
+    .code, .long, .run, .word, .word_valid, .locked, .trained, .fail
+  );
+
+  // VERDICT
+  string case_name;
+  string reason = "";
+  int    failed_checks = 0;
+
+  function automatic void check(bit condition, string what);
+    if (!condition) begin
+      failed_checks++;
+      if (reason.len() == 0) reason = what;
+      $display("check failed: %s", what);
+    end
+  endfunction
+
+  task automatic finish_case();
+    if (failed_checks == 0) begin
+      $display("case %s: pass", case_name);
+    end else begin
+      $display("case %s: fail (%s)", case_name, reason);
+    end
+    $display("failed_checks = %0d", failed_checks);
+    $finish;
+  endtask
+
+  // HOST ON CLK100
+  // The host acts 1 ps after each clk100 rising edge, as a flop on that clock would.
+  task automatic tick();
+    @(posedge clk100);
+    #1;
+  endtask
+
+  task automatic write_reg(logic [5:0] address, logic [15:0] value);
+    tick();
+    reg_addr  = address;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    tick();
+    reg_write = 1'b0;
+  endtask
+
+  // reg_rdata is registered, so it shows the addressed register after the next edge.
+  task automatic read_reg(logic [5:0] address, output logic [15:0] value);
+    tick();
+    reg_addr = address;
+    tick();
+    value = reg_rdata;
+  endtask
+
+  task automatic wait_cycles(int count);
+    repeat (count) tick();
+  endtask
+
+  // WORD STREAM CHECK
+  // Every bit with seven predecessors in an unbroken run of valid words must follow PRBS7.
+  logic [6:0] history;
+  int         history_bits = 0;
+  longint     run_start = -1;           // first word of the current error-free run
+  longint     word_errors = 0;          // bit errors since counting was armed
+  bit         count_errors = 1'b0;
+
+  always @(posedge clk100) begin
+    #1;
+    if (!word_valid || !rstb) begin
+      history_bits = 0;
+      run_start = -1;
+    end else begin
+      bit bad;
+      bad = 1'b0;
+      for (int i = 0; i < 16; i++) begin
+        if (history_bits >= 7 && word[i] != (history[0] ^ history[1])) begin
+          bad = 1'b1;
+          if (count_errors) word_errors++;
+        end
+        history = {word[i], history[6:1]};
+        if (history_bits < 7) history_bits++;
+      end
+      if (bad) begin
+        run_start = -1;
+      end else if (run_start < 0) begin
+        run_start = $time - 1;
+      end
+    end
+  end
+
+  // CODE STEPS
+  // The code must move by at most one step an update, one Gray bit at a time.
+  logic [5:0] last_code;
+  int         code_turn = 0;           // unwrapped binary code
+  int         code_jumps = 0;
+
+  function automatic int gray_to_binary(logic [5:0] gray);
+    logic [5:0] binary;
+    binary[5] = gray[5];
+    for (int i = 4; i >= 0; i--) binary[i] = binary[i+1] ^ gray[i];
+    return int'(binary);
+  endfunction
+
+  bit code_reset = 1'b0;   // a reset clears the code outside the step rule
+
+  always @(negedge rstb) code_reset = 1'b1;
+
+  always @(posedge clk100) begin
+    int step;
+    #1;
+    step = gray_to_binary(code) - gray_to_binary(last_code);
+    if (step > 32) step -= 64;
+    if (step < -32) step += 64;
+    if (code_reset) begin
+      code_reset = 1'b0;
+    end else begin
+      if ($countones(code ^ last_code) > 1 || step > 1 || step < -1) code_jumps++;
+      code_turn += step;
+    end
+    last_code = code;
+  end
+
+  // SEQUENCES
+  // Writes are taken once the clk100 reset synchroniser has released, from the third edge on.
+  task automatic set_ctrl(logic [15:0] value);
+    logic [15:0] readback;
+    wait_cycles(3);
+    write_reg(AddrCtrl, value);
+    read_reg(AddrCtrl, readback);
+    check(readback == value, $sformatf("CTRL reads %h after writing %h", readback, value));
+  endtask
+
+  longint reset_release;
+  longint trained_time = -1;
+
+  task automatic start_link(bit long_channel, real ppm);
+    channel_long = long_channel;
+    tx_ppm = ppm;
+    tx_active = 1'b1;
+    #20000;
+    rstb = 1'b1;
+    reset_release = $time;
+    set_ctrl({14'd0, long_channel, 1'b1});
+    wake = 1'b1;
+  endtask
+
+  // Waits for trained, or for the sequencer to stop in a time-out, within the bound.
+  task automatic wait_trained(output bit ok);
+    longint start;
+    start = $time;
+    ok = 1'b0;
+    while ($time - start < TrainLimitPs) begin
+      tick();
+      if (trained && locked) begin
+        ok = 1'b1;
+        trained_time = $time - 1;
+        break;
+      end
+      if (u_logic.state == StateHalt) break;
+    end
+  endtask
+
+  // Waits for the sequencer to reach TRACK or HALT, within the bound.
+  task automatic wait_settled_state(output bit ended);
+    longint start;
+    start = $time;
+    ended = 1'b0;
+    while ($time - start < SeqEndLimitPs) begin
+      tick();
+      if (u_logic.state == StateTrack || u_logic.state == StateHalt) begin
+        ended = 1'b1;
+        break;
+      end
+    end
+  endtask
+
+  task automatic expect_clean_run(string what);
+    logic [15:0] value;
+    check(run_start >= 0, {what, ": no error-free run at the end"});
+    read_reg(AddrErrors, value);
+    check(value == 0, $sformatf("%s: checker counted %0d bit errors", what, value));
+    check(!fail, {what, ": fail is set"});
+  endtask
+
+  task automatic cold_case(bit long_channel);
+    bit ok;
+    start_link(long_channel, 100.0);
+    wait_trained(ok);
+    check(ok, "cold training did not end in trained within 25 us");
+    #2_000_000;
+    expect_clean_run("cold");
+    if (run_start >= 0) $display("cold_train_us = %.3f", real'(run_start - reset_release) / 1.0e6);
+    if (ok) $display("trained_us = %.3f", real'(trained_time - reset_release) / 1.0e6);
+  endtask
+
+  task automatic wake_case(bit long_channel, real ppm);
+    bit ok;
+    longint wake_time;
+    real wake_ns;
+    start_link(long_channel, ppm);
+    wait_trained(ok);
+    check(ok, "cold training did not end in trained within 25 us");
+    #3_000_000;
+
+    // Idle line, then wake with the burst
+    tick();
+    #3210;
+    wake = 1'b0;
+    tx_active = 1'b0;
+    #1;
+    check(run == 1'b0, "run stayed high with wake low");
+    #(IdlePs);
+    wake = 1'b1;
+    tx_active = 1'b1;
+    wake_time = $time;
+    count_errors = 1'b1;
+    #(BurstPs);
+    check(locked, "not locked at the end of the burst");
+    check(run_start >= 0, "no error-free run at the end of the burst");
+    check(!fail, "fail is set");
+    if (run_start >= 0) begin
+      wake_ns = real'(run_start - wake_time) / 1000.0;
+      $display("wake_ns = %.1f", wake_ns);
+      check(wake_ns <= WakeLimitNs, $sformatf("wake took %.1f ns", wake_ns));
+    end
+  endtask
+
+  // Outcomes by offset: below the range it trains with no flag, above it sat is flagged and the
+  // long channel still trains, and at four times the range training ends in a time-out.
+  task automatic offset_case(real multiple, bit expect_sat, bit expect_timeout);
+    bit ended;
+    real range;
+    logic [15:0] cause, status;
+    if (!$value$plusargs("range=%f", range)) $fatal(1, "offset cases need +range=V, the correction range in use");
+    offset_v = multiple * range;
+    $display("offset_mv = %.1f", offset_v * 1000.0);
+    start_link(1'b1, 0.0);
+    wait_settled_state(ended);
+    check(ended, "sequencer neither trained nor stopped within 30 us");
+    read_reg(AddrCause, cause);
+    read_reg(AddrStatus, status);
+    $display("cause = %0d", cause);
+    $display("trained = %0d", status[0]);
+    check(((cause[3:0] & CauseSat) != 0) == expect_sat, expect_sat ? "sat was not flagged" : "sat was flagged");
+    check(((cause[3:0] & CauseTimeouts) != 0) == expect_timeout,
+          expect_timeout ? "no time-out" : $sformatf("time-out with cause %0d", cause));
+    check(fail == (cause[3:0] != 0), "fail does not match the cause");
+    if (!expect_timeout) check(status[0] && status[1], "not trained and locked");
+  endtask
+
+  task automatic no_transitions_case();
+    bit ended;
+    logic [15:0] cause;
+    real range;
+    if (!$value$plusargs("range=%f", range)) $fatal(1, "no_transitions needs +range=V, the correction range in use");
+    // A held loop and an offset inside its range give a stuck line with no sat
+    channel_long = 1'b0;
+    tx_active = 1'b0;
+    offset_v = 0.5 * range;
+    #20000;
+    rstb = 1'b1;
+    set_ctrl(16'h0000);
+    wake = 1'b1;
+    wait_settled_state(ended);
+    check(ended, "sequencer did not stop within 30 us");
+    read_reg(AddrCause, cause);
+    $display("cause = %0d", cause);
+    check(u_logic.state == StateHalt, "sequencer is not halted");
+    check(cause[3:0] == CauseNoTransition, $sformatf("cause %0d, not the no-transition time-out", cause));
+    check(fail, "fail is not set");
+    check(!trained, "trained on a stuck line");
+  endtask
+
+  // 900 ppm is beyond the frequency word's range of about 490 ppm, so the votes never balance.
+  task automatic no_lock_case();
+    bit ended;
+    logic [15:0] cause;
+    start_link(1'b0, 900.0);
+    wait_settled_state(ended);
+    check(ended, "sequencer did not stop within 30 us");
+    read_reg(AddrCause, cause);
+    $display("cause = %0d", cause);
+    check(u_logic.state == StateHalt, "sequencer is not halted");
+    check(cause[3:0] == CauseNoLock, $sformatf("cause %0d, not the no-lock time-out", cause));
+    check(fail, "fail is not set");
+    check(!trained, "trained beyond the frequency range");
+  endtask
+
+  task automatic reset_mid_burst_case();
+    bit ok;
+    start_link(1'b0, 100.0);
+    wait_trained(ok);
+    check(ok, "first training failed");
+    #1_000_000;
+
+    // Assert between clock edges, so the clear must be asynchronous
+    #2345;
+    rstb = 1'b0;
+    #1;
+    check(!trained && !locked && !fail && !word_valid, "status outputs not cleared by reset");
+    check(code == 6'd0, "code not cleared by reset");
+    #100_000;
+    rstb = 1'b1;
+    reset_release = $time;
+    wait_trained(ok);
+    check(ok, "training after the reset did not end in trained");
+    #2_000_000;
+    expect_clean_run("after reset");
+  endtask
+
+  task automatic wake_toggle_case();
+    bit ok;
+    start_link(1'b0, 100.0);
+    #2_000_000;
+    check(!trained, "trained before the toggle");
+    wake = 1'b0;
+    #200_000;
+    wake = 1'b1;
+    #8_000;
+    wake = 1'b0;    // shorter than the synchroniser can be sure to see
+    #7_000;
+    wake = 1'b1;
+    wait_trained(ok);
+    check(ok, "training after the toggles did not end in trained");
+    #2_000_000;
+    expect_clean_run("after toggles");
+  endtask
+
+  // 100 ppm is 1 ps in each 10 ns update, 65536 * 1 / 19.53125 in the frequency word
+  localparam real FreqAt100Ppm = 3355.4;
+
+  task automatic full_circle_case();
+    bit ok;
+    int turn_start;
+    logic [15:0] value;
+    start_link(1'b0, 100.0);
+    wait_trained(ok);
+    check(ok, "training failed");
+    count_errors = 1'b1;
+    turn_start = code_turn;
+    #14_000_000;
+    $display("code_turn = %0d", code_turn - turn_start);
+    check(code_turn - turn_start <= -64 || code_turn - turn_start >= 64, "code did not turn a full circle");
+    check(word_errors == 0, $sformatf("%0d bit errors while turning", word_errors));
+    check(locked, "lock lost while turning");
+    read_reg(AddrFreq, value);
+    $display("freq_word = %0d", $signed(value));
+    check($signed(value) < -0.8 * FreqAt100Ppm && $signed(value) > -1.2 * FreqAt100Ppm,
+          "frequency word not within 20 % of 100 ppm fast");
+    expect_clean_run("turning");
+  endtask
+
+  task automatic registers_case();
+    logic [15:0] value;
+    #20000;
+    rstb = 1'b1;
+    wait_cycles(4);
+    read_reg(AddrCtrl, value);
+    check(value == 16'h0001, $sformatf("CTRL reset %h", value));
+    read_reg(AddrCdrGain, value);
+    check(value == 16'h006e, $sformatf("CDR_GAIN reset %h", value));
+    read_reg(AddrSettle, value);
+    check(value == 16'h0004, $sformatf("SETTLE reset %h", value));
+    read_reg(AddrStatus, value);
+    check(value == 16'h0000, $sformatf("STATUS reset %h", value));
+    read_reg(AddrCause, value);
+    check(value == 16'h0000, $sformatf("CAUSE reset %h", value));
+    read_reg(AddrCode, value);
+    check(value == 16'h0000, $sformatf("CODE reset %h", value));
+    read_reg(AddrFreq, value);
+    check(value == 16'h0000, $sformatf("FREQ reset %h", value));
+
+    write_reg(AddrCtrl, 16'hfffe);
+    read_reg(AddrCtrl, value);
+    check(value == 16'h0002, $sformatf("CTRL read %h after writing fffe", value));
+    check(long == 1'b1 && run == 1'b0, "long and run do not follow CTRL");
+    write_reg(AddrCdrGain, 16'h5a3c);
+    read_reg(AddrCdrGain, value);
+    check(value == 16'h003c, $sformatf("CDR_GAIN read %h after writing 5a3c", value));
+    write_reg(AddrSettle, 16'h12c5);
+    read_reg(AddrSettle, value);
+    check(value == 16'h00c5, $sformatf("SETTLE read %h after writing 12c5", value));
+    write_reg(AddrStatus, 16'hffff);
+    read_reg(AddrStatus, value);
+    check(value == 16'h0000, $sformatf("STATUS read %h after a write", value));
+    write_reg(6'h3f, 16'hffff);
+    read_reg(6'h3f, value);
+    check(value == 16'h0000, $sformatf("unused address read %h", value));
+    write_reg(AddrCtrl, 16'h0001);
+    read_reg(AddrCtrl, value);
+    check(value == 16'h0001 && long == 1'b0, "CTRL not restored");
+  endtask
+
+  task automatic run_wake_case();
+    #20000;
+    rstb = 1'b1;
+    wait_cycles(4);
+
+    // Wake changes away from every clock edge and run must follow without one
+    #3333;
+    wake = 1'b1;
+    #1;
+    check(run == 1'b1, "run did not rise with wake");
+    #2000;
+    wake = 1'b0;
+    #1;
+    check(run == 1'b0, "run did not fall with wake");
+    write_reg(AddrCtrl, 16'h0000);
+    #4321;
+    wake = 1'b1;
+    #1;
+    check(run == 1'b0, "run rose with the enable cleared");
+    write_reg(AddrCtrl, 16'h0001);
+    #1;
+    check(run == 1'b1, "run did not rise with the enable set");
+  endtask
+
+  task automatic lane_code_case(bit long_channel);
+    bit ok;
+    string codes;
+    start_link(long_channel, 0.0);
+    wait_trained(ok);
+    check(ok, "training failed");
+    count_errors = 1'b1;
+    #2_000_000;
+    codes = "";
+    repeat (64) begin
+      tick();
+      codes = {codes, $sformatf(" %0d", gray_to_binary(code))};
+    end
+    $display("codes =%s", codes);
+    check(word_errors == 0, $sformatf("%0d bit errors after training", word_errors));
+    expect_clean_run("lane code");
+  endtask
+
+  // CASE SELECTION
+  initial begin
+    last_code = '0;
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME");
+    case (case_name)
+      "cold_short":      cold_case(1'b0);
+      "cold_long":       cold_case(1'b1);
+      "wake_short_pos":  wake_case(1'b0, 100.0);
+      "wake_short_neg":  wake_case(1'b0, -100.0);
+      "wake_long_pos":   wake_case(1'b1, 100.0);
+      "wake_long_neg":   wake_case(1'b1, -100.0);
+      "offset_below":    offset_case(0.8, 1'b0, 1'b0);
+      "offset_above":    offset_case(1.2, 1'b1, 1'b0);
+      "offset_twice":    offset_case(2.0, 1'b1, 1'b0);
+      "offset_four":     offset_case(4.0, 1'b1, 1'b1);
+      "no_transitions":  no_transitions_case();
+      "no_lock":         no_lock_case();
+      "reset_mid_burst": reset_mid_burst_case();
+      "wake_toggle":     wake_toggle_case();
+      "full_circle":     full_circle_case();
+      "registers":       registers_case();
+      "run_wake":        run_wake_case();
+      "lane_code_short": lane_code_case(1'b0);
+      "lane_code_long":  lane_code_case(1'b1);
+      default: $fatal(1, "unknown case %s", case_name);
+    endcase
+    check(code_jumps == 0, $sformatf("code moved more than one step or Gray bit %0d times", code_jumps));
+    finish_case();
+  end
+
+endmodule

@@ -1,0 +1,192 @@
+import numpy as np
+import pytest
+
+from lucor import characterise
+from lucor.characterise import STEP, UI, CharacteriseError
+from lucor.prbs import prbs7
+
+CASES = characterise.ROOT / "tests" / "cases"
+
+
+# PULSE RESPONSE
+
+def triangle(t, start, width, height):
+    return height * np.clip(1 - np.abs(t - start - width) / width, 0, None)
+
+
+def test_pulse_taps_start_at_the_response():
+    t = np.arange(0, 12e-9, 1e-12)
+    response = triangle(t, characterise.PULSE_START + 2e-9, 400e-12, 0.3)
+    start, taps = characterise.pulse_taps(t, response)
+    assert start == pytest.approx(2e-9 - STEP, abs=STEP)
+    assert taps.max() == pytest.approx(0.3, rel=0.01)
+    peak = start + STEP * np.argmax(taps)
+    assert peak == pytest.approx(2e-9 + 400e-12, abs=STEP)
+
+
+def test_pulse_taps_refuse_a_tail_at_the_end():
+    t = np.arange(0, 6e-9, 1e-12)
+    response = triangle(t, characterise.PULSE_START + 2e-9, 400e-12, 0.3) + 0.01 * (t > 3e-9)
+    with pytest.raises(CharacteriseError, match="above the floor"):
+        characterise.pulse_taps(t, response)
+
+
+def test_pulse_taps_refuse_a_negative_response():
+    t = np.arange(0, 12e-9, 1e-12)
+    with pytest.raises(CharacteriseError, match="no positive peak"):
+        characterise.pulse_taps(t, -triangle(t, 3e-9, 400e-12, 0.3))
+
+
+# CTLE FIT
+
+def test_fit_stage_recovers_its_own_response():
+    f = np.geomspace(1e6, 10e9, 41)
+    known = (0.66, 160e6, 560e6, 1.45e9)
+    cascade = np.abs(characterise.stage_response(f, *known)) ** 2
+    gain, zero, pole1, pole2, error = characterise.fit_stage(f, cascade)
+    assert gain == pytest.approx(known[0], rel=0.01)
+    assert [zero, pole1, pole2] == pytest.approx(known[1:], rel=0.05)
+    assert error < 0.05
+
+
+def test_fit_stage_refuses_a_bad_sweep():
+    f = np.geomspace(1e6, 10e9, 41)
+    with pytest.raises(CharacteriseError, match="zero or negative"):
+        characterise.fit_stage(f, np.where(f > 1e9, -1.0, 1.0))
+    with pytest.raises(CharacteriseError, match="does not cover"):
+        characterise.fit_stage(np.geomspace(1e3, 1e5, 20), np.ones(20))
+
+
+# LAG-LEAD BRANCH
+
+def branch_admittance(r, c, shunt, frequencies):
+    return [2j * np.pi * f * shunt + 1 / (r + 1 / (2j * np.pi * f * c)) for f in frequencies]
+
+
+def test_lag_lead_branch_separates_the_node_capacitance():
+    frequencies = [10e6, 100e6]
+    r, c = characterise.lag_lead_branch(branch_admittance(4e3, 1.27e-12, 30e-15, frequencies), frequencies)
+    assert r == pytest.approx(4e3, rel=0.01)
+    assert c == pytest.approx(1.27e-12, rel=0.01)
+    r, c = characterise.lag_lead_branch(branch_admittance(2e3, 5.1e-12, 10e-15, frequencies), frequencies)
+    assert r == pytest.approx(2e3, rel=0.01)
+    assert c == pytest.approx(5.1e-12, rel=0.01)
+
+
+def test_lag_lead_branch_refuses_a_resistor():
+    with pytest.raises(CharacteriseError, match="does not fit"):
+        characterise.lag_lead_branch([1 / 4e3, 1 / 4e3], [10e6, 100e6])
+
+
+# DETECTORS
+
+def square(t, period):
+    return np.where((t % period) < period / 2, 0.4, -0.4)
+
+
+def test_transition_steps_keep_side_and_direction():
+    t = np.arange(0, 100e-9, 1e-12)
+    out = square(t, 4 * UI)
+    held = np.zeros_like(t)
+    level = 0.0
+    last = out[0]
+    for k in range(t.size):
+        if out[k] > 0 >= last:
+            level += 2e-3
+        elif out[k] < 0 <= last:
+            level -= 5e-3
+        held[k] = level
+        last = out[k]
+    rise, fall = characterise.transition_steps(t, out, held, 1)
+    assert rise == pytest.approx(2e-3, rel=0.01)
+    assert fall == pytest.approx(-5e-3, rel=0.01)
+    rise, fall = characterise.transition_steps(t, out, held, -1)
+    assert rise == pytest.approx(-5e-3, rel=0.01)
+    assert fall == pytest.approx(2e-3, rel=0.01)
+
+
+def test_transition_steps_need_transitions():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(CharacteriseError, match="transitions"):
+        characterise.transition_steps(t, np.full_like(t, 0.4), np.zeros_like(t), 1)
+
+
+@pytest.mark.parametrize("tau", [0.7e-9, 6e-9])
+def test_fit_attack_recovers_the_time_constant(tau):
+    t = np.arange(0, 200e-9, STEP)
+    out = np.where(np.array(prbs7(t.size // 32 + 1)).repeat(32)[:t.size] == 1, 0.4, -0.4)
+    held = characterise.detector_model(out, tau, -3e-3, 2e-3, 0.2) + 0.7
+    found, error = characterise.fit_attack(t, out, held, 1, -3e-3, 2e-3)
+    assert found == pytest.approx(tau, rel=0.15)
+    assert error < 1e-3
+
+
+def test_fit_attack_needs_a_record_past_its_warm_up():
+    t = np.arange(0, 60e-9, STEP)
+    with pytest.raises(CharacteriseError, match="warm-up"):
+        characterise.fit_attack(t, square(t, 4 * UI), np.zeros_like(t), 1, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("high, low, expected", [(0.07, 0.09, 0.07), (0.09, 0.07, 0.07), (-0.06, 0.08, -0.06),
+                                                 (0.08, -0.06, -0.06)])
+def test_signed_range_takes_the_smaller_side(high, low, expected):
+    assert characterise.signed_range(high, low) == pytest.approx(expected)
+
+
+# INTERPOLATOR TABLE
+
+def test_code_delays_interpolate_and_wrap():
+    period = characterise.PERIOD
+    t = np.arange(0, characterise.PI_START + 9 * characterise.PI_DWELL, 1e-12)
+    clock_i = np.sin(2 * np.pi * t / period)
+    delays = {code: 500e-12 + code * period / 64 + (3e-12 if code == 24 else 0) for code in characterise.PI_CODES}
+
+    # each output edge follows a bench clock edge by the delay of the code on the bus at that edge
+    output = np.zeros_like(t)
+    for k in range(int(t[-1] / period)):
+        index = min(max(int((k * period - characterise.PI_START) // characterise.PI_DWELL), 0), 7)
+        rise = k * period + delays[characterise.PI_CODES[index]]
+        output[(t >= rise) & (t < rise + period / 2)] = 1.8
+
+    table = characterise.code_delays(t, clock_i, output, 1.8)
+    assert table[0] == pytest.approx(500e-12, abs=2e-12)
+    assert table[24] == pytest.approx(500e-12 + 24 * period / 64 + 3e-12, abs=2e-12)
+    assert table[28] == pytest.approx(500e-12 + 28 * period / 64 + 1.5e-12, abs=2e-12)
+    assert table[63] == pytest.approx(500e-12 + 63 * period / 64, abs=2e-12)
+    assert np.all(np.diff(table) > 0)
+
+
+def test_code_delays_need_edges():
+    t = np.arange(0, 50e-9, 1e-12)
+    with pytest.raises(CharacteriseError, match="too few"):
+        characterise.code_delays(t, np.sin(2 * np.pi * t / 1.25e-9), np.zeros_like(t), 1.8)
+
+
+# PARAMETER FILE
+
+def test_parameter_file_round_trip(tmp_path):
+    values = {"a_gain": [1.5], "table": [1e-12, -2.5, 3.0]}
+    path = tmp_path / "p.params"
+    path.write_text(characterise.format_params(values, {"table": "three entries"}))
+    assert characterise.read_params(path) == values
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("a 2 1.0\n", "fewer values"),
+    ("a x 1.0\n", "no valid count"),
+    ("a 1 1.0x\n", "not a number"),
+    ("a 1 1.0\na 1 2.0\n", "given twice"),
+    ("a 1 nan\n", "not a number"),
+])
+def test_parameter_file_refuses_garbled_entries(tmp_path, text, problem):
+    path = tmp_path / "bad.params"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=problem):
+        characterise.read_params(path)
+
+
+def test_printed_figures():
+    log = "gain_db = 4.25\nnoise\n  slope = -4.7e-01\n"
+    assert characterise.printed(log, ["gain_db", "slope"]) == {"gain_db": 4.25, "slope": -0.47}
+    with pytest.raises(CharacteriseError, match="no full_swing_mv"):
+        characterise.printed(log, ["full_swing_mv"])
