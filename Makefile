@@ -72,8 +72,13 @@ $(MODEL_BINARIES): model/files.f $(MODEL_SOURCES) $(wildcard model/lucor_*_tb.sv
 	verilator --binary --timing --timescale 1ps/1fs -O3 -Wno-fatal -fno-inline --build-jobs 2 \
 		--top-module $(notdir $(@D)) -Mdir $(@D) -o $(@F) -f model/files.f model/$(notdir $(@D)).sv
 
-plots:
+plots: logic-bin
 	$(PYTHON) doc/plot_channels.py
+	mkdir -p build/plots
+	for channel in short long; do \
+	  build/tb/Vlucor_tb +case=cold_$$channel +params=model/default.params +seed=1 +trace=build/plots/training_$$channel.txt || exit 1; \
+	done
+	$(PYTHON) doc/plot_training.py doc/training_trace.png build/plots/training_short.txt build/plots/training_long.txt
 	$(PYTHON) doc/plot_eye.py build/signoff/lucor.sim.lane_long/spec/lane_long/tt/eye.txt doc/eye_long_tt.png
 
 clean:

@@ -30,7 +30,7 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - R4
      - The code found on the model can put the transistor slicers on the eye edge.
      - serious
-     - The model bench measures the absolute delays at each corner, and the testbench prints the CDR's last 64 codes for the circular mean. The lanes still take the code from the transistors (signoff/pending).
+     - The model bench measures the absolute delays at each corner, and the lane benches apply the circular mean of the CDR's last 64 codes after training on the model at 0 ppm.
      - Rows margin_left and margin_right of at least 0.15 UI on both lane benches. Unit test of the margins with a 0.25 UI shift.
    * - R5
      - Edge retiming windows shorter than the 1.1 ns budget, so edges pair with the wrong bits at ss_hot.
@@ -105,7 +105,7 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - M4
      - The CPU budget is 3 to 4 times low.
      - major
-     - Lane deck profiled, interpolator table from a coarse pass, CPU printed for every bench.
+     - Lane deck profiled (KLU, 25 ps cap), the front-end run dropped now that the code comes from the model, interpolator table from a coarse pass, CPU printed for every bench.
      - The CPU table in the README from the CI run.
    * - M5
      - A fixed step of one code makes the stated jitter vanish.
@@ -135,5 +135,5 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - L5
      - The lane's step cap, not the circuit, set most of its time points.
      - major
-     - Profiled, step cap set from accuracy.
+     - Profiled: 70 % of the steps sat at the 10 ps cap and the sparse solver took 40 % of the time. KLU and a 25 ps cap, checked against the 10 ps run.
      - The CPU table in the README from the CI run.

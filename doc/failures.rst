@@ -166,7 +166,7 @@ Results changed without the start-up file
    Cause: multi-finger devices simulate differently unless ngspice runs in its hsa compatibility mode. Fix: every hand-run deck uses the same start-up file that sign-off writes.
 
 Lane transient at a 2 ps step
-   Cause: ``.tran 2p`` also caps ngspice's internal step at 2 ps, so 20 ns of the lane took four minutes. Fix: a 10 ps print and maximum step. The edges still get small steps from the truncation-error control.
+   Cause: ``.tran 2p`` also caps ngspice's internal step at 2 ps, so 20 ns of the lane took four minutes. Fix: a 10 ps print step with a larger maximum step (now 25 ps, see below). The edges still get small steps from the truncation-error control.
 
 Behavioural stand-ins slower than transistors
    Cause: conditional expressions in B sources switch in one step, and ngspice cuts its step to the floor at every switching instant. Fix: smooth tanh stand-ins while the lane command was brought up.
@@ -175,13 +175,25 @@ Every measure judged by sign-off
    Cause: each ngspice ``meas`` prints a ``name = value`` line, and sign-off judges every printed figure. Fix: the interpolator sweep sends its per-code measures to /dev/null and prints only its figures.
 
 Simulator step failure at a PWL corner
-   Cause: with ``.tran 1p`` the step control failed at the end of a data ramp while an edge slicer was evaluating. Fix: the lane benches use a 10 ps print and maximum step.
+   Cause: with ``.tran 1p`` the step control failed at the end of a data ramp while an edge slicer was evaluating. Fix: the lane benches use a 10 ps print step and a maximum step of 10 ps, now 25 ps.
 
 Lane run-in shorter than planned
    Cause: the run-in was cut to 40 UI to save CPU time, which left the offset loop less time to recover from the start of data before the first counted bit. Fix: back to the planned 60 UI.
 
 Whole-lane runs three times the CPU budget
-   Cause: the lane holds about 1,500 MOSFETs (682 in the demux, 288 in each interpolator), and each whole-lane transient costs 30 to 36 CPU minutes a corner. Running it twice (once at code 0 to find the clock) doubled that. Fix: the eye and the interpolator's delay come from two small runs (front end alone, interpolator alone), so the whole lane runs once a corner. The budget is still missed.
+   Cause: the lane holds about 1,500 MOSFETs (682 in the demux, 288 in each interpolator), and each whole-lane transient costs 30 to 36 CPU minutes a corner. Running it twice (once at code 0 to find the clock) doubled that. Fix: the eye and the interpolator's delay come from two small runs (front end alone, interpolator alone), so the whole lane runs once a corner. The budget was still missed.
+
+Lane step set by its cap
+   Cause: of the lane's 21,181 time points at tt, 70 % sat at the 10 ps cap, and 89 % of the shorter steps fell within 10 ps after a corner of the bench clock's PULSE sources, where ngspice cuts the step and restarts at first order. ngspice also used its older sparse solver here, whose factor and solve took 40 % of the transient at ss_hot. Fix: KLU and a 25 ps cap. Against the 10 ps run the data clock edges move by 3.3 ps, the slicer-input difference by 1.6 mV rms and the correction by 0.07 mV, and errors, eye and margins hold at tt and ss_hot. A lane run now costs 12 to 13 CPU minutes at tt and ss_hot and 18.4 at ff_cold. Device bypass moved the correction by 3 mV and gear integration took more points, so neither is used. A bench clock without PULSE breakpoints would save about 20 % of the iterations and is untried.
+
+Sampling instant sweep planned on the nominal period
+   Cause: the interpolator's period was still 1261 ps at 5.6 ns, so a sweep planned on 1250 ps stopped at tt. Fix: each sweep is planned on the edges found in the run before it.
+
+Sampling instant deck at a coarse step
+   Cause: at a 20 or 50 ps cap the measured delays scattered by 2 ps and the decisions did not flip once. Fix: that deck keeps a 10 ps cap.
+
+Small start offset judged as a missing unit prefix
+   Cause: sign-off read 0.014 mV of start offset as a figure missing its prefix. Fix: the lane benches list start_offset_mv as printed as it is.
 
 Stand-in slicer errors on every other bit
    Cause not isolated: with the behavioural stand-in slicer (a sampling switch driven by a pulse made from a delayed copy of its clock) the lane made 27 errors in 200 bits, all on even bits. Fix: the transistor slicer replaced the stand-in, and the lane then made no errors.
@@ -200,6 +212,9 @@ Compensator R and C read low
 
 Interpolator table too expensive
    Cause: sweeping all 64 codes of both interpolators cost 630 CPU seconds a corner. Fix: a coarse pass over every eighth code with the others interpolated, a 5-period dwell and a 20 ps step. A 3-period dwell read 34 ps wrong, because the output edge needs about four periods to settle after an 8-code jump. Against a full sweep at tt the measured codes agree within 5 ps and the interpolated ones within 10 ps.
+
+Model codes away from the transistors' eye
+   Cause: the model's transmitter left its first bit 190 ps before its first bench clock edge, while the transistor benches start the transmitter 1950 ps after one, so the code trained on the model at tt sampled the transistor lane 16 codes (about half a UI) from the code found on the transistors. Fix: the model keeps the benches' phase between the transmitter and bench clock I. The trained code at tt on the long channel is now 58, three codes from the 29 found on the transistors (modulo the half-rate period).
 
 Model ripple against the block run at ss_hot (open)
    Cause: the detector's attack and the held node's steps at each transition are fitted from one PRBS7 run, and at ss_hot the fit leaves the model's ripple 0.52 to 0.58 mV above the transistors' against the 0.3 mV row. Three attempts: attack fitted to the charge from an idle line (0.52 mV), attack fitted on the last two PRBS7 periods with the rising step read 0.1 UI after the crossing (0.58 mV, kept, because it fits tt and ff_cold best), and a joint fit of attack and both steps by hand (0.37 mV, too slow for the bench's CPU budget). Not fixed.

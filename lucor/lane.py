@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lucor import aperture, measure, spice, waveform
+from lucor import measure, spice, waveform
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
@@ -29,11 +29,9 @@ T_START = 2e-9  # transmitter leaves zero differential
 T_RESET = 3e-9  # demux divider released
 CHANNEL_DELAY_MAX = {"short": 4e-9, "long": 16e-9}  # line delay plus the front end
 
-FRONT = ["v(sp)", "v(sn)", "v(xfront.ctlp)", "v(xfront.ctln)"]
 LANE = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.xfront.l1p)", "v(xlane.xfront.l1n)",
         "v(xlane.xfront.ctlp)", "v(xlane.xfront.ctln)", "v(xlane.ckd)", "v(xlane.ckd_b)",
         "v(clk200)", "i(vdd)"] + [f"v(data{i})" for i in range(8)] + [f"v(edge{i})" for i in range(8)]
-CLOCK = ["v(ckd)", "v(ckd_b)"]
 
 
 class LaneError(spice.SpiceError):
@@ -93,47 +91,6 @@ wrdata {out_file} {listed}
 
 def static(name, level, vdd):
     return f"V{name} {name}_src 0 {level * vdd}\nR{name} {name}_src {name} 1k\n"
-
-
-def front_deck(env, channel, bits, stop):
-    vdd = float(env["SIGNOFF_VDD"])
-    return preamble(env, f"LUCOR front end to the slicer inputs, {channel} channel") + f"""
-.include {ROOT}/circuits/rx_front.spice
-.include {ROOT}/benches/channel_{channel}.spice
-{tx_netlist(bits, ui=UI, t_start=T_START)}
-Iref vdd iref 20u
-{static("long", channel == "long", vdd)}{static("run", 1, vdd)}{static("clk", 0, vdd)}
-Xtx txp txn 0 tx_prbs
-Xchannel txp txn padp padn 0 channel_{channel}
-Xfront padp padn long run sat sp sn ib_ctle1 ib_ctle2 ib_la1 ib_comp ib_la2 ib_la3 vdd 0 rx_front
-Xbias iref ib_ctle1 ib_ctle2 ib_la1 ib_comp ib_la2 ib_la3 ib_pid ib_pie vdd 0 bias_gen
-Rpid ib_pid 0 30k
-Rpie ib_pie 0 30k
-Xs1 sp sn clk q1 qb1 vdd 0 slicer
-Xs2 sp sn clk q2 qb2 vdd 0 slicer
-Xs3 sp sn clk q3 qb3 vdd 0 slicer
-Xs4 sp sn clk q4 qb4 vdd 0 slicer
-Cw_sp sp 0 25f
-Cw_sn sn 0 25f
-""" + transient(stop, "front.txt", FRONT, MAX_STEP)
-
-
-def clock_deck(env):
-    vdd = float(env["SIGNOFF_VDD"])
-    codes = "".join(static(f"code{bit}", 0, vdd) for bit in range(6))
-    return preamble(env, "LUCOR data interpolator at code 0, loaded as in the lane") + f"""
-.include {ROOT}/benches/clock_quad.spice
-Ibias vdd ib 20u
-{codes}
-Xclock ip in qp qn 0 clock_quad
-Xpid ip in qp qn code5 code4 code3 code2 code1 code0 ckd ckd_b ib vdd 0 phase_interp
-Vin_p inp 0 1.35
-Vin_n inn 0 1.3
-Xs1 inp inn ckd q1 qb1 vdd 0 slicer
-Xs2 inp inn ckd_b q2 qb2 vdd 0 slicer
-Cw_ckd ckd 0 50f
-Cw_ckdb ckd_b 0 50f
-""" + transient(15e-9, "clock.txt", CLOCK, MAX_STEP)
 
 
 def lane_deck(env, channel, code, bits, stop):
@@ -223,26 +180,27 @@ def unwrap_about(phases, centre):
     return (phases - centre + 0.5) % 1.0 - 0.5 + centre
 
 
-def choose_code(env, channel, sent, instant):
-    """The code that puts the data clock on the eye centre, from the transistors."""
-    vdd = float(env["SIGNOFF_VDD"])
-    stop = T_START + CHANNEL_DELAY_MAX[channel] + len(sent) * UI
-    time, front = simulate(env, front_deck(env, channel, sent, stop), "front", FRONT)
-    eye, t_ref, _, _ = slicer_eye(time, front["v(sp)"], front["v(sn)"], sent, channel)
-    if eye["width_ui"] <= 0:
-        raise LaneError(f"the eye at the slicer inputs is closed (height {eye['height_mv']:.1f} mV)")
-    ctl_cm = float(front["v(xfront.ctlp)"][0] + front["v(xfront.ctln)"][0]) / 2
+def trained_code(env, channel):
+    """Code, mean code and sampling instant from cold training of the logic on the model at this corner.
 
-    time, clock = simulate(env, clock_deck(env), "clock", CLOCK)
-    instants = clock_phases(time, clock, CLOCK, vdd, 5e-9, 15e-9, instant)
-    centre = (t_ref / UI + eye["centre_ui"]) % 1.0
-    phase0 = float(np.mean(unwrap_about((instants / UI) % 1.0, centre)))
-    return code_for(centre, phase0), ctl_cm
+    The model's parameters come from this corner's block runs. The code is the circular mean of the
+    CDR's last 64 updates at 0 ppm, rounded to the nearest step.
+    """
+    from lucor import cdr, model
 
-
-def code_for(centre, phase0):
-    """Code whose delay moves a sampling instant at phase0 onto the eye centre, both in UI."""
-    return int(round(((centre - phase0) % 1.0) * UI / STEP)) % CODES
+    if not model.TB_BINARY.is_file():
+        raise LaneError(f"no logic testbench {model.TB_BINARY.name}; run make logic-bin")
+    values, _ = model.measured(env)
+    params = model.write_params(env, values)
+    case = f"lane_code_{channel}"
+    text = model.run_binary([str(model.TB_BINARY), f"+case={case}", f"+params={params}", f"+seed={model.SEED}"],
+                            env["SIGNOFF_DIR"], f"tb_{case}")
+    try:
+        model.case_result(text, case)
+    except model.CaseFailed as problem:
+        raise LaneError(f"training on the model failed: {problem}")
+    mean = cdr.circular_mean(cdr.parse_codes(text))
+    return int(round(mean)) % CODES, mean, values["slicer_aperture"][0]
 
 
 def lane(channel, counted=COUNTED):
@@ -251,11 +209,8 @@ def lane(channel, counted=COUNTED):
     sent = prbs7(RUN_IN + PREAMBLE + counted + TAIL)
     stop = T_START + CHANNEL_DELAY_MAX[channel] + len(sent) * UI
 
-    # CODE FROM THE TRANSISTORS
-    # Until the logic trains on the model, the code puts the data clock of code 0,
-    # measured on the interpolator, on the eye centre measured at the slicer inputs.
-    instant = aperture.sampling_instant(env)
-    code, ctl_cm = choose_code(env, channel, sent, instant)
+    # CODE FROM THE LOGIC TRAINED ON THE MODEL
+    code, mean_code, instant = trained_code(env, channel)
 
     # LANE AT THAT CODE
     time, vectors = simulate(env, lane_deck(env, channel, code, sent, stop), "lane", LANE)
@@ -274,6 +229,7 @@ def lane(channel, counted=COUNTED):
     edge_errors = measure.edge_errors(data_bits, edge_bits)
 
     # LOOP, FIRST STAGE AND ENERGY
+    ctl_cm = float(vectors["v(xlane.xfront.ctlp)"][0] + vectors["v(xlane.xfront.ctln)"][0]) / 2
     referral = run_ngspice(first_stage_deck(env, ctl_cm), env["SIGNOFF_DIR"], "first_stage")
     gain = echoed(referral, "gain0")
     slope = echoed(referral, "ctl0")
@@ -303,6 +259,7 @@ def lane(channel, counted=COUNTED):
         "energy_pj_per_bit": energy,
         "sampling_instant_ps": instant * 1e12,
         "code": code,
+        "mean_code": mean_code,
         "alignment_shift": shift,
         "cpu_seconds": sum(item.ru_utime + item.ru_stime for item in usage),
     }

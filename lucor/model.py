@@ -168,14 +168,19 @@ def measured(env):
     return values, figures
 
 
+def write_params(env, values):
+    params = Path(env["SIGNOFF_DIR"]) / "model.params"
+    notes = {name: "design value, not measured by the block runs" for name in ASSUMED}
+    params.write_text(f"# Model parameters measured at corner {env['SIGNOFF_CORNER']}\n"
+                      + characterise.format_params(values, notes))
+    return params
+
+
 def main(argv=None):
     try:
         env = lane.environment()
         values, figures = measured(env)
-        params = Path(env["SIGNOFF_DIR"]) / "model.params"
-        notes = {name: "design value, not measured by the block runs" for name in ASSUMED}
-        params.write_text(f"# Model parameters measured at corner {env['SIGNOFF_CORNER']}\n"
-                          + characterise.format_params(values, notes))
+        params = write_params(env, values)
         loop, label = settle(env, params, values["correction_slope"][0])
         figures.update(loop)
         figures["ripple_difference_mv"] = abs(figures["ripple_mv"] - figures["block_ripple_mv"])

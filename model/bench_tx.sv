@@ -1,6 +1,6 @@
 // Bench transmitter, PRBS7 NRZ at its own frequency offset, zero differential while idle.
 module bench_tx #(
-  parameter real FIRST_BIT = 9.765625  // ps, half a step off the grid
+  parameter real FIRST_BIT = lucor_model_pkg::FIRST_BIT  // ps
 ) (
   input logic active,
   input real ppm,

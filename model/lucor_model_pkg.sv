@@ -7,6 +7,12 @@ package lucor_model_pkg;
   localparam real BENCH_PERIOD = 2.0 * UI;  // 800 MHz bench clocks
   localparam real PS = 1.0e12;  // parameter file is in seconds and volts
 
+  // The transistor lane benches start the transmitter at 2 ns, and bench clock I first crosses at
+  // 50 ps, so each bit leaves 1950 ps after an I edge. The model keeps that phase, because the code
+  // that the logic finds here is applied to them.
+  localparam real FIRST_BIT = 9.765625;  // ps, half a step off the grid
+  localparam real FIRST_I_EDGE = FIRST_BIT - 1950.0 + 2.0 * BENCH_PERIOD;  // ps
+
   // PARAMETER FILE
   function automatic bit is_space(int c);
     return c == " " || c == "\t" || c == "\n" || c == "\r";

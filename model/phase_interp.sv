@@ -9,8 +9,6 @@ module phase_interp #(
 );
   import lucor_model_pkg::*;
 
-  localparam real FIRST_I_EDGE = 200.0;  // ps, first rising edge of bench clock I
-
   real delay[64];
   int applied, captured;
   logic [5:0] last_gray;

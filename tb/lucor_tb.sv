@@ -44,6 +44,21 @@ module lucor_tb;
     .code, .long, .run, .word, .word_valid, .locked, .trained, .fail
   );
 
+  // TRAINING TRACE
+  // With +trace=FILE, the code and the model's applied correction at every clk100 edge.
+  int trace_file = 0;
+
+  initial begin
+    string trace_name;
+    if ($value$plusargs("trace=%s", trace_name)) begin
+      trace_file = $fopen(trace_name, "w");
+      if (trace_file == 0) $fatal(1, "cannot write %s", trace_name);
+    end
+  end
+
+  always @(posedge clk100)
+    if (trace_file != 0) $fwrite(trace_file, "%.0f %0d %.6e\n", $realtime, gray_to_binary(code), u_model.correction);
+
   // VERDICT
   string case_name;
   string reason = "";

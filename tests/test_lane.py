@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lucor import lane
+from lucor import aperture, lane, model
 
 
 def test_gray_changes_one_bit_a_step():
@@ -10,14 +10,6 @@ def test_gray_changes_one_bit_a_step():
     assert words[31] == 0b010000 and words[32] == 0b110000
     for first, second in zip(words, words[1:] + words[:1]):
         assert bin(first ^ second).count("1") == 1
-
-
-def test_code_moves_the_clock_later_onto_the_centre():
-    # a quarter UI later is 156.25 ps, eight steps of 19.53 ps
-    assert lane.code_for(0.50, 0.25) == 8
-    assert lane.code_for(0.25, 0.50) == 24
-    assert lane.code_for(0.10, 0.90) == 6
-    assert lane.code_for(0.40, 0.40) == 0
 
 
 def test_unwrap_keeps_phases_beside_the_centre():
@@ -37,7 +29,7 @@ def test_clock_phases_add_the_sampling_instant():
         lane.clock_phases(time, {"v(ckd)": np.zeros_like(time)}, ["v(ckd)"], 1.8, 0, 5e-9, 24.2e-12)
 
 
-def test_failed_aperture_run_stops_the_lane(monkeypatch, tmp_path):
+def lane_environment(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / f"{name}.spice").write_text("* empty\n")
         monkeypatch.setenv(name, str(tmp_path / f"{name}.spice"))
@@ -45,10 +37,52 @@ def test_failed_aperture_run_stops_the_lane(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
+
+def trained_model(monkeypatch, tmp_path, printed):
+    binary = tmp_path / "Vlucor_tb"
+    binary.write_text("")
+    monkeypatch.setattr(model, "TB_BINARY", binary)
+    monkeypatch.setattr(model, "measured", lambda env: ({"slicer_aperture": [13.6e-12]}, {}))
+    monkeypatch.setattr(model, "write_params", lambda env, values: tmp_path / "model.params")
+    monkeypatch.setattr(model, "run_binary", lambda command, folder, name: printed)
+
+
+def test_failed_block_run_stops_the_lane(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+
     def fail(env):
-        raise lane.aperture.ApertureError("slicer unresolved")
-    monkeypatch.setattr(lane.aperture, "sampling_instant", fail)
+        raise aperture.ApertureError("slicer unresolved")
+    monkeypatch.setattr(model, "measured", fail)
     assert lane.main(["short"]) == 1
+
+
+def test_trained_code_is_the_circular_mean(monkeypatch, tmp_path):
+    # a dither across the wrap: plain mean 37.4, circular mean 63
+    lane_environment(monkeypatch, tmp_path)
+    trained_model(monkeypatch, tmp_path, "case lane_code_long: pass\ncodes = 61 62 63 0 1\n")
+    code, mean, instant = lane.trained_code(lane.environment(), "long")
+    assert code == 63 and mean == pytest.approx(63.0) and instant == pytest.approx(13.6e-12)
+
+
+def test_failed_training_stops_the_lane(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+    trained_model(monkeypatch, tmp_path, "case lane_code_short: fail (training failed)\n")
+    with pytest.raises(lane.LaneError):
+        lane.trained_code(lane.environment(), "short")
+    assert lane.main(["short"]) == 1
+
+
+def test_training_without_codes_fails(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+    trained_model(monkeypatch, tmp_path, "case lane_code_short: pass\n")
+    assert lane.main(["short"]) == 1
+
+
+def test_missing_testbench_stops_the_lane(monkeypatch, tmp_path):
+    lane_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(model, "TB_BINARY", tmp_path / "absent")
+    with pytest.raises(lane.LaneError):
+        lane.trained_code(lane.environment(), "long")
 
 
 def test_missing_environment_fails(monkeypatch):

@@ -1,8 +1,8 @@
 # LUCOR receive slice
 
-LUCOR is the receive slice of a 1.6 Gb/s NRZ host link on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It takes the stream from a pad behind a short (4 dB at 800 MHz) or a long (16 dB) channel and delivers 8 data and 8 edge bits at 200 MHz to the logic, which builds 16-bit words. Its first amplifier stage carries a peak-detector offset loop with lag-lead compensation, designed to settle the offset within 60 ns of wake so that the CDR, not the offset loop, sets wake latency. That settling is not yet shown on transistors (see Status).
+LUCOR is the receive slice of a 1.6 Gb/s NRZ host link on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It takes the stream from a pad behind a short (4 dB at 800 MHz) or a long (16 dB) channel and delivers 8 data and 8 edge bits at 200 MHz to the logic, which builds 16-bit words. Its first amplifier stage carries a peak-detector offset loop with lag-lead compensation, designed to settle the offset within 60 ns of wake so that the CDR, not the offset loop, sets wake latency. That settling is not met yet: under PRBS7 the correction wanders with the pattern (see Status).
 
-The lane is hand-written SPICE on the kit's devices, one block a file in `circuits/`. Every block of the data path is transistors. The real-number model, the logic, its flow and the drawn first stage are not built yet (see Status).
+The lane is hand-written SPICE on the kit's devices, one block a file in `circuits/`. Every block of the data path is transistors. A real-number SystemVerilog model of every block and both channels, fed by block runs at each corner, carries training and wake, and the SystemVerilog logic (`lucor_rx_logic`) trains on it. The logic's flow and the drawn first stage are not built yet (see Status).
 
 ## Block diagram
 
@@ -60,30 +60,47 @@ The eye plot comes from the same lane_long run at tt (schematic). The channel pl
 
 ## Running it
 
-The project needs these tools on the machine: ngspice, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs these tools on the machine: ngspice, Verilator, Icarus Verilog, a C++ compiler, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 On a fresh machine of this kind:
 
 ```
 make lane          # typical long-channel lane: errors, bits, eye width and height at the slicer inputs
+make model logic-bin   # Verilator builds of the model harnesses and the logic testbench
+make logic         # logic bench: every case on the model's design values, and the Icarus reset test
+make crossed       # block benches at crossed corners, outside CI (about 80 CPU minutes)
 bash .ci/run       # installs what the tests use, runs the unit tests and signoff run on signoff/lucor.toml
 ```
 
-`make test` is the test command that `.ci/run` calls. It byte-compiles the measurement package, runs the unit tests in `tests/`, runs `signoff run signoff/lucor.toml` whole, prints `signoff/pending` and the CPU seconds of each bench (elapsed seconds for the decks, which print no CPU time), and fails unless sign-off ends in PASS or OPEN. `make plots` redraws the PNGs in `doc/` (it needs matplotlib).
+`make test` is the test command that `.ci/run` calls. It byte-compiles the measurement package, runs the unit tests in `tests/`, builds the model and the logic testbench with Verilator, runs `signoff run signoff/lucor.toml` whole, prints `signoff/pending` and the CPU seconds of each bench (elapsed seconds for the decks, which print no CPU time), and fails unless sign-off ends in PASS or OPEN. `make plots` redraws the PNGs in `doc/` (it needs matplotlib).
 
 ## How the lane benches work
 
-`lane_long` and `lane_short` run `python3 -m lucor.lane long|short` at each corner. The command writes its own decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs three simulations:
+`lane_long` and `lane_short` run `python3 -m lucor.lane long|short` at each corner. The command writes its own decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and works in three steps:
 
-1. The front end (pad to slicer inputs, with four slicers as load) under PRBS7, for the eye at the slicer inputs.
-2. The data interpolator at code 0, loaded as in the lane, for its absolute delay from the bench clock.
-3. The whole lane at the code that puts the data clock of step 2 on the eye centre of step 1.
+1. It measures every block at the corner in short ngspice runs, exactly as the `model` bench does (channel pulse responses, CTLE fits, la_first, the compensator, la_stage, the detectors under PRBS7, the interpolators' delay tables and the slicer's sampling instant), and writes the model's parameters.
+2. The logic testbench, built by Verilator, trains `lucor_rx_logic` on the model from reset at 0 ppm. The code applied to the transistors is the circular mean of the CDR's last 64 updates, rounded to a step.
+3. The whole transistor lane runs at that code.
 
-Until the logic and the model exist, the code comes from the transistors in this way, and not from the CDR trained on the model. The lane starts from the operating point with `run` high and the transmitter at zero differential, then sends 252 bits of PRBS7. The first 60 UI at the slicer inputs are run-in, and the demux words after them give a 32-bit preamble and at least 127 counted bits (160 to 168 in the CI run). The words at the demux outputs are sampled on clk200's rising edge, the alignment is found once on the preamble and then held, and every counted bit is compared with the bit sent. Each edge bit is checked against its data neighbours. The eye and the margins are measured at the slicer inputs against the sampling instants that the lane's own data clocks apply.
+The lane starts from the operating point with `run` high and the transmitter at zero differential, then sends 252 bits of PRBS7. The first 60 UI at the slicer inputs are run-in, and the demux words after them give a 32-bit preamble and at least 127 counted bits. The words at the demux outputs are sampled on clk200's rising edge, the alignment is found once on the preamble and then held, and every counted bit is compared with the bit sent. Each edge bit is checked against its data neighbours. The eye and the margins are measured at the slicer inputs against the sampling instants that the lane's own data clocks apply, each clock edge plus the slicer's sampling instant measured at the corner. The deck uses KLU and a 25 ps step cap (see doc/failures.rst).
+
+## Model and logic
+
+`model/` holds one SystemVerilog module a block and one for each channel, each reading like its equation and each with assertions on its inputs and state. The analog chain steps at UI/32, each slicer reads its input at its real instant by interpolation, and the sampling edges are scheduled from edge to edge with the interpolator's measured delay table. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of input-referred noise at the slicer inputs, both from seeded generators, and a bit error rate from it is only an estimate. The `model` bench measures the blocks at its corner, runs the offset loop with every pole and zero moved 25 % either way, and runs the logic testbench's wake and cold-training cases on those parameters.
+
+`rtl/` holds `lucor_rx_logic`: the 2:1 stage on clk200, clk100 as an output, PRBS7 generator and checker, the register block on clk100, channel-mode selection, the wake and training sequencer with its time-outs, and a second-order bang-bang CDR that keeps code and frequency through idle and sends `code` as a registered Gray code. `tb/` holds the Verilator testbench that closes the loops around the model, and the Icarus reset test. The register map is in doc/datasheet.rst.
 
 ## Status
 
-What is not met or not built is listed in `signoff/pending`, which CI prints. The main open parts are the real-number model and the `model` bench, the logic with its bench and flow, the drawn la_first, the four planted faults, `amp_settle` and `offset_mc`, and the project benches `pi_step` and `loop_ac`. `doc/design_review.rst` keeps the review findings and the test that covers each, and `doc/failures.rst` the design failures met so far.
+What is not met or not built is listed in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the review findings and the test that covers each, and `doc/failures.rst` the design failures met so far, with the attempts on each open one.
+
+- The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern (the long setting over-equalises, the short one under-equalises), each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The correction's 8-UI average moves 6 to 25 mV on transistors (amp_settle) and 14 to 16 mV in the model, so offset_settle, offset_ripple and offset_settle_model are missed. Three attempts on the loop are recorded.
+- The residual offset after the loop (offset_mc) is 2.4 to 47.1 mV over twelve mismatch samples against 5 mV. The detector devices are far from the matching that the budget assumed.
+- When data starts on an idle line the correction swings by about 60 mV, so the start_offset rows are missed.
+- The model's detector ripple agrees with the transistors' within 0.3 mV at tt and ff_cold, but not at ss_hot (0.58 mV).
+- The model does not yet print its eye width at the slicer inputs, so eye_agreement has no figure.
+- The interpolator is not monotonic at ss, 1.71 V and -40 C, a crossing outside the locked corners (doc/crossed_corners.rst).
+- Not built: the logic's OpenROAD flow and its SDC, pi_step, the drawn la_first with its configuration, and the layout fault.
 
 ## Files
 
@@ -91,8 +108,11 @@ What is not met or not built is listed in `signoff/pending`, which CI prints. Th
 |---|---|
 | `circuits/` | one leaf block a file, with `rx_front` and `rx_lane` above them |
 | `benches/` | sign-off decks, the channels and the quadrature clock source |
-| `lucor/` | the lane command, the measurements, the transmitter, PRBS7 and the channel reference |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `model/` | the real-number SystemVerilog model, its harnesses and its design-value parameters |
+| `rtl/` | `lucor_rx_logic` in SystemVerilog |
+| `tb/` | the logic testbench around the model (Verilator) and the reset test (Icarus) |
+| `lucor/` | the lane, model, logic, settle and mismatch commands, the block characterisation, the measurements, the transmitter, PRBS7 and the channel reference |
+| `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `doc/` | design review, failure notes, plots and their scripts |
 
