@@ -69,6 +69,7 @@ MODEL_BINARIES := $(foreach top,lucor_settle_tb lucor_sweep_tb lucor_check_tb,bu
 model: $(MODEL_BINARIES)
 
 $(MODEL_BINARIES): model/files.f $(MODEL_SOURCES) $(wildcard model/lucor_*_tb.sv)
+	mkdir -p $(@D)
 	verilator --binary --timing --timescale 1ps/1fs -O3 -Wno-fatal -fno-inline --build-jobs 2 \
 		--top-module $(notdir $(@D)) -Mdir $(@D) -o $(@F) -f model/files.f model/$(notdir $(@D)).sv
 
