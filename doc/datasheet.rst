@@ -90,85 +90,172 @@ Unless stated, figures are at the typical corner (tt, 1.8 V, 27 C), with the ben
 Results
 -------
 
-All figures come from the schematic in the CI run of ``signoff run signoff/lucor.toml`` on commit e8a4d65. Each is the bench's figure at the corner named.
+All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit 463512a. Transistor figures are from the schematic (no layout extracted), and the model's figures from the real-number model on parameters measured at the same corner. Figures in bold miss their row and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Bench
+     - Source
      - Limit
      - tt
      - ss_hot
      - ff_cold
-   * - PRBS7 errors, long channel (160 bits or more)
-     - lane_long
+   * - PRBS7 errors, long / short channel (160 to 168 bits counted)
+     - lane_long, lane_short
+     - schematic
      - 0
-     - 0
-     - 0
-     - 0
-   * - PRBS7 errors, short channel (160 bits or more)
-     - lane_short
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
    * - Eye width at the slicer inputs, long / short (UI)
      - lane_long, lane_short
+     - schematic
      - 0.45 at ss_hot, long
-     - 0.76 / 0.95
-     - 0.56 / 0.96
+     - 0.76 / 0.96
+     - 0.56 / 0.97
      - 0.86 / 0.95
    * - Eye height at the slicer inputs, long / short (mV)
      - lane_long, lane_short
+     - schematic
      - 80 at ss_hot, long
-     - 453 / 463
-     - 551 / 606
-     - 354 / 363
+     - 459 / 463
+     - 560 / 608
+     - 356 / 363
+   * - Sampling margin left / right, long channel (UI)
+     - lane_long
+     - schematic
+     - at least 0.15
+     - 0.30 / 0.46
+     - 0.18 / 0.37
+     - 0.38 / 0.48
+   * - Sampling margin left / right, short channel (UI)
+     - lane_short
+     - schematic
+     - at least 0.15
+     - 0.39 / 0.57
+     - 0.36 / 0.60
+     - 0.41 / 0.55
+   * - Code applied, long / short (trained on the model)
+     - lane_long, lane_short
+     - model
+     - 
+     - 58 / 4
+     - 58 / 63
+     - 62 / 9
    * - CTLE boost at 800 MHz, long / short setting (dB)
      - ctle_ac
+     - schematic
      - at least 14 / at most 3
      - 16.2 / 1.34
      - 15.2 / 1.88
      - 15.0 / 0.75
    * - Offset correction range at la_first's input (mV)
      - la_dc
+     - schematic
      - at least 40
      - 68.6
      - 89.8
      - 54.4
    * - First-stage swing, short / long channel (% of full swing)
      - lane_short, lane_long
+     - schematic
      - at most 75 on the short channel
      - 57 / 84
      - 60 / 98
      - 52 / 60
+   * - Offset settling after a 20 mV step, worse channel (ns)
+     - amp_settle
+     - schematic
+     - at most 60
+     - **210**
+     - **210**
+     - **210**
+   * - Offset correction ripple, 8-UI average, worse channel (mV)
+     - amp_settle
+     - schematic
+     - at most 0.5
+     - **16.7**
+     - **25.4**
+     - **12.4**
+   * - Offset settling, worst over the pole and zero spread (ns)
+     - model
+     - model
+     - at most 60
+     - **400**
+     - **400**
+     - **400**
+   * - Residual offset referred to the pad, 12 samples (mV)
+     - offset_mc
+     - schematic
+     - at most 5
+     - **2.4 to 47.1**
+     - 
+     - 
+   * - Loop correction error at the first counted bit, long / short (mV)
+     - lane_long, lane_short
+     - schematic
+     - at most 1
+     - 0.02 / **2.20**
+     - **3.59** / **2.48**
+     - 0.25 / **2.58**
    * - Offset loop phase margin (deg)
      - loop_ac
+     - schematic
      - at least 45
      - 91.1
-     - 92.0
+     - 91.9
      - 87.4
    * - Interpolator smallest step / INL (deg)
      - pi_sweep
+     - schematic
      - at least 0 / at most 15
      - 3.95 / 2.14
      - 3.08 / 4.22
      - 4.15 / 3.51
-   * - Loop correction error at the first counted bit, long / short (mV)
-     - lane_long, lane_short
-     - at most 1
-     - 0.04 / 2.20
-     - 3.58 / 2.48
-     - 0.25 / 2.58
+   * - Demultiplexer setup / hold slack (ps)
+     - demux_timing
+     - schematic
+     - at least 0
+     - 183 / 185
+     - 164 / 185
+     - 197 / 185
+   * - Wake to first error-free word, short / long (ns)
+     - model
+     - model
+     - at most 250
+     - 86.9 / 86.9
+     - 86.9 / 86.9
+     - 86.9 / 86.9
+   * - Cold training to first error-free word, short / long (us)
+     - model
+     - model
+     - at most 20 (stretch)
+     - 0.763 / 0.762
+     - 0.761 / 0.761
+     - 0.763 / 0.762
    * - Lane energy (pJ/bit)
      - lane_long
+     - schematic
      - at most 35 (stretch)
      - 14.8
      - 12.2
      - 18.1
 
-Wake timing comes from the real-number model, which is not built yet. The offset loop's settling on transistors (amp_settle) is not built yet either. Both stand in signoff/pending.
+The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of input-referred noise at the slicer inputs. The lane runs count 160 to 168 bits and ngspice's devices add no noise in transient, so they show no low error rate.
+
+Wake and training
+-----------------
+
+The figures below come from the model with the logic, on parameters measured at each corner by the ``model`` bench. A wake follows 1 us of idle line at 100 ppm between the transmitter and the bench clocks, both signs, and counts from ``wake`` rising to the first word of an error-free run lasting to the end of a burst of at least 2 us.
+
+- ``run`` rises with ``wake`` through one gate, so the offset loop starts at once. The sequencer waits for the wake synchroniser and then the SETTLE register's 4 cycles (40 ns) before it reads ``sat``.
+- The CDR keeps its code and frequency word through idle and advances the phase at the frequency word, so it is on the eye when data returns.
+- Wake takes 86.9 ns on both channels, at every corner and for both signs of the offset. The figure is set by the sequencer's waits, not by the channel. Note that the model's offset loop does not settle under PRBS7 (see Results), and the model's wake does not yet include the correction swing that the transistors show when data starts on an idle line.
+- Cold training from reset reaches its first error-free word in 0.76 us and sets TRAINED after 6.5 us (design values), on both channels.
+
+The CDR is a second-order bang-bang loop updated once a ``clk100`` cycle from 16 data and 16 edge bits. Its proportional step is 0.25 code and its integral step 1/1024 code an update at the reset values of CDR_GAIN. The phase accumulator keeps 16 fractional bits, the code moves at most one step an update, and the frequency word covers about ±490 ppm. The lane applies the circular mean of the last 64 codes after cold training at 0 ppm.
 
 Register map
 ------------

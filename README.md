@@ -23,40 +23,66 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-All figures come from the schematic (every leaf block as transistors, no layout extracted), in the CI run of `signoff run signoff/lucor.toml` on commit e8a4d65. Lane figures are from lane_long and lane_short, the others from the bench named in the Figure column.
+All transistor figures come from the schematic (every leaf block as transistors, no layout extracted), and the wake, training and settle_ns figures of the `model` bench from the real-number model on parameters measured at the corner. All come from the CI run of `signoff run signoff/lucor.toml` on commit 463512a, which ended SIGNOFF OPEN with every failing item in signoff/pending.
 
-| Row | Figure | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| prbs_typical, prbs_long | lane_long.errors | 0 bits | 0 | 0 | 0 |
-| prbs_long_bits | lane_long.bits | at least 127 | 160 | 160 | 160 |
-| prbs_short | lane_short.errors | 0 bits | 0 | 0 | 0 |
-| prbs_short_bits | lane_short.bits | at least 127 | 160 | 168 | 160 |
-| eye_width_slow | lane_long.eye_width_ui | at least 0.45 UI | (0.762) | 0.561 | (0.864) |
-| eye_height_slow | lane_long.eye_height_mv | at least 80 mV | (453) | 551 | (354) |
-| correction_range | la_dc.correction_range_mv | at least 40 mV | 68.6 | 89.8 | 54.4 |
-| first_stage_linear | lane_short.first_stage_swing_pct | at most 75 % | 57.0 | 60.3 | 51.6 |
-| ctle_boost_long | ctle_ac.boost_long_db | at least 14 dB | 16.2 | 15.2 | 15.0 |
-| ctle_boost_short | ctle_ac.boost_short_db | at most 3 dB | 1.34 | 1.88 | 0.75 |
-| pi_monotonic | pi_sweep.min_step_deg | at least 0 deg | 3.95 | 3.08 | 4.15 |
-| pi_inl | pi_sweep.inl_deg | at most 15 deg | 2.14 | 4.22 | 3.51 |
-| edge_pairing_long, _short | edge_errors | 0 bits | 0, 0 | 0, 0 | 0, 0 |
-| margin_left_long, _right_long | lane_long margins | at least 0.15 UI | 0.37, 0.39 | 0.29, 0.27 | 0.42, 0.44 |
-| margin_left_short, _right_short | lane_short margins | at least 0.15 UI | 0.47, 0.49 | 0.44, 0.52 | 0.48, 0.47 |
-| start_offset_long | lane_long.start_offset_mv | at most 1 mV | 0.04 | **3.58** | 0.25 |
-| start_offset_short | lane_short.start_offset_mv | at most 1 mV | **2.20** | **2.48** | **2.58** |
-| demux_setup, demux_hold | demux_timing slack | at least 0 ps | 183, 185 | 164, 185 | 197, 185 |
-| demux_words | demux_timing.errors | 0 bits | 0 | 0 | 0 |
-| loop_phase_margin | loop_ac.phase_margin_deg | at least 45 deg | 91.1 | 92.0 | 87.4 |
-| energy (stretch) | lane_long.energy_pj_per_bit | at most 35 pJ/bit | 14.8 | (12.2) | (18.1) |
+| Row | Figure | Source | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| prbs_typical, prbs_long | lane_long.errors | schematic | 0 bits | 0 | 0 | 0 |
+| prbs_long_bits | lane_long.bits | schematic | at least 127 | 160 | 160 | 160 |
+| prbs_short | lane_short.errors | schematic | 0 bits | 0 | 0 | 0 |
+| prbs_short_bits | lane_short.bits | schematic | at least 127 | 160 | 168 | 160 |
+| eye_width_slow | lane_long.eye_width_ui | schematic | at least 0.45 UI | (0.760) | 0.560 | (0.862) |
+| eye_height_slow | lane_long.eye_height_mv | schematic | at least 80 mV | (459) | 560 | (356) |
+| eye_agreement | lane_long.eye_width_error_pct | model and schematic | at most 20 % | **none** | **none** | **none** |
+| offset_settle | amp_settle.settle_ns | schematic | at most 60 ns | **210** | **210** | **210** |
+| offset_ripple | amp_settle.ripple_mv | schematic | at most 0.5 mV | **16.7** | **25.4** | **12.4** |
+| offset_settle_model | model.settle_ns | model | at most 60 ns | **400** | **400** | **400** |
+| offset_residual | offset_mc.residual_mv, 12 samples | schematic | at most 5 mV | **2.4 to 47.1** | | |
+| model_ripple_agreement | model.ripple_difference_mv | model and schematic | at most 0.3 mV | 0.06 | **0.58** | 0.18 |
+| correction_range | la_dc.correction_range_mv | schematic | at least 40 mV | 68.6 | 89.8 | 54.4 |
+| first_stage_linear | lane_short.first_stage_swing_pct | schematic | at most 75 % | 57.0 | 60.3 | 51.6 |
+| ctle_boost_long | ctle_ac.boost_long_db | schematic | at least 14 dB | 16.2 | 15.2 | 15.0 |
+| ctle_boost_short | ctle_ac.boost_short_db | schematic | at most 3 dB | 1.34 | 1.88 | 0.75 |
+| pi_monotonic | pi_sweep.min_step_deg | schematic | at least 0 deg | 3.95 | 3.08 | 4.15 |
+| pi_inl | pi_sweep.inl_deg | schematic | at most 15 deg | 2.14 | 4.22 | 3.51 |
+| wake_short, wake_long | model.wake_short_ns, wake_long_ns | model | at most 250 ns | 86.9, 86.9 | 86.9, 86.9 | 86.9, 86.9 |
+| logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 19, 0 | | |
+| edge_pairing_long, _short | edge_errors | schematic | 0 bits | 0, 0 | 0, 0 | 0, 0 |
+| margin_left_long, _right_long | lane_long margins | schematic | at least 0.15 UI | 0.30, 0.46 | 0.18, 0.37 | 0.38, 0.48 |
+| margin_left_short, _right_short | lane_short margins | schematic | at least 0.15 UI | 0.39, 0.57 | 0.36, 0.60 | 0.41, 0.55 |
+| start_offset_long | lane_long.start_offset_mv | schematic | at most 1 mV | 0.02 | **3.59** | 0.25 |
+| start_offset_short | lane_short.start_offset_mv | schematic | at most 1 mV | **2.20** | **2.48** | **2.58** |
+| demux_setup, demux_hold | demux_timing slack | schematic | at least 0 ps | 183, 185 | 164, 185 | 197, 185 |
+| demux_words | demux_timing.errors | schematic | 0 bits | 0 | 0 | 0 |
+| loop_phase_margin | loop_ac.phase_margin_deg | schematic | at least 45 deg | 91.1 | 91.9 | 87.4 |
+| bias_start | bias_dc.start_core_ua, -40 and 125 C at 1.71 and 1.89 V | schematic | at least 10 uA | 16.5 to 25.0 | 13.4 to 19.3 | 20.1 to 32.3 |
+| energy (stretch) | lane_long.energy_pj_per_bit | schematic | at most 35 pJ/bit | 14.8 | (12.2) | (18.1) |
+| cold_train_short, _long (stretch) | model.cold_train_*_us | model | at most 20 us | 0.763, 0.762 | 0.761, 0.761 | 0.763, 0.762 |
 
-Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. Not built yet, and so without a figure: offset_settle (amp_settle), offset_settle_model, offset_residual (offset_mc), eye_agreement, wake_short, wake_long, the logic and flow rows, and the stretch rows cold_train_short and cold_train_long.
+Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. The flow rows (flow_violations, flow_setup, flow_hold) have no figure, because the flow is not built. The planted faults correction_sign and cdr_vote_sign are caught. compensator_capacitor cannot be caught while offset_settle_model misses without it, and stands in signoff/pending.
 
-Other figures of the same run: the long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 60 % at ff_cold, over the 70 % budget (no locked row). The short channel's eye at the slicer inputs is 0.95 UI and 463 mV at tt. Each lane bench costs 30 to 36 CPU minutes a corner, and the whole CI run took 36 minutes on 8 cores. A short run proves no low error rate: each lane run compares 160 to 168 bits, and ngspice's devices add no noise in transient.
+Other figures of the same run: the lanes ran at the codes that the logic found on the model (long channel 58, 58 and 62, short channel 4, 63 and 9 at tt, ss_hot and ff_cold; the short channel's mean at ss_hot was 63.08, a dither across the wrap). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 60 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.6, 21.0 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 to 168 bits, and ngspice's devices add no noise in transient.
+
+The CI run took 33 minutes on 8 cores, against the 30-minute aim. Its CPU by bench, as `make test` prints it:
+
+| Bench | Runs | CPU s (all runs) | Note |
+|---|---|---|---|
+| lane_long | 3 | 2499 | 736 to 937 a corner, model characterisation included |
+| lane_short | 3 | 2516 | 695 to 994 a corner |
+| offset_mc | 12 | 2584 | about 215 a sample |
+| amp_settle | 3 | 1105 | 356 to 377 a corner |
+| model | 3 | 590 | 187 to 202 a corner |
+| logic | 1 | 27 | no corner |
+| pi_sweep, demux_timing | 3 each | 1066, 664 | deck wall seconds |
+| la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 47, 3, 3, 57 | deck wall seconds |
+
+The faults check took 381 s more. A lane bench at ff_cold still costs 16 CPU minutes, over the 15-minute aim (see doc/failures.rst).
 
 ![Eye at the slicer inputs, long channel, tt](doc/eye_long_tt.png)
 ![Channel loss](doc/channel_loss.png)
+![Cold training on the model](doc/training_trace.png)
 
-The eye plot comes from the same lane_long run at tt (schematic). The channel plot compares each ladder's ngspice AC response with the telegrapher S21 of its line.
+The eye plot comes from the lane_long run at tt of the same CI run (schematic). The channel plot compares each ladder's ngspice AC response with the telegrapher S21 of its line. The training trace comes from the model on its design values (`make plots`, logic testbench cases cold_short and cold_long at +100 ppm, seed 1).
 
 ## Running it
 
