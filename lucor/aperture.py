@@ -58,7 +58,6 @@ def deck(env, crossings, stop, name):
     common = INPUT_CM * vdd
     points = ramp(crossings, SLOPE, stop)
     codes = "".join(f"Vcode{bit} code{bit}_src 0 0\nRcode{bit} code{bit}_src code{bit} 1k\n" for bit in range(6))
-    listed = " ".join(VECTORS)
     return f"""* LUCOR slicer sampling instant, ramp at the slicer inputs
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -91,19 +90,7 @@ Cl_q0 q0 0 10f
 Cl_qb0 qb0 0 10f
 Cl_q1 q1 0 10f
 Cl_qb1 qb1 0 10f
-
-.option klu
-.tran 1p {stop:.6g} 0 {MAX_STEP:.3g}
-.control
-save {listed}
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata {name}.txt {listed}
-.endc
-.end
-"""
+""" + spice.transient(stop, f"{name}.txt", VECTORS, print_step="1p", max_step=f"{MAX_STEP:.3g}")
 
 
 def clock_edges(env, folder):

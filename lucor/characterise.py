@@ -63,20 +63,7 @@ def printed(log, names):
 
 
 def wrdata(stop, name, vectors, step="5p"):
-    listed = " ".join(vectors)
-    return f"""
-.tran {step} {stop:.6g} 0 {step}
-.control
-save {listed}
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata {name}.txt {listed}
-.endc
-.end
-"""
-
+    return spice.transient(stop, f"{name}.txt", vectors, print_step=step, max_step=step, klu=False)
 
 def simulate(env, deck, name, vectors):
     run(env, deck, name)

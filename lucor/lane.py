@@ -13,7 +13,6 @@ from lucor.tx import tx_netlist
 ROOT = Path(__file__).resolve().parent.parent
 
 UI = 625e-12
-STEP = 1.25e-9 / 64  # one interpolator code
 CODES = 64
 
 RUN_IN = 60  # UI at the slicer inputs before the eye window
@@ -73,20 +72,7 @@ Vdd vdd 0 {env['SIGNOFF_VDD']}
 # ngspice here defaults to its older sparse solver. KLU gave the same time points
 # with a tenth of the factor and solve time.
 def transient(stop, out_file, vectors, max_step=10e-12):
-    listed = " ".join(vectors)
-    return f"""
-.option klu
-.tran 10p {stop:.4g} 0 {max_step:.3g}
-.control
-save {listed}
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-wrdata {out_file} {listed}
-.endc
-.end
-"""
+    return spice.transient(stop, out_file, vectors, max_step=f"{max_step:.3g}", digits=4)
 
 
 def static(name, level, vdd):

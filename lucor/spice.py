@@ -23,3 +23,21 @@ def run(deck, folder, name, error=SpiceError):
     if done.returncode != 0 or bad:
         raise error(f"ngspice failed on {name} (exit {done.returncode}): " + "; ".join(bad[:3]))
     return log
+
+
+def transient(stop, out_file, vectors, print_step="10p", max_step="10p", klu=True, digits=6):
+    """Transient analysis that saves the vectors and writes them to out_file with one time column."""
+    listed = " ".join(vectors)
+    solver = ".option klu\n" if klu else ""
+    return f"""
+{solver}.tran {print_step} {stop:.{digits}g} 0 {max_step}
+.control
+save {listed}
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata {out_file} {listed}
+.endc
+.end
+"""
