@@ -143,10 +143,9 @@ def echoed(text, name):
     raise LaneError(f"no '{name}' in the log")
 
 
-def slicer_eye(time, sp, sn, bits, channel):
-    diff = sp - sn
-    delay = measure.align_delay(time, diff, bits, UI, T_START, CHANNEL_DELAY_MAX[channel])
-    t_ref = T_START + delay
+def slicer_eye(time, diff, bits, channel, t_start=T_START):
+    delay = measure.align_delay(time, diff, bits, UI, t_start, CHANNEL_DELAY_MAX[channel])
+    t_ref = t_start + delay
     t_from = t_ref + RUN_IN * UI
     t_to = t_ref + (len(bits) - TAIL) * UI
     return measure.eye(time, diff, UI, t_ref, bits, t_from, t_to), t_ref, t_from, t_to
@@ -167,7 +166,7 @@ def unwrap_about(phases, centre):
 
 
 def trained_code(env, channel):
-    """Code, mean code and sampling instant from cold training of the logic on the model at this corner.
+    """Code, mean code, sampling instant and parameter file from cold training of the logic on the model.
 
     The model's parameters come from this corner's block runs. The code is the circular mean of the
     CDR's last 64 updates at 0 ppm, rounded to the nearest step.
@@ -186,21 +185,29 @@ def trained_code(env, channel):
     except model.CaseFailed as problem:
         raise LaneError(f"training on the model failed: {problem}")
     mean = cdr.circular_mean(cdr.parse_codes(text))
-    return int(round(mean)) % CODES, mean, values["slicer_aperture"][0]
+    return int(round(mean)) % CODES, mean, values["slicer_aperture"][0], params
 
 
 def lane(channel, counted=COUNTED):
+    from lucor import model_eye
+
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     sent = prbs7(RUN_IN + PREAMBLE + counted + TAIL)
     stop = T_START + CHANNEL_DELAY_MAX[channel] + len(sent) * UI
 
     # CODE FROM THE LOGIC TRAINED ON THE MODEL
-    code, mean_code, instant = trained_code(env, channel)
+    code, mean_code, instant, params = trained_code(env, channel)
+
+    # MODEL EYE ON THE SAME BITS AND WINDOW
+    model_time, model_diff, model_sent, model_start = model_eye.slicer_waveform(env, params, channel, len(sent))
+    if model_sent != sent:
+        raise LaneError("the model transmitter sent other bits than the lane's")
+    modelled, _, _, _ = slicer_eye(model_time, model_diff, sent, channel, model_start)
 
     # LANE AT THAT CODE
     time, vectors = simulate(env, lane_deck(env, channel, code, sent, stop), "lane", LANE)
-    eye, t_ref, t_from, t_to = slicer_eye(time, vectors["v(xlane.sp)"], vectors["v(xlane.sn)"], sent, channel)
+    eye, t_ref, t_from, t_to = slicer_eye(time, vectors["v(xlane.sp)"] - vectors["v(xlane.sn)"], sent, channel)
     instants = clock_phases(time, vectors, ["v(xlane.ckd)", "v(xlane.ckd_b)"], vdd, t_from, t_to, instant)
     sample = unwrap_about(((instants - t_ref) / UI) % 1.0, eye["centre_ui"])
     left = min(measure.margins(eye, value)["margin_left_ui"] for value in sample)
@@ -238,6 +245,9 @@ def lane(channel, counted=COUNTED):
         "edge_errors": edge_errors,
         "eye_width_ui": eye["width_ui"],
         "eye_height_mv": eye["height_mv"],
+        "eye_width_error_pct": model_eye.width_error_pct(modelled["width_ui"], eye["width_ui"]),
+        "model_eye_width_ui": modelled["width_ui"],
+        "model_eye_height_mv": modelled["height_mv"],
         "margin_left_ui": left,
         "margin_right_ui": right,
         "start_offset_mv": abs(start_offset),

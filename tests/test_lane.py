@@ -60,8 +60,18 @@ def test_trained_code_is_the_circular_mean(monkeypatch, tmp_path):
     # a dither across the wrap: plain mean 37.4, circular mean 63
     lane_environment(monkeypatch, tmp_path)
     trained_model(monkeypatch, tmp_path, "case lane_code_long: pass\ncodes = 61 62 63 0 1\n")
-    code, mean, instant = lane.trained_code(lane.environment(), "long")
+    code, mean, instant, params = lane.trained_code(lane.environment(), "long")
     assert code == 63 and mean == pytest.approx(63.0) and instant == pytest.approx(13.6e-12)
+    assert params == tmp_path / "model.params"
+
+
+def test_missing_eye_harness_stops_the_lane(monkeypatch, tmp_path):
+    from lucor import model_eye
+
+    lane_environment(monkeypatch, tmp_path)
+    trained_model(monkeypatch, tmp_path, "case lane_code_long: pass\ncodes = 61 62 63 0 1\n")
+    monkeypatch.setattr(model_eye, "EYE_BINARY", tmp_path / "absent")
+    assert lane.main(["long"]) == 1
 
 
 def test_failed_training_stops_the_lane(monkeypatch, tmp_path):
