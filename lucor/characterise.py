@@ -432,14 +432,11 @@ def block_bits():
     return prbs7(BLOCK_BITS)
 
 
-def block_deck(env):
-    ramp = BLOCK_EDGE * RAMP_PER_20_80
-    level = nrz_pwl(block_bits(), UI, BLOCK_START, ramp)
-    legs = {sign: [(t, COMMON_MODE + sign * BLOCK_SWING / 2 * value) for t, value in level] for sign in (1, -1)}
-    stop = BLOCK_START + BLOCK_BITS * UI
-    return preamble(env, "LUCOR la_first detectors and offset loop under PRBS7, short setting") + f"""
+def block_circuit(env, legs, run):
+    """The block from the ctle_stage ahead of la_first to la_stage, driven by the leg waveforms."""
+    return f"""
 Vlong long 0 0
-Vrun run 0 {env['SIGNOFF_VDD']}
+Vrun run 0 {run}
 Iref vdd iref 20u
 Xbias iref ib_c1 ib_c2 ib_la1 ib_comp ib_la2 ib_la3 ib_pid ib_pie vdd 0 bias_gen
 Rc1 ib_c1 0 30k
@@ -460,7 +457,19 @@ Cw_l1p l1p 0 10f
 Cw_l1n l1n 0 10f
 Cw_l2p l2p 0 10f
 Cw_l2n l2n 0 10f
-""" + wrdata(stop, "block", BLOCK_VECTORS, step="10p")
+"""
+
+
+def block_legs(level):
+    return {sign: [(t, COMMON_MODE + sign * BLOCK_SWING / 2 * value) for t, value in level] for sign in (1, -1)}
+
+
+def block_deck(env):
+    ramp = BLOCK_EDGE * RAMP_PER_20_80
+    legs = block_legs(nrz_pwl(block_bits(), UI, BLOCK_START, ramp))
+    stop = BLOCK_START + BLOCK_BITS * UI
+    return preamble(env, "LUCOR la_first detectors and offset loop under PRBS7, short setting") + \
+        block_circuit(env, legs, env["SIGNOFF_VDD"]) + wrdata(stop, "block", BLOCK_VECTORS, step="10p")
 
 
 def transition_steps(t, out, held, side, window=(0.25 * UI, 0.1 * UI, 0.5 * UI)):
@@ -522,12 +531,20 @@ def fit_attack(t, out, held, side, rise, fall, warm_up=measure.PRBS7_PERIOD):
     return best, error
 
 
+def model_level(t, out, side, tau, rise, fall, warm_up=measure.PRBS7_PERIOD):
+    """Mean level of the model detector on one side after warm_up, started as fit_attack starts it."""
+    grid = np.arange(t[0], t[-1], STEP)
+    own = side * np.interp(grid, t, out)
+    held = detector_model(own, tau, rise, fall, np.max(own) / 2)
+    return float(np.mean(held[grid >= grid[0] + warm_up]))
+
+
 def detectors(env, slope):
-    """Detector figures and the block run's ripple, input-referred through la_dc's slope."""
+    """Detector figures, the block run's ripple input-referred through la_dc's slope, and idle figures."""
     t, v = simulate(env, block_deck(env), "block", BLOCK_VECTORS)
     out = v["v(l1p)"] - v["v(l1n)"]
     last = t >= t[-1] - 2 * measure.PRBS7_PERIOD
-    values = {}
+    values, levels = {}, []
     for side, name in ((1, "p"), (-1, "n")):
         held = v[f"v(pk{name})"]
         rise, fall = transition_steps(t[last], out[last], held[last], side)
@@ -535,10 +552,79 @@ def detectors(env, slope):
         values[f"detector_{name}_rise_step"] = [rise]
         values[f"detector_{name}_fall_step"] = [fall]
         values.setdefault("taus", []).append(tau)
+        levels.append(model_level(t[last], out[last], side, tau, rise, fall))
     values["detector_attack_tau"] = [float(np.mean(values.pop("taus")))]
     ctl = v["v(ctlp)"] - v["v(ctln)"]
     ripple = measure.ripple_pp(t, ctl, measure.PRBS7_PERIOD, 1e3 * slope)
-    return values, ripple
+    idle, figures = idle_detectors(env, float(np.mean(levels)))
+    values.update(idle)
+    figures["block_ripple_mv"] = ripple
+    return values, figures
+
+
+# DETECTORS ON AN IDLE LINE
+
+IDLE_DATA_BITS = 254  # two PRBS7 periods, so the held nodes reach their level under data
+IDLE_TIME = 1e-6
+IDLE_VECTORS = ["v(pkp)", "v(pkn)"]
+
+
+def idle_deck(env):
+    """The block under PRBS7, then a line at zero differential with the loop held, as at a burst's end."""
+    vdd = float(env["SIGNOFF_VDD"])
+    ramp = BLOCK_EDGE * RAMP_PER_20_80
+    data_end = BLOCK_START + IDLE_DATA_BITS * UI
+    level = nrz_pwl(prbs7(IDLE_DATA_BITS), UI, BLOCK_START, ramp) + [(data_end + ramp / 2, 0.0)]
+    run = f"PWL(0 {vdd:g} {data_end:.6g} {vdd:g} {data_end + 100e-12:.6g} 0)"
+    return preamble(env, "LUCOR la_first detectors under PRBS7, then an idle line with the loop held") + \
+        block_circuit(env, block_legs(level), run) + wrdata(data_end + IDLE_TIME, "idle", IDLE_VECTORS, step="20p")
+
+
+def idle_droop(t, held, t_idle, idle_level, window=measure.PRBS7_PERIOD):
+    """Depth below the level under data and time constant of a held node falling on an idle line.
+
+    The level under data is the mean over the last PRBS7 period before t_idle. The node is taken to
+    relax exponentially to idle_level, its operating point on the idle line, and the time constant is
+    the least-squares slope of the logarithm of its distance from that level, over the part of the
+    idle record where the distance is still above a tenth of the depth.
+    """
+    t, held = waveform.as_series(t, held)
+    if not t[0] <= t_idle - window < t_idle < t[-1]:
+        raise CharacteriseError("the idle record lacks a PRBS7 period of data before the idle line")
+    data_level = waveform.mean_between(t, held, t_idle - window, t_idle)
+    depth = data_level - idle_level
+    if not depth > 1e-3:
+        raise CharacteriseError(f"the held node under data lies {1e3 * depth:.3g} mV above its idle level")
+    after = t >= t_idle + 2 * UI
+    distance = (held[after] - idle_level) / depth
+    used = distance > 0.1
+    if np.count_nonzero(used) < 16 or not np.all(used[:np.count_nonzero(used)]):
+        raise CharacteriseError("the held node does not fall steadily towards its idle level")
+    if not distance[-1] < 0.95:
+        raise CharacteriseError("the held node does not fall on the idle line")
+    slope, _ = np.polyfit(t[after][used] - t_idle, np.log(distance[used]), 1)
+    return float(depth), float(-1 / slope)
+
+
+def idle_detectors(env, model_level):
+    """Idle level in the model's frame (V above half the output) and the droop's time constant.
+
+    model_level is the model detector's mean level under the block's PRBS7, so the idle level is
+    that less the depth that the transistors fall on the idle line. Also returns the mean droop of
+    the two held nodes over the idle line, mV.
+    """
+    t, v = simulate(env, idle_deck(env), "idle", IDLE_VECTORS)
+    t_idle = BLOCK_START + IDLE_DATA_BITS * UI
+    depths, taus, droops = [], [], []
+    for name in ("p", "n"):
+        held = v[f"v(pk{name})"]
+        depth, tau = idle_droop(t, held, t_idle, float(held[0]))
+        depths.append(depth)
+        taus.append(tau)
+        droops.append(float(np.interp(t_idle, t, held) - held[-1]))
+    values = {"detector_idle_level": [model_level - float(np.mean(depths))],
+              "detector_idle_tau": [float(np.mean(taus))]}
+    return values, {"idle_droop_mv": 1e3 * float(np.mean(droops))}
 
 
 # PHASE INTERPOLATORS

@@ -26,6 +26,11 @@ MAX_STEP = 25e-12
 
 T_START = 2e-9  # transmitter leaves zero differential
 T_RESET = 3e-9  # demux divider released
+
+# The loop solves closed on the idle line at the operating point and holds from RUN_FALL, standing in
+# for a correction held from the previous burst. wake is taken to rise at T_START with the transmitter.
+RUN_FALL = 1e-9
+
 CHANNEL_DELAY_MAX = {"short": 4e-9, "long": 16e-9}  # line delay plus the front end
 
 LANE = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.xfront.l1p)", "v(xlane.xfront.l1n)",
@@ -80,7 +85,11 @@ def static(name, level, vdd):
 
 
 def lane_deck(env, channel, code, bits, stop):
+    from lucor import wake
+
     vdd = float(env["SIGNOFF_VDD"])
+    t_run = T_START + wake.run_delay(wake.run_wait_reset(channel))
+    run = [(0, vdd), (RUN_FALL, vdd), (RUN_FALL + 100e-12, 0), (t_run, 0), (t_run + 100e-12, vdd)]
     word = gray(code)
     codes = "".join(static(f"code{bit}", word >> bit & 1, vdd) for bit in range(6))
     loads = "\n".join(f"Cl_{name} {name} 0 10f" for name in
@@ -94,7 +103,8 @@ def lane_deck(env, channel, code, bits, stop):
 .include {ROOT}/benches/clock_quad.spice
 {tx_netlist(bits, ui=UI, t_start=T_START)}
 Iref vdd iref 20u
-{codes}{static("long", channel == "long", vdd)}{static("run", 1, vdd)}
+{codes}{static("long", channel == "long", vdd)}Vrun run_src 0 PWL({" ".join(f"{t:.6g} {v:.6g}" for t, v in run)})
+Rrun run_src run 1k
 Vrstb rstb_src 0 PWL(0 0 {T_RESET} 0 {T_RESET + 100e-12} {vdd})
 Rrstb rstb_src rstb 1k
 Xtx txp txn 0 tx_prbs

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lucor import aperture, characterise, lane, measure, spice
+from lucor import aperture, characterise, lane, measure, spice, wake
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE_BINARY = ROOT / "build" / "model" / "lucor_settle_tb" / "Vlucor_settle_tb"
@@ -120,8 +120,8 @@ def case_result(text, case):
     return figures
 
 
-def testbench_case(env, params, case, figure):
-    text = run_binary([str(TB_BINARY), f"+case={case}", f"+params={params}", f"+seed={SEED}"],
+def testbench_case(env, params, case, figure, extra=()):
+    text = run_binary([str(TB_BINARY), f"+case={case}", f"+params={params}", f"+seed={SEED}", *extra],
                       env["SIGNOFF_DIR"], f"tb_{case}")
     figures = case_result(text, case)
     if figure not in figures or not np.isfinite(figures[figure]):
@@ -129,15 +129,44 @@ def testbench_case(env, params, case, figure):
     return figures[figure]
 
 
+def read_wake_trace(path):
+    """Time (s), the instant run rose (s) and the input-referred correction (V) of a wake trace."""
+    lines = Path(path).read_text().splitlines() if Path(path).is_file() else []
+    if len(lines) < 100 or not lines[0].startswith("# t_run_ps "):
+        raise ModelError(f"{path}: not a wake trace")
+    try:
+        t_run = float(lines[0].split()[2]) * 1e-12
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except (ValueError, IndexError) as problem:
+        raise ModelError(f"{path}: unreadable line ({problem})")
+    if table.ndim != 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise ModelError(f"{path}: expected two finite columns")
+    return table[:, 0] * 1e-12, t_run, table[:, 1]
+
+
+def wake_swing_mv(path):
+    """Size of the swing of the correction's 8-UI average after run rises at a wake, input-referred, mV."""
+    t, t_run, correction = read_wake_trace(path)
+    _, largest = wake.wake_swing(t, correction, t_run, 1e3)
+    return abs(largest)
+
+
 def training(env, params):
     if not TB_BINARY.is_file():
         raise ModelError(f"no logic testbench at {TB_BINARY.relative_to(ROOT)}; run make logic-bin")
-    figures, problems = {}, []
+    figures, problems, swings = {}, [], []
     for name, cases in WAKE_CASES.items():
         try:
-            figures[name] = max(testbench_case(env, params, case, "wake_ns") for case in cases)
+            times = []
+            for case in cases:
+                trace = Path(env["SIGNOFF_DIR"]) / f"wake_{case}.txt"
+                times.append(testbench_case(env, params, case, "wake_ns", [f"+wake_trace={trace}"]))
+                swings.append(wake_swing_mv(trace))
+            figures[name] = max(times)
         except CaseFailed as problem:
             problems.append(str(problem))
+    if len(swings) == sum(len(cases) for cases in WAKE_CASES.values()):
+        figures["wake_swing_mv"] = max(swings)
     for name, case in COLD_CASES.items():
         try:
             figures[name] = testbench_case(env, params, case, "cold_train_us")
@@ -158,8 +187,9 @@ def measured(env):
     values.update(characterise.la_first(env))
     values.update(characterise.compensator(env))
     values.update(characterise.la_stage(env))
-    detectors, figures["block_ripple_mv"] = characterise.detectors(env, values["correction_slope"][0])
+    detectors, detector_figures = characterise.detectors(env, values["correction_slope"][0])
     values.update(detectors)
+    figures.update(detector_figures)
     values.update(characterise.interpolators(env))
     values["slicer_aperture"] = [aperture.sampling_instant(env)]
     defaults = characterise.read_params(DEFAULTS)

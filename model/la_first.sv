@@ -14,9 +14,14 @@ module la_first #(
   import lucor_model_pkg::*;
 
   real gain, half_swing, offset, range, magnitude, slope;
-  real attack, rise_p, fall_p, rise_n, fall_n;
+  real attack, rise_p, fall_p, rise_n, fall_n, idle_level, droop;
   real held_p = 0.0, held_n = 0.0;
   real last = 0.0;
+  int quiet = 0;  // steps since the output last crossed zero
+
+  // The block runs fit the transition steps and attack under PRBS7, whose runs are at most 7 UI, so the
+  // idle droop starts only after a longer quiet spell and leaves that fit alone.
+  localparam int QUIET_STEPS = 16 * 32;
 
   initial begin
     gain = param("la_first_gain");
@@ -30,11 +35,16 @@ module la_first #(
     fall_p = param("detector_p_fall_step");
     rise_n = param("detector_n_rise_step");
     fall_n = param("detector_n_fall_step");
+    idle_level = param("detector_idle_level");
+    droop = 1.0 - $exp(-STEP / (param("detector_idle_tau") * PS));
     assert (gain > 0.5 && gain < 5.0) else $fatal(1, "la_first: gain %g", gain);
     assert (half_swing > 0.1 && half_swing < 1.0) else $fatal(1, "la_first: full swing %g", 2.0 * half_swing);
     assert (range != 0.0 && range > -0.5 && range < 0.5) else $fatal(1, "la_first: correction range %g", range);
     assert (slope != 0.0 && slope > -2.0 && slope < 2.0) else $fatal(1, "la_first: correction slope %g", slope);
     assert (attack > 0.0 && attack < 1.0) else $fatal(1, "la_first: detector attack %g per step", attack);
+    assert (droop > 0.0 && droop < 0.01) else $fatal(1, "la_first: idle droop %g per step", droop);
+    assert (idle_level > -half_swing && idle_level < half_swing)
+      else $fatal(1, "la_first: detector idle level %g", idle_level);
   end
 
   // CORRECTION PAIR
@@ -48,18 +58,28 @@ module la_first #(
     assert (offset_v == offset_v && offset_v < 1.0 && offset_v > -1.0) else $fatal(1, "la_first: offset_v %g", offset_v);
     y = half_swing * tanh(gain * (in + offset + offset_v + correction) / half_swing);
 
-    // Each held node tracks its own output upwards and moves only by its step at a transition.
+    // Under data each held node tracks its own output upwards and moves by its step at a transition.
+    // On a quiet line it relaxes to its idle level, which sits below the level under data.
     up_p = held_p;
     up_n = held_n;
     if (y > 0.0 && last <= 0.0) begin
       up_p += rise_p;
       up_n += fall_n;
+      quiet <= 0;
     end else if (y < 0.0 && last >= 0.0) begin
       up_p += fall_p;
       up_n += rise_n;
+      quiet <= 0;
+    end else if (quiet < QUIET_STEPS) begin
+      quiet <= quiet + 1;
     end
-    if (y / 2.0 > up_p) up_p += attack * (y / 2.0 - up_p);
-    if (-y / 2.0 > up_n) up_n += attack * (-y / 2.0 - up_n);
+    if (quiet >= QUIET_STEPS) begin
+      up_p += droop * (y / 2.0 + idle_level - up_p);
+      up_n += droop * (-y / 2.0 + idle_level - up_n);
+    end else begin
+      if (y / 2.0 > up_p) up_p += attack * (y / 2.0 - up_p);
+      if (-y / 2.0 > up_n) up_n += attack * (-y / 2.0 - up_n);
+    end
     assert (up_p < half_swing + 0.1 && up_p > -half_swing - 0.5 && up_n < half_swing + 0.1 && up_n > -half_swing - 0.5)
       else $fatal(1, "la_first: held nodes %g %g out of range", up_p, up_n);
 

@@ -10,13 +10,16 @@ package lucor_pkg;
   localparam logic [5:0] AddrCode    = 6'h05;
   localparam logic [5:0] AddrFreq    = 6'h06;
   localparam logic [5:0] AddrErrors  = 6'h07;
+  localparam logic [5:0] AddrRunWait = 6'h08;
 
   // RESET VALUES
   localparam logic        EnableReset   = 1'b1;
   localparam logic        LongReset     = 1'b0;
   localparam logic [3:0]  KpShiftReset  = 4'd14;  // 0.25 code an update
   localparam logic [3:0]  KiShiftReset  = 4'd6;   // 1/1024 code an update per update
-  localparam logic [7:0]  SettleReset   = 8'd4;   // clk100 cycles after the wake synchroniser
+  localparam logic [7:0]  SettleReset   = 8'd4;   // clk100 cycles after run
+  localparam logic [3:0]  RunWaitShortReset = 4'd4; // clk100 cycles after the wake synchroniser
+  localparam logic [3:0]  RunWaitLongReset  = 4'd5; // a cycle more for the long channel's flight
 
   // PHASE ACCUMULATOR
   localparam int unsigned FracBits = 16;          // below one interpolator code

@@ -14,6 +14,7 @@ module lucor_regs
   output logic [3:0]          kp_shift_o,
   output logic [3:0]          ki_shift_o,
   output logic [7:0]          settle_o,
+  output logic [3:0]          run_wait_o,     // for the channel that long_o selects
 
   input  logic                trained_i,
   input  logic                locked_i,
@@ -29,6 +30,7 @@ module lucor_regs
   logic       enable_q, long_q;
   logic [3:0] kp_shift_q, ki_shift_q;
   logic [7:0] settle_q;
+  logic [3:0] run_wait_short_q, run_wait_long_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -37,6 +39,8 @@ module lucor_regs
       kp_shift_q <= KpShiftReset;
       ki_shift_q <= KiShiftReset;
       settle_q   <= SettleReset;
+      run_wait_short_q <= RunWaitShortReset;
+      run_wait_long_q  <= RunWaitLongReset;
     end else if (reg_write_i) begin
       unique case (reg_addr_i)
         AddrCtrl: begin
@@ -47,7 +51,11 @@ module lucor_regs
           kp_shift_q <= reg_wdata_i[3:0];
           ki_shift_q <= reg_wdata_i[7:4];
         end
-        AddrSettle: settle_q <= reg_wdata_i[7:0];
+        AddrSettle:  settle_q   <= reg_wdata_i[7:0];
+        AddrRunWait: begin
+          run_wait_short_q <= reg_wdata_i[3:0];
+          run_wait_long_q  <= reg_wdata_i[7:4];
+        end
         default: ;
       endcase
     end
@@ -66,6 +74,7 @@ module lucor_regs
       AddrCode:    rdata_d = {10'd0, code_i};
       AddrFreq:    rdata_d = freq_i;
       AddrErrors:  rdata_d = errors_i;
+      AddrRunWait: rdata_d = {8'd0, run_wait_long_q, run_wait_short_q};
       default:     rdata_d = '0;
     endcase
   end
@@ -84,5 +93,6 @@ module lucor_regs
   assign kp_shift_o  = kp_shift_q;
   assign ki_shift_o  = ki_shift_q;
   assign settle_o    = settle_q;
+  assign run_wait_o  = long_q ? run_wait_long_q : run_wait_short_q;
 
 endmodule

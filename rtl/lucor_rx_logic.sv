@@ -73,6 +73,7 @@ module lucor_rx_logic
   logic                enable;
   logic [3:0]          kp_shift, ki_shift;
   logic [7:0]          settle;
+  logic [3:0]          run_wait;
   seq_state_e          state;
   logic [3:0]          cause;
   logic [5:0]          code_binary;
@@ -91,6 +92,7 @@ module lucor_rx_logic
     .kp_shift_o  (kp_shift),
     .ki_shift_o  (ki_shift),
     .settle_o    (settle),
+    .run_wait_o  (run_wait),
     .trained_i   (trained),
     .locked_i    (locked),
     .fail_i      (fail),
@@ -101,9 +103,11 @@ module lucor_rx_logic
     .errors_i    (errors)
   );
 
-  // The offset loop starts with wake itself, ahead of the synchroniser, and this AND is
-  // constrained as an asynchronous path.
-  assign run = wake & enable;
+  // run falls with wake itself, ahead of the synchroniser, so the loop holds before the idle line
+  // reaches the detectors. This AND is constrained as an asynchronous path.
+  logic run_waited;
+
+  assign run = wake & enable & run_waited;
 
   // CDR
   logic track, clear_freq, transition, window_done, balanced;
@@ -148,11 +152,13 @@ module lucor_rx_logic
     .wake_i        (wake_sync),
     .sat_i         (sat_sync),
     .settle_i      (settle),
+    .run_wait_i    (run_wait),
     .transition_i  (transition),
     .window_done_i (window_done),
     .balanced_i    (balanced),
     .checked_i     (checked),
     .error_i       (word_error),
+    .run_o         (run_waited),
     .state_o       (state),
     .track_o       (track),
     .clear_freq_o  (clear_freq),

@@ -7,12 +7,14 @@ module lucor_sequencer
   input  logic       wake_i,          // synchronised
   input  logic       sat_i,           // synchronised
   input  logic [7:0] settle_i,
+  input  logic [3:0] run_wait_i,
   input  logic       transition_i,
   input  logic       window_done_i,
   input  logic       balanced_i,
   input  logic       checked_i,
   input  logic       error_i,
 
+  output logic       run_o,           // wait after wake done, gated with wake outside
   output seq_state_e state_o,
   output logic       track_o,
   output logic       clear_freq_o,
@@ -34,6 +36,24 @@ module lucor_sequencer
   logic        locked_q, locked_d;
   logic        first_q;
   logic        watching, quiet_timeout;
+  logic [3:0]  wake_count_q;
+  logic        run_q;
+
+  // RUN AFTER THE WAKE WAIT
+  // The detectors start well below their level under data after an idle line, and the first
+  // identical bits would charge one alone, so the loop stays held until both have charged.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      wake_count_q <= '0;
+      run_q        <= 1'b0;
+    end else if (!wake_i) begin
+      wake_count_q <= '0;
+      run_q        <= 1'b0;
+    end else begin
+      if (wake_count_q != '1) wake_count_q <= wake_count_q + 1'b1;
+      run_q <= 5'(wake_count_q) + 5'd1 >= 5'(run_wait_i);
+    end
+  end
 
   // The transition watch starts after the settle wait, which has its own end, so sat is always read
   assign watching      = (state_q == ACQUIRE) || (state_q == SEED);
@@ -66,9 +86,11 @@ module lucor_sequencer
           end
         end
 
-        // Offset loop settle wait, then sat flags a correction beyond its range
+        // Offset loop settle wait from run, then sat flags a correction beyond its range
         SETTLE: begin
-          if (count_q >= (trained_q ? 16'(settle_i) : 16'(ColdSettleCycles))) begin
+          if (!run_q) begin
+            count_d = '0;
+          end else if (count_q >= (trained_q ? 16'(settle_i) : 16'(ColdSettleCycles))) begin
             if (sat_i) begin
               cause_d[CauseSat] = 1'b1;
             end
@@ -145,6 +167,7 @@ module lucor_sequencer
     end
   end
 
+  assign run_o        = run_q;
   assign state_o      = state_q;
   assign track_o      = (state_q == SETTLE) || (state_q == ACQUIRE) || (state_q == SEED) || (state_q == TRACK);
   assign check_o      = ((state_q == SEED) && !seed_o) || (state_q == TRACK);

@@ -11,9 +11,12 @@ module lucor_tb;
   // REGISTER ADDRESSES AND FIELDS
   localparam logic [5:0] AddrCtrl = 6'h00, AddrCdrGain = 6'h01, AddrSettle = 6'h02, AddrStatus = 6'h03;
   localparam logic [5:0] AddrCause = 6'h04, AddrCode = 6'h05, AddrFreq = 6'h06, AddrErrors = 6'h07;
+  localparam logic [5:0] AddrRunWait = 6'h08;
+  localparam logic [15:0] RunWaitReset = 16'h0054;
   localparam logic [3:0] CauseSat = 4'b0001, CauseTimeouts = 4'b1110, CauseNoTransition = 4'b0010;
   localparam logic [3:0] CauseNoLock = 4'b0100;
-  localparam logic [2:0] StateTrack = 3'd4, StateHalt = 3'd5;
+  localparam logic [2:0] StateSettle = 3'd1, StateTrack = 3'd4, StateHalt = 3'd5;
+  localparam int ColdSettleCycles = 64;
 
   // LINK AND LOGIC
   logic        rstb = 1'b0;
@@ -58,6 +61,49 @@ module lucor_tb;
 
   always @(posedge clk100)
     if (trace_file != 0) $fwrite(trace_file, "%.0f %0d %.6e\n", $realtime, gray_to_binary(code), u_model.correction);
+
+  // WAKE TRACE
+  // With +wake_trace=FILE, the applied correction at every model step from 20 ns before run rises after
+  // the idle line until WakeTracePs after it.
+  localparam longint WakeTracePs = 300_000;
+  int     wake_file = 0;
+  bit     wake_tracing = 1'b0;
+  longint wake_run = -1;
+
+  task automatic trace_wake_run();
+    string name;
+    if (!$value$plusargs("wake_trace=%s", name)) return;
+    wake_file = $fopen(name, "w");
+    if (wake_file == 0) $fatal(1, "cannot write %s", name);
+    wake_tracing = 1'b1;
+    wait (run === 1'b1);
+    wake_run = $time;
+    $fwrite(wake_file, "# t_run_ps %0d\n", wake_run);
+  endtask
+
+  real    wake_history[$];
+
+  always @(posedge u_model.tick) begin
+    if (wake_tracing) begin
+      if (wake_run < 0) begin
+        wake_history.push_back($realtime);
+        wake_history.push_back(u_model.correction);
+        while (wake_history.size() > 2 * 1024) void'(wake_history.pop_front());
+      end else if ($time <= wake_run + WakeTracePs) begin
+        while (wake_history.size() > 0) begin
+          real t, value;
+          t = wake_history.pop_front();
+          value = wake_history.pop_front();
+          $fwrite(wake_file, "%.1f %.6e\n", t, value);
+        end
+        $fwrite(wake_file, "%.1f %.6e\n", $realtime, u_model.correction);
+      end else begin
+        wake_tracing = 1'b0;
+        $fclose(wake_file);
+        wake_file = 0;
+      end
+    end
+  end
 
   // VERDICT
   string case_name;
@@ -263,12 +309,16 @@ module lucor_tb;
     tx_active = 1'b0;
     #1;
     check(run == 1'b0, "run stayed high with wake low");
+    fork
+      trace_wake_run();
+    join_none
     #(IdlePs);
     wake = 1'b1;
     tx_active = 1'b1;
     wake_time = $time;
     count_errors = 1'b1;
     #(BurstPs);
+    check(wake_file == 0, "wake trace not closed by the end of the burst");
     check(locked, "not locked at the end of the burst");
     check(run_start >= 0, "no error-free run at the end of the burst");
     check(!fail, "fail is set");
@@ -423,6 +473,8 @@ module lucor_tb;
     check(value == 16'h0000, $sformatf("CODE reset %h", value));
     read_reg(AddrFreq, value);
     check(value == 16'h0000, $sformatf("FREQ reset %h", value));
+    read_reg(AddrRunWait, value);
+    check(value == RunWaitReset, $sformatf("RUN_WAIT reset %h", value));
 
     write_reg(AddrCtrl, 16'hfffe);
     read_reg(AddrCtrl, value);
@@ -434,6 +486,9 @@ module lucor_tb;
     write_reg(AddrSettle, 16'h12c5);
     read_reg(AddrSettle, value);
     check(value == 16'h00c5, $sformatf("SETTLE read %h after writing 12c5", value));
+    write_reg(AddrRunWait, 16'hc35a);
+    read_reg(AddrRunWait, value);
+    check(value == 16'h005a, $sformatf("RUN_WAIT read %h after writing c35a", value));
     write_reg(AddrStatus, 16'hffff);
     read_reg(AddrStatus, value);
     check(value == 16'h0000, $sformatf("STATUS read %h after a write", value));
@@ -445,24 +500,88 @@ module lucor_tb;
     check(value == 16'h0001 && long == 1'b0, "CTRL not restored");
   endtask
 
+  // Time from wake rising to run rising, or -1 if run stays low for the bound.
+  task automatic time_to_run(longint bound, output longint delay);
+    longint start;
+    start = $time;
+    delay = -1;
+    while ($time - start < bound) begin
+      #100;
+      if (run) begin
+        delay = $time - start;
+        break;
+      end
+    end
+  endtask
+
+  // run rises WAIT + 1 to WAIT + 2 clk100 periods after wake, as the synchroniser catches it.
+  task automatic expect_run_after(int wait_cycles_set, string what);
+    longint delay, least, most;
+    least = longint'(wait_cycles_set + 1) * 10_000;
+    most = longint'(wait_cycles_set + 2) * 10_000 + 100;
+    check(run == 1'b0, {what, ": run high as wake rose"});
+    time_to_run(most + 10_000, delay);
+    $display("%s_run_delay_ns = %.1f", what, real'(delay) / 1000.0);
+    check(delay >= least && delay <= most,
+          $sformatf("%s: run rose %0d ps after wake, not within %0d to %0d ps", what, delay, least, most));
+  endtask
+
   task automatic run_wake_case();
+    longint run_rise, settle_end;
+    logic [15:0] value;
     #20000;
     rstb = 1'b1;
     wait_cycles(4);
+    read_reg(AddrRunWait, value);
 
-    // Wake changes away from every clock edge and run must follow without one
+    // Reset wait of the short channel, with wake changing away from every clock edge
     #3333;
     wake = 1'b1;
-    #1;
-    check(run == 1'b1, "run did not rise with wake");
+    expect_run_after(int'(value[3:0]), "short_reset");
+    run_rise = $time;
+
+    // The settle wait counts from run
+    while (u_logic.state == StateSettle && $time - run_rise < 100 * 10_000) #100;
+    settle_end = $time;
+    $display("settle_after_run_ns = %.1f", real'(settle_end - run_rise) / 1000.0);
+    check(settle_end - run_rise >= longint'(ColdSettleCycles) * 10_000 - 100 &&
+          settle_end - run_rise <= longint'(ColdSettleCycles + 1) * 10_000 + 100,
+          $sformatf("SETTLE ended %0d ps after run rose", settle_end - run_rise));
+
+    // run falls with wake, ahead of the synchroniser
     #2000;
     wake = 1'b0;
     #1;
     check(run == 1'b0, "run did not fall with wake");
+
+    // Programmed waits, each used with its channel setting
+    wait_cycles(4);
+    write_reg(AddrRunWait, 16'h00b9);
+    wait_cycles(2);
+    #4321;
+    wake = 1'b1;
+    expect_run_after(9, "short_programmed");
+    #5000;
+    wake = 1'b0;
+    #1;
+    check(run == 1'b0, "run did not fall with wake after the short wait");
+    wait_cycles(4);
+    write_reg(AddrCtrl, 16'h0003);
+    wait_cycles(2);
+    #1234;
+    wake = 1'b1;
+    expect_run_after(11, "long_programmed");
+    #5000;
+    wake = 1'b0;
+    #1;
+    check(run == 1'b0, "run did not fall with wake after the long wait");
+
+    // The enable gates run after the wait
+    wait_cycles(4);
     write_reg(AddrCtrl, 16'h0000);
     #4321;
     wake = 1'b1;
-    #1;
+    wait_cycles(14);
     check(run == 1'b0, "run rose with the enable cleared");
     write_reg(AddrCtrl, 16'h0001);
     #1;

@@ -190,3 +190,32 @@ def test_printed_figures():
     assert characterise.printed(log, ["gain_db", "slope"]) == {"gain_db": 4.25, "slope": -0.47}
     with pytest.raises(CharacteriseError, match="no full_swing_mv"):
         characterise.printed(log, ["full_swing_mv"])
+
+
+# DETECTORS ON AN IDLE LINE
+
+def idle_record(depth=0.13, tau=150e-9, idle=0.77, ripple=0.004):
+    t = np.arange(0, 1.2e-6, 20e-12)
+    t_idle = 200e-9
+    data = idle + depth + ripple * np.sin(2 * np.pi * t / (7 * UI))
+    fall = idle + depth * np.exp(-np.clip(t - t_idle, 0, None) / tau)
+    return t, np.where(t < t_idle, data, fall), t_idle
+
+
+@pytest.mark.parametrize("depth, tau", [(0.13, 150e-9), (0.06, 400e-9)])
+def test_idle_droop_recovers_depth_and_time_constant(depth, tau):
+    t, held, t_idle = idle_record(depth, tau)
+    found_depth, found_tau = characterise.idle_droop(t, held, t_idle, 0.77)
+    assert found_depth == pytest.approx(depth, abs=1e-3)
+    assert found_tau == pytest.approx(tau, rel=0.02)
+
+
+def test_idle_droop_refuses_a_node_that_does_not_fall():
+    t, held, t_idle = idle_record()
+    with pytest.raises(CharacteriseError, match="above its idle level"):
+        characterise.idle_droop(t, held, t_idle, 1.0)
+    flat = np.where(t < t_idle, held, held[0] * 0 + 0.9)
+    with pytest.raises(CharacteriseError, match="does not fall"):
+        characterise.idle_droop(t, flat, t_idle, 0.77)
+    with pytest.raises(CharacteriseError, match="PRBS7 period"):
+        characterise.idle_droop(t, held, 50e-9, 0.77)

@@ -219,3 +219,39 @@ def test_case_result_reads_its_figures():
 def test_case_result_refuses_failures_and_garbled_output(text, error):
     with pytest.raises(error):
         model.case_result(text, "wake_short_pos")
+
+
+# WAKE TRACE
+
+def write_wake_trace(path, swing=0.02, t_run_ps=40_000.0):
+    t = np.arange(20_000.0, t_run_ps + 300_000.0, 19.53125)
+    after = np.clip(t - t_run_ps, 0, None) / 10_000.0
+    v = 0.004 * np.sin(2 * np.pi * t / (127 * 625.0)) + swing * after * np.exp(-after)
+    path.write_text(f"# t_run_ps {t_run_ps:.0f}\n" + "".join(f"{a:.1f} {b:.6e}\n" for a, b in zip(t, v)))
+
+
+def test_wake_swing_of_a_trace(tmp_path):
+    trace = tmp_path / "wake.txt"
+    write_wake_trace(trace, swing=-0.02)
+    assert model.wake_swing_mv(trace) == pytest.approx(20 / np.e, rel=0.05)
+    write_wake_trace(trace, swing=0.006)
+    assert model.wake_swing_mv(trace) == pytest.approx(6 / np.e, rel=0.05)
+
+
+def test_wake_trace_missing_or_garbled_fails(tmp_path):
+    trace = tmp_path / "wake.txt"
+    with pytest.raises(model.ModelError):
+        model.read_wake_trace(trace)
+    write_wake_trace(trace)
+    text = trace.read_text().splitlines()
+    trace.write_text("\n".join(text[1:]))
+    with pytest.raises(model.ModelError, match="not a wake trace"):
+        model.read_wake_trace(trace)
+    text[200] = "12.0 nan"
+    trace.write_text("\n".join(text))
+    with pytest.raises(model.ModelError, match="finite"):
+        model.read_wake_trace(trace)
+    text[200] = "12.0 x"
+    trace.write_text("\n".join(text))
+    with pytest.raises(model.ModelError, match="unreadable"):
+        model.read_wake_trace(trace)
