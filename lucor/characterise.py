@@ -576,8 +576,9 @@ def idle_deck(env):
     data_end = BLOCK_START + IDLE_DATA_BITS * UI
     level = nrz_pwl(prbs7(IDLE_DATA_BITS), UI, BLOCK_START, ramp) + [(data_end + ramp / 2, 0.0)]
     run = f"PWL(0 {vdd:g} {data_end:.6g} {vdd:g} {data_end + 100e-12:.6g} 0)"
+    # At tt a 50 ps step gave the depth and time constant of a 20 ps step within 0.1 %, for 23 CPU s against 55.
     return preamble(env, "LUCOR la_first detectors under PRBS7, then an idle line with the loop held") + \
-        block_circuit(env, block_legs(level), run) + wrdata(data_end + IDLE_TIME, "idle", IDLE_VECTORS, step="20p")
+        block_circuit(env, block_legs(level), run) + wrdata(data_end + IDLE_TIME, "idle", IDLE_VECTORS, step="50p")
 
 
 def idle_droop(t, held, t_idle, idle_level, window=measure.PRBS7_PERIOD):
