@@ -2,10 +2,9 @@ import argparse
 import re
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
-
-from pathlib import Path
 
 from lucor import lane, measure, settle
 from lucor.prbs import prbs7
@@ -16,14 +15,12 @@ T_HOLD = settle.T_HOLD  # loop closed on the idle line at the operating point, h
 T_START = settle.T_START
 FLIGHT = settle.FLIGHT
 PERIODS_AFTER_RUN = 3  # the first period after run is compared with the last
-WAITS_UI = (0, 8, 16, 32, 64)
+WAITS_UI = (0, 8, 16, 24, 32, 48, 64, 96)
+CLK100 = 10e-9
+PACKAGE = lane.ROOT / "rtl" / "lucor_pkg.sv"
 
 VECTORS = ["v(xfront.ctlp)", "v(xfront.ctln)", "v(xfront.pkp)", "v(xfront.pkn)",
            "v(xfront.c2p)", "v(xfront.c2n)"]
-
-
-CLK100 = 10e-9
-PACKAGE = lane.ROOT / "rtl" / "lucor_pkg.sv"
 
 
 class WakeError(lane.LaneError):
