@@ -199,7 +199,7 @@ def trained_code(env, channel):
 
 
 def lane(channel, counted=COUNTED):
-    from lucor import model_eye
+    from lucor import model_eye, wake
 
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
@@ -210,7 +210,9 @@ def lane(channel, counted=COUNTED):
     code, mean_code, instant, params = trained_code(env, channel)
 
     # MODEL EYE ON THE SAME BITS AND WINDOW
-    model_time, model_diff, model_sent, model_start = model_eye.slicer_waveform(env, params, channel, len(sent))
+    run_after = wake.run_delay(wake.run_wait_reset(channel))
+    model_time, model_diff, model_sent, model_start = model_eye.slicer_waveform(env, params, channel, len(sent),
+                                                                                run_after)
     if model_sent != sent:
         raise LaneError("the model transmitter sent other bits than the lane's")
     modelled, _, _, _ = slicer_eye(model_time, model_diff, sent, channel, model_start)

@@ -44,14 +44,18 @@ def sent_bits(table, ui):
     return [int(bit) for bit in bits], float(starts[0])
 
 
-def slicer_waveform(env, params, channel, count):
-    """Time, slicer-input difference, bits sent and first bit's start from the model at these parameters."""
+def slicer_waveform(env, params, channel, count, run_after):
+    """Time, slicer-input difference, bits sent and first bit's start from the model at these parameters.
+
+    run rises run_after seconds after the first bit leaves, as it does in the transistor lane.
+    """
     if not EYE_BINARY.is_file():
         raise ModelEyeError(f"no eye harness at {EYE_BINARY.relative_to(model.ROOT)}; run make model")
     folder = Path(env["SIGNOFF_DIR"])
     wave, sent = folder / f"model_eye_{channel}.txt", folder / f"model_sent_{channel}.txt"
     model.run_binary([str(EYE_BINARY), f"+params={params}", f"+seed={model.SEED}", f"+channel={channel}",
-                      f"+bits={count}", f"+wave={wave}", f"+sent={sent}"], folder, f"model_eye_{channel}")
+                      f"+bits={count}", f"+run_after_ps={run_after / PS:.3f}", f"+wave={wave}", f"+sent={sent}"],
+                     folder, f"model_eye_{channel}")
     trace = read_columns(wave, 2)
     bits, t_start = sent_bits(read_columns(sent, 2), lane.UI)
     if len(bits) != count:

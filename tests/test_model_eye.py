@@ -49,15 +49,17 @@ def test_wave_record_refused(name):
 def test_harness_sends_the_lane_bits_and_opens_an_eye(harness, tmp_path):
     count = 200
     env = {"SIGNOFF_DIR": str(tmp_path)}
-    time, diff, bits, start = model_eye.slicer_waveform(env, model.DEFAULTS, "short", count)
+    time, diff, bits, start = model_eye.slicer_waveform(env, model.DEFAULTS, "short", count, 52e-9)
     assert bits == prbs7(count)
     eye, _, _, _ = lane.slicer_eye(time, diff, bits, "short", start)
     assert 0.3 < eye["width_ui"] <= 1.0
     assert eye["height_mv"] > 50
 
 
-@pytest.mark.parametrize("arguments", [["+channel=medium", "+bits=200"], ["+channel=long", "+bits=20"],
-                                       ["+channel=long"]])
+@pytest.mark.parametrize("arguments", [["+channel=medium", "+bits=200", "+run_after_ps=0"],
+                                       ["+channel=long", "+bits=20", "+run_after_ps=0"],
+                                       ["+channel=long", "+bits=200", "+run_after_ps=-5"],
+                                       ["+channel=long", "+bits=200"]])
 def test_harness_refuses_bad_arguments(harness, tmp_path, arguments):
     done = subprocess.run([str(harness), f"+params={model.DEFAULTS}", f"+wave={tmp_path / 'w'}",
                            f"+sent={tmp_path / 's'}"] + arguments, cwd=model.ROOT, capture_output=True, text=True)

@@ -102,11 +102,12 @@ bash .ci/run       # installs what the tests use, runs the unit tests and signof
 
 ## How the lane benches work
 
-`lane_long` and `lane_short` run `python3 -m lucor.lane long|short` at each corner. The command writes its own decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and works in three steps:
+`lane_long` and `lane_short` run `python3 -m lucor.lane long|short` at each corner. The command writes its own decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and works in four steps:
 
 1. It measures every block at the corner in short ngspice runs, exactly as the `model` bench does (channel pulse responses, CTLE fits, la_first, the compensator, la_stage, the detectors under PRBS7, the interpolators' delay tables and the slicer's sampling instant), and writes the model's parameters.
 2. The logic testbench, built by Verilator, trains `lucor_rx_logic` on the model from reset at 0 ppm. The code applied to the transistors is the circular mean of the CDR's last 64 updates, rounded to a step.
-3. The whole transistor lane runs at that code.
+3. The model's front end runs on the same bits at the same parameters (harness `lucor_eye_tb`), and its slicer-input eye is measured by the same function, window and alignment as the transistors'. eye_width_error_pct is the difference of the two eye widths over the transistors' width.
+4. The whole transistor lane runs at that code.
 
 The lane starts from the operating point with `run` high and the transmitter at zero differential, then sends 252 bits of PRBS7. The first 60 UI at the slicer inputs are run-in, and the demux words after them give a 32-bit preamble and at least 127 counted bits. The words at the demux outputs are sampled on clk200's rising edge, the alignment is found once on the preamble and then held, and every counted bit is compared with the bit sent. Each edge bit is checked against its data neighbours. The eye and the margins are measured at the slicer inputs against the sampling instants that the lane's own data clocks apply, each clock edge plus the slicer's sampling instant measured at the corner. The deck uses KLU and a 25 ps step cap (see doc/failures.rst).
 
