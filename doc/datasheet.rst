@@ -250,7 +250,7 @@ Wake and training
 
 The figures below come from the model with the logic, on parameters measured at each corner by the ``model`` bench. A wake follows 1 us of idle line at 100 ppm between the transmitter and the bench clocks, both signs, and counts from ``wake`` rising to the first word of an error-free run lasting to the end of a burst of at least 2 us.
 
-- ``run`` rises with ``wake`` through one gate, so the offset loop starts at once. The sequencer waits for the wake synchroniser and then the SETTLE register's 4 cycles (40 ns) before it reads ``sat``.
+- ``run`` rises RUN_WAIT cycles after the wake synchroniser and falls with ``wake``. On an idle line both detectors fall 159 to 210 mV below their level under data, and PRBS7 starts with a run of identical bits, so a loop running as data starts would let one detector charge alone and swing the correction. The wait lets both charge first. The sequencer reads ``sat`` after SETTLE's 4 cycles (40 ns), counted from ``run``.
 - The CDR keeps its code and frequency word through idle and advances the phase at the frequency word, so it is on the eye when data returns.
 - Wake takes 86.9 ns on both channels, at every corner and for both signs of the offset. The figure is set by the sequencer's waits, not by the channel. Note that the model's offset loop does not settle under PRBS7 (see Results), and the model's wake does not yet include the correction swing that the transistors show when data starts on an idle line.
 - Cold training from reset reaches its first error-free word in 0.76 us and sets TRAINED after 6.5 us (design values), on both channels.
@@ -276,7 +276,7 @@ The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_
      - 0 ENABLE, 1 LONG
      - 0x0001
      - read/write
-     - ENABLE is ANDed with ``wake`` to give ``run``. LONG drives ``long``, the long-channel CTLE setting.
+     - ENABLE is ANDed with ``wake`` and the RUN_WAIT wait to give ``run``. LONG drives ``long``, the long-channel CTLE setting.
    * - 0x01
      - CDR_GAIN
      - 3:0 KP_SHIFT, 7:4 KI_SHIFT
@@ -288,7 +288,7 @@ The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_
      - 7:0
      - 0x0004
      - read/write
-     - Offset loop settle wait after a wake, in ``clk100`` cycles counted from the wake synchroniser's output. ``sat`` is read at its end.
+     - Offset loop settle wait after a wake, in ``clk100`` cycles counted from ``run`` rising. ``sat`` is read at its end.
    * - 0x03
      - STATUS
      - 0 TRAINED, 1 LOCKED, 2 FAIL, 6:4 STATE
@@ -319,6 +319,12 @@ The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_
      - 0x0000
      - read only
      - Bit errors counted by the PRBS7 checker since it was last seeded, saturating.
+   * - 0x08
+     - RUN_WAIT
+     - 3:0 SHORT, 7:4 LONG
+     - 0x0054
+     - read/write
+     - ``clk100`` cycles from the wake synchroniser to ``run`` rising, for the setting that LONG selects. ``run`` rises WAIT+1 to WAIT+2 cycles after ``wake`` (0 acts as 1) and falls with ``wake`` at once. The reset values give at least 74 UI (long) and 77 UI (short) of data at la_first, with ``wake`` rising as the transmitter starts.
 
 Cold training after reset waits 64 cycles for the offset loop, because the loop starts from zero rather than from its held state. Frequency acquisition then lasts at least 512 cycles and ends on the first window of 64 updates that holds at least 16 votes, with early and late votes differing by at most 8. The checker is seeded from the received word and must then see 8 error-free words in a row, or 1 after a wake. Each wait ends in a bounded number of cycles:
 

@@ -120,8 +120,8 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - L2
      - Every wake from an idle line swings the correction by 36 to 46 mV.
      - serious
-     - Not fixed. A wait with ``run`` low until data has run 64 UI avoids it but costs wake time.
-     - start_offset rows in both lanes (signoff/pending).
+     - ``run`` held for RUN_WAIT after ``wake`` (at least 74 UI of data at la_first). The swing is 0.67 mV on transistors at tt (long channel) and 0.32 mV in the model, and wake takes 126.9 ns in the model at tt.
+     - The model bench's wake_swing_mv, the logic bench's run_wake case, and start_offset in both lanes.
    * - L3
      - The slicer's sampling instant was a typed-in table by corner.
      - major

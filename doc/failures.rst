@@ -138,8 +138,8 @@ Correction wander under PRBS7 in the front end (open)
 First stage near full swing on the long channel (open)
    Cause: the long setting over-equalises, so the first bit after a transition overshoots (previous note). The lane reads 84 % of full swing at tt and 98 % at ss_hot. At ss_hot the sense moves only 0.70 mV per input mV against 1.11 at tt. The short channel, which stays at 52 to 60 %, misses the ripple row too, so the swing is not the binding cause. Not fixed.
 
-Correction swing when data starts (open)
-   Cause: with zero differential at the operating point both detectors sit about 130 mV below their level under data, and PRBS7 from its all-ones seed starts with a run of identical bits, so one detector charges long before the other. In a front-end run from an idle line with ``run`` high, the 8-UI average of ctlp minus ctln swings 66 mV at tt and 58 mV at ss_hot on the long channel. No circuit fix was found. With the hold repaired (next note), keeping ``run`` low until data has run 64 UI at la_first avoids the swing, but a wait of 40 ns after the first transition would push the 250 ns wake budget, and shorter waits were not measured. Not fixed.
+Correction swing when data starts
+   Cause: on an idle line both detectors fall 159 to 210 mV below their level under data (block run, tt, ss_hot and ff_cold), and PRBS7 starts with a run of identical bits, so one detector charges alone and the loop, if running, swings the correction. Fix: ``run`` waits RUN_WAIT cycles after the wake synchroniser (4 on the short setting, 5 on the long one, which also covers the long channel's 13.5 ns of flight). On the front end at tt on the long channel the swing after ``run`` rises is 23.1, 9.9, 7.5, 5.7, 3.3, 2.0, 0.67 and 0.73 mV for waits of 0, 8, 16, 24, 32, 48, 64 and 96 UI after data reaches la_first, and on the short channel 30.5, 6.3 and 0.07 mV at 8, 32 and 64 UI (``python3 -m lucor.wake``, schematic). What is left at 64 UI and beyond is the loop's overshoot as it leaves its held value. The model's detectors now relax to a measured idle level after 16 UI with no crossing, and its wake runs show 20.7 mV of swing with no wait (a hand-built copy) and 0.32 mV with it. A single wait count for both channels would raise ``run`` on the short channel after the lane's first counted bit, so each setting has its own field.
 
 Correction moved while held
    Cause: XSK parked the OTA output on ctln, so while ``run`` was low the OTA current flowed into the reference diode, and the held correction swung about 107 mV when data started. Fix: XSK parks the output on the OTA's own mirror diode. The held correction now stays within 1.4 mV through the start of data.
