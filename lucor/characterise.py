@@ -241,10 +241,10 @@ def ctle(env):
 
 def la_first_deck(env):
     """la_dc's circuit and figures on coarser sweeps, to keep the model bench short."""
-    return preamble(env, "LUCOR la_first gain, full swing and signed correction range, la_stage loads") + """
+    return preamble(env, "LUCOR la_first gain, full swing, pole and signed correction range, la_stage loads") + """
 Ibias vdd ibias 20u
 Vcm cm 0 1.3
-Vdif dif 0 0
+Vdif dif 0 dc 0 ac 1
 Einp inpx cm dif 0 0.5
 Einn innx cm dif 0 -0.5
 Rinp inpx inp 100
@@ -278,6 +278,11 @@ dc Vctl -0.004 0.004 0.004
 let vo = v(outp) - v(outn)
 let correction_slope = -(vo[2] - vo[0]) / 0.008 / dc1.gain_vv
 print correction_slope
+ac dec 20 1meg 20g
+let mag_out = mag(v(outp) - v(outn))
+let level = mag_out[0] / sqrt(2)
+meas ac first_pole when mag_out=level fall=1
+print first_pole
 .endc
 .end
 """
@@ -290,12 +295,12 @@ def signed_range(high, low):
 
 def la_first(env):
     got = printed(run(env, la_first_deck(env), "la_first"),
-                  ["gain_vv", "full_swing", "correction_high", "correction_low", "correction_slope"])
+                  ["gain_vv", "full_swing", "correction_high", "correction_low", "correction_slope", "first_pole"])
     if got["gain_vv"] <= 0 or got["full_swing"] <= 0:
         raise CharacteriseError(f"la_first gain {got['gain_vv']:.3g}, full swing {got['full_swing']:.3g} V")
     return {"la_first_gain": [got["gain_vv"]], "la_first_full_swing": [got["full_swing"]],
             "la_first_offset": [0.0], "correction_range": [signed_range(got["correction_high"], got["correction_low"])],
-            "correction_slope": [got["correction_slope"]]}
+            "correction_slope": [got["correction_slope"]], "la_first_pole_hz": [got["first_pole"]]}
 
 
 # OFFSET_COMP

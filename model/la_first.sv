@@ -14,7 +14,7 @@ module la_first #(
   import lucor_model_pkg::*;
 
   real gain, half_swing, offset, range, magnitude, slope;
-  real attack, rise_p, fall_p, rise_n, fall_n, idle_level, droop;
+  real attack, rise_p, fall_p, rise_n, fall_n, idle_level, droop, b0, a1;
   real held_p = 0.0, held_n = 0.0;
   real last = 0.0;
   int quiet = 0;  // steps since the output last crossed zero
@@ -24,6 +24,7 @@ module la_first #(
   localparam int QUIET_STEPS = 16 * 32;
 
   initial begin
+    real c, w;
     gain = param("la_first_gain");
     half_swing = param("la_first_full_swing") / 2.0;
     offset = param("la_first_offset");
@@ -37,11 +38,16 @@ module la_first #(
     fall_n = param("detector_n_fall_step");
     idle_level = param("detector_idle_level");
     droop = 1.0 - $exp(-STEP / (param("detector_idle_tau") * PS));
+    w = 6.283185307179586 * param("la_first_pole_hz");
+    c = 2.0 / (STEP / PS);
+    b0 = w / (w + c);
+    a1 = (w - c) / (w + c);
     assert (gain > 0.5 && gain < 5.0) else $fatal(1, "la_first: gain %g", gain);
     assert (half_swing > 0.1 && half_swing < 1.0) else $fatal(1, "la_first: full swing %g", 2.0 * half_swing);
     assert (range != 0.0 && range > -0.5 && range < 0.5) else $fatal(1, "la_first: correction range %g", range);
     assert (slope != 0.0 && slope > -2.0 && slope < 2.0) else $fatal(1, "la_first: correction slope %g", slope);
     assert (attack > 0.0 && attack < 1.0) else $fatal(1, "la_first: detector attack %g per step", attack);
+    assert (w > 0.0 && w < 0.4e12) else $fatal(1, "la_first: pole %g rad/s", w);
     assert (droop > 0.0 && droop < 0.01) else $fatal(1, "la_first: idle droop %g per step", droop);
     assert (idle_level > -half_swing && idle_level < half_swing)
       else $fatal(1, "la_first: detector idle level %g", idle_level);
@@ -52,6 +58,8 @@ module la_first #(
   always_comb correction = -magnitude * tanh(slope * ctl / magnitude);
 
   // AMPLIFIER AND DETECTORS
+  // The detectors read the stage ahead of its output pole. Their attack and steps are fitted to the
+  // transistors' held nodes, which already carry the pole's effect.
   always @(posedge tick) begin
     real y, up_p, up_n;
     assert (in == in && in < 2.0 && in > -2.0) else $fatal(1, "la_first: input %g", in);
@@ -86,7 +94,7 @@ module la_first #(
     held_p <= up_p;
     held_n <= up_n;
     last <= y;
-    out <= y;
+    out <= b0 * (y + last) - a1 * out;
   end
 
   assign pkp = held_p;
