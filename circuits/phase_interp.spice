@@ -259,6 +259,13 @@ XMb1 bn fp tbuf vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12
 XMb2 bp fn tbuf vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ steers most of the tail on 0.1 V
 Xrbpl vdd bp sky130_fd_pr__res_generic_po W=0.5 L=13 $ 1.4 kOhm, 0.56 V swing
 Xrbnl vdd bn sky130_fd_pr__res_generic_po W=0.5 L=13 $ 1.4 kOhm, 0.56 V swing
+* A second limiter makes the edge into the inverters steep whatever the slope at the mixing
+* crossing, which moves with the code. With one stage, ss at 1.71 V and -40 C lost a whole step.
+XMbt2 tbuf2 ibias vss vss sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same tail as the first limiter
+XMb3 bn2 bp tbuf2 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same pair as the first limiter
+XMb4 bp2 bn tbuf2 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same pair as the first limiter
+Xrbpl2 vdd bp2 sky130_fd_pr__res_generic_po W=0.5 L=13 $ 1.4 kOhm, 0.56 V swing
+Xrbnl2 vdd bn2 sky130_fd_pr__res_generic_po W=0.5 L=13 $ 1.4 kOhm, 0.56 V swing
 
 * CML TO CMOS
 * Each side is AC coupled into an inverter biased at the trip point of a replica, which keeps the
@@ -266,7 +273,7 @@ Xrbnl vdd bn sky130_fd_pr__res_generic_po W=0.5 L=13 $ 1.4 kOhm, 0.56 V swing
 XMtripn vtrip vtrip vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the first inverter
 XMtripp vtrip vtrip vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the first inverter
 Xctrip vtrip vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF keeps the trip reference quiet
-Xccp bp gp sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 $ 100 fF, large against the inverter input
+Xccp bp2 gp sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 $ 100 fF, large against the inverter input
 Xrbp vtrip gp sky130_fd_pr__res_generic_po W=0.5 L=104 $ 11.3 kOhm, high-pass near 140 MHz with the coupling cap
 XMapn hp gp vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 65 uA at the trip point for 1 mS
 XMapp hp gp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 65 uA at the trip point for 1 mS
@@ -276,7 +283,7 @@ XMcpn lp kp vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 p
 XMcpp lp kp vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ taper of 1.5
 XMdpn outp lp vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives 40 fF and six flop clocks
 XMdpp outp lp vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives 40 fF and six flop clocks
-Xccn bn gn sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 $ 100 fF, large against the inverter input
+Xccn bn2 gn sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 $ 100 fF, large against the inverter input
 Xrbn vtrip gn sky130_fd_pr__res_generic_po W=0.5 L=104 $ 11.3 kOhm, high-pass near 140 MHz with the coupling cap
 XMann hn gn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 65 uA at the trip point for 1 mS
 XManp hn gn vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 65 uA at the trip point for 1 mS
