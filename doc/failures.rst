@@ -147,8 +147,8 @@ Correction moved while held
 Residual offset after the loop (open)
    Cause: with the loop closed and zero input, the offset at la_first's output has a sigma of 9.7 mV over the twelve mismatch samples, against the 0.8 mV budget, and under PRBS7 it grows to 22 mV at the sense node in one sample. The correction at the operating point reaches 179 mV of ctlp minus ctln in one sample. From device area alone the detector followers and steering pairs (L of 0.15 and 0.5 um) are the likely cause rather than the OTA's 48 um2 inputs. The contributions have not been split by device. The pattern term alone is 2.8 mV at the pad on the long channel with no mismatch, against 1 mV budgeted. Not fixed.
 
-Interpolator not monotonic at ss, 1.71 V and -40 C (open)
-   Found by ``make crossed``: the smallest step is -0.34 degrees there, against 3.9 to 4.2 degrees at the other crossings. The crossing of the mixing nodes is monotonic, with steps of 4.7 to 6.2 degrees, but the delay from that crossing to ckd moves by 16 degrees with the code, so the limiter and inverter chain has a slope-dependent delay. Two attempts: mixing MIMs 15 % larger (-0.27 degrees, INL 9.08 degrees) and sign switches of 8 um instead of 16 um (-0.37 degrees, INL 9.18 degrees). Not fixed. More limiter gain ahead of the inverters is untried.
+Interpolator not monotonic at ss, 1.71 V and -40 C
+   Found by ``make crossed``: the smallest step was -0.34 degrees there, against 3.9 to 4.2 degrees at the other crossings. The crossing of the mixing nodes is monotonic, with steps of 4.7 to 6.2 degrees, but the delay from that crossing to ckd moved by 16 degrees with the code, so the limiter and inverter chain had a slope-dependent delay. Two attempts did not help: mixing MIMs 15 % larger (-0.27 degrees, INL 9.08 degrees) and sign switches of 8 um instead of 16 um (-0.37 degrees, INL 9.18 degrees). Fix: a second differential limiter, equal to the first, ahead of the CML-to-CMOS stage, so the edge into the inverters is steep whatever the slope at the mixing crossing. pi_sweep at ss_cold now gives a smallest step of 3.74 degrees and 3.30 degrees of INL, and at tt, ss_hot and ff_cold 4.67, 4.20 and 4.26 degrees with 1.85, 3.03 and 3.64 degrees of INL (schematic, ``signoff sim`` on the configuration that ``make crossed`` writes and on signoff/lucor.toml). The two limiters draw 0.8 mA from each interpolator.
 
 Demultiplexer
 -------------
@@ -215,6 +215,9 @@ Interpolator table too expensive
 
 Model codes away from the transistors' eye
    Cause: the model's transmitter left its first bit 190 ps before its first bench clock edge, while the transistor benches start the transmitter 1950 ps after one, so the code trained on the model at tt sampled the transistor lane 16 codes (about half a UI) from the code found on the transistors. Fix: the model keeps the benches' phase between the transmitter and bench clock I. The trained code at tt on the long channel is now 58, three codes from the 29 found on the transistors (modulo the half-rate period).
+
+Model's slicer input early against the transistors'
+   Cause: la_first was a tanh with no pole, so the model's slicer input arrived 49 ps early at tt and 78 ps early at ss_hot (the delay that best aligns the slicer-input difference with the bits sent, model against lane_long's transistor record). The code trained on the model then sampled the transistors 0.08 to 0.15 UI ahead of the centre between their crossings, and lane_long's left margin at ss_hot fell to 0.159 UI once the interpolator had its second limiter. Fix: la_first's output pole, measured at the corner by an AC run of the stage loaded by la_stage (2.59 GHz at tt), is in the model. The detectors still read the stage ahead of the pole, where their fit was made. At tt the model's slicer input now arrives 10 ps late, and its eye is 0.759 UI wide against the transistors' 0.760 UI.
 
 Model ripple against the block run at ss_hot (open)
    Cause: the detector's attack and the held node's steps at each transition are fitted from one PRBS7 run, and at ss_hot the fit leaves the model's ripple 0.52 to 0.58 mV above the transistors' against the 0.3 mV row. Three attempts: attack fitted to the charge from an idle line (0.52 mV), attack fitted on the last two PRBS7 periods with the rising step read 0.1 UI after the crossing (0.58 mV, kept, because it fits tt and ff_cold best), and a joint fit of attack and both steps by hand (0.37 mV, too slow for the bench's CPU budget). Not fixed.
