@@ -154,23 +154,23 @@ All figures come from the schematic (every block as transistors, no layout extra
      - 94.6
      - 91.3
    * - pi_monotonic (at least 0 deg)
-     - **-0.34**
-     - 3.92
-     - 3.92
-     - 4.23
-     - 3.86
-     - 4.00
-     - 4.15
-     - 4.15
+     - 3.74
+     - 4.32
+     - 4.46
+     - 4.67
+     - 4.41
+     - 4.61
+     - 4.38
+     - 4.69
    * - pi_inl (at most 15 deg)
-     - 9.58
-     - 3.17
-     - 2.09
-     - 2.04
-     - 2.29
-     - 1.94
-     - 2.32
-     - 2.27
+     - 3.30
+     - 2.87
+     - 1.67
+     - 1.83
+     - 1.64
+     - 1.50
+     - 1.74
+     - 1.27
    * - demux_setup (at least 0 ps)
      - 164
      - 197
@@ -208,7 +208,7 @@ All figures come from the schematic (every block as transistors, no layout extra
      - 16.2
      - 17.9
 
-Every row holds at every crossing except pi_monotonic at ss_cold. The same rows at the locked corners are in the README, from the CI run.
+Every row holds at every crossing. The pi_sweep figures come from the interpolator with its second limiter (see Findings), run again at every crossing. The first pass, with one limiter, gave -0.34 deg of smallest step and 9.58 deg of INL at ss_cold and 3.86 to 4.23 deg and 1.94 to 3.17 deg elsewhere. The same rows at the locked corners are in the README, from the CI run.
 
 Figures without a row
 ~~~~~~~~~~~~~~~~~~~~~
@@ -253,14 +253,14 @@ Figures without a row
      - 36.2
      - 32.8
    * - pi_sweep delay at code 0 (ps)
-     - 773
-     - 493
-     - 596
-     - 546
-     - 604
-     - 600
-     - 552
-     - 534
+     - 687
+     - 494
+     - 579
+     - 540
+     - 592
+     - 589
+     - 535
+     - 521
    * - bias_dc fixed outputs (uA)
      - 18.8
      - 19.6
@@ -306,18 +306,18 @@ Findings
 bias_gen latched at ss_cold (fixed)
    The constant-gm core settled at 0.46 uA instead of about 13 uA, with the start-up node at 1.58 V, both at the operating point and after the supply ramp. The kick device ran from g2 to g1, and at ss, 1.71 V and -40 C the pfet diode holds g2 below g1, so the kick shorted the two gates and held the core in a low state. The kick now runs from vdd into the unit diode. The core current after the ramp is 13.4 uA at ss_cold, the start-up node sits at 1.5 to 4 mV at every corner, and the locked corners' operating points are unchanged to five digits (20.25, 18.66 and 20.85 uA at tt, ss_hot and ff_cold). The row bias_start in signoff/lucor.toml holds the start-up at both ends of supply and temperature at each locked corner (13.4 to 32.3 uA over its 12 runs, ``signoff sim signoff/lucor.toml bias_dc``).
 
-Interpolator not monotonic at ss_cold (open)
-   The phase steps shrink to 0.1 to 1.3 deg over the last two codes of every quadrant, and the step from code 63 back to 0 is -0.34 deg. The steps over the first codes of a quadrant are 5.0 to 5.9 deg, and in the middle up to 8.8 deg. The delay at code 0 is 773 ps against 493 to 604 ps at the other crossings, so the CMOS part of the path is much slower here than anywhere else.
+Interpolator not monotonic at ss_cold (fixed)
+   With one limiter the phase steps shrank to 0.1 to 1.3 deg over the last two codes of every quadrant, and the step from code 63 back to 0 was -0.34 deg. A hand run of the same deck that also timed the crossing of fp against fn showed that the mixing itself is monotonic, with steps of 4.7 to 6.2 deg, while the delay from that crossing to ckd moved by 16 deg (about 56 ps) with the code. Those are the codes where most of the current moves into one pair and the slope at the crossing changes most, so the limiter and the CML-to-CMOS inverters had a delay that depended on the input slope.
 
-   A hand run of the same deck that also timed the crossing of fp against fn shows that the mixing itself is monotonic, with steps of 4.7 to 6.2 deg. The delay from that crossing to ckd moves by 16 deg (about 56 ps) with the code, and falls fastest over the last codes of each quadrant. Those are the codes where most of the current moves into one pair and the slope at the crossing changes most, so the limiter and the CML-to-CMOS inverters most likely have a delay that depends on the input slope. At ss_cold that dependence is large enough to undo a whole step. The mend should make the buffer's output edge independent of its input slope, for example with more limiter gain ahead of the inverters. It has not been tried. The two attempts below, made before the cause was found, did not help.
+   A second differential limiter, equal to the first, now drives the CML-to-CMOS stage. The smallest step at ss_cold is 3.74 deg and the INL 3.30 deg, and every other crossing keeps at least 4.32 deg of step. At the locked corners pi_sweep gives 4.67, 4.20 and 4.26 deg of smallest step at tt, ss_hot and ff_cold (3.95, 3.08 and 4.15 with one limiter).
 
    .. list-table::
       :header-rows: 1
 
-      * - Attempt (hand run of pi_sweep at ss_cold)
+      * - Attempt (pi_sweep at ss_cold)
         - Smallest step (deg)
         - INL (deg)
-      * - as drawn
+      * - one limiter, as first drawn
         - -0.34
         - 9.58
       * - mixing MIMs 15 % larger (both poles)
@@ -326,6 +326,9 @@ Interpolator not monotonic at ss_cold (open)
       * - quadrant sign switches 8 um instead of 16 um
         - -0.37
         - 9.18
+      * - second limiter ahead of the inverters (kept)
+        - 3.74
+        - 3.30
 
    The row cannot stand in signoff/lucor.toml on a cheap bench, since pi_sweep costs 5 to 7 CPU minutes a corner. ``make crossed`` keeps it.
 

@@ -126,7 +126,6 @@ What is not met or not built is listed in `signoff/pending`, which CI prints. `d
 - When data starts on an idle line the correction swings by about 60 mV, so the start_offset rows are missed.
 - The model's detector ripple agrees with the transistors' within 0.3 mV at tt and ff_cold, but not at ss_hot (0.58 mV).
 - The model does not yet print its eye width at the slicer inputs, so eye_agreement has no figure.
-- The interpolator is not monotonic at ss, 1.71 V and -40 C, a crossing outside the locked corners (doc/crossed_corners.rst).
 - Not built: the logic's OpenROAD flow and its SDC, pi_step, the drawn la_first with its configuration, and the layout fault.
 
 ## Files
