@@ -34,6 +34,7 @@ def transient(stop, out_file, vectors, print_step="10p", max_step="10p", klu=Tru
 .control
 save {listed}
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
