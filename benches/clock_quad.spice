@@ -21,10 +21,10 @@ Rqp sqp qp 50
 Rqn sqn qn 50
 
 * STEP AT EACH RAMP END
-* ngspice cuts its step to a tenth at every corner of a source. PULSE legs put eight such corners in
-* each period. The smooth legs have none, and this idle source puts one at the end of each ramp,
-* where the interpolators' mixing pairs finish switching. Without it the data clock edges lost
-* about a picosecond of accuracy at a 25 ps step, and with it they gained half a picosecond.
+* ngspice cuts its step to a tenth at every corner of a source, and PULSE legs have eight corners
+* a period. The smooth legs have none, and this idle source keeps a step at the end of each ramp.
+* At a 25 ps cap the interpolator alone at ff_cold put its edges 1.9 to 2.3 ps off a 2.5 ps run
+* with PULSE legs, up to 4.7 ps with smooth legs alone and 0.6 to 1.5 ps with these steps.
 Vstep step vss PWL(0 0 {delay + 100p} 0 {delay + 412.5p} 0 {delay + 725p} 0 {delay + 1037.5p} 0
 + {delay + 1350p} 0) r={delay + 100p}
 Rstep step vss 1k
