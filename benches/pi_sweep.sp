@@ -19,16 +19,8 @@ Ibias_d vdd ibias_d 20u
 Ibias_e vdd ibias_e 20u
 
 * BENCH CLOCK
-* Each leg is an ideal pulse behind 50 Ohm, 1.0 to 1.6 V with 60 ps 20-80 % edges, Q a quarter
-* period behind I, as in the clock_quad bench part.
-Vip sip 0 pulse(1.0 1.6 0 100p 100p 525p {per})
-Vin sin 0 pulse(1.6 1.0 0 100p 100p 525p {per})
-Vqp sqp 0 pulse(1.0 1.6 {per/4} 100p 100p 525p {per})
-Vqn sqn 0 pulse(1.6 1.0 {per/4} 100p 100p 525p {per})
-Rip sip ip 50
-Rin sin in 50
-Rqp sqp qp 50
-Rqn sqn qn 50
+.include $ROOT/benches/clock_quad.spice
+Xclock ip in qp qn 0 clock_quad
 
 * GRAY CODE BUS
 * Code n is on the bus from start+n*dwell, and code 0 before start. Bit k of the Gray code is a

@@ -208,7 +208,7 @@ All figures come from the schematic (every block as transistors, no layout extra
      - 16.2
      - 17.9
 
-Every row holds at every crossing. The pi_sweep figures come from the interpolator with its second limiter (see Findings), run again at every crossing. The first pass, with one limiter, gave -0.34 deg of smallest step and 9.58 deg of INL at ss_cold and 3.86 to 4.23 deg and 1.94 to 3.17 deg elsewhere. The same rows at the locked corners are in the README, from the CI run.
+Every row holds at every crossing. The pi_sweep figures come from the interpolator with its second limiter (see Findings), run again at every crossing. These runs used the PULSE bench clock of the time. The smooth bench clock that replaced it moves pi_sweep at the locked corners by at most 0.09 deg of smallest step and 0.37 deg of INL. The first pass, with one limiter, gave -0.34 deg of smallest step and 9.58 deg of INL at ss_cold and 3.86 to 4.23 deg and 1.94 to 3.17 deg elsewhere. The same rows at the locked corners are in the README, from the CI run.
 
 Figures without a row
 ~~~~~~~~~~~~~~~~~~~~~

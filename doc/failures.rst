@@ -148,7 +148,7 @@ Residual offset after the loop (open)
    Cause: with the loop closed and zero input, the offset at la_first's output has a sigma of 9.7 mV over the twelve mismatch samples, against the 0.8 mV budget, and under PRBS7 it grows to 22 mV at the sense node in one sample. The correction at the operating point reaches 179 mV of ctlp minus ctln in one sample. From device area alone the detector followers and steering pairs (L of 0.15 and 0.5 um) are the likely cause rather than the OTA's 48 um2 inputs. The contributions have not been split by device. The pattern term alone is 2.8 mV at the pad on the long channel with no mismatch, against 1 mV budgeted. Not fixed.
 
 Interpolator not monotonic at ss, 1.71 V and -40 C
-   Found by ``make crossed``: the smallest step was -0.34 degrees there, against 3.9 to 4.2 degrees at the other crossings. The crossing of the mixing nodes is monotonic, with steps of 4.7 to 6.2 degrees, but the delay from that crossing to ckd moved by 16 degrees with the code, so the limiter and inverter chain had a slope-dependent delay. Two attempts did not help: mixing MIMs 15 % larger (-0.27 degrees, INL 9.08 degrees) and sign switches of 8 um instead of 16 um (-0.37 degrees, INL 9.18 degrees). Fix: a second differential limiter, equal to the first, ahead of the CML-to-CMOS stage, so the edge into the inverters is steep whatever the slope at the mixing crossing. pi_sweep at ss_cold now gives a smallest step of 3.74 degrees and 3.30 degrees of INL, and at tt, ss_hot and ff_cold 4.67, 4.20 and 4.26 degrees with 1.85, 3.03 and 3.64 degrees of INL (schematic, ``signoff sim`` on the configuration that ``make crossed`` writes and on signoff/lucor.toml). The two limiters draw 0.8 mA from each interpolator.
+   Found by ``make crossed``: the smallest step was -0.34 degrees there, against 3.9 to 4.2 degrees at the other crossings. The crossing of the mixing nodes is monotonic, with steps of 4.7 to 6.2 degrees, but the delay from that crossing to ckd moved by 16 degrees with the code, so the limiter and inverter chain had a slope-dependent delay. Two attempts did not help: mixing MIMs 15 % larger (-0.27 degrees, INL 9.08 degrees) and sign switches of 8 um instead of 16 um (-0.37 degrees, INL 9.18 degrees). Fix: a second differential limiter, equal to the first, ahead of the CML-to-CMOS stage, so the edge into the inverters is steep whatever the slope at the mixing crossing. pi_sweep at ss_cold now gives a smallest step of 3.74 degrees and 3.30 degrees of INL, and at tt, ss_hot and ff_cold 4.67, 4.20 and 4.26 degrees with 1.85, 3.03 and 3.64 degrees of INL (schematic, ``signoff sim`` on the configuration that ``make crossed`` writes and on signoff/lucor.toml, with the PULSE bench clock of the time). The two limiters draw 0.8 mA from each interpolator.
 
 Demultiplexer
 -------------
@@ -184,7 +184,10 @@ Whole-lane runs three times the CPU budget
    Cause: the lane holds about 1,500 MOSFETs (682 in the demux, 288 in each interpolator), and each whole-lane transient costs 30 to 36 CPU minutes a corner. Running it twice (once at code 0 to find the clock) doubled that. Fix: the eye and the interpolator's delay come from two small runs (front end alone, interpolator alone), so the whole lane runs once a corner. The budget was still missed.
 
 Lane step set by its cap
-   Cause: of the lane's 21,181 time points at tt, 70 % sat at the 10 ps cap, and 89 % of the shorter steps fell within 10 ps after a corner of the bench clock's PULSE sources, where ngspice cuts the step and restarts at first order. ngspice also used its older sparse solver here, whose factor and solve took 40 % of the transient at ss_hot. Fix: KLU and a 25 ps cap. Against the 10 ps run the data clock edges move by 3.3 ps, the slicer-input difference by 1.6 mV rms and the correction by 0.07 mV, and errors, eye and margins hold at tt and ss_hot. A lane run now costs 12 to 13 CPU minutes at tt and ss_hot and 18.4 at ff_cold. Device bypass moved the correction by 3 mV and gear integration took more points, so neither is used. A bench clock without PULSE breakpoints would save about 20 % of the iterations and is untried.
+   Cause: of the lane's 21,181 time points at tt, 70 % sat at the 10 ps cap, and 89 % of the shorter steps fell within 10 ps after a corner of the bench clock's PULSE sources, where ngspice cuts the step and restarts at first order. ngspice also used its older sparse solver here, whose factor and solve took 40 % of the transient at ss_hot. Fix: KLU and a 25 ps cap. Against the 10 ps run the data clock edges move by 3.3 ps, the slicer-input difference by 1.6 mV rms and the correction by 0.07 mV, and errors, eye and margins hold at tt and ss_hot. A lane run now costs 12 to 13 CPU minutes at tt and ss_hot and 18.4 at ff_cold. Device bypass moved the correction by 3 mV and gear integration took more points, so neither is used.
+
+Lane step set by the bench clock's corners
+   Cause: at ff_cold the long lane took 12,719 points and 68,734 iterations, 832 of the bench's 1,055 CPU s, and the model characterisation took the other 222 s. Each of the eight PULSE corners a period added about 2.4 points. Fix: the bench clock has smooth legs with the same levels, edges and Q lag, and an idle source keeps a step at the end of each ramp. With smooth legs alone, a 30 ns piece of the lane took 11 % fewer iterations but left the data clock edges up to 3.8 ps off a 10 ps run, against 1.0 ps with PULSE legs, and trtol 3 won that back at 15 % more iterations. With the ramp-end steps the interpolator alone lands 0.6 to 1.5 ps off a 2.5 ps run, against 1.9 to 2.3 ps with PULSE legs. The lane takes 6 % fewer iterations at ff_cold and 9 % at tt, and its figures hold (clock edges moved by at most 0.8 ps). The transmitter keeps its PWL, because smooth edges saved 0.7 % of the iterations at a high cost a point. pi_sweep now takes the same clock.
 
 Sampling instant sweep planned on the nominal period
    Cause: the interpolator's period was still 1261 ps at 5.6 ns, so a sweep planned on 1250 ps stopped at tt. Fix: each sweep is planned on the edges found in the run before it.
