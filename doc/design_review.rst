@@ -30,7 +30,7 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - R4
      - The code found on the model can put the transistor slicers on the eye edge.
      - serious
-     - The model bench measures the absolute delays at each corner, and the lane benches apply the circular mean of the CDR's last 64 codes after training on the model at 0 ppm.
+     - The model bench measures the absolute delays at each corner, including la_first's output pole, and the lane benches apply the circular mean of the CDR's last 64 codes after training on the model at 0 ppm. Without that pole the model's slicer input arrived 49 to 78 ps early and the left margin at ss_hot fell to 0.159 UI.
      - Rows margin_left and margin_right of at least 0.15 UI on both lane benches. Unit test of the margins with a 0.25 UI shift.
    * - R5
      - Edge retiming windows shorter than the 1.1 ns budget, so edges pair with the wrong bits at ss_hot.
@@ -135,5 +135,5 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - L5
      - The lane's step cap, not the circuit, set most of its time points.
      - major
-     - Profiled: 70 % of the steps sat at the 10 ps cap and the sparse solver took 40 % of the time. KLU and a 25 ps cap, checked against the 10 ps run.
+     - Profiled: 70 % of the steps sat at the 10 ps cap and the sparse solver took 40 % of the time. KLU and a 25 ps cap, checked against the 10 ps run. A second profile found the bench clock's PULSE corners adding about 19 points a period, and a smooth bench clock with a step at each ramp end took 6 to 9 % of the lane's iterations away.
      - The CPU table in the README from the CI run.
