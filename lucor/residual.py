@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from lucor import lane, measure, spice, waveform
+from lucor import front, lane, measure, spice, waveform
 from lucor.prbs import nrz_pwl, prbs7
 from lucor.tx import PAD_FARADS, RAMP_PER_20_80, SOURCE_OHMS, pwl
 
@@ -119,27 +119,13 @@ def transmitter(bits, t_levels):
 def front_deck(env, channel, bits, t_fall, t_levels, stop):
     vdd = float(env["SIGNOFF_VDD"])
     edge = 100e-12
-    return lane.preamble(env, f"LUCOR residual offset after the loop, {channel} channel") + f"""
-.include {lane.ROOT}/circuits/rx_front.spice
-.include {lane.ROOT}/benches/channel_{channel}.spice
-{transmitter(bits, t_levels)}
-Iref vdd iref 20u
-{lane.static("long", channel == "long", vdd)}{lane.static("clk", 0, vdd)}
-Vrun run_src 0 PWL(0 {vdd} {t_fall:.6g} {vdd} {t_fall + edge:.6g} 0)
+    drive = f"""Vrun run_src 0 PWL(0 {vdd} {t_fall:.6g} {vdd} {t_fall + edge:.6g} 0)
 Rrun run_src run 1k
 Xtx txp txn 0 tx_residual
-Xchannel txp txn padp padn 0 channel_{channel}
-Xfront padp padn long run sat sp sn ib_ctle1 ib_ctle2 ib_la1 ib_comp ib_la2 ib_la3 vdd 0 rx_front
-Xbias iref ib_ctle1 ib_ctle2 ib_la1 ib_comp ib_la2 ib_la3 ib_pid ib_pie vdd 0 bias_gen
-Rpid ib_pid 0 30k
-Rpie ib_pie 0 30k
-Xs1 sp sn clk q1 qb1 vdd 0 slicer
-Xs2 sp sn clk q2 qb2 vdd 0 slicer
-Xs3 sp sn clk q3 qb3 vdd 0 slicer
-Xs4 sp sn clk q4 qb4 vdd 0 slicer
-Cw_sp sp 0 25f
-Cw_sn sn 0 25f
-""" + lane.transient(stop, f"residual_{channel}.txt", VECTORS)
+"""
+    title = f"LUCOR residual offset after the loop, {channel} channel"
+    return lane.preamble(env, title) + front.netlist(env, channel, transmitter(bits, t_levels) + "\n", drive) + \
+        lane.transient(stop, f"residual_{channel}.txt", VECTORS)
 
 
 # BENCH

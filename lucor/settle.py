@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from lucor import lane, measure, waveform
+from lucor import front, lane, measure, waveform
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
@@ -37,31 +37,10 @@ def timing(channel):
     return t_run, stop
 
 
-def front_netlist(env, channel):
-    vdd = float(env["SIGNOFF_VDD"])
-    return f"""
-.include {lane.ROOT}/circuits/rx_front.spice
-.include {lane.ROOT}/benches/channel_{channel}.spice
-Iref vdd iref 20u
-{lane.static("long", channel == "long", vdd)}{lane.static("clk", 0, vdd)}
-Xchannel txp txn padp padn 0 channel_{channel}
-Xfront padp padn long run sat sp sn ib_ctle1 ib_ctle2 ib_la1 ib_comp ib_la2 ib_la3 vdd 0 rx_front
-Xbias iref ib_ctle1 ib_ctle2 ib_la1 ib_comp ib_la2 ib_la3 ib_pid ib_pie vdd 0 bias_gen
-Rpid ib_pid 0 30k
-Rpie ib_pie 0 30k
-Xs1 sp sn clk q1 qb1 vdd 0 slicer
-Xs2 sp sn clk q2 qb2 vdd 0 slicer
-Xs3 sp sn clk q3 qb3 vdd 0 slicer
-Xs4 sp sn clk q4 qb4 vdd 0 slicer
-Cw_sp sp 0 25f
-Cw_sn sn 0 25f
-"""
-
-
 def gain_deck(env, channel):
     """DC gain from the transmitter's differential at a matched load to la_first's input, loop held."""
     return lane.preamble(env, f"LUCOR front-end DC gain to la_first, {channel} channel") + \
-        front_netlist(env, channel) + f"""
+        front.netlist(env, channel) + f"""
 Vrun run 0 0
 Vcm cm 0 1.2
 Vd vd 0 0
@@ -88,7 +67,7 @@ def settle_deck(env, channel, bits, step, held, name):
         edges += [(t_run, 0), (t_run + EDGE, vdd)]
     points = " ".join(f"{time:.6g} {level:.6g}" for time, level in edges)
     title = f"LUCOR offset loop settling, {channel} channel, loop {'held' if held else 'running'}"
-    return lane.preamble(env, title) + front_netlist(env, channel) + f"""
+    return lane.preamble(env, title) + front.netlist(env, channel) + f"""
 {tx_netlist(bits, ui=UI, t_start=T_START, offset_step=step, offset_time=t_step)}
 Xtx txp txn 0 tx_prbs
 Vrun run_src 0 PWL({points})
