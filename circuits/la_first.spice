@@ -43,19 +43,16 @@ XMPC nt pg vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 p
 * Each held node is discharged by its own pair, which compares an always-on copy of the output (fp)
 * with the held node itself. The discharge then stops as the output leaves its peak, together with
 * the follower, so the droop at a falling edge is small and hardly depends on the edge rate.
-* The pair is ratioed 8 to 1 towards the discharging side. With equal halves the discharge fell as
-* the held node rose, which cancelled half of the follower's restoring current and doubled every
-* detector offset at the sense node.
 XMBP vdd outp fp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ always-on copy of outp for the steering pair
 XMBN vdd outn fn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMBP
 XMTBP fp ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, fast enough for fp to lead the held node
 XMTBN fn ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMTBP
-XMFP vdd outp pkp vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 12 um2 for 1.6 mV threshold sigma, its offset reaches the sense node almost whole
-XMFN vdd outn pkn vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.3 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XMFP
+XMFP vdd outp pkp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same size as XMBP, so at the peak it carries 60 - 40 = 20 uA
+XMFN vdd outn pkn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMFP
 XMSP pkp fp sdp vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, L = 0.5 so the drain at vdd on XMRP does not skew the split
-XMRP vdd pkp sdp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of XMSP, so at the peak about 80 % of the tail discharges the held node
+XMRP vdd pkp sdp vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMSP
 XMSN pkn fn sdn vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMSP
-XMRN vdd pkn sdn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMRP
+XMRN vdd pkn sdn vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMSP
 XMTDP sdp ibias vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA steering tail
 XMTDN sdn ibias vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XMTDP
 * The cross-coupled dummies cancel the charge that the falling output couples into the held node through
