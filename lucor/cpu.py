@@ -1,10 +1,25 @@
 import re
+import resource
 import sys
 from pathlib import Path
 
 # ngspice's analysis time is process CPU time (getrusage); the lane command prints its own total.
 COMMAND = re.compile(r"^cpu_seconds = ([0-9.eE+-]+)\s*$", re.M)
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+
+
+def used_seconds():
+    """CPU seconds of this process and of every simulator it has waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def print_figures(figures):
+    """Add cpu_seconds to figures and print each as sign-off reads it."""
+    figures["cpu_seconds"] = used_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return figures
 
 
 def run_seconds(run):

@@ -1,12 +1,11 @@
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lucor import measure, spice, waveform
+from lucor import cpu, measure, spice, waveform
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
@@ -250,7 +249,6 @@ def lane(channel, counted=COUNTED):
     swing = measure.swing_pct(first[window], full)
     energy = measure.energy_pj_per_bit(time, -vectors["i(vdd)"], vdd, UI, t_from, t_to)
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures = {
         "errors": errors,
         "bits": counted,
@@ -269,10 +267,8 @@ def lane(channel, counted=COUNTED):
         "code": code,
         "mean_code": mean_code,
         "alignment_shift": shift,
-        "cpu_seconds": sum(item.ru_utime + item.ru_stime for item in usage),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    cpu.print_figures(figures)
     sample_ui = float(np.mean(sample)) % 1.0
     np.savetxt(Path(env["SIGNOFF_DIR"]) / "eye.txt",
                np.column_stack([time[window] - t_ref, (vectors["v(xlane.sp)"] - vectors["v(xlane.sn)"])[window]]),

@@ -1,13 +1,12 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from lucor import cdr
+from lucor import cdr, cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "tb" / "Vlucor_tb"
@@ -165,12 +164,11 @@ def main(argv=None):
         broken.append("reset_test")
         unknown = None
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"failures = {failures + len(broken)}")
     print(f"cases = {cases}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
-    print(f"cpu_seconds = {sum(item.ru_utime + item.ru_stime for item in usage):.6g}")
+    print(f"cpu_seconds = {cpu.used_seconds():.6g}")
     if broken:
         print("no verdict from: " + ", ".join(broken), file=sys.stderr)
         return 1

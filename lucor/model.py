@@ -1,12 +1,11 @@
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lucor import aperture, characterise, lane, measure, spice, wake
+from lucor import aperture, characterise, cpu, lane, measure, spice, wake
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE_BINARY = ROOT / "build" / "model" / "lucor_settle_tb" / "Vlucor_settle_tb"
@@ -223,10 +222,7 @@ def main(argv=None):
     figures["sampling_instant_ps"] = 1e12 * values["slicer_aperture"][0]
     figures["jitter_rms_ps"] = 1e12 * values["clock_jitter_rms"][0]
     figures["noise_rms_mv"] = 1e3 * values["slicer_noise_rms"][0]
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures["cpu_seconds"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    cpu.print_figures(figures)
     print(f"worst settling: {label} (channel:detector:zero:pole time constant factors)")
     for problem in problems:
         print(f"testbench: {problem}", file=sys.stderr)

@@ -1,10 +1,9 @@
 import argparse
-import resource
 import sys
 
 import numpy as np
 
-from lucor import front, lane, measure, spice, waveform
+from lucor import cpu, front, lane, measure, spice, waveform
 from lucor.prbs import nrz_pwl, prbs7
 from lucor.tx import PAD_FARADS, RAMP_PER_20_80, SOURCE_OHMS, pwl
 
@@ -199,11 +198,8 @@ def main(argv=None):
     except (lane.LaneError, ValueError) as problem:
         print(f"offset_mc failed: {problem}", file=sys.stderr)
         return 1
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["residual_mv"] = value
-    figures["cpu_seconds"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
+    cpu.print_figures(figures)
     return 0
 
 

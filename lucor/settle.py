@@ -1,10 +1,9 @@
 import argparse
-import resource
 import sys
 
 import numpy as np
 
-from lucor import front, lane, measure, waveform
+from lucor import cpu, front, lane, measure, waveform
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
@@ -200,10 +199,7 @@ def main(argv=None):
         printed[f"scale_{name}"] = figures[name]["scale"]
     for name in channels:
         printed[f"corrected_{name}_mv"] = figures[name]["corrected_mv"]
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    printed["cpu_seconds"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    cpu.print_figures(printed)
     return 0
 
 

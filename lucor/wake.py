@@ -1,12 +1,11 @@
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lucor import lane, measure, settle
+from lucor import cpu, lane, measure, settle
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
@@ -135,10 +134,7 @@ def main(argv=None):
     except (lane.LaneError, ValueError) as problem:
         print(f"wake failed: {problem}", file=sys.stderr)
         return 1
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    printed["cpu_seconds"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    cpu.print_figures(printed)
     return 0
 
 

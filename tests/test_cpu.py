@@ -34,3 +34,11 @@ def test_missing_run_folder_fails(tmp_path):
         cpu.bench_seconds(tmp_path)
     assert cpu.main([str(tmp_path)]) == 1
     assert cpu.main([]) == 2
+
+
+def test_figures_printed_in_order_with_cpu_last(capsys):
+    figures = cpu.print_figures({"errors": 0, "eye_width_ui": 0.7596667})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["errors = 0", "eye_width_ui = 0.759667"]
+    assert lines[2].startswith("cpu_seconds = ") and list(figures)[-1] == "cpu_seconds"
+    assert figures["cpu_seconds"] >= 0
