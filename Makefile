@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lucor.toml
 
-.PHONY: all build unit signoff test lane lane-short amp-settle offset-mc demux-stimulus plots clean logic-bin logic crossed model
+.PHONY: all build unit signoff test lane lane-short amp-settle offset-mc demux-stimulus plots clean logic-bin logic crossed model wake-sweep offset-split
 
 all: test
 
@@ -39,6 +39,15 @@ amp-settle: build
 # Residual offset after the loop over the twelve mismatch samples, both channels
 offset-mc: build
 	signoff sim $(CONFIG) offset_mc --corner tt
+
+# Correction swing after run rises at a wake against the wait, long channel at tt, about 15 CPU minutes
+wake-sweep: build
+	$(PYTHON) -c 'from lucor import wake; wake.write_config("build/wake")'
+	signoff sim build/wake/crossed.toml wake_sweep --corner tt --out build/wake/run
+
+# Residual offset after the loop split by device at tt, from the kit's mismatch sigmas
+offset-split: build
+	$(PYTHON) -m lucor.offset_split
 
 # Rewrites the stand-in slicer stimulus of the demux_timing deck
 demux-stimulus:

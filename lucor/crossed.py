@@ -65,7 +65,7 @@ def rows_for(benches, configs):
     return rows
 
 
-def write_config(project, folder, benches=BENCHES):
+def write_config(project, folder, benches=BENCHES, own=OWN_BENCHES):
     project = Path(project)
     configs = [tomllib.loads((project / path).read_text()) for path in (CONFIG, LIMITS)]
     main, limits = configs
@@ -83,7 +83,7 @@ def write_config(project, folder, benches=BENCHES):
     parts += [table("corner", locked[name]) for name in LOCKED]
     parts.append(table("library", main["library"], single=True))
     parts += [table("bench", known[name]) for name in benches]
-    parts += [table("bench", bench) for bench in OWN_BENCHES]
+    parts += [table("bench", bench) for bench in own]
     parts += [table("spec", row) for row in rows_for(benches, configs)]
 
     folder = Path(folder)

@@ -1,11 +1,12 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from lucor import cpu, lane, measure, settle
+from lucor import cpu, front, lane, measure, settle
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
@@ -55,7 +56,7 @@ def wake_deck(env, channel, bits, wait_ui):
     edges = [(0, vdd), (T_HOLD, vdd), (T_HOLD + 100e-12, 0), (t_run, 0), (t_run + 100e-12, vdd)]
     points = " ".join(f"{time:.6g} {level:.6g}" for time, level in edges)
     title = f"LUCOR front end from an idle line, {channel} channel, run after {wait_ui} UI of data"
-    return lane.preamble(env, title) + settle.front_netlist(env, channel) + f"""
+    return lane.preamble(env, title) + front.netlist(env, channel) + f"""
 {tx_netlist(bits, ui=UI, t_start=T_START)}
 Xtx txp txn 0 tx_prbs
 Vrun run_src 0 PWL({points})
@@ -115,6 +116,17 @@ def run_wait(env, channel, wait_ui, scale=None):
     held = average[(t >= T_START + measure.AVERAGE_WINDOW) & (t < t_run)]
     return {"start_mv": start, "swing_mv": swing, "sense_start_mv": sense_start, "sense_swing_mv": sense_swing,
             "held_move_mv": 1e3 * scale * float(np.ptp(held)) if held.size > 1 else 0.0}, scale
+
+
+def write_config(folder, channel="long"):
+    """A configuration under build/ with the sweep as a command bench on amp_settle's cells, for make."""
+    from lucor import crossed
+
+    settings = tomllib.loads((lane.ROOT / crossed.CONFIG).read_text())
+    cells = {bench["name"]: bench for bench in settings["bench"]}["amp_settle"]["cell"]
+    sweep = {"name": "wake_sweep", "command": f"python3 -m lucor.wake --channel {channel}", "cell": cells,
+             "minutes": 30}
+    return crossed.write_config(lane.ROOT, folder, benches=[], own=[sweep])
 
 
 def main(argv=None):
