@@ -90,7 +90,7 @@ Unless stated, figures are at the typical corner (tt, 1.8 V, 27 C), with the ben
 Results
 -------
 
-All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit 463512a. Transistor figures are from the schematic (no layout extracted), and the model's figures from the real-number model on parameters measured at the same corner. Figures in bold miss their row and stand in signoff/pending.
+All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit abc8c53. Transistor figures are from the schematic (no layout extracted), and the model's figures from the real-number model on parameters measured at the same corner. Figures in bold miss their row and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit
      - tt
      - ss_hot
      - ff_cold
-   * - PRBS7 errors, long / short channel (160 to 168 bits counted)
+   * - PRBS7 errors, long / short channel (160 bits counted)
      - lane_long, lane_short
      - schematic
      - 0
@@ -114,36 +114,36 @@ All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit
      - schematic
      - 0.45 at ss_hot, long
      - 0.76 / 0.96
-     - 0.56 / 0.97
+     - 0.56 / 0.96
      - 0.86 / 0.95
    * - Eye height at the slicer inputs, long / short (mV)
      - lane_long, lane_short
      - schematic
      - 80 at ss_hot, long
-     - 459 / 463
-     - 560 / 608
-     - 356 / 363
+     - 457 / 461
+     - 550 / 606
+     - 354 / 363
    * - Sampling margin left / right, long channel (UI)
      - lane_long
      - schematic
      - at least 0.15
-     - 0.30 / 0.46
-     - 0.18 / 0.37
-     - 0.38 / 0.48
+     - 0.36 / 0.40
+     - 0.29 / 0.27
+     - 0.43 / 0.43
    * - Sampling margin left / right, short channel (UI)
      - lane_short
      - schematic
      - at least 0.15
-     - 0.39 / 0.57
-     - 0.36 / 0.60
-     - 0.41 / 0.55
+     - 0.50 / 0.45
+     - 0.45 / 0.51
+     - 0.49 / 0.46
    * - Code applied, long / short (trained on the model)
      - lane_long, lane_short
      - model
      - 
-     - 58 / 4
-     - 58 / 63
-     - 62 / 9
+     - 61 / 8
+     - 63 / 4
+     - 0 / 12
    * - CTLE boost at 800 MHz, long / short setting (dB)
      - ctle_ac
      - schematic
@@ -165,6 +165,13 @@ All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit
      - 57 / 84
      - 60 / 98
      - 52 / 60
+   * - Model eye width against the transistors', long / short channel (%)
+     - lane_long, lane_short
+     - model and schematic
+     - at most 20 on the long channel
+     - 0.16 / 0.84
+     - 0.66 / 1.54
+     - 1.29 / 0.57
    * - Offset settling after a 20 mV step, worse channel (ns)
      - amp_settle
      - schematic
@@ -197,9 +204,9 @@ All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit
      - lane_long, lane_short
      - schematic
      - at most 1
-     - 0.02 / **2.20**
-     - **3.59** / **2.48**
-     - 0.25 / **2.58**
+     - 0.53 / **1.59**
+     - **1.44** / **1.25**
+     - 0.39 / **3.56**
    * - Offset loop phase margin (deg)
      - loop_ac
      - schematic
@@ -211,9 +218,9 @@ All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit
      - pi_sweep
      - schematic
      - at least 0 / at most 15
-     - 3.95 / 2.14
-     - 3.08 / 4.22
-     - 4.15 / 3.51
+     - 4.67 / 1.48
+     - 4.29 / 3.11
+     - 4.20 / 3.87
    * - Demultiplexer setup / hold slack (ps)
      - demux_timing
      - schematic
@@ -225,25 +232,25 @@ All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit
      - model
      - model
      - at most 250
-     - 86.9 / 86.9
-     - 86.9 / 86.9
-     - 86.9 / 86.9
+     - 116.9 / 126.9
+     - 116.9 / 126.9
+     - 116.9 / 126.9
    * - Cold training to first error-free word, short / long (us)
      - model
      - model
      - at most 20 (stretch)
-     - 0.763 / 0.762
-     - 0.761 / 0.761
-     - 0.763 / 0.762
+     - 0.793 / 0.802
+     - 0.791 / 0.801
+     - 0.793 / 0.802
    * - Lane energy (pJ/bit)
      - lane_long
      - schematic
      - at most 35 (stretch)
-     - 14.8
-     - 12.2
-     - 18.1
+     - 15.7
+     - 12.9
+     - 19.0
 
-The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of input-referred noise at the slicer inputs. The lane runs count 160 to 168 bits and ngspice's devices add no noise in transient, so they show no low error rate.
+The model's eye width is measured at its slicer input on the same bits, window and alignment as the transistors'. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of input-referred noise at the slicer inputs. The lane runs count 160 bits and ngspice's devices add no noise in transient, so they show no low error rate.
 
 Wake and training
 -----------------
@@ -252,8 +259,8 @@ The figures below come from the model with the logic, on parameters measured at 
 
 - ``run`` rises RUN_WAIT cycles after the wake synchroniser and falls with ``wake``. On an idle line both detectors fall 159 to 210 mV below their level under data, and PRBS7 starts with a run of identical bits, so a loop running as data starts would let one detector charge alone and swing the correction. The wait lets both charge first. The sequencer reads ``sat`` after SETTLE's 4 cycles (40 ns), counted from ``run``.
 - The CDR keeps its code and frequency word through idle and advances the phase at the frequency word, so it is on the eye when data returns.
-- Wake takes 86.9 ns on both channels, at every corner and for both signs of the offset. The figure is set by the sequencer's waits, not by the channel. Note that the model's offset loop does not settle under PRBS7 (see Results), and the model's wake does not yet include the correction swing that the transistors show when data starts on an idle line.
-- Cold training from reset reaches its first error-free word in 0.76 us and sets TRAINED after 6.5 us (design values), on both channels.
+- Wake takes 116.9 ns on the short channel and 126.9 ns on the long one, at every corner and for both signs of the offset. The figures are set by the sequencer's waits, RUN_WAIT among them, not by the channel. The model's detectors relax to their idle level on a quiet line, and after ``run`` rises the correction goes 0.34 to 0.91 mV beyond the span between its held value and zero (wake_swing_mv, input-referred, with the pattern wander taken out by comparing points whole PRBS7 periods apart). Note that the model's offset loop does not settle under PRBS7 (see Results).
+- Cold training from reset reaches its first error-free word in 0.79 to 0.80 us on parameters measured at each corner.
 
 The CDR is a second-order bang-bang loop updated once a ``clk100`` cycle from 16 data and 16 edge bits. Its proportional step is 0.25 code and its integral step 1/1024 code an update at the reset values of CDR_GAIN. The phase accumulator keeps 16 fractional bits, the code moves at most one step an update, and the frequency word covers about ±490 ppm. The lane applies the circular mean of the last 64 codes after cold training at 0 ppm.
 

@@ -145,7 +145,13 @@ Correction moved while held
    Cause: XSK parked the OTA output on ctln, so while ``run`` was low the OTA current flowed into the reference diode, and the held correction swung about 107 mV when data started. Fix: XSK parks the output on the OTA's own mirror diode. The held correction now stays within 1.4 mV through the start of data.
 
 Residual offset after the loop (open)
-   Cause: with the loop closed and zero input, the offset at la_first's output has a sigma of 9.7 mV over the twelve mismatch samples, against the 0.8 mV budget, and under PRBS7 it grows to 22 mV at the sense node in one sample. The correction at the operating point reaches 179 mV of ctlp minus ctln in one sample. From device area alone the detector followers and steering pairs (L of 0.15 and 0.5 um) are the likely cause rather than the OTA's 48 um2 inputs. The contributions have not been split by device. The pattern term alone is 2.8 mV at the pad on the long channel with no mismatch, against 1 mV budgeted. Not fixed.
+   Cause: split by device (``make offset-split``, DC sensitivity of the settled offset times the kit's mismatch sigma, tt, loop closed), the detectors give 12.7 of the 13.2 mV sigma at the sense node: followers 9.9, their always-on copies 5.5, steering pairs 5.1, tails 2.9. The OTA mirror adds 3.0 and its inputs 1.4, and every amplifier device stays under 0.45. The twelve offset_mc samples read 13.6 mV (long) and 10.2 mV (short) of sigma at the sense node, and the split, fed with the sampled device values, follows them with a correlation of 0.72. Each detector offset reaches the sense node about doubled, because with equal steering halves the discharge falls as the held node rises. Under data an amplifier offset reaches the sense node at 0.12 of its held value on the long channel, against 0.025 at DC, because the detectors hold the compressed peaks while the residual is read at the eye centre, and with no mismatch at all the sense node reads -2.9 mV (long) and -3.1 mV (short) at the pad. Three attempts (offset_mc, twelve samples at tt, against 2.41 to 47.10 mV), none kept:
+
+   - steering pair ratioed 8 to 1 with followers of 40/0.3 um: 1.82 to 26.19 mV, but amp_settle's ripple rose to 63.6 mV from 16.7;
+   - the same with the OTA mirror at 16/2 um: 1.68 to 23.81 mV, ripple 60.1 mV, and lane_long's left margin at tt fell to 0.228 UI;
+   - the OTA mirror at 16/2 um alone: 3.29 to 45.79 mV, with the loop's phase margin down to 82.3 deg from 91.1.
+
+   By Pelgrom's law the followers alone would need about 460 um2 each to reach 0.8 mV of sigma, which takes la_first's bandwidth from 2.59 to 0.36 GHz. The compression term (about 3.4 mV of sigma on the long channel) and the nominal offset each exceed the budget even with ideal detectors. Not fixed, and out of reach by analysis for this detector and sense node. Untried: a correction injected ahead of la_first's compression, and a detector with a low offset gain and no droop at each transition.
 
 Interpolator not monotonic at ss, 1.71 V and -40 C
    Found by ``make crossed``: the smallest step was -0.34 degrees there, against 3.9 to 4.2 degrees at the other crossings. The crossing of the mixing nodes is monotonic, with steps of 4.7 to 6.2 degrees, but the delay from that crossing to ckd moved by 16 degrees with the code, so the limiter and inverter chain had a slope-dependent delay. Two attempts did not help: mixing MIMs 15 % larger (-0.27 degrees, INL 9.08 degrees) and sign switches of 8 um instead of 16 um (-0.37 degrees, INL 9.18 degrees). Fix: a second differential limiter, equal to the first, ahead of the CML-to-CMOS stage, so the edge into the inverters is steep whatever the slope at the mixing crossing. pi_sweep at ss_cold now gives a smallest step of 3.74 degrees and 3.30 degrees of INL, and at tt, ss_hot and ff_cold 4.67, 4.20 and 4.26 degrees with 1.85, 3.03 and 3.64 degrees of INL (schematic, ``signoff sim`` on the configuration that ``make crossed`` writes and on signoff/lucor.toml, with the PULSE bench clock of the time). The two limiters draw 0.8 mA from each interpolator.
@@ -224,6 +230,9 @@ Model's slicer input early against the transistors'
 
 Model ripple against the block run at ss_hot (open)
    Cause: the detector's attack and the held node's steps at each transition are fitted from one PRBS7 run, and at ss_hot the fit leaves the model's ripple 0.52 to 0.58 mV above the transistors' against the 0.3 mV row. Three attempts: attack fitted to the charge from an idle line (0.52 mV), attack fitted on the last two PRBS7 periods with the rising step read 0.1 UI after the crossing (0.58 mV, kept, because it fits tt and ff_cold best), and a joint fit of attack and both steps by hand (0.37 mV, too slow for the bench's CPU budget). Not fixed.
+
+Model bench over its CPU aim
+   Cause: the idle-line detector run that the wake fix needs adds about 25 CPU s to every characterisation, and on a loaded machine the model bench read 226, 245 and 276 CPU s at tt, ss_hot and ff_cold in the CI run on abc8c53, against 4 minutes a corner. The idle run already steps at 50 ps, which gave the same depth and time constant within 0.1 % at tt as a 20 ps step. Not fixed.
 
 Compensator capacitor fault cannot be caught yet
    Cause: offset_settle_model already misses without the fault, because the model's correction carries the same pattern wander as the transistors. The patch is built and listed, and the fault counts once the row is met.

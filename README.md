@@ -23,17 +23,17 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-All transistor figures come from the schematic (every leaf block as transistors, no layout extracted), and the wake, training and settle_ns figures of the `model` bench from the real-number model on parameters measured at the corner. All come from the CI run of `signoff run signoff/lucor.toml` on commit 463512a, which ended SIGNOFF OPEN with every failing item in signoff/pending.
+All transistor figures come from the schematic (every leaf block as transistors, no layout extracted), and the wake, training and settle_ns figures of the `model` bench from the real-number model on parameters measured at the corner. All come from the CI run of `signoff run signoff/lucor.toml` on commit abc8c53, which ended SIGNOFF OPEN with every failing item in signoff/pending.
 
 | Row | Figure | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | prbs_typical, prbs_long | lane_long.errors | schematic | 0 bits | 0 | 0 | 0 |
 | prbs_long_bits | lane_long.bits | schematic | at least 127 | 160 | 160 | 160 |
 | prbs_short | lane_short.errors | schematic | 0 bits | 0 | 0 | 0 |
-| prbs_short_bits | lane_short.bits | schematic | at least 127 | 160 | 168 | 160 |
-| eye_width_slow | lane_long.eye_width_ui | schematic | at least 0.45 UI | (0.760) | 0.560 | (0.862) |
-| eye_height_slow | lane_long.eye_height_mv | schematic | at least 80 mV | (459) | 560 | (356) |
-| eye_agreement | lane_long.eye_width_error_pct | model and schematic | at most 20 % | **none** | **none** | **none** |
+| prbs_short_bits | lane_short.bits | schematic | at least 127 | 160 | 160 | 160 |
+| eye_width_slow | lane_long.eye_width_ui | schematic | at least 0.45 UI | (0.761) | 0.560 | (0.863) |
+| eye_height_slow | lane_long.eye_height_mv | schematic | at least 80 mV | (457) | 550 | (354) |
+| eye_agreement | lane_long.eye_width_error_pct | model and schematic | at most 20 % | 0.16 | 0.66 | 1.29 |
 | offset_settle | amp_settle.settle_ns | schematic | at most 60 ns | **210** | **210** | **210** |
 | offset_ripple | amp_settle.ripple_mv | schematic | at most 0.5 mV | **16.7** | **25.4** | **12.4** |
 | offset_settle_model | model.settle_ns | model | at most 60 ns | **400** | **400** | **400** |
@@ -43,40 +43,40 @@ All transistor figures come from the schematic (every leaf block as transistors,
 | first_stage_linear | lane_short.first_stage_swing_pct | schematic | at most 75 % | 57.0 | 60.3 | 51.6 |
 | ctle_boost_long | ctle_ac.boost_long_db | schematic | at least 14 dB | 16.2 | 15.2 | 15.0 |
 | ctle_boost_short | ctle_ac.boost_short_db | schematic | at most 3 dB | 1.34 | 1.88 | 0.75 |
-| pi_monotonic | pi_sweep.min_step_deg | schematic | at least 0 deg | 3.95 | 3.08 | 4.15 |
-| pi_inl | pi_sweep.inl_deg | schematic | at most 15 deg | 2.14 | 4.22 | 3.51 |
-| wake_short, wake_long | model.wake_short_ns, wake_long_ns | model | at most 250 ns | 86.9, 86.9 | 86.9, 86.9 | 86.9, 86.9 |
+| pi_monotonic | pi_sweep.min_step_deg | schematic | at least 0 deg | 4.67 | 4.29 | 4.20 |
+| pi_inl | pi_sweep.inl_deg | schematic | at most 15 deg | 1.48 | 3.11 | 3.87 |
+| wake_short, wake_long | model.wake_short_ns, wake_long_ns | model | at most 250 ns | 116.9, 126.9 | 116.9, 126.9 | 116.9, 126.9 |
 | logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 19, 0 | | |
 | edge_pairing_long, _short | edge_errors | schematic | 0 bits | 0, 0 | 0, 0 | 0, 0 |
-| margin_left_long, _right_long | lane_long margins | schematic | at least 0.15 UI | 0.30, 0.46 | 0.18, 0.37 | 0.38, 0.48 |
-| margin_left_short, _right_short | lane_short margins | schematic | at least 0.15 UI | 0.39, 0.57 | 0.36, 0.60 | 0.41, 0.55 |
-| start_offset_long | lane_long.start_offset_mv | schematic | at most 1 mV | 0.02 | **3.59** | 0.25 |
-| start_offset_short | lane_short.start_offset_mv | schematic | at most 1 mV | **2.20** | **2.48** | **2.58** |
+| margin_left_long, _right_long | lane_long margins | schematic | at least 0.15 UI | 0.36, 0.40 | 0.29, 0.27 | 0.43, 0.43 |
+| margin_left_short, _right_short | lane_short margins | schematic | at least 0.15 UI | 0.50, 0.45 | 0.45, 0.51 | 0.49, 0.46 |
+| start_offset_long | lane_long.start_offset_mv | schematic | at most 1 mV | 0.53 | **1.44** | 0.39 |
+| start_offset_short | lane_short.start_offset_mv | schematic | at most 1 mV | **1.59** | **1.25** | **3.56** |
 | demux_setup, demux_hold | demux_timing slack | schematic | at least 0 ps | 183, 185 | 164, 185 | 197, 185 |
 | demux_words | demux_timing.errors | schematic | 0 bits | 0 | 0 | 0 |
 | loop_phase_margin | loop_ac.phase_margin_deg | schematic | at least 45 deg | 91.1 | 91.9 | 87.4 |
 | bias_start | bias_dc.start_core_ua, -40 and 125 C at 1.71 and 1.89 V | schematic | at least 10 uA | 16.5 to 25.0 | 13.4 to 19.3 | 20.1 to 32.3 |
-| energy (stretch) | lane_long.energy_pj_per_bit | schematic | at most 35 pJ/bit | 14.8 | (12.2) | (18.1) |
-| cold_train_short, _long (stretch) | model.cold_train_*_us | model | at most 20 us | 0.763, 0.762 | 0.761, 0.761 | 0.763, 0.762 |
+| energy (stretch) | lane_long.energy_pj_per_bit | schematic | at most 35 pJ/bit | 15.7 | (12.9) | (19.0) |
+| cold_train_short, _long (stretch) | model.cold_train_*_us | model | at most 20 us | 0.793, 0.802 | 0.791, 0.801 | 0.793, 0.802 |
 
 Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. The flow rows (flow_violations, flow_setup, flow_hold) have no figure, because the flow is not built. The planted faults correction_sign and cdr_vote_sign are caught. compensator_capacitor cannot be caught while offset_settle_model misses without it, and stands in signoff/pending.
 
-Other figures of the same run: the lanes ran at the codes that the logic found on the model (long channel 58, 58 and 62, short channel 4, 63 and 9 at tt, ss_hot and ff_cold; the short channel's mean at ss_hot was 63.08, a dither across the wrap). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 60 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.6, 21.0 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 to 168 bits, and ngspice's devices add no noise in transient.
+Other figures of the same run: the lanes ran at the codes that the logic found on the model (long channel 61, 63 and 0, short channel 8, 4 and 12 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 0.16 to 1.29 % on the long channel and 0.57 to 1.54 % on the short one. After `run` rises at a wake the model's correction goes 0.34 to 0.91 mV beyond the span between its held value and zero (model.wake_swing_mv). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 60 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
 
-The CI run took 33 minutes on 8 cores, against the 30-minute aim. Its CPU by bench, as `make test` prints it:
+The CI run took 44 minutes on 8 cores, against the 30-minute aim, while other runs shared the machine. Its CPU by bench, as `make test` prints it:
 
 | Bench | Runs | CPU s (all runs) | Note |
 |---|---|---|---|
-| lane_long | 3 | 2499 | 736 to 937 a corner, model characterisation included |
-| lane_short | 3 | 2516 | 695 to 994 a corner |
-| offset_mc | 12 | 2584 | about 215 a sample |
-| amp_settle | 3 | 1105 | 356 to 377 a corner |
-| model | 3 | 590 | 187 to 202 a corner |
-| logic | 1 | 27 | no corner |
-| pi_sweep, demux_timing | 3 each | 1066, 664 | deck wall seconds |
-| la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 47, 3, 3, 57 | deck wall seconds |
+| lane_long | 3 | 2658 | 742 to 1035 a corner, model characterisation included |
+| lane_short | 3 | 2405 | 707 to 904 a corner |
+| offset_mc | 12 | 2862 | about 240 a sample |
+| amp_settle | 3 | 1175 | 368 to 427 a corner |
+| model | 3 | 748 | 226 to 276 a corner |
+| logic | 1 | 29 | no corner |
+| pi_sweep, demux_timing | 3 each | 1259, 772 | deck wall seconds |
+| la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 71, 6, 5, 78 | deck wall seconds |
 
-The faults check took 381 s more. A lane bench at ff_cold still costs 16 CPU minutes, over the 15-minute aim (see doc/failures.rst).
+The faults check took 554 s more. A smooth bench clock took 6 to 9 % of the lane's iterations away, but lane_long at ff_cold still costs 17 CPU minutes, over the 15-minute aim, and the model bench 276 CPU s at ff_cold, over its 4-minute aim, after it gained the idle-line detector run (see doc/failures.rst). Figures taken on a loaded machine read high: the same deck took 132 and 171 CPU s in two runs.
 
 ![Eye at the slicer inputs, long channel, tt](doc/eye_long_tt.png)
 ![Channel loss](doc/channel_loss.png)
@@ -95,6 +95,8 @@ make lane          # typical long-channel lane: errors, bits, eye width and heig
 make model logic-bin   # Verilator builds of the model harnesses and the logic testbench
 make logic         # logic bench: every case on the model's design values, and the Icarus reset test
 make crossed       # block benches at crossed corners, outside CI (about 80 CPU minutes)
+make wake-sweep    # correction swing at a wake against the wait before run, outside CI (about 15 CPU minutes)
+make offset-split  # residual offset after the loop split by device at tt, outside CI
 bash .ci/run       # installs what the tests use, runs the unit tests and signoff run on signoff/lucor.toml
 ```
 
@@ -122,10 +124,11 @@ The lane starts from the operating point with `run` high and the transmitter at 
 What is not met or not built is listed in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the review findings and the test that covers each, and `doc/failures.rst` the design failures met so far, with the attempts on each open one.
 
 - The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern (the long setting over-equalises, the short one under-equalises), each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The correction's 8-UI average moves 6 to 25 mV on transistors (amp_settle) and 14 to 16 mV in the model, so offset_settle, offset_ripple and offset_settle_model are missed. Three attempts on the loop are recorded.
-- The residual offset after the loop (offset_mc) is 2.4 to 47.1 mV over twelve mismatch samples against 5 mV. The detector devices are far from the matching that the budget assumed.
-- When data starts on an idle line the correction swings by about 60 mV, so the start_offset rows are missed.
+- The residual offset after the loop (offset_mc) is 2.4 to 47.1 mV over twelve mismatch samples against 5 mV. A split by device (`make offset-split`) puts 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
+- `run` now waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.67 mV on transistors at tt on the long channel, against 23.1 mV with no wait, `make wake-sweep`). start_offset_long is still missed at ss_hot (1.44 mV), and start_offset_short at every corner (1.25 to 3.56 mV). At tt the wake transient is 0.37 mV of the short channel's figure, and the rest is the pattern wander behind offset_ripple.
 - The model's detector ripple agrees with the transistors' within 0.3 mV at tt and ff_cold, but not at ss_hot (0.58 mV).
-- The model does not yet print its eye width at the slicer inputs, so eye_agreement has no figure.
+- The compensator_capacitor fault cannot be caught while offset_settle_model misses without it.
+- A lane bench at ff_cold costs 17 CPU minutes against the 15-minute aim, the model bench 276 CPU s at ff_cold against 4 minutes, and CI 44 minutes against 30.
 - Not built: the logic's OpenROAD flow and its SDC, pi_step, the drawn la_first with its configuration, and the layout fault.
 
 ## Files
