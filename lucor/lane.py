@@ -26,7 +26,7 @@ MAX_STEP = 25e-12
 T_START = 2e-9  # transmitter leaves zero differential
 T_RESET = 3e-9  # demux divider released
 
-# The loop solves closed on the idle line at the operating point and holds from RUN_FALL, standing in
+# The loop settles closed on the idle line at the operating point and holds from RUN_FALL, standing in
 # for a correction held from the previous burst. wake is taken to rise at T_START with the transmitter.
 RUN_FALL = 1e-9
 
@@ -87,7 +87,7 @@ def lane_deck(env, channel, code, bits, stop):
     from lucor import wake
 
     vdd = float(env["SIGNOFF_VDD"])
-    t_run = T_START + wake.run_delay(wake.run_wait_reset(channel))
+    t_run = T_START + wake.run_rise(channel)
     run = [(0, vdd), (RUN_FALL, vdd), (RUN_FALL + 100e-12, 0), (t_run, 0), (t_run + 100e-12, vdd)]
     word = gray(code)
     codes = "".join(static(f"code{bit}", word >> bit & 1, vdd) for bit in range(6))
@@ -209,9 +209,8 @@ def lane(channel, counted=COUNTED):
     code, mean_code, instant, params = trained_code(env, channel)
 
     # MODEL EYE ON THE SAME BITS AND WINDOW
-    run_after = wake.run_delay(wake.run_wait_reset(channel))
     model_time, model_diff, model_sent, model_start = model_eye.slicer_waveform(env, params, channel, len(sent),
-                                                                                run_after)
+                                                                                wake.run_rise(channel))
     if model_sent != sent:
         raise LaneError("the model transmitter sent other bits than the lane's")
     modelled, _, _, _ = slicer_eye(model_time, model_diff, sent, channel, model_start)

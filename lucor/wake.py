@@ -44,6 +44,11 @@ def run_delay(cycles):
     return (max(cycles, 1) + 1) * CLK100
 
 
+def run_rise(channel):
+    """Time from wake, taken to rise as the transmitter starts, to run rising at the logic's reset wait."""
+    return run_delay(run_wait_reset(channel))
+
+
 def timing(channel, wait_ui):
     """run rising and the end of the record, for run held until wait_ui after data reaches la_first."""
     t_run = T_START + FLIGHT[channel] + wait_ui * UI

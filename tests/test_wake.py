@@ -132,6 +132,7 @@ def test_lane_holds_run_until_the_logic_raises_it():
         assert levels == [1.8, 1.8, 0, 0, 1.8]
         assert times[1] < lane.T_START
         assert times[3] == pytest.approx(lane.T_START + wake.run_delay(wake.run_wait_reset(channel)))
+        assert wake.run_rise(channel) == wake.run_delay(wake.run_wait_reset(channel))
 
 
 def test_sweep_deck_holds_the_front_end_and_raises_run_after_the_wait():
