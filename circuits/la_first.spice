@@ -62,8 +62,4 @@ XDXN pkn outp pkn vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=11.6 as=11.6 p
 XCHP pkp vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 0.4 pF, about 0.7 pF held with the OTA gates
 XCHN pkn vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ matched to XCHP
 
-Cw_outp outp vss 15f $ estimated wire load
-Cw_outn outn vss 15f $ estimated wire load
-Cw_pkp pkp vss 5f $ estimated wire load
-Cw_pkn pkn vss 5f $ estimated wire load
 .ends la_first

@@ -1,0 +1,501 @@
+# Magic batch script: la_first from the kit's device generators, wired with explicit boxes.
+# Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/la_first.tcl
+#
+# Devices stand in rows, symmetric about x = 0, from the loads at the top to the common-mode
+# resistors at the bottom. Each row takes its gates up to metal2 bars above it and its sources and
+# drains down to metal2 bars below it. Every net that leaves a row has a metal3 riser beside the
+# rows, on the left for the p half and on the right for the n half, and every bar of that net runs
+# out to its riser. The caps' plates are reached on metal4.
+
+drc off
+snap internal
+load la_first
+box 0um 0um 0um 0um
+
+# GRID AND BOXES
+proc q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# contact squares of a size that meets every enclosure rule
+proc via1 {x y} { square via1 $x $y 0.32 }
+proc via2 {x y} { square via2 $x $y 0.40 }
+proc via3 {x y} { square via3 $x $y 0.40 }
+proc mcon {x y} { square mcon $x $y 0.23 }
+
+# RISERS
+# Nets that stay above the capacitors rise over the devices close to the axis, since nothing
+# but the caps uses metal3; nets that pass the caps rise beside the rows. Left for the p half.
+set edge 30.0
+set riser [dict create]
+set span [dict create]
+
+proc risers {side start nets} {
+    global riser
+    set i 0
+    foreach net $nets {
+        set x [expr {$start + $i}]
+        if {$side eq "left"} { set x [expr {-$x}] }
+        dict lappend riser $net $x
+        incr i
+    }
+}
+
+risers left 9 {outp sp ctlp top}
+risers right 9 {outn sn ctln sc}
+risers left 16 {fp pkp sdp ibias}
+risers right 16 {fn pkn sdn}
+risers left [expr {$edge + 1}] {vss vdd inp icm vref no1}
+risers right [expr {$edge + 1}] {vss vdd inn nt rs ot pg rep}
+
+proc note_span {net x y} {
+    global span
+    dict lappend span "$net,$x" $y
+}
+
+# BARS
+# A bar runs from its row's vias out to its net's risers; bars whose extents keep 0.8 um apart
+# share a level.
+proc extent {net xs} {
+    global riser
+    set ends $xs
+    if {[dict exists $riser $net]} { lappend ends {*}[dict get $riser $net] }
+    return [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+}
+
+proc levels {taps} {
+    set taken [dict create]
+    set out [dict create]
+    set order {}
+    dict for {net xs} $taps { lappend order [list $net {*}[extent $net $xs]] }
+    foreach item [lsort -real -index 1 $order] {
+        lassign $item net lo hi
+        set level 0
+        while {[dict exists $taken $level] && [lsearch -exact [lmap span [dict get $taken $level] {
+                expr {[lindex $span 1] + 0.8 < $lo || $hi + 0.8 < [lindex $span 0]}}] 0] >= 0} {
+            incr level
+        }
+        dict lappend taken $level [list $lo $hi]
+        dict set out $net $level
+    }
+    return $out
+}
+
+proc count {levels} {
+    set n 0
+    dict for {net level} $levels { set n [expr {max($n, $level + 1)}] }
+    return $n
+}
+
+proc draw_bars {taps levels y0 step} {
+    global riser
+    set ys [dict create]
+    dict for {net xs} $taps {
+        set y [expr {$y0 + [dict get $levels $net] * $step}]
+        dict set ys $net $y
+        hwire m2 $y {*}[extent $net $xs] 0.32
+        if {[dict exists $riser $net]} {
+            foreach x [dict get $riser $net] {
+                via2 $x $y
+                note_span $net $x $y
+            }
+        }
+    }
+    return $ys
+}
+
+# SUBSTRATE AND WELL TAPS
+# A tap strip with metal1 along it, taken at both ends to the net's risers on metal2.
+proc tap_strip {x1 x2 y net {ends 1}} {
+    global riser
+    if {$net eq "vss"} { set diff psd; set contact psc } else { set diff nsd; set contact nsc }
+    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $contact [expr {$x1 + 0.15}] [expr {$y - 0.17}] [expr {$x2 - 0.15}] [expr {$y + 0.17}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.115}] [expr {$x2 - 0.3}] [expr {$y + 0.115}]
+    rect m1 [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
+    if {$ends} {
+        foreach x [list [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] { via1 $x $y }
+        hwire m2 $y {*}[extent $net [list $x1 $x2]] 0.32
+        foreach x [dict get $riser $net] {
+            via2 $x $y
+            note_span $net $x $y
+        }
+    }
+}
+
+proc tap_column {x y1 y2 net} {
+    if {$net eq "vss"} { set diff psd; set contact psc } else { set diff nsd; set contact nsc }
+    rect $diff [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    rect $contact [expr {$x - 0.17}] [expr {$y1 + 0.15}] [expr {$x + 0.17}] [expr {$y2 - 0.15}]
+    rect mcon [expr {$x - 0.115}] [expr {$y1 + 0.3}] [expr {$x + 0.115}] [expr {$y2 - 0.3}]
+    rect m1 [expr {$x - 0.15}] [expr {$y1 + 0.2}] [expr {$x + 0.15}] [expr {$y2 - 0.2}]
+}
+
+# MOS ROWS
+# The kit's MOS generator with one contact row on top (botc 0) puts the diffusion 0.13 um above
+# the cell's corner (0.18 and 0.31 um for a pfet, whose well it draws), the fingers l + 0.29 apart
+# with 0.23 um strips, and the gate pads 0.16 um above the diffusion (0.205 um for a pfet).
+proc mos_geometry {model w l nf} {
+    set p [expr {$l + 0.29}]
+    if {[string match *pfet* $model]} {
+        return [dict create dx 0.18 dy 0.31 pad 0.205 p $p width [expr {$nf * $p + 0.29 + 0.36}]]
+    }
+    return [dict create dx 0 dy 0.13 pad 0.16 p $p width [expr {$nf * $p + 0.29}]]
+}
+
+# devices: {name model w l nf gate source drain}; strips alternate source and drain from the left.
+# Returns {left right top bottom} of the row with its bars.
+proc mos_row {y_top gap devices {taps vss}} {
+    set total [expr {-$gap}]
+    foreach d $devices {
+        lassign $d name model w l nf
+        set total [expr {$total + [dict get [mos_geometry $model $w $l $nf] width] + $gap}]
+    }
+    set up [dict create]
+    set down [dict create]
+    set x [expr {-$total / 2.0}]
+    set places {}
+    set wmax 0
+    set padmax 0
+    foreach d $devices {
+        lassign $d name model w l nf gate source drain
+        set g [mos_geometry $model $w $l $nf]
+        set x0 [expr {$x + [dict get $g dx] + 0.145}]
+        set p [dict get $g p]
+        for {set k 0} {$k < $nf} {incr k} { dict lappend up $gate [expr {$x0 + $p / 2.0 + $k * $p}] }
+        for {set k 0} {$k <= $nf} {incr k} {
+            dict lappend down [expr {$k % 2 ? $drain : $source}] [expr {$x0 + $k * $p}]
+        }
+        lappend places [list $x $d $g]
+        set x [expr {$x + [dict get $g width] + $gap}]
+        set wmax [expr {max($wmax, $w)}]
+        set padmax [expr {max($padmax, [dict get $g pad])}]
+    }
+    set up_levels [levels $up]
+    set down_levels [levels $down]
+    set n_up [count $up_levels]
+
+    # diffusion bottoms share one line; the gate bars start 0.45 um above the highest pad
+    set bar0 [expr {$y_top - 0.16 - ($n_up - 1) * 0.6}]
+    set base [expr {$bar0 - 0.45 - 0.23 - $padmax - $wmax}]
+    foreach place $places {
+        lassign $place x d g
+        lassign $d name model w l nf gate source drain
+        box [q $x]um [q [expr {$base - [dict get $g dy]}]]um [q $x]um [q [expr {$base - [dict get $g dy]}]]um
+        magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 botc 0
+    }
+    set up_y [draw_bars $up $up_levels $bar0 0.6]
+    set down_y [draw_bars $down $down_levels [expr {$base - 0.5}] -0.6]
+
+    foreach place $places {
+        lassign $place x d g
+        lassign $d name model w l nf gate source drain
+        set x0 [expr {$x + [dict get $g dx] + 0.145}]
+        set p [dict get $g p]
+        set pad_y [expr {$base + $w + [dict get $g pad] + 0.115}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set gx [expr {$x0 + $p / 2.0 + $k * $p}]
+            vwire m1 $gx $pad_y [dict get $up_y $gate] 0.23
+            via1 $gx [dict get $up_y $gate]
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $drain : $source}]
+            set sx [expr {$x0 + $k * $p}]
+            vwire m1 $sx [expr {$base + 0.2}] [dict get $down_y $net] 0.23
+            via1 $sx [dict get $down_y $net]
+        }
+    }
+
+    # vias of one net closer than metal1 spacing allows are joined
+    foreach {side ys} [list $up $up_y $down $down_y] {
+        dict for {net xs} $side {
+            set xs [lsort -real $xs]
+            foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+                if {$b - $a < 0.7} { hwire m1 [dict get $ys $net] $a $b 0.32 }
+            }
+        }
+    }
+
+    set left [expr {-$total / 2.0}]
+    set right [expr {$total / 2.0}]
+    set bottom [expr {$base - 0.5 - ([count $down_levels] - 1) * 0.6 - 0.16}]
+    if {$taps ne ""} {
+        set bottom [expr {$bottom - 0.8}]
+        tap_strip [expr {$left - 0.5}] [expr {$right + 0.5}] $bottom $taps
+        set bottom [expr {$bottom - 0.25}]
+    }
+    return [list $left $right $y_top $bottom]
+}
+
+# RESISTOR ROWS
+# The kit's poly resistor has a 2.15 um head at each end with its metal1 pad; a long resistor is
+# drawn as equal straight segments in series, linked on metal1 alternately at the top and bottom.
+# chains: {name w l segments bottom_net far_net}; the far net leaves at the top for an odd count.
+proc res_row {y_top gap chains} {
+    set items {}
+    set total [expr {-$gap}]
+    set lmax 0
+    foreach c $chains {
+        lassign $c name w l n
+        set total [expr {$total + $n * $w + ($n - 1) * 0.8 + $gap}]
+        set lmax [expr {max($lmax, $l / $n)}]
+    }
+    set up [dict create]
+    set down [dict create]
+    set x [expr {-$total / 2.0}]
+    foreach c $chains {
+        lassign $c name w l n near far
+        set xs {}
+        for {set k 0} {$k < $n} {incr k} { lappend xs [expr {$x + $k * ($w + 0.8) + $w / 2.0}] }
+        dict lappend down $near [lindex $xs 0]
+        dict lappend [expr {$n % 2 ? "up" : "down"}] $far [lindex $xs end]
+        lappend items [list $x $c $xs]
+        set x [expr {$x + $n * $w + ($n - 1) * 0.8 + $gap}]
+    }
+    set up_levels [levels $up]
+    set n_up [count $up_levels]
+    set bar0 [expr {$y_top - 0.16 - ($n_up - 1) * 0.6}]
+    set base [expr {$bar0 - 0.5 - $lmax - 4.3}]
+    set up_y [draw_bars $up $up_levels $bar0 0.6]
+    set down_levels [levels $down]
+    set down_y [draw_bars $down $down_levels [expr {$base - 0.5}] -0.6]
+
+    foreach item $items {
+        lassign $item x c xs
+        lassign $c name w l n near far
+        set seg [q [expr {$l / $n}]]
+        set top [expr {$base + $seg + 3.23}]
+        set bottom [expr {$base + 1.07}]
+        for {set k 0} {$k < $n} {incr k} {
+            set sx [lindex $xs $k]
+            box [q [expr {$sx - $w / 2.0}]]um [q $base]um [q [expr {$sx - $w / 2.0}]]um [q $base]um
+            magic::gencell sky130::sky130_fd_pr__res_generic_po ${name}_$k w $w l $seg guard 0
+            if {$k > 0} {
+                hwire m1 [expr {$k % 2 ? $top : $bottom}] [lindex $xs [expr {$k - 1}]] $sx 0.5
+            }
+        }
+        vwire m1 [lindex $xs 0] $bottom [dict get $down_y $near] 0.23
+        via1 [lindex $xs 0] [dict get $down_y $near]
+        if {$n % 2} {
+            vwire m1 [lindex $xs end] $top [dict get $up_y $far] 0.23
+            via1 [lindex $xs end] [dict get $up_y $far]
+        } else {
+            vwire m1 [lindex $xs end] $bottom [dict get $down_y $far] 0.23
+            via1 [lindex $xs end] [dict get $down_y $far]
+        }
+    }
+    set bottom [expr {$base - 0.5 - ([count $down_levels] - 1) * 0.6 - 0.16}]
+    return [list [expr {-$total / 2.0}] [expr {$total / 2.0}] $y_top $bottom]
+}
+
+# CAPACITOR ROW
+# The kit's MiM cell has its top plate on metal4 over the cap and its bottom plate's metal4 strip
+# along one side; both are taken up on metal4 to the bars above the row. The right-hand cap is
+# flipped so that the pair mirrors about the axis.
+proc cap_row {y_top gap caps} {
+    set total [expr {-$gap}]
+    set smax 0
+    foreach c $caps {
+        lassign $c name size
+        set total [expr {$total + $size + 1.86 + $gap}]
+        set smax [expr {max($smax, $size)}]
+    }
+    set up [dict create]
+    set x [expr {-$total / 2.0}]
+    set plans {}
+    foreach c $caps {
+        lassign $c name size top_net bottom_net flip
+        set plate [expr {$flip ? $x + 1.66 + $size / 2.0 : $x + $size / 2.0 + 0.2}]
+        set strip [expr {$flip ? $x + 0.26 : $x + $size + 1.6}]
+        dict lappend up $top_net $plate
+        dict lappend up $bottom_net $strip
+        lappend plans [list $x $c $plate $strip]
+        set x [expr {$x + $size + 1.86 + $gap}]
+    }
+    set levels [levels $up]
+    set bar0 [expr {$y_top - 0.16 - ([count $levels] - 1) * 0.6}]
+    set base [expr {$bar0 - 2.0 - $smax - 0.4}]
+    set ys [draw_bars $up $levels $bar0 0.6]
+    foreach plan $plans {
+        lassign $plan x c plate strip
+        lassign $c name size top_net bottom_net flip
+        box [q $x]um [q $base]um [q $x]um [q $base]um
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+        if {$flip} {
+            select cell $name
+            sideways
+        }
+        vwire m4 $plate [expr {$base + $size}] [dict get $ys $top_net] 1.0
+        vwire m4 $strip [expr {$base + $size}] [dict get $ys $bottom_net] 0.48
+        foreach {px net} [list $plate $top_net $strip $bottom_net] {
+            square m3 $px [dict get $ys $net] 0.6
+            via3 $px [dict get $ys $net]
+            via2 $px [dict get $ys $net]
+        }
+    }
+    return [list [expr {-$total / 2.0}] [expr {$total / 2.0}] $y_top [expr {$base - 0.2}]]
+}
+
+# GUARD RING
+proc ring {left right top bottom} {
+    tap_strip $left $right $top vss 0
+    tap_strip $left $right $bottom vss
+    tap_column [expr {$left + 0.25}] [expr {$bottom - 0.25}] [expr {$top + 0.25}] vss
+    tap_column [expr {$right - 0.25}] [expr {$bottom - 0.25}] [expr {$top + 0.25}] vss
+    vwire m1 [expr {$left + 0.25}] $bottom $top 0.23
+    vwire m1 [expr {$right - 0.25}] $bottom $top 0.23
+    hwire m1 $top $left $right 0.23
+}
+
+# UNIT ARRAYS
+set dummies 0
+# A matched pair drawn as single-finger units in the order given, one letter a unit:
+# a and b are the two devices, d a dummy with every terminal on vss.
+proc units {pattern model w l a b} {
+    set out {}
+    set i 0
+    foreach letter [split $pattern ""] {
+        switch $letter {
+            a { lassign $a name gate source drain }
+            b { lassign $b name gate source drain }
+            d {
+                global dummies
+                set name XDUM[incr dummies]; set gate vss; set source vss; set drain vss
+            }
+        }
+        lappend out [list ${name}_u$i $model $w $l 1 $gate $source $drain]
+        incr i
+    }
+    return $out
+}
+
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+
+# LOADS AND DEGENERATION
+# the degeneration resistor is split in two halves beside the loads, joined over the top
+set y 0
+lassign [res_row $y 1.2 {
+    {XRS_a 2 2 1 sp mid}
+    {XRLP 2 20.2 1 outp top}
+    {XRCM 4 7.5 1 top vdd}
+    {XRLN 2 20.2 1 outn top}
+    {XRS_b 2 2 1 sn mid}
+}] - - - y
+
+# INPUT PAIR
+# common centroid in one row, dummies at the ends, inside its own guard ring
+set ring_top [expr {$y - 1.0}]
+lassign [mos_row [expr {$ring_top - 0.8}] 0.6 \
+    [units dabbaabbad $nlvt 4 0.15 {XM1 inp sp outn} {XM2 inn sn outp}] ""] left right - y
+ring [expr {$left - 1.6}] [expr {$right + 1.6}] $ring_top [expr {$y - 0.6}]
+set y [expr {$y - 1.0}]
+
+# CORRECTION PAIR
+lassign [mos_row [expr {$y - 1.0}] 0.6 \
+    [units dabbad $nlvt 4 0.15 {XM3 ctlp sc outp} {XM4 ctln sc outn}]] - - - y
+
+# TAILS
+lassign [mos_row [expr {$y - 1.0}] 1.0 [list \
+    [list XMTP $nfet 2 0.5 25 nt vss sp] \
+    [list XMTC $nfet 2 0.5 14 ibias vss sc] \
+    [list XMTN $nfet 2 0.5 25 nt vss sn]]] - - - y
+
+# BIAS MIRRORS
+# mirrored about the axis: detector tails outside, the diodes in the middle
+lassign [mos_row [expr {$y - 1.0}] 1.0 [list \
+    [list XMTDP $nfet 2 0.5 3 ibias vss sdp] \
+    [list XMTBP $nfet 2 0.5 2 ibias vss fp] \
+    [list XMB $nfet 2 0.5 1 ibias vss ibias] \
+    [list XMOT $nfet 2 0.5 1 ibias vss ot] \
+    [list XMBT $nfet 2 0.5 2 nt vss nt] \
+    [list XMRT $nfet 2 0.5 1 nt vss rs] \
+    [list XMTBN $nfet 2 0.5 2 ibias vss fn] \
+    [list XMTDN $nfet 2 0.5 3 ibias vss sdn]]] - - - y
+
+# DETECTOR FOLLOWERS
+# each side's always-on copy and peak follower interleaved, the n side mirroring the p side
+lassign [mos_row [expr {$y - 1.0}] 0.6 [concat \
+    [units dabbaabbad $nlvt 5 0.15 {XMBP outp fp vdd} {XMFP outp pkp vdd}] \
+    [units dbaabbaabd $nlvt 5 0.15 {XMBN outn fn vdd} {XMFN outn pkn vdd}]]] - - - y
+
+# STEERING PAIRS
+lassign [mos_row [expr {$y - 1.0}] 0.6 [concat \
+    [units dabbaabbad $nlvt 4 0.5 {XMSP fp sdp pkp} {XMRP pkp sdp vdd}] \
+    [units dbaabbaabd $nlvt 4 0.5 {XMSN fn sdn pkn} {XMRN pkn sdn vdd}]]] - - - y
+
+# CHARGE-CANCELLING DUMMIES
+lassign [mos_row [expr {$y - 1.0}] 0.6 [concat \
+    [units daaaad $nfet 10 0.15 {XDXP outn pkp pkp} {}] \
+    [units daaaad $nfet 10 0.15 {XDXN outp pkn pkn} {}]]] - - - y
+
+# HOLD AND COMMON-MODE CAPACITORS
+lassign [cap_row [expr {$y - 1.0}] 2.0 {
+    {XCHP 14 pkp vss 0}
+    {XCPG 20 pg vdd 0}
+    {XCHN 14 pkn vss 1}
+}] - - - y
+
+# COMMON-MODE AMPLIFIER
+lassign [mos_row [expr {$y - 1.0}] 0.6 [concat \
+    [units dabd $nfet 2 0.5 {XMO1 vref ot no1} {XMO2 rep ot pg}] \
+    [list [list XMRI $nlvt 0.64 0.15 1 icm rs rep]]]] - - - y
+
+# well for the loads of the amplifier and the tail source
+set well_top [expr {$y - 1.0}]
+lassign [mos_row [expr {$well_top - 1.2}] 1.0 [list \
+    [list XMO3 $plvt 2 0.5 1 no1 vdd no1] \
+    [list XMO4 $plvt 2 0.5 1 no1 vdd pg] \
+    [list XMPC $plvt 4 1 1 pg vdd nt]] vdd] left right - y
+rect nwell [expr {$left - 1.5}] [expr {$y - 0.6}] [expr {$right + 1.5}] $well_top
+set y [expr {$y - 0.6}]
+
+# COMMON-MODE SENSE, REPLICA AND REFERENCE
+lassign [res_row [expr {$y - 1.5}] 1.2 {
+    {XRIP 0.5 100 2 inp icm}
+    {XRRP 0.5 154 3 vdd rep}
+    {XRDT 0.4 100 2 vdd vref}
+    {XRDB 0.4 395 8 vref vss}
+    {XRIN 0.5 100 2 inn icm}
+}] - - - y
+
+# RISERS AND PORTS
+dict for {key ys} $span {
+    lassign [split $key ,] net x
+    vwire m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}] 0.4
+}
+set ports {inp inn outp outn ctlp ctln pkp pkn ibias vdd vss}
+foreach net $ports {
+    set x [lindex [dict get $riser $net] 0]
+    set top [tcl::mathfunc::max {*}[dict get $span "$net,$x"]]
+    box [q [expr {$x - 0.2}]]um [q [expr {$top - 0.2}]]um [q [expr {$x + 0.2}]]um [q [expr {$top + 0.2}]]um
+    label $net c metal3
+    port make
+}
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+
+gds write build/layout/la_first.gds
+foreach fb [feedback list] { puts "FEEDBACK $fb" }
+quit -noprompt
