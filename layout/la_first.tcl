@@ -59,12 +59,12 @@ proc risers {side start nets} {
     }
 }
 
-risers left 9 {outp sp ctlp top}
-risers right 9 {outn sn ctln sc}
+risers left 9 {outp sp ctlp top inp}
+risers right 9 {outn sn ctln sc inn}
 risers left 16 {fp pkp sdp ibias}
 risers right 16 {fn pkn sdn}
-risers left [expr {$edge + 1}] {vss vdd inp icm vref no1}
-risers right [expr {$edge + 1}] {vss vdd inn nt rs ot pg rep}
+risers left [expr {$edge + 1}] {vss vdd icm vref no1}
+risers right [expr {$edge + 1}] {vss vdd nt rs ot pg rep}
 
 proc note_span {net x y} {
     global span
@@ -391,15 +391,19 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
-# LOADS AND DEGENERATION
-# the degeneration resistor is split in two halves beside the loads, joined over the top
+# LOADS, DEGENERATION AND INPUT COMMON-MODE SENSE
+# The degeneration resistor is split in two halves beside the loads, joined over the top. The
+# sense resistors stand at the ends of this row, so that the inputs stay short and never run
+# beside a bias net.
 set y 0
 lassign [res_row $y 1.2 {
+    {XRIP 0.5 100 4 inp icm}
     {XRS_a 2 2 1 sp mid}
     {XRLP 2 20.2 1 outp top}
     {XRCM 4 7.5 1 top vdd}
     {XRLN 2 20.2 1 outn top}
     {XRS_b 2 2 1 sn mid}
+    {XRIN 0.5 100 4 inn icm}
 }] - - - y
 
 # INPUT PAIR
@@ -469,13 +473,11 @@ lassign [mos_row [expr {$well_top - 1.2}] 1.0 [list \
 rect nwell [expr {$left - 1.5}] [expr {$y - 0.6}] [expr {$right + 1.5}] $well_top
 set y [expr {$y - 0.6}]
 
-# COMMON-MODE SENSE, REPLICA AND REFERENCE
+# COMMON-MODE REPLICA AND REFERENCE
 lassign [res_row [expr {$y - 1.5}] 1.2 {
-    {XRIP 0.5 100 2 inp icm}
-    {XRRP 0.5 154 3 vdd rep}
+    {XRRP 0.5 154 2 vdd rep}
     {XRDT 0.4 100 2 vdd vref}
-    {XRDB 0.4 395 8 vref vss}
-    {XRIN 0.5 100 2 inn icm}
+    {XRDB 0.4 395 5 vref vss}
 }] - - - y
 
 # RISERS AND PORTS
