@@ -237,6 +237,30 @@ Model bench over its CPU aim
 Compensator capacitor fault cannot be caught yet
    Cause: offset_settle_model already misses without the fault, because the model's correction carries the same pattern wander as the transistors. The patch is built and listed, and the fault counts once the row is met.
 
+Layout of la_first
+------------------
+
+Dummies redrawn in other rows
+   Cause: every dummy unit had the same instance name in each row, and the kit's ``gencell`` changes an existing instance of that name instead of placing a new one, so a later row's dummies replaced the input pair's (DRC errors around the correction row and an LVS short of outp to vss). Fix: dummies are numbered across the block.
+
+Stale GDS after a script error
+   Cause: a Tcl error part-way through the script still let Magic exit with status 0, and the GDS of the previous run stayed in build/layout, so DRC read a layout the script no longer drew. Fix: the layout target removes the GDS first, and the log is searched for errors.
+
+Metal1 spacing between vias of one net
+   Cause: a dummy or charge-cancelling unit has both strips on one net, 0.44 um apart, and their 0.32 um via pads left 0.12 um of metal1 between them (m1.2, 20 places). Fix: vias of one net closer than 0.7 um are joined on metal1.
+
+Via2, metal3 area and tap contacts
+   Cause: 0.32 um via2 squares gave 0.06 um of metal3 enclosure against 0.085 um (via2.5, 136 places), single via2 landings were under the 0.24 um2 metal3 area (m3.6), and 0.25 um tap contacts gave li and tap less than their one-sided enclosures (li.5, licon.7). Fix: 0.4 um via2 squares, 0.6 um metal3 landings at the caps and risers extended by 0.2 um, and tap strips 0.6 um wide with 0.34 um contacts.
+
+Cap landings too close to the bottom plate
+   Cause: the metal3 landing of each plate's via stack stood 0.8 um above the MiM, against 1.34 um from a cap to unrelated metal3 (capm.11). Fix: the caps sit 2 um below their first bar.
+
+Resistor lengths rounded on extraction
+   Cause: segments of 49.375 and 51.335 um extracted as 49 and 51 um, 0.8 % short, which LVS accepted within its 1 % but the benches would have simulated. Fix: every chain is cut into whole-micron segments (5 of 79 um for the 395 um divider resistor, 2 of 77 um for the replica).
+
+Input risers beside bias nets
+   Cause: inp and inn ran the block's full height to the sense resistors at the bottom, inn beside the tail gate nt (7.4 fF) and inp beside icm (10.4 fF), each input carrying about 40 fF. The coupling into nt made the detectors unequal: on the extracted block at tt the held node stepped -2.12 and +0.25 mV at its output's edges on the p side against -2.89 and +1.79 mV on the n side, and the model's attack fit ran off its search range. Turning each coupling in turn into ground capacitance showed the inputs and the bias nets as the cause. Fix: the sense resistors stand in the load row, so the inputs run only to the pair (6 fF each), and both sides step -2.9 and +1.0 mV.
+
 Logic
 -----
 
