@@ -19,6 +19,9 @@ Vctl ctlp ctln 0
 X1 inp inn outp outn ctlp ctln pkp pkn ibias vdd 0 la_first
 
 * LOAD: BOTH LIMITING STAGES AS IN THE LANE
+* The drawn block's configuration lists la_first alone, so the deck reads la_stage itself.
+* Where la_stage is a listed cell, signoff drops this copy and simulates its own.
+.include $ROOT/circuits/la_stage.spice
 Ibl2 vdd ibl2 20u
 Ibl3 vdd ibl3 20u
 X2 outp outn l2p l2n ibl2 vdd 0 la_stage
