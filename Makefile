@@ -1,8 +1,9 @@
 # LUCOR receive slice
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/lucor.toml
 
-.PHONY: all build unit signoff test lane lane-short amp-settle offset-mc demux-stimulus plots clean logic-bin logic crossed model wake-sweep offset-split
+.PHONY: all build unit signoff signoff-layout layout test lane lane-short amp-settle offset-mc demux-stimulus plots clean logic-bin logic crossed model wake-sweep offset-split
 
 all: test
 
@@ -14,7 +15,7 @@ build:
 unit: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build model logic-bin
+signoff: build model logic-bin layout
 	mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "--- signoff/pending"
@@ -23,7 +24,20 @@ signoff: build model logic-bin
 	@$(PYTHON) -m lucor.cpu build/signoff/lucor
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: unit signoff
+# Drawn la_first on its own: DRC, LVS, extraction and its row on the extracted block
+signoff-layout: layout
+	mkdir -p build
+	signoff run signoff/la_first.toml | tee build/signoff-la_first.log
+	@tail -n 1 build/signoff-la_first.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: unit signoff signoff-layout
+
+# Magic exits 0 after a Tcl error in batch, so the GDS is removed first and its presence is the test.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/la_first.gds
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/la_first.tcl </dev/null
+	test -s build/layout/la_first.gds
 
 # Typical long-channel lane: errors, bits and the eye at the slicer inputs
 lane: build
@@ -82,7 +96,7 @@ $(MODEL_BINARIES): model/files.f $(MODEL_SOURCES) $(wildcard model/lucor_*_tb.sv
 	verilator --binary --timing --timescale 1ps/1fs -O3 -Wno-fatal -fno-inline --build-jobs 2 \
 		--top-module $(notdir $(@D)) -Mdir $(@D) -o $(@F) -f model/files.f model/$(notdir $(@D)).sv
 
-plots: logic-bin
+plots: logic-bin layout
 	$(PYTHON) doc/plot_channels.py
 	mkdir -p build/plots
 	for channel in short long; do \
@@ -90,6 +104,7 @@ plots: logic-bin
 	done
 	$(PYTHON) doc/plot_training.py doc/training_trace.png build/plots/training_short.txt build/plots/training_long.txt
 	$(PYTHON) doc/plot_eye.py build/signoff/lucor.sim.lane_long/spec/lane_long/tt/eye.txt doc/eye_long_tt.png
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/la_first.gds doc/la_first_layout.png
 
 clean:
 	rm -rf build
