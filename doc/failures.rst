@@ -244,7 +244,7 @@ Dummies redrawn in other rows
    Cause: every dummy unit had the same instance name in each row, and the kit's ``gencell`` changes an existing instance of that name instead of placing a new one, so a later row's dummies replaced the input pair's (DRC errors around the correction row and an LVS short of outp to vss). Fix: dummies are numbered across the block.
 
 Stale GDS after a script error
-   Cause: a Tcl error part-way through the script still let Magic exit with status 0, and the GDS of the previous run stayed in build/layout, so DRC read a layout the script no longer drew. Fix: the layout target removes the GDS first, and the log is searched for errors.
+   Cause: a Tcl error part-way through the script still let Magic exit with status 0, and the GDS of the previous run stayed in build/layout, so DRC read a layout the script no longer drew. Fix: the layout target removes the GDS first and fails when the script writes none.
 
 Metal1 spacing between vias of one net
    Cause: a dummy or charge-cancelling unit has both strips on one net, 0.44 um apart, and their 0.32 um via pads left 0.12 um of metal1 between them (m1.2, 20 places). Fix: vias of one net closer than 0.7 um are joined on metal1.
