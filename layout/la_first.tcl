@@ -61,8 +61,12 @@ proc risers {side start nets} {
 
 risers left 9 {outp sp ctlp top inp}
 risers right 9 {outn sn ctln sc inn}
-risers left 16 {fp pkp sdp ibias}
-risers right 16 {fn pkn sdn}
+risers left 14 {ibias}
+risers right 14 {ibias}
+risers left 16 {fp sdp}
+risers right 16 {fn sdn}
+risers left 19 {pkp}
+risers right 19 {pkn}
 risers left [expr {$edge + 1}] {vss vdd icm vref no1}
 risers right [expr {$edge + 1}] {vss vdd nt rs ot pg rep}
 
@@ -163,7 +167,7 @@ proc mos_geometry {model w l nf} {
 
 # devices: {name model w l nf gate source drain}; strips alternate source and drain from the left.
 # Returns {left right top bottom} of the row with its bars.
-proc mos_row {y_top gap devices {taps vss}} {
+proc mos_row {y_top gap devices {taps vss} {pitch 0.6}} {
     set total [expr {-$gap}]
     foreach d $devices {
         lassign $d name model w l nf
@@ -194,7 +198,7 @@ proc mos_row {y_top gap devices {taps vss}} {
     set n_up [count $up_levels]
 
     # diffusion bottoms share one line; the gate bars start 0.45 um above the highest pad
-    set bar0 [expr {$y_top - 0.16 - ($n_up - 1) * 0.6}]
+    set bar0 [expr {$y_top - 0.16 - ($n_up - 1) * $pitch}]
     set base [expr {$bar0 - 0.45 - 0.23 - $padmax - $wmax}]
     foreach place $places {
         lassign $place x d g
@@ -202,8 +206,8 @@ proc mos_row {y_top gap devices {taps vss}} {
         box [q $x]um [q [expr {$base - [dict get $g dy]}]]um [q $x]um [q [expr {$base - [dict get $g dy]}]]um
         magic::gencell sky130::$model $name w $w l $l nf $nf guard 0 botc 0
     }
-    set up_y [draw_bars $up $up_levels $bar0 0.6]
-    set down_y [draw_bars $down $down_levels [expr {$base - 0.5}] -0.6]
+    set up_y [draw_bars $up $up_levels $bar0 $pitch]
+    set down_y [draw_bars $down $down_levels [expr {$base - 0.5}] -$pitch]
 
     foreach place $places {
         lassign $place x d g
@@ -236,7 +240,7 @@ proc mos_row {y_top gap devices {taps vss}} {
 
     set left [expr {-$total / 2.0}]
     set right [expr {$total / 2.0}]
-    set bottom [expr {$base - 0.5 - ([count $down_levels] - 1) * 0.6 - 0.16}]
+    set bottom [expr {$base - 0.5 - ([count $down_levels] - 1) * $pitch - 0.16}]
     if {$taps ne ""} {
         set bottom [expr {$bottom - 0.8}]
         tap_strip [expr {$left - 0.5}] [expr {$right + 0.5}] $bottom $taps
@@ -437,20 +441,21 @@ lassign [mos_row [expr {$y - 1.0}] 1.0 [list \
     [list XMTDN $nfet 2 0.5 3 ibias vss sdn]]] - - - y
 
 # DETECTOR FOLLOWERS
-# each side's always-on copy and peak follower interleaved, the n side mirroring the p side
+# Each side's always-on copy and peak follower interleaved, the n side mirroring the p side. The
+# detector rows space their bars 1 um apart, so that the held nodes couple less to the fast ones.
 lassign [mos_row [expr {$y - 1.0}] 0.6 [concat \
     [units dabbaabbad $nlvt 5 0.15 {XMBP outp fp vdd} {XMFP outp pkp vdd}] \
-    [units dbaabbaabd $nlvt 5 0.15 {XMBN outn fn vdd} {XMFN outn pkn vdd}]]] - - - y
+    [units dbaabbaabd $nlvt 5 0.15 {XMBN outn fn vdd} {XMFN outn pkn vdd}]] vss 1.0] - - - y
 
 # STEERING PAIRS
 lassign [mos_row [expr {$y - 1.0}] 0.6 [concat \
     [units dabbaabbad $nlvt 4 0.5 {XMSP fp sdp pkp} {XMRP pkp sdp vdd}] \
-    [units dbaabbaabd $nlvt 4 0.5 {XMSN fn sdn pkn} {XMRN pkn sdn vdd}]]] - - - y
+    [units dbaabbaabd $nlvt 4 0.5 {XMSN fn sdn pkn} {XMRN pkn sdn vdd}]] vss 1.0] - - - y
 
 # CHARGE-CANCELLING DUMMIES
 lassign [mos_row [expr {$y - 1.0}] 0.6 [concat \
     [units daaaad $nfet 10 0.15 {XDXP outn pkp pkp} {}] \
-    [units daaaad $nfet 10 0.15 {XDXN outp pkn pkn} {}]]] - - - y
+    [units daaaad $nfet 10 0.15 {XDXN outp pkn pkn} {}]] vss 1.0] - - - y
 
 # HOLD AND COMMON-MODE CAPACITORS
 lassign [cap_row [expr {$y - 1.0}] 2.0 {

@@ -514,10 +514,11 @@ def detector_model(out, tau, rise, fall, start):
     return held
 
 
-def fit_attack(t, out, held, side, rise, fall, warm_up=measure.PRBS7_PERIOD):
-    """Attack time constant that best reproduces the held node under data, its level offset left free.
+def attack_errors(t, out, held, side, rise, fall, warm_up=measure.PRBS7_PERIOD):
+    """Rms error of the model detector against the held node under data at every attack of the search.
 
-    The model detector starts at the output's peak and is compared only after warm_up.
+    The model detector starts at the output's peak and is compared only after warm_up, its level
+    offset left free.
     """
     grid = np.arange(t[0], t[-1], STEP)
     own = side * np.interp(grid, t, out)
@@ -525,15 +526,21 @@ def fit_attack(t, out, held, side, rise, fall, warm_up=measure.PRBS7_PERIOD):
     compared = grid >= grid[0] + warm_up
     if np.count_nonzero(compared) < 32:
         raise CharacteriseError("detector record is shorter than its warm-up")
-    best, error = None, np.inf
-    for tau in DETECTOR_TAUS:
-        model = detector_model(own, tau, rise, fall, np.max(own) / 2)
-        value = float(np.std((target - model)[compared]))
-        if value < error:
-            best, error = float(tau), value
-    if best in (DETECTOR_TAUS[0], DETECTOR_TAUS[-1]):
-        raise CharacteriseError(f"detector attack {best:.3g} s lies at the edge of the search")
-    return best, error
+    return np.array([float(np.std((target - detector_model(own, tau, rise, fall, np.max(own) / 2))[compared]))
+                     for tau in DETECTOR_TAUS])
+
+
+def fit_attack(*records):
+    """Attack time constant that best reproduces the held nodes of all records together.
+
+    Each record is (t, out, held, side, rise, fall). The model has one attack for both detectors,
+    and on the extracted block one side's error alone can be flat over the search.
+    """
+    total = sum(attack_errors(*record) ** 2 for record in records)
+    best = int(np.argmin(total))
+    if best in (0, len(DETECTOR_TAUS) - 1):
+        raise CharacteriseError(f"detector attack {DETECTOR_TAUS[best]:.3g} s lies at the edge of the search")
+    return float(DETECTOR_TAUS[best]), float(np.sqrt(total[best] / len(records)))
 
 
 def model_level(t, out, side, tau, rise, fall, warm_up=measure.PRBS7_PERIOD):
@@ -549,16 +556,16 @@ def detectors(env, slope):
     t, v = simulate(env, block_deck(env), "block", BLOCK_VECTORS)
     out = v["v(l1p)"] - v["v(l1n)"]
     last = t >= t[-1] - 2 * measure.PRBS7_PERIOD
-    values, levels = {}, []
+    values, records = {}, []
     for side, name in ((1, "p"), (-1, "n")):
         held = v[f"v(pk{name})"]
         rise, fall = transition_steps(t[last], out[last], held[last], side)
-        tau, _ = fit_attack(t[last], out[last], held[last], side, rise, fall)
         values[f"detector_{name}_rise_step"] = [rise]
         values[f"detector_{name}_fall_step"] = [fall]
-        values.setdefault("taus", []).append(tau)
-        levels.append(model_level(t[last], out[last], side, tau, rise, fall))
-    values["detector_attack_tau"] = [float(np.mean(values.pop("taus")))]
+        records.append((t[last], out[last], held[last], side, rise, fall))
+    tau, _ = fit_attack(*records)
+    values["detector_attack_tau"] = [tau]
+    levels = [model_level(t, out, side, tau, rise, fall) for t, out, _, side, rise, fall in records]
     ctl = v["v(ctlp)"] - v["v(ctln)"]
     ripple = measure.ripple_pp(t, ctl, measure.PRBS7_PERIOD, 1e3 * slope)
     idle, figures = idle_detectors(env, float(np.mean(levels)))

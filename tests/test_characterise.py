@@ -116,15 +116,24 @@ def test_fit_attack_recovers_the_time_constant(tau):
     t = np.arange(0, 200e-9, STEP)
     out = np.where(np.array(prbs7(t.size // 32 + 1)).repeat(32)[:t.size] == 1, 0.4, -0.4)
     held = characterise.detector_model(out, tau, -3e-3, 2e-3, 0.2) + 0.7
-    found, error = characterise.fit_attack(t, out, held, 1, -3e-3, 2e-3)
+    found, error = characterise.fit_attack((t, out, held, 1, -3e-3, 2e-3))
     assert found == pytest.approx(tau, rel=0.15)
     assert error < 1e-3
+
+
+def test_fit_attack_takes_both_sides_together():
+    t = np.arange(0, 200e-9, STEP)
+    out = np.where(np.array(prbs7(t.size // 32 + 1)).repeat(32)[:t.size] == 1, 0.4, -0.4)
+    held = characterise.detector_model(out, 2e-9, -3e-3, 2e-3, 0.2) + 0.7
+    flat = np.full_like(t, 0.9)
+    found, _ = characterise.fit_attack((t, out, held, 1, -3e-3, 2e-3), (t, -out, flat, 1, 0.0, 0.0))
+    assert found == pytest.approx(2e-9, rel=0.15)
 
 
 def test_fit_attack_needs_a_record_past_its_warm_up():
     t = np.arange(0, 60e-9, STEP)
     with pytest.raises(CharacteriseError, match="warm-up"):
-        characterise.fit_attack(t, square(t, 4 * UI), np.zeros_like(t), 1, 0.0, 0.0)
+        characterise.fit_attack((t, square(t, 4 * UI), np.zeros_like(t), 1, 0.0, 0.0))
 
 
 @pytest.mark.parametrize("high, low, expected", [(0.07, 0.09, 0.07), (0.09, 0.07, 0.07), (-0.06, 0.08, -0.06),
