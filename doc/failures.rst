@@ -261,6 +261,9 @@ Resistor lengths rounded on extraction
 Input risers beside bias nets
    Cause: inp and inn ran the block's full height to the sense resistors at the bottom, inn beside the tail gate nt (7.4 fF) and inp beside icm (10.4 fF), each input carrying about 40 fF. The coupling into nt made the detectors unequal: on the extracted block at tt the held node stepped -2.12 and +0.25 mV at its output's edges on the p side against -2.89 and +1.79 mV on the n side, and the model's attack fit ran off its search range. Turning each coupling in turn into ground capacitance showed the inputs and the bias nets as the cause. Fix: the sense resistors stand in the load row, so the inputs run only to the pair (6 fF each), and both sides step -2.9 and +1.0 mV.
 
+Detector attack fit off its range on the extracted block
+   Cause: with la_first extracted, one detector's fit error was flat over the attack search (1.243 mV from 0.14 to 0.22 ns at ss_hot for the p side, 1.188 mV at 0.02 ns against 1.199 mV at 0.2 ns at ff_cold), so the fit stopped the lane and model benches at ss_hot and ff_cold, although the two held nodes' mean responses to an edge agreed within 0.1 mV. The held nodes also coupled 6 fF to the steering pair's common source and 3.8 fF to the follower copy. Fix: the detector rows space their bars 1 um apart and the held nodes' risers stand clear of the fast nodes (2.8 fF to the copy), and the model's one attack is fitted on both detectors together, which gives 0.45, 0.32 and 0.40 ns at tt, ss_hot and ff_cold.
+
 Logic
 -----
 
