@@ -90,7 +90,7 @@ Unless stated, figures are at the typical corner (tt, 1.8 V, 27 C), with the ben
 Results
 -------
 
-All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit abc8c53. Transistor figures are from the schematic (no layout extracted), and the model's figures from the real-number model on parameters measured at the same corner. Figures in bold miss their row and stand in signoff/pending.
+All figures come from the CI run of ``make test`` on commit 3a5514d. Every bench that holds la_first simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures are from the schematic, and the model's figures from the real-number model on parameters measured at the same corner with la_first extracted. Figures in bold miss their row and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -104,88 +104,88 @@ All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit
      - ff_cold
    * - PRBS7 errors, long / short channel (160 bits counted)
      - lane_long, lane_short
-     - schematic
+     - extracted
      - 0
      - 0 / 0
      - 0 / 0
      - 0 / 0
    * - Eye width at the slicer inputs, long / short (UI)
      - lane_long, lane_short
-     - schematic
+     - extracted
      - 0.45 at ss_hot, long
-     - 0.76 / 0.96
+     - 0.76 / 0.95
      - 0.56 / 0.96
      - 0.86 / 0.95
    * - Eye height at the slicer inputs, long / short (mV)
      - lane_long, lane_short
-     - schematic
+     - extracted
      - 80 at ss_hot, long
-     - 457 / 461
-     - 550 / 606
-     - 354 / 363
+     - 453 / 461
+     - 544 / 600
+     - 356 / 362
    * - Sampling margin left / right, long channel (UI)
      - lane_long
-     - schematic
+     - extracted
      - at least 0.15
-     - 0.36 / 0.40
-     - 0.29 / 0.27
-     - 0.43 / 0.43
+     - 0.37 / 0.38
+     - 0.28 / 0.27
+     - 0.44 / 0.42
    * - Sampling margin left / right, short channel (UI)
      - lane_short
-     - schematic
+     - extracted
      - at least 0.15
-     - 0.50 / 0.45
-     - 0.45 / 0.51
-     - 0.49 / 0.46
+     - 0.48 / 0.47
+     - 0.49 / 0.47
+     - 0.50 / 0.44
    * - Code applied, long / short (trained on the model)
      - lane_long, lane_short
      - model
      - 
-     - 61 / 8
-     - 63 / 4
-     - 0 / 12
+     - 62 / 8
+     - 0 / 6
+     - 1 / 13
    * - CTLE boost at 800 MHz, long / short setting (dB)
      - ctle_ac
-     - schematic
+     - extracted la_first as load
      - at least 14 / at most 3
-     - 16.2 / 1.34
-     - 15.2 / 1.88
-     - 15.0 / 0.75
+     - 16.1 / 1.25
+     - 15.1 / 1.78
+     - 14.9 / 0.68
    * - Offset correction range at la_first's input (mV)
      - la_dc
-     - schematic
+     - extracted
      - at least 40
-     - 68.6
-     - 89.8
-     - 54.4
+     - 67.8
+     - 88.6
+     - 54.1
    * - First-stage swing, short / long channel (% of full swing)
      - lane_short, lane_long
-     - schematic
+     - extracted
      - at most 75 on the short channel
      - 57 / 84
-     - 60 / 98
-     - 52 / 60
+     - 61 / 98
+     - 50 / 58
    * - Model eye width against the transistors', long / short channel (%)
      - lane_long, lane_short
-     - model and schematic
+     - model and extracted
      - at most 20 on the long channel
-     - 0.16 / 0.84
-     - 0.66 / 1.54
-     - 1.29 / 0.57
+     - 0.18 / 0.75
+     - 0.20 / 1.28
+     - 1.07 / 0.56
    * - Offset settling after a 20 mV step, worse channel (ns)
      - amp_settle
-     - schematic
+     - extracted
      - at most 60
      - **210**
      - **210**
      - **210**
    * - Offset correction ripple, 8-UI average, worse channel (mV)
      - amp_settle
-     - schematic
+     - extracted
      - at most 0.5
-     - **16.7**
-     - **25.4**
-     - **12.4**
+     - **13.8**
+     - **21.6**
+     - **12.2**
    * - Offset settling, worst over the pole and zero spread (ns)
      - model
      - model
@@ -193,27 +193,34 @@ All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit
      - **400**
      - **400**
      - **400**
+   * - Model ripple against the block run (mV)
+     - model
+     - model and extracted
+     - at most 0.3
+     - **0.32**
+     - 0.12
+     - **0.79**
    * - Residual offset referred to the pad, 12 samples (mV)
      - offset_mc
-     - schematic
+     - extracted
      - at most 5
-     - **2.4 to 47.1**
+     - **4.4 to 58.7**
      - 
      - 
    * - Loop correction error at the first counted bit, long / short (mV)
      - lane_long, lane_short
-     - schematic
+     - extracted
      - at most 1
-     - 0.53 / **1.59**
-     - **1.44** / **1.25**
-     - 0.39 / **3.56**
+     - 0.08 / **1.45**
+     - **1.20** / **1.20**
+     - 0.02 / **3.19**
    * - Offset loop phase margin (deg)
      - loop_ac
-     - schematic
+     - extracted
      - at least 45
-     - 91.1
-     - 91.9
-     - 87.4
+     - 89.4
+     - 89.8
+     - 86.4
    * - Interpolator smallest step / INL (deg)
      - pi_sweep
      - schematic
@@ -239,18 +246,57 @@ All figures come from the CI run of ``signoff run signoff/lucor.toml`` on commit
      - model
      - model
      - at most 20 (stretch)
-     - 0.793 / 0.802
+     - 0.793 / 0.803
      - 0.791 / 0.801
      - 0.793 / 0.802
    * - Lane energy (pJ/bit)
      - lane_long
-     - schematic
+     - extracted
      - at most 35 (stretch)
      - 15.7
      - 12.9
-     - 19.0
+     - 19.1
 
 The model's eye width is measured at its slicer input on the same bits, window and alignment as the transistors'. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of input-referred noise at the slicer inputs. The lane runs count 160 bits and ngspice's devices add no noise in transient, so they show no low error rate.
+
+Layout of la_first
+------------------
+
+la_first, the first amplifier stage with its correction pair and both peak detectors, is the drawn block. ``layout/la_first.tcl`` places the kit's own device generators in Magic (nfet_01v8_lvt, nfet_01v8, pfet_01v8_lvt, res_generic_po, cap_mim_m3_1) and wires them with explicit boxes and vias. ``make layout`` runs it in batch and writes ``build/layout/la_first.gds``. The devices stand in twelve rows, symmetric about the block's vertical axis:
+
+- the loads side by side, with the two halves of the degeneration resistor and the two input common-mode sense resistors beside them;
+- the input pair as single-finger units in common centroid (dummy, A B B A A B B A, dummy) inside its own substrate guard ring;
+- the correction pair in common centroid (dummy, A B B A, dummy);
+- the main and correction tails, and the bias mirrors mirrored about the axis;
+- the two detectors' followers, steering pairs and charge-cancelling devices, each side's devices interleaved and the n side mirroring the p side, then the two hold capacitors mirrored about the axis (the right one flipped) with the common-mode capacitor between them;
+- the common-mode amplifier, its pfet loads and the tail source in their well, and the replica and reference resistors.
+
+Each row takes its gates up to metal2 bars above it and its sources and drains down to metal2 bars below it. A net that leaves its row rises on metal3: over the devices for nets that stay above the capacitors, beside the rows otherwise. The inputs run only from the sense resistors to the pair, and the held nodes' risers stand apart from the detectors' fast nodes. Every nfet row has a substrate tap strip and the pfet well its own tap. Long resistors are equal whole-micron segments in series, because other lengths were rounded on extraction. The ports are labelled on metal3 in the top cell.
+
+.. image:: la_first_layout.png
+   :width: 300
+
+The configuration ``signoff/la_first.toml`` signs the block off alone. Its results from the CI run on commit 3a5514d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Result
+   * - DRC, KLayout deck and Magic's full rules
+     - 0 errors
+   * - LVS, Magic extraction against circuits/la_first.spice
+     - match
+   * - Area
+     - 18 037 um2 (72 by 249 um)
+   * - Extracted wiring capacitance, all nets
+     - 668 fF
+   * - Correction range at the input, extracted, tt / ss_hot / ff_cold
+     - 67.8 / 88.6 / 54.1 mV (at least 40)
+   * - Missing-contact fault (one via of the correction pair's drain strap left out)
+     - caught by LVS
+
+Extraction is capacitance only. In signoff/lucor.toml la_first has its layout key, so every bench that holds it simulates the extracted block with the other blocks as schematics.
 
 Wake and training
 -----------------

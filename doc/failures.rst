@@ -228,11 +228,14 @@ Model codes away from the transistors' eye
 Model's slicer input early against the transistors'
    Cause: la_first was a tanh with no pole, so the model's slicer input arrived 49 ps early at tt and 78 ps early at ss_hot (the delay that best aligns the slicer-input difference with the bits sent, model against lane_long's transistor record). The code trained on the model then sampled the transistors 0.08 to 0.15 UI ahead of the centre between their crossings, and lane_long's left margin at ss_hot fell to 0.159 UI once the interpolator had its second limiter. Fix: la_first's output pole, measured at the corner by an AC run of the stage loaded by la_stage (2.59 GHz at tt), is in the model. The detectors still read the stage ahead of the pole, where their fit was made. At tt the model's slicer input now arrives 10 ps late, and its eye is 0.759 UI wide against the transistors' 0.760 UI.
 
-Model ripple against the block run at ss_hot (open)
-   Cause: the detector's attack and the held node's steps at each transition are fitted from one PRBS7 run, and at ss_hot the fit leaves the model's ripple 0.52 to 0.58 mV above the transistors' against the 0.3 mV row. Three attempts: attack fitted to the charge from an idle line (0.52 mV), attack fitted on the last two PRBS7 periods with the rising step read 0.1 UI after the crossing (0.58 mV, kept, because it fits tt and ff_cold best), and a joint fit of attack and both steps by hand (0.37 mV, too slow for the bench's CPU budget). Not fixed.
+Model ripple against the block run (open)
+   Cause: the detector's attack and the held node's steps at each transition are fitted from one PRBS7 run, and the simple detector (one attack and two steps) leaves the model's ripple away from the transistors'. On the schematic three attempts were recorded at ss_hot: attack fitted to the charge from an idle line (0.52 mV), attack fitted on the last two PRBS7 periods with the rising step read 0.1 UI after the crossing (0.58 mV, kept, because it fit tt and ff_cold best), and a joint fit of attack and both steps by hand (0.37 mV, too slow for the bench's CPU budget). A fourth, with la_first extracted, fits one attack on both detectors together: 0.32, 0.12 and 0.79 mV at tt, ss_hot and ff_cold against 0.3 mV. On the extracted block the detector fits 1.0 to 1.2 mV rms against 0.6 to 0.7 mV on the schematic, because the detectors' wiring capacitance shapes the held node in a way the simple detector does not follow. Not fixed.
 
 Model bench over its CPU aim
    Cause: the idle-line detector run that the wake fix needs adds about 25 CPU s to every characterisation, and on a loaded machine the model bench read 226, 245 and 276 CPU s at tt, ss_hot and ff_cold in the CI run on abc8c53, against 4 minutes a corner. The idle run already steps at 50 ps, which gave the same depth and time constant within 0.1 % at tt as a 20 ps step. Not fixed.
+
+Benches slower with the extracted block
+   Cause: Magic extracts each finger as its own transistor, so the extracted la_first has 180 transistors (one a finger, with the dummies) against 45 instances in the schematic, and 206 wiring capacitors. The front end's detector run at tt took 63 CPU s against 27 s on the schematic, and 56 s with the capacitors taken out, so the transistor count costs most. In the CI run on commit 3a5514d amp_settle took 662 to 697 CPU s a corner (368 to 427 on the schematic), offset_mc about 357 s a sample (240), the lanes 826 to 1208 s a corner (707 to 1035) and the model bench 289 to 321 s (226 to 276), and CI took 45 minutes on 8 cores. The benches are not cut. Not fixed.
 
 Compensator capacitor fault cannot be caught yet
    Cause: offset_settle_model already misses without the fault, because the model's correction carries the same pattern wander as the transistors. The patch is built and listed, and the fault counts once the row is met.

@@ -2,7 +2,7 @@
 
 LUCOR is the receive slice of a 1.6 Gb/s NRZ host link on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It takes the stream from a pad behind a short (4 dB at 800 MHz) or a long (16 dB) channel and delivers 8 data and 8 edge bits at 200 MHz to the logic, which builds 16-bit words. Its first amplifier stage carries a peak-detector offset loop with lag-lead compensation, designed to settle the offset within 60 ns of wake so that the CDR, not the offset loop, sets wake latency. That settling is not met yet: under PRBS7 the correction wanders with the pattern (see Status).
 
-The lane is hand-written SPICE on the kit's devices, one block a file in `circuits/`. Every block of the data path is transistors. A real-number SystemVerilog model of every block and both channels, fed by block runs at each corner, carries training and wake, and the SystemVerilog logic (`lucor_rx_logic`) trains on it. The logic's flow and the drawn first stage are not built yet (see Status).
+The lane is hand-written SPICE on the kit's devices, one block a file in `circuits/`. Every block of the data path is transistors. The first amplifier stage, la_first, is drawn in Magic from the kit's device generators (`layout/la_first.tcl`), and every bench that holds it simulates its extracted layout. A real-number SystemVerilog model of every block and both channels, fed by block runs at each corner, carries training and wake, and the SystemVerilog logic (`lucor_rx_logic`) trains on it. The logic's flow is not built yet (see Status).
 
 ## Block diagram
 
@@ -23,84 +23,111 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-All transistor figures come from the schematic (every leaf block as transistors, no layout extracted), and the wake, training and settle_ns figures of the `model` bench from the real-number model on parameters measured at the corner. All come from the CI run of `signoff run signoff/lucor.toml` on commit abc8c53, which ended SIGNOFF OPEN with every failing item in signoff/pending.
+Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 3a5514d, in which `signoff run signoff/lucor.toml` ended SIGNOFF OPEN with every failing item in signoff/pending and `signoff run signoff/la_first.toml` ended SIGNOFF PASS.
 
 | Row | Figure | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| prbs_typical, prbs_long | lane_long.errors | schematic | 0 bits | 0 | 0 | 0 |
-| prbs_long_bits | lane_long.bits | schematic | at least 127 | 160 | 160 | 160 |
-| prbs_short | lane_short.errors | schematic | 0 bits | 0 | 0 | 0 |
-| prbs_short_bits | lane_short.bits | schematic | at least 127 | 160 | 160 | 160 |
-| eye_width_slow | lane_long.eye_width_ui | schematic | at least 0.45 UI | (0.761) | 0.560 | (0.863) |
-| eye_height_slow | lane_long.eye_height_mv | schematic | at least 80 mV | (457) | 550 | (354) |
-| eye_agreement | lane_long.eye_width_error_pct | model and schematic | at most 20 % | 0.16 | 0.66 | 1.29 |
-| offset_settle | amp_settle.settle_ns | schematic | at most 60 ns | **210** | **210** | **210** |
-| offset_ripple | amp_settle.ripple_mv | schematic | at most 0.5 mV | **16.7** | **25.4** | **12.4** |
+| prbs_typical, prbs_long | lane_long.errors | extracted | 0 bits | 0 | 0 | 0 |
+| prbs_long_bits | lane_long.bits | extracted | at least 127 | 160 | 160 | 160 |
+| prbs_short | lane_short.errors | extracted | 0 bits | 0 | 0 | 0 |
+| prbs_short_bits | lane_short.bits | extracted | at least 127 | 160 | 160 | 160 |
+| eye_width_slow | lane_long.eye_width_ui | extracted | at least 0.45 UI | (0.758) | 0.558 | (0.861) |
+| eye_height_slow | lane_long.eye_height_mv | extracted | at least 80 mV | (453) | 544 | (356) |
+| eye_agreement | lane_long.eye_width_error_pct | model and extracted | at most 20 % | 0.18 | 0.20 | 1.07 |
+| offset_settle | amp_settle.settle_ns | extracted | at most 60 ns | **210** | **210** | **210** |
+| offset_ripple | amp_settle.ripple_mv | extracted | at most 0.5 mV | **13.8** | **21.6** | **12.2** |
 | offset_settle_model | model.settle_ns | model | at most 60 ns | **400** | **400** | **400** |
-| offset_residual | offset_mc.residual_mv, 12 samples | schematic | at most 5 mV | **2.4 to 47.1** | | |
-| model_ripple_agreement | model.ripple_difference_mv | model and schematic | at most 0.3 mV | 0.06 | **0.58** | 0.18 |
-| correction_range | la_dc.correction_range_mv | schematic | at least 40 mV | 68.6 | 89.8 | 54.4 |
-| first_stage_linear | lane_short.first_stage_swing_pct | schematic | at most 75 % | 57.0 | 60.3 | 51.6 |
-| ctle_boost_long | ctle_ac.boost_long_db | schematic | at least 14 dB | 16.2 | 15.2 | 15.0 |
-| ctle_boost_short | ctle_ac.boost_short_db | schematic | at most 3 dB | 1.34 | 1.88 | 0.75 |
+| offset_residual | offset_mc.residual_mv, 12 samples | extracted | at most 5 mV | **4.4 to 58.7** | | |
+| model_ripple_agreement | model.ripple_difference_mv | model and extracted | at most 0.3 mV | **0.32** | 0.12 | **0.79** |
+| correction_range | la_dc.correction_range_mv | extracted | at least 40 mV | 67.8 | 88.6 | 54.1 |
+| la_first_correction_range | la_dc.correction_range_mv in signoff/la_first.toml | extracted | at least 40 mV | 67.8 | 88.6 | 54.1 |
+| first_stage_linear | lane_short.first_stage_swing_pct | extracted | at most 75 % | 56.9 | 60.9 | 50.5 |
+| ctle_boost_long | ctle_ac.boost_long_db | extracted (as load) | at least 14 dB | 16.1 | 15.1 | 14.9 |
+| ctle_boost_short | ctle_ac.boost_short_db | extracted (as load) | at most 3 dB | 1.25 | 1.78 | 0.68 |
 | pi_monotonic | pi_sweep.min_step_deg | schematic | at least 0 deg | 4.67 | 4.29 | 4.20 |
 | pi_inl | pi_sweep.inl_deg | schematic | at most 15 deg | 1.48 | 3.11 | 3.87 |
 | wake_short, wake_long | model.wake_short_ns, wake_long_ns | model | at most 250 ns | 116.9, 126.9 | 116.9, 126.9 | 116.9, 126.9 |
 | logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 19, 0 | | |
-| edge_pairing_long, _short | edge_errors | schematic | 0 bits | 0, 0 | 0, 0 | 0, 0 |
-| margin_left_long, _right_long | lane_long margins | schematic | at least 0.15 UI | 0.36, 0.40 | 0.29, 0.27 | 0.43, 0.43 |
-| margin_left_short, _right_short | lane_short margins | schematic | at least 0.15 UI | 0.50, 0.45 | 0.45, 0.51 | 0.49, 0.46 |
-| start_offset_long | lane_long.start_offset_mv | schematic | at most 1 mV | 0.53 | **1.44** | 0.39 |
-| start_offset_short | lane_short.start_offset_mv | schematic | at most 1 mV | **1.59** | **1.25** | **3.56** |
+| edge_pairing_long, _short | edge_errors | extracted | 0 bits | 0, 0 | 0, 0 | 0, 0 |
+| margin_left_long, _right_long | lane_long margins | extracted | at least 0.15 UI | 0.37, 0.38 | 0.28, 0.27 | 0.44, 0.42 |
+| margin_left_short, _right_short | lane_short margins | extracted | at least 0.15 UI | 0.48, 0.47 | 0.49, 0.47 | 0.50, 0.44 |
+| start_offset_long | lane_long.start_offset_mv | extracted | at most 1 mV | 0.08 | **1.20** | 0.02 |
+| start_offset_short | lane_short.start_offset_mv | extracted | at most 1 mV | **1.45** | **1.20** | **3.19** |
 | demux_setup, demux_hold | demux_timing slack | schematic | at least 0 ps | 183, 185 | 164, 185 | 197, 185 |
 | demux_words | demux_timing.errors | schematic | 0 bits | 0 | 0 | 0 |
-| loop_phase_margin | loop_ac.phase_margin_deg | schematic | at least 45 deg | 91.1 | 91.9 | 87.4 |
+| loop_phase_margin | loop_ac.phase_margin_deg | extracted | at least 45 deg | 89.4 | 89.8 | 86.4 |
 | bias_start | bias_dc.start_core_ua, -40 and 125 C at 1.71 and 1.89 V | schematic | at least 10 uA | 16.5 to 25.0 | 13.4 to 19.3 | 20.1 to 32.3 |
-| energy (stretch) | lane_long.energy_pj_per_bit | schematic | at most 35 pJ/bit | 15.7 | (12.9) | (19.0) |
-| cold_train_short, _long (stretch) | model.cold_train_*_us | model | at most 20 us | 0.793, 0.802 | 0.791, 0.801 | 0.793, 0.802 |
+| energy (stretch) | lane_long.energy_pj_per_bit | extracted | at most 35 pJ/bit | 15.7 | (12.9) | (19.1) |
+| cold_train_short, _long (stretch) | model.cold_train_*_us | model | at most 20 us | 0.793, 0.803 | 0.791, 0.801 | 0.793, 0.802 |
 
-Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. The flow rows (flow_violations, flow_setup, flow_hold) have no figure, because the flow is not built. The planted faults correction_sign and cdr_vote_sign are caught. compensator_capacitor cannot be caught while offset_settle_model misses without it, and stands in signoff/pending.
+Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. The flow rows (flow_violations, flow_setup, flow_hold) have no figure, because the flow is not built. The planted faults correction_sign (patched in the schematic and the layout script alike), cdr_vote_sign and missing_contact (caught by LVS in signoff/la_first.toml) are caught. compensator_capacitor cannot be caught while offset_settle_model misses without it, and stands in signoff/pending.
 
-Other figures of the same run: the lanes ran at the codes that the logic found on the model (long channel 61, 63 and 0, short channel 8, 4 and 12 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 0.16 to 1.29 % on the long channel and 0.57 to 1.54 % on the short one. After `run` rises at a wake the model's correction goes 0.34 to 0.91 mV beyond the span between its held value and zero (model.wake_swing_mv). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 60 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
+### What moved with extraction
 
-The CI run took 44 minutes on 8 cores, against the 30-minute aim, while other runs shared the machine. Its CPU by bench, as `make test` prints it:
+Against the CI run on commit abc8c53, where la_first was a schematic with estimated wire loads, the extracted block gave:
+
+| Row | Schematic (abc8c53) | Extracted (3a5514d) |
+|---|---|---|
+| correction_range, tt / ss_hot / ff_cold | 68.6 / 89.8 / 54.4 mV | 67.8 / 88.6 / 54.1 mV |
+| offset_settle | 210 ns at every corner | 210 ns at every corner |
+| offset_ripple, tt / ss_hot / ff_cold | 16.7 / 25.4 / 12.4 mV | 13.8 / 21.6 / 12.2 mV |
+| offset_residual, 12 samples at tt | 2.4 to 47.1 mV | 4.4 to 58.7 mV |
+| start_offset_long, tt / ss_hot / ff_cold | 0.53 / 1.44 / 0.39 mV | 0.08 / 1.20 / 0.02 mV |
+| start_offset_short, tt / ss_hot / ff_cold | 1.59 / 1.25 / 3.56 mV | 1.45 / 1.20 / 3.19 mV |
+| model_ripple_agreement, tt / ss_hot / ff_cold | 0.06 / 0.58 / 0.18 mV | 0.32 / 0.12 / 0.79 mV |
+| lane_long eye width, tt / ss_hot / ff_cold | 0.761 / 0.560 / 0.863 UI | 0.758 / 0.558 / 0.861 UI |
+| lane_long margins at ss_hot | 0.29 / 0.27 UI | 0.28 / 0.27 UI |
+
+The twelve offset_mc samples are new draws, because the extracted block has one transistor a finger and each sample's mismatch falls on other instances than on the schematic. By Pelgrom's law a device split into parallel units keeps its sigma, so the move of the worst sample from 47.1 to 58.7 mV is not read as a change of the design. The samples draw device mismatch only. The model's ripple fit moved with the detectors' wiring capacitance (see doc/failures.rst).
+
+### Layout of la_first
+
+![Layout of la_first](doc/la_first_layout.png)
+
+`layout/la_first.tcl` draws la_first in Magic from the kit's device generators, in twelve rows symmetric about the vertical axis: loads and resistors at the top, the input pair in common centroid inside its guard ring, the correction pair, the tails and bias mirrors, the two detectors mirrored about the axis, the hold and common-mode capacitors, the common-mode amplifier and its well, and the replica and reference resistors. `signoff run signoff/la_first.toml` finds no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, 18 037 um2 and la_first_correction_range met at every corner on the extracted block. The plot is drawn by `doc/plot_layout.py` from the GDS that `make layout` builds. doc/datasheet.rst describes the floorplan.
+
+Other figures of the same run: the lanes ran at the codes that the logic found on the model (long channel 62, 0 and 1, short channel 8, 6 and 13 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 0.18 to 1.07 % on the long channel and 0.56 to 1.28 % on the short one. After `run` rises at a wake the model's correction goes 0.55 to 1.11 mV beyond the span between its held value and zero (model.wake_swing_mv). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 58 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
+
+The CI run took 45 minutes on 8 cores, against the 30-minute aim. Its CPU by bench, as `make test` prints it:
 
 | Bench | Runs | CPU s (all runs) | Note |
 |---|---|---|---|
-| lane_long | 3 | 2658 | 742 to 1035 a corner, model characterisation included |
-| lane_short | 3 | 2405 | 707 to 904 a corner |
-| offset_mc | 12 | 2862 | about 240 a sample |
-| amp_settle | 3 | 1175 | 368 to 427 a corner |
-| model | 3 | 748 | 226 to 276 a corner |
-| logic | 1 | 29 | no corner |
-| pi_sweep, demux_timing | 3 each | 1259, 772 | deck wall seconds |
-| la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 71, 6, 5, 78 | deck wall seconds |
+| lane_long | 3 | 3066 | 861 to 1208 a corner, model characterisation included |
+| lane_short | 3 | 2834 | 826 to 1083 a corner |
+| offset_mc | 12 | 4287 | about 357 a sample |
+| amp_settle | 3 | 2027 | 662 to 697 a corner |
+| model | 3 | 921 | 289 to 321 a corner |
+| logic | 1 | 22 | no corner |
+| pi_sweep, demux_timing | 3 each | 937, 600 | deck wall seconds |
+| la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 154, 8, 5, 99 | deck wall seconds |
 
-The faults check took 554 s more. A smooth bench clock took 6 to 9 % of the lane's iterations away, but lane_long at ff_cold still costs 17 CPU minutes, over the 15-minute aim, and the model bench 276 CPU s at ff_cold, over its 4-minute aim, after it gained the idle-line detector run (see doc/failures.rst). Figures taken on a loaded machine read high: the same deck took 132 and 171 CPU s in two runs.
+The faults check took 579 s more and signoff/la_first.toml about a minute. The extracted la_first made the benches that hold it slower: Magic extracts each finger as its own transistor, 180 against the schematic's 45 instances, and a front-end detector run took 63 CPU s against 27 s on the schematic (56 s without the wiring capacitors). The benches are not cut. lane_long at ff_cold costs 20 CPU minutes against the 15-minute aim, and the model bench 321 CPU s against its 4-minute aim (see doc/failures.rst).
 
 ![Eye at the slicer inputs, long channel, tt](doc/eye_long_tt.png)
 ![Channel loss](doc/channel_loss.png)
 ![Cold training on the model](doc/training_trace.png)
 
-The eye plot comes from the lane_long run at tt of the same CI run (schematic). The channel plot compares each ladder's ngspice AC response with the telegrapher S21 of its line. The training trace comes from the model on its design values (`make plots`, logic testbench cases cold_short and cold_long at +100 ppm, seed 1).
+The eye plot comes from the lane_long run at tt of the same CI run (extracted la_first). The channel plot compares each ladder's ngspice AC response with the telegrapher S21 of its line. The training trace comes from the model on its design values (`make plots`, logic testbench cases cold_short and cold_long at +100 ppm, seed 1).
 
 ## Running it
 
-The project needs these tools on the machine: ngspice, Verilator, Icarus Verilog, a C++ compiler, Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs these tools on the machine: ngspice, Verilator, Icarus Verilog, a C++ compiler, Magic and Netgen with the sky130A PDK under `$PDK_ROOT`, KLayout with its Python module (in `$PYTHON_EXE` for the layout plot), Python 3 with NumPy and pytest, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 On a fresh machine of this kind:
 
 ```
 make lane          # typical long-channel lane: errors, bits, eye width and height at the slicer inputs
+make layout        # draws la_first in Magic into build/layout/la_first.gds
+make signoff-layout    # DRC, LVS, extraction and the correction range of the drawn la_first alone
 make model logic-bin   # Verilator builds of the model harnesses and the logic testbench
 make logic         # logic bench: every case on the model's design values, and the Icarus reset test
 make crossed       # block benches at crossed corners, outside CI (about 80 CPU minutes)
 make wake-sweep    # correction swing at a wake against the wait before run, outside CI (about 15 CPU minutes)
 make offset-split  # residual offset after the loop split by device at tt, outside CI
-bash .ci/run       # installs what the tests use, runs the unit tests and signoff run on signoff/lucor.toml
+bash .ci/run       # installs what the tests use, runs the unit tests and signoff run on both configurations
 ```
 
-`make test` is the test command that `.ci/run` calls. It byte-compiles the measurement package, runs the unit tests in `tests/`, builds the model and the logic testbench with Verilator, runs `signoff run signoff/lucor.toml` whole, prints `signoff/pending` and the CPU seconds of each bench (elapsed seconds for the decks, which print no CPU time), and fails unless sign-off ends in PASS or OPEN. `make plots` redraws the PNGs in `doc/` (it needs matplotlib).
+`make test` is the test command that `.ci/run` calls. It byte-compiles the measurement package, runs the unit tests in `tests/`, builds the model and the logic testbench with Verilator, draws la_first, runs `signoff run signoff/lucor.toml` whole, prints `signoff/pending` and the CPU seconds of each bench (elapsed seconds for the decks, which print no CPU time), then runs `signoff run signoff/la_first.toml`, and fails unless each sign-off ends in PASS or OPEN. `make plots` redraws the PNGs in `doc/` (it needs matplotlib).
 
 ## How the lane benches work
 
@@ -123,13 +150,13 @@ The lane starts from the operating point with `run` high and the transmitter at 
 
 What is not met or not built is listed in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the review findings and the test that covers each, and `doc/failures.rst` the design failures met so far, with the attempts on each open one.
 
-- The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern (the long setting over-equalises, the short one under-equalises), each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The correction's 8-UI average moves 6 to 25 mV on transistors (amp_settle) and 14 to 16 mV in the model, so offset_settle, offset_ripple and offset_settle_model are missed. Three attempts on the loop are recorded.
-- The residual offset after the loop (offset_mc) is 2.4 to 47.1 mV over twelve mismatch samples against 5 mV. A split by device (`make offset-split`) puts 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
-- `run` now waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.67 mV on transistors at tt on the long channel, against 23.1 mV with no wait, `make wake-sweep`). start_offset_long is still missed at ss_hot (1.44 mV), and start_offset_short at every corner (1.25 to 3.56 mV). At tt the wake transient is 0.37 mV of the short channel's figure, and the rest is the pattern wander behind offset_ripple.
-- The model's detector ripple agrees with the transistors' within 0.3 mV at tt and ff_cold, but not at ss_hot (0.58 mV).
+- The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern (the long setting over-equalises, the short one under-equalises), each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The correction's 8-UI average moves 12 to 22 mV on transistors with la_first extracted (amp_settle), and as much in the model, so offset_settle, offset_ripple and offset_settle_model are missed. Three attempts on the loop are recorded.
+- The residual offset after the loop (offset_mc) is 4.4 to 58.7 mV over twelve mismatch samples on the extracted block against 5 mV. On the schematic a split by device (`make offset-split`, which instruments the schematic) put 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
+- `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.67 mV on the schematic at tt on the long channel, against 23.1 mV with no wait, `make wake-sweep`). start_offset_long is still missed at ss_hot (1.20 mV), and start_offset_short at every corner (1.20 to 3.19 mV), from the pattern wander behind offset_ripple.
+- The model's detector ripple agrees with the transistors' within 0.3 mV at ss_hot (0.12 mV) but not at tt (0.32 mV) or ff_cold (0.79 mV) with la_first extracted.
 - The compensator_capacitor fault cannot be caught while offset_settle_model misses without it.
-- A lane bench at ff_cold costs 17 CPU minutes against the 15-minute aim, the model bench 276 CPU s at ff_cold against 4 minutes, and CI 44 minutes against 30.
-- Not built: the logic's OpenROAD flow and its SDC, pi_step, the drawn la_first with its configuration, and the layout fault.
+- A lane bench at ff_cold costs 20 CPU minutes against the 15-minute aim, the model bench 321 CPU s against 4 minutes, and CI 45 minutes against 30.
+- Not built: the logic's OpenROAD flow and its SDC, and pi_step.
 
 ## Files
 
@@ -139,10 +166,11 @@ What is not met or not built is listed in `signoff/pending`, which CI prints. `d
 | `benches/` | sign-off decks, the channels and the quadrature clock source |
 | `model/` | the real-number SystemVerilog model, its harnesses and its design-value parameters |
 | `rtl/` | `lucor_rx_logic` in SystemVerilog |
+| `layout/` | the Magic Tcl script that draws la_first |
 | `tb/` | the logic testbench around the model (Verilator) and the reset test (Icarus) |
 | `lucor/` | the lane, model, logic, settle and mismatch commands, the block characterisation, the measurements, the transmitter, PRBS7 and the channel reference |
 | `tests/` | unit tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
+| `signoff/` | the lane's configuration, the drawn block's configuration, the locked limits copies and the pending list |
 | `doc/` | design review, failure notes, plots and their scripts |
 
 The channels are the project's own RLGC ladders with skin and dielectric loss, fitted to the telegrapher S21 of their lines. `python3 -m lucor.channel` regenerates them. No compliance with a standard is claimed.
