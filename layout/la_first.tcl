@@ -1,11 +1,4 @@
-# Magic batch script: la_first from the kit's device generators, wired with explicit boxes.
 # Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/la_first.tcl
-#
-# Devices stand in rows, symmetric about x = 0, from the loads at the top to the common-mode
-# resistors at the bottom. Each row takes its gates up to metal2 bars above it and its sources and
-# drains down to metal2 bars below it. Every net that leaves a row has a metal3 riser beside the
-# rows, on the left for the p half and on the right for the n half, and every bar of that net runs
-# out to its riser. The caps' plates are reached on metal4.
 
 drc off
 snap internal
@@ -39,11 +32,12 @@ proc vwire {layer x y1 y2 width} {
 proc via1 {x y} { square via1 $x $y 0.32 }
 proc via2 {x y} { square via2 $x $y 0.40 }
 proc via3 {x y} { square via3 $x $y 0.40 }
-proc mcon {x y} { square mcon $x $y 0.23 }
 
 # RISERS
-# Nets that stay above the capacitors rise over the devices close to the axis, since nothing
-# but the caps uses metal3; nets that pass the caps rise beside the rows. Left for the p half.
+# Devices stand in rows, symmetric about x = 0. Every net that leaves a row rises on metal3, and
+# every bar of that net runs out to its riser. Nets that stay above the capacitors rise over the
+# devices close to the axis, since nothing but the caps uses metal3; nets that pass the caps rise
+# beside the rows. Left for the p half.
 set edge 30.0
 set riser [dict create]
 set span [dict create]
