@@ -86,9 +86,9 @@ The twelve offset_mc samples are new draws, because the extracted block has one 
 
 `layout/la_first.tcl` draws la_first in Magic from the kit's device generators, in twelve rows symmetric about the vertical axis: loads and resistors at the top, the input pair in common centroid inside its guard ring, the correction pair, the tails and bias mirrors, the two detectors mirrored about the axis, the hold and common-mode capacitors, the common-mode amplifier and its well, and the replica and reference resistors. `signoff run signoff/la_first.toml` finds no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, 18 037 um2 and la_first_correction_range met at every corner on the extracted block. The plot is drawn by `doc/plot_layout.py` from the GDS that `make layout` builds. doc/datasheet.rst describes the floorplan.
 
-Other figures of the same run: the lanes ran at the codes that the logic found on the model (long channel 62, 0 and 1, short channel 8, 6 and 13 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 0.18 to 1.07 % on the long channel and 0.56 to 1.28 % on the short one. After `run` rises at a wake the model's correction goes 0.55 to 1.11 mV beyond the span between its held value and zero (model.wake_swing_mv). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 58 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
+Other figures of the CI run on commit 3a5514d: the lanes ran at the codes that the logic found on the model (long channel 62, 0 and 1, short channel 8, 6 and 13 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 0.18 to 1.07 % on the long channel and 0.56 to 1.28 % on the short one. After `run` rises at a wake the model's correction goes 0.55 to 1.11 mV beyond the span between its held value and zero (model.wake_swing_mv). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 58 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
 
-The CI run took 45 minutes on 8 cores, against the 30-minute aim. Its CPU by bench, as `make test` prints it:
+That CI run took 45 minutes on 8 cores, against the 30-minute aim. Its CPU by bench, as `make test` prints it:
 
 | Bench | Runs | CPU s (all runs) | Note |
 |---|---|---|---|
@@ -107,7 +107,7 @@ The faults check took 579 s more and signoff/la_first.toml about a minute. The e
 ![Channel loss](doc/channel_loss.png)
 ![Cold training on the model](doc/training_trace.png)
 
-The eye plot comes from the lane_long run at tt of the same CI run (extracted la_first). The channel plot compares each ladder's ngspice AC response with the telegrapher S21 of its line. The training trace comes from the model on its design values (`make plots`, logic testbench cases cold_short and cold_long at +100 ppm, seed 1).
+The eye plot comes from the lane_long run at tt of the CI run on commit 3a5514d (extracted la_first). The channel plot compares each ladder's ngspice AC response with the telegrapher S21 of its line. The training trace comes from the model on its design values (`make plots`, logic testbench cases cold_short and cold_long at +100 ppm, seed 1).
 
 ## Running it
 
