@@ -565,7 +565,7 @@ def detectors(env, slope):
         records.append((t[last], out[last], held[last], side, rise, fall))
     tau, _ = fit_attack(*records)
     values["detector_attack_tau"] = [tau]
-    levels = [model_level(t, out, side, tau, rise, fall) for t, out, _, side, rise, fall in records]
+    levels = [model_level(times, own, side, tau, rise, fall) for times, own, _, side, rise, fall in records]
     ctl = v["v(ctlp)"] - v["v(ctln)"]
     ripple = measure.ripple_pp(t, ctl, measure.PRBS7_PERIOD, 1e3 * slope)
     idle, figures = idle_detectors(env, float(np.mean(levels)))
