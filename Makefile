@@ -40,10 +40,10 @@ layout:
 	test -s build/layout/la_first.gds
 
 # Typical long-channel lane: errors, bits and the eye at the slicer inputs
-lane: build
+lane: build model logic-bin layout
 	signoff sim $(CONFIG) lane_long --corner tt
 
-lane-short: build
+lane-short: build model logic-bin layout
 	signoff sim $(CONFIG) lane_short --corner tt
 
 # Both lanes at ss_hot for their eye plots, about 20 CPU minutes each
@@ -52,11 +52,11 @@ lanes-ss-hot: build model logic-bin layout
 	signoff sim $(CONFIG) lane_short --corner ss_hot --out build/signoff/lucor.sim.lane_short.ss_hot
 
 # Offset loop settling on both channels at the typical corner, about 11 CPU minutes
-amp-settle: build
+amp-settle: build layout
 	signoff sim $(CONFIG) amp_settle --corner tt
 
 # Residual offset after the loop over the twelve mismatch samples, both channels
-offset-mc: build
+offset-mc: build layout
 	signoff sim $(CONFIG) offset_mc --corner tt
 
 # Correction swing after run rises at a wake against the wait, long channel at tt, about 15 CPU minutes
