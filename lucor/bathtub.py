@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lucor import characterise, cpu, lane, measure, model, model_eye, wake
+from lucor import characterise, cpu, decks, lane, measure, model, model_eye, wake
 
 SWEEP_BINARY = model.ROOT / "build" / "model" / "lucor_sweep_tb" / "Vlucor_sweep_tb"
 
@@ -62,7 +62,7 @@ def bit_error_ratio(errors, checked):
     return (1 - np.cbrt(1 - 2 * ratio)) / 2
 
 
-def code_phases(delays, aperture, delay_to_ref, ui=lane.UI):
+def code_phases(delays, aperture, delay_to_ref, ui=decks.UI):
     """Sampling phase of each code in UI after the eye's reference, from the data interpolator's delays.
 
     delay_to_ref is the time from a bit leaving the transmitter to the start of its UI at the slicers.
@@ -80,7 +80,7 @@ def tail(x):
     return 0.5 * np.frompyfunc(math.erfc, 1, 1)(np.asarray(x, dtype=float) / math.sqrt(2)).astype(float)
 
 
-def estimate(t, v, bits, t_ref, t_from, t_to, jitter, noise, ui=lane.UI, grid=GRID):
+def estimate(t, v, bits, t_ref, t_from, t_to, jitter, noise, ui=decks.UI, grid=GRID):
     """Phases (UI from t_ref, one UI from 0) and the bit error ratio estimated at each.
 
     Bit k is sampled at t_ref + (k + phase) * ui and compared with zero. Gaussian noise of noise V
@@ -145,7 +145,7 @@ def channel_run(folder, channel, params, words=WORDS, eye_bits=EYE_BITS):
     phases, ratio = estimate(time, diff, bits, t_ref, t_from, t_to, jitter, noise)
     left, right = opening(phases, ratio)
     centre = (left + right) / 2
-    counted_bits = int(round((t_to - t_from) / lane.UI))
+    counted_bits = int(round((t_to - t_from) / decks.UI))
 
     text = model.run_binary([str(SWEEP_BINARY), f"+params={params}", f"+seed={model.SEED}", f"+channel={channel}",
                              f"+words={words}"], folder, f"sweep_{channel}")

@@ -1,17 +1,16 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lucor import cpu, measure, spice, waveform
+from lucor import cdr, cpu, measure, model, model_eye, spice, wake, waveform
+from lucor.decks import ROOT, UI, echoed, environment, preamble, run_ngspice, simulate, static, transient
+from lucor.decks import DeckError as LaneError  # callers still catch lane.LaneError
+from lucor.front import first_stage_deck
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
-ROOT = Path(__file__).resolve().parent.parent
-
-UI = 625e-12
 CODES = 64
 
 RUN_IN = 60  # UI at the slicer inputs before the eye window
@@ -53,55 +52,11 @@ LANE = ["v(xlane.sp)", "v(xlane.sn)", "v(xlane.xfront.l1p)", "v(xlane.xfront.l1n
     [name for names in SUPPLY.values() for name in names]
 
 
-class LaneError(spice.SpiceError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise LaneError("not set: " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise LaneError(f"{name} names no file: {os.environ[name]}")
-    return {name: os.environ[name] for name in names}
-
-
 def gray(code):
     return code ^ (code >> 1)
 
 
-def run_ngspice(deck, folder, name):
-    return spice.run(deck, folder, name, LaneError)
-
-
-def simulate(env, deck, name, vectors):
-    run_ngspice(deck, env["SIGNOFF_DIR"], name)
-    return waveform.read_wrdata(Path(env["SIGNOFF_DIR"]) / f"{name}.txt", vectors)
-
-
-def preamble(env, title):
-    return f"""* {title}
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-Vdd vdd 0 {env['SIGNOFF_VDD']}
-"""
-
-
-# ngspice here defaults to its older sparse solver. KLU gave the same time points
-# with a tenth of the factor and solve time.
-def transient(stop, out_file, vectors, max_step=10e-12):
-    return spice.transient(stop, out_file, vectors, max_step=f"{max_step:.3g}", digits=4)
-
-
-def static(name, level, vdd):
-    return f"V{name} {name}_src 0 {level * vdd}\nR{name} {name}_src {name} 1k\n"
-
-
 def lane_deck(env, channel, code, bits, stop):
-    from lucor import wake
-
     vdd = float(env["SIGNOFF_VDD"])
     t_run = T_START + wake.run_rise(channel)
     run = [(0, vdd), (RUN_FALL, vdd), (RUN_FALL + 100e-12, 0), (t_run, 0), (t_run + 100e-12, vdd)]
@@ -129,43 +84,6 @@ Xlane padp padn ip in qp qn code5 code4 code3 code2 code1 code0 long run rstb ir
 + {data_ports} {edge_ports} clk200 sat vdd 0 rx_lane
 {loads}
 """ + transient(stop, "lane.txt", LANE, MAX_STEP)
-
-
-def first_stage_deck(env, ctl_cm):
-    return preamble(env, "la_first DC transfer for the lane's referral") + f"""
-Ibias vdd ibias 20u
-Vin_cm cm 0 1.3
-Ein_p inp cm vin 0 0.5
-Ein_n inn cm vin 0 -0.5
-Vin vin 0 0
-Vctl_cm ccm 0 {ctl_cm}
-Ectl_p ctlp ccm vctl 0 0.5
-Ectl_n ctln ccm vctl 0 -0.5
-Vctl vctl 0 0
-Xfirst inp inn outp outn ctlp ctln pkp pkn ibias vdd 0 la_first
-.control
-dc vin -0.01 0.01 0.001
-let gain = deriv(v(outp) - v(outn))
-let gain0 = gain[10]
-echo "gain0 = $&gain0"
-dc vctl -0.01 0.01 0.001
-let slope = deriv(v(outp) - v(outn))
-let slope0 = slope[10]
-echo "ctl0 = $&slope0"
-dc vin -0.8 0.8 0.8
-let swing = (v(outp) - v(outn))
-let full = swing[2] - swing[0]
-echo "full = $&full"
-.endc
-.end
-"""
-
-
-def echoed(text, name):
-    for line in text.splitlines():
-        if line.startswith(name + " = "):
-            return float(line.split("=", 1)[1])
-    raise LaneError(f"no '{name}' in the log")
 
 
 def slicer_eye(time, diff, bits, channel, t_start=T_START):
@@ -196,8 +114,6 @@ def trained_code(env, channel):
     The model's parameters come from this corner's block runs. The code is the circular mean of the
     CDR's last 64 updates at 0 ppm, rounded to the nearest step.
     """
-    from lucor import cdr, model
-
     if not model.TB_BINARY.is_file():
         raise LaneError(f"no logic testbench {model.TB_BINARY.name}; run make logic-bin")
     values, _ = model.measured(env)
@@ -214,8 +130,6 @@ def trained_code(env, channel):
 
 
 def lane(channel, counted=COUNTED):
-    from lucor import model_eye, wake
-
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     sent = prbs7(RUN_IN + PREAMBLE + counted + TAIL)

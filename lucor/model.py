@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lucor import aperture, characterise, cpu, lane, measure, spice, wake
+from lucor import aperture, characterise, cpu, decks, measure, spice, wake
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLE_BINARY = ROOT / "build" / "model" / "lucor_settle_tb" / "Vlucor_settle_tb"
@@ -207,7 +207,7 @@ def write_params(env, values):
 
 def main(argv=None):
     try:
-        env = lane.environment()
+        env = decks.environment()
         values, figures = measured(env)
         params = write_params(env, values)
         loop, label = settle(env, params, values["correction_slope"][0])

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lucor import lane, model
+from lucor import decks, model
 
 EYE_BINARY = model.ROOT / "build" / "model" / "lucor_eye_tb" / "Vlucor_eye_tb"
 PS = 1e-12
@@ -57,7 +57,7 @@ def slicer_waveform(env, params, channel, count, run_after):
                       f"+bits={count}", f"+run_after_ps={run_after / PS:.3f}", f"+wave={wave}", f"+sent={sent}"],
                      folder, f"model_eye_{channel}")
     trace = read_columns(wave, 2)
-    bits, t_start = sent_bits(read_columns(sent, 2), lane.UI)
+    bits, t_start = sent_bits(read_columns(sent, 2), decks.UI)
     if len(bits) != count:
         raise ModelEyeError(f"the model sent {len(bits)} bits, not {count}")
     return trace[:, 0] * PS, trace[:, 1], bits, t_start

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lucor import lane, spice
+from lucor import decks, spice
 
 # Residual offset after the loop, split by device: a DC sensitivity of la_first's output to each
 # device's threshold (a source in series with the gate) or resistance (a source in series with the
@@ -52,7 +52,7 @@ def kit():
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
-class SplitError(lane.LaneError):
+class SplitError(decks.DeckError):
     pass
 
 
@@ -98,7 +98,7 @@ def netlists():
     constants = pelgrom((kit() / "continuous" / "models_global.spice").read_text())
     cells, devices = [], []
     for cell in CELLS:
-        text, found = instrument((lane.ROOT / "circuits" / f"{cell}.spice").read_text(), cell, constants)
+        text, found = instrument((decks.ROOT / "circuits" / f"{cell}.spice").read_text(), cell, constants)
         cells.append(text)
         devices += [dict(device, instance=instance) for instance in INSTANCES[cell] for device in found]
     return "\n".join(cells), devices
@@ -118,10 +118,10 @@ def drop(device):
 
 def front(channel, vdd, cells):
     return f"""
-.include {lane.ROOT}/circuits/rx_term.spice
-.include {lane.ROOT}/circuits/la_stage.spice
-.include {lane.ROOT}/circuits/bias_gen.spice
-.include {lane.ROOT}/benches/channel_{channel}.spice
+.include {decks.ROOT}/circuits/rx_term.spice
+.include {decks.ROOT}/circuits/la_stage.spice
+.include {decks.ROOT}/circuits/bias_gen.spice
+.include {decks.ROOT}/benches/channel_{channel}.spice
 {cells}
 Iref vdd iref 20u
 Vlong long 0 {vdd if channel == "long" else 0}
@@ -335,7 +335,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="residual offset after the loop, split by device")
     parser.add_argument("channels", nargs="*", default=list(CHANNELS), help="long, short or both (default)")
     parser.add_argument("--only", nargs="*", default=[], help="instances to split, for example xla1 xcomp")
-    parser.add_argument("--folder", default=str(lane.ROOT / "build" / "offset_split"))
+    parser.add_argument("--folder", default=str(decks.ROOT / "build" / "offset_split"))
     args = parser.parse_args(argv)
     try:
         for channel in args.channels:
@@ -343,7 +343,7 @@ def main(argv=None):
                 raise SplitError(f"channel must be among {', '.join(CHANNELS)}, not {channel}")
             table, gain = split(channel, args.folder, tuple(args.only))
             report(channel, table, gain)
-    except (lane.LaneError, ValueError) as problem:
+    except (decks.DeckError, ValueError) as problem:
         print(f"offset split failed: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -3,11 +3,11 @@ import sys
 
 import numpy as np
 
-from lucor import cpu, front, lane, measure, spice, waveform
+from lucor import cpu, decks, front, lane, measure, spice, waveform
 from lucor.prbs import nrz_pwl, prbs7
 from lucor.tx import PAD_FARADS, RAMP_PER_20_80, SOURCE_OHMS, pwl
 
-UI = lane.UI
+UI = decks.UI
 PERIOD = 127  # UI of one PRBS7 period
 CHANNELS = ("long", "short")
 
@@ -28,7 +28,7 @@ SETTLED = 2e-9
 VECTORS = ["v(padp)", "v(padn)", "v(xfront.l1p)", "v(xfront.l1n)", "v(xfront.ctlp)", "v(xfront.ctln)"]
 
 
-class ResidualError(lane.LaneError):
+class ResidualError(decks.DeckError):
     pass
 
 
@@ -123,8 +123,8 @@ Rrun run_src run 1k
 Xtx txp txn 0 tx_residual
 """
     title = f"LUCOR residual offset after the loop, {channel} channel"
-    return lane.preamble(env, title) + front.netlist(env, channel, transmitter(bits, t_levels) + "\n", drive) + \
-        lane.transient(stop, f"residual_{channel}.txt", VECTORS)
+    return decks.preamble(env, title) + front.netlist(env, channel, transmitter(bits, t_levels) + "\n", drive) + \
+        decks.transient(stop, f"residual_{channel}.txt", VECTORS)
 
 
 # BENCH
@@ -188,14 +188,14 @@ def main(argv=None):
         unknown = [channel for channel in args.channels if channel not in CHANNELS]
         if unknown or not args.channels:
             raise ResidualError(f"channels must be among {', '.join(CHANNELS)}, not {' '.join(unknown)}")
-        env = lane.environment()
+        env = decks.environment()
         figures, residuals = {}, {}
         for channel in args.channels:
             for name, value in residual(env, channel).items():
                 figures[f"{name.removesuffix('_mv')}_{channel}" + "_mv" * name.endswith("_mv")] = value
             residuals[channel] = figures[f"residual_{channel}_mv"]
         _, value = worst(residuals)
-    except (lane.LaneError, ValueError) as problem:
+    except (decks.DeckError, ValueError) as problem:
         print(f"offset_mc failed: {problem}", file=sys.stderr)
         return 1
     figures["residual_mv"] = value

@@ -3,11 +3,11 @@ import sys
 
 import numpy as np
 
-from lucor import cpu, front, lane, measure, waveform
+from lucor import cpu, decks, front, measure, waveform
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
-UI = lane.UI
+UI = decks.UI
 STEP_MV = 20.0  # input-referred offset applied at la_first's input when run rises
 TOLERANCE_MV = 1.0
 CHANNELS = ("short", "long")
@@ -26,7 +26,7 @@ VECTORS = ["v(xfront.ctlp)", "v(xfront.ctln)", "v(xfront.pkp)", "v(xfront.pkn)",
            "v(xfront.c2p)", "v(xfront.c2n)", "v(xfront.l1p)", "v(xfront.l1n)", "v(sp)", "v(sn)"]
 
 
-class SettleError(lane.LaneError):
+class SettleError(decks.DeckError):
     pass
 
 
@@ -38,7 +38,7 @@ def timing(channel):
 
 def gain_deck(env, channel):
     """DC gain from the transmitter's differential at a matched load to la_first's input, loop held."""
-    return lane.preamble(env, f"LUCOR front-end DC gain to la_first, {channel} channel") + \
+    return decks.preamble(env, f"LUCOR front-end DC gain to la_first, {channel} channel") + \
         front.netlist(env, channel) + f"""
 Vrun run 0 0
 Vcm cm 0 1.2
@@ -66,12 +66,12 @@ def settle_deck(env, channel, bits, step, held, name):
         edges += [(t_run, 0), (t_run + EDGE, vdd)]
     points = " ".join(f"{time:.6g} {level:.6g}" for time, level in edges)
     title = f"LUCOR offset loop settling, {channel} channel, loop {'held' if held else 'running'}"
-    return lane.preamble(env, title) + front.netlist(env, channel) + f"""
+    return decks.preamble(env, title) + front.netlist(env, channel) + f"""
 {tx_netlist(bits, ui=UI, t_start=T_START, offset_step=step, offset_time=t_step)}
 Xtx txp txn 0 tx_prbs
 Vrun run_src 0 PWL({points})
 Rrun run_src run 1k
-""" + lane.transient(stop, f"{name}.txt", VECTORS)
+""" + decks.transient(stop, f"{name}.txt", VECTORS)
 
 
 def difference(vectors, positive, negative):
@@ -159,8 +159,8 @@ def run_channel(env, channel):
     t_run, stop = timing(channel)
     bits = prbs7(int(np.ceil((stop - T_START) / UI)) + 1)
 
-    log = lane.run_ngspice(gain_deck(env, channel), env["SIGNOFF_DIR"], f"gain_{channel}")
-    gain = lane.echoed(log, "front_gain")
+    log = decks.run_ngspice(gain_deck(env, channel), env["SIGNOFF_DIR"], f"gain_{channel}")
+    gain = decks.echoed(log, "front_gain")
     if not gain > 0.05:
         raise SettleError(f"front-end DC gain {gain:.3g} to la_first is not usable")
     step = STEP_MV / 1e3 / gain
@@ -168,7 +168,7 @@ def run_channel(env, channel):
     records = {}
     for held in (True, False):
         name = f"{channel}_{'held' if held else 'running'}"
-        records[held] = lane.simulate(env, settle_deck(env, channel, bits, step, held, name), name, VECTORS)
+        records[held] = decks.simulate(env, settle_deck(env, channel, bits, step, held, name), name, VECTORS)
     check_flight(*records[True], bits, channel)
     applied = applied_step_mv(records[True], t_run)
     if abs(applied - STEP_MV) > 0.1 * STEP_MV:
@@ -183,9 +183,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     channels = args.channel or list(CHANNELS)
     try:
-        env = lane.environment()
+        env = decks.environment()
         figures = {channel: run_channel(env, channel) for channel in channels}
-    except (lane.LaneError, ValueError) as problem:
+    except (decks.DeckError, ValueError) as problem:
         print(f"amp_settle failed: {problem}", file=sys.stderr)
         return 1
 

@@ -6,24 +6,24 @@ from pathlib import Path
 
 import numpy as np
 
-from lucor import cpu, front, lane, measure, settle
+from lucor import cpu, crossed, decks, front, measure, settle
 from lucor.prbs import prbs7
 from lucor.tx import tx_netlist
 
-UI = lane.UI
+UI = decks.UI
 T_HOLD = settle.T_HOLD  # loop closed on the idle line at the operating point, held from here
 T_START = settle.T_START
 FLIGHT = settle.FLIGHT
 PERIODS_AFTER_RUN = 3  # the first period after run is compared with the last
 WAITS_UI = (0, 8, 16, 24, 32, 48, 64, 96)
 CLK100 = 10e-9
-PACKAGE = lane.ROOT / "rtl" / "lucor_pkg.sv"
+PACKAGE = decks.ROOT / "rtl" / "lucor_pkg.sv"
 
 VECTORS = ["v(xfront.ctlp)", "v(xfront.ctln)", "v(xfront.pkp)", "v(xfront.pkn)",
            "v(xfront.c2p)", "v(xfront.c2n)"]
 
 
-class WakeError(lane.LaneError):
+class WakeError(decks.DeckError):
     pass
 
 
@@ -61,12 +61,12 @@ def wake_deck(env, channel, bits, wait_ui):
     edges = [(0, vdd), (T_HOLD, vdd), (T_HOLD + 100e-12, 0), (t_run, 0), (t_run + 100e-12, vdd)]
     points = " ".join(f"{time:.6g} {level:.6g}" for time, level in edges)
     title = f"LUCOR front end from an idle line, {channel} channel, run after {wait_ui} UI of data"
-    return lane.preamble(env, title) + front.netlist(env, channel) + f"""
+    return decks.preamble(env, title) + front.netlist(env, channel) + f"""
 {tx_netlist(bits, ui=UI, t_start=T_START)}
 Xtx txp txn 0 tx_prbs
 Vrun run_src 0 PWL({points})
 Rrun run_src run 1k
-""" + lane.transient(stop, f"wake_{wait_ui}.txt", VECTORS)
+""" + decks.transient(stop, f"wake_{wait_ui}.txt", VECTORS)
 
 
 def wake_swing(t, v, t_run, scale, period=measure.PRBS7_PERIOD, window=measure.AVERAGE_WINDOW):
@@ -98,9 +98,9 @@ def wake_swing(t, v, t_run, scale, period=measure.PRBS7_PERIOD, window=measure.A
 
 def referral(env, ctl_cm):
     """Input-referred volts per volt of ctlp - ctln at la_first, as the lane reads it."""
-    log = lane.run_ngspice(lane.first_stage_deck(env, ctl_cm), env["SIGNOFF_DIR"], "first_stage")
-    gain = lane.echoed(log, "gain0")
-    slope = lane.echoed(log, "ctl0")
+    log = decks.run_ngspice(front.first_stage_deck(env, ctl_cm), env["SIGNOFF_DIR"], "first_stage")
+    gain = decks.echoed(log, "gain0")
+    slope = decks.echoed(log, "ctl0")
     if not gain > 0:
         raise WakeError(f"la_first gain {gain:.3g} is not usable")
     return abs(slope) / gain
@@ -110,7 +110,7 @@ def run_wait(env, channel, wait_ui, scale=None):
     t_run, stop = timing(channel, wait_ui)
     bits = prbs7(int(np.ceil((stop - T_START) / UI)) + 1)
     name = f"wake_{wait_ui}"
-    t, vectors = lane.simulate(env, wake_deck(env, channel, bits, wait_ui), name, VECTORS)
+    t, vectors = decks.simulate(env, wake_deck(env, channel, bits, wait_ui), name, VECTORS)
     settle.check_flight(t, vectors, bits, channel)
     correction = vectors["v(xfront.ctlp)"] - vectors["v(xfront.ctln)"]
     if scale is None:
@@ -125,13 +125,11 @@ def run_wait(env, channel, wait_ui, scale=None):
 
 def write_config(folder, channel="long"):
     """A configuration under build/ with the sweep as a command bench on amp_settle's cells, for make."""
-    from lucor import crossed
-
-    settings = tomllib.loads((lane.ROOT / crossed.CONFIG).read_text())
+    settings = tomllib.loads((decks.ROOT / crossed.CONFIG).read_text())
     cells = {bench["name"]: bench for bench in settings["bench"]}["amp_settle"]["cell"]
     sweep = {"name": "wake_sweep", "command": f"python3 -m lucor.wake --channel {channel}", "cell": cells,
              "minutes": 30}
-    return crossed.write_config(lane.ROOT, folder, benches=[], own=[sweep])
+    return crossed.write_config(decks.ROOT, folder, benches=[], own=[sweep])
 
 
 def main(argv=None):
@@ -141,14 +139,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     waits = args.wait or list(WAITS_UI)
     try:
-        env = lane.environment()
+        env = decks.environment()
         scale, printed = None, {}
         for wait_ui in waits:
             figures, scale = run_wait(env, args.channel, wait_ui, scale)
             for name, value in figures.items():
                 printed[f"{name.removesuffix('_mv')}_{wait_ui}ui_mv"] = value
         printed["scale"] = scale
-    except (lane.LaneError, ValueError) as problem:
+    except (decks.DeckError, ValueError) as problem:
         print(f"wake failed: {problem}", file=sys.stderr)
         return 1
     cpu.print_figures(printed)

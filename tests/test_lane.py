@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lucor import aperture, lane, model
+from lucor import aperture, lane, model, model_eye
 
 
 def test_gray_changes_one_bit_a_step():
@@ -66,8 +66,6 @@ def test_trained_code_is_the_circular_mean(monkeypatch, tmp_path):
 
 
 def test_missing_eye_harness_stops_the_lane(monkeypatch, tmp_path):
-    from lucor import model_eye
-
     lane_environment(monkeypatch, tmp_path)
     trained_model(monkeypatch, tmp_path, "case lane_code_long: pass\ncodes = 61 62 63 0 1\n")
     monkeypatch.setattr(model_eye, "EYE_BINARY", tmp_path / "absent")

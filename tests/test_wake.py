@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lucor import wake
+from lucor import lane, wake
 from lucor.measure import PRBS7_PERIOD
 
 UI = wake.UI
@@ -120,8 +120,6 @@ def test_run_delay_adds_the_synchroniser():
 
 
 def test_lane_holds_run_until_the_logic_raises_it():
-    from lucor import lane
-
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.8"}
     for channel in ("short", "long"):
         deck = lane.lane_deck(env, channel, 0, [1, 0, 1, 1], 10e-9)
