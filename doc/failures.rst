@@ -210,6 +210,9 @@ Stand-in slicer errors on every other bit
 Long channel outside the search window
    Cause: the lane's delay search allowed 3 ns, but the long channel delays by 13.5 ns. Fix: the search and the record length allow 4 ns on the short channel and 16 ns on the long one.
 
+Start offset read after the bit it stands for
+   Cause: the lane read start_offset at the window start plus the 32-UI preamble on the slicer-input axis, but each word decoded after the window start holds bits sampled 7.5 to 14.5 UI before the word is read, so the first counted bit had crossed the slicers 6.6 ns earlier on the long channel and 4.7 ns earlier on the short one. The 8-UI average of the correction moved by 0.6 to 5.1 mV between the two instants, so the figure described another instant. Fix: the lane takes the data clock edge that sampled the first counted bit from its alignment shift, checks that the word holding it was read 14.5 UI, within half a word, after its oldest bit, and reads the correction there. It prints that instant and the old one. On the lane records of the CI run on commit 16747cd the figure moved from 0.08, 1.20 and 0.02 mV to 1.59, 0.03 and 0.57 mV on the long channel at tt, ss_hot and ff_cold, and from 1.45, 1.20 and 3.19 mV to 2.59, 4.90 and 1.94 mV on the short one.
+
 Real-number model
 -----------------
 

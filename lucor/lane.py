@@ -257,7 +257,9 @@ def lane(channel, counted=COUNTED):
         raise LaneError(f"la_first referral is not usable: gain {gain}, full swing {full}")
     correction = vectors["v(xlane.xfront.ctlp)"] - vectors["v(xlane.xfront.ctln)"]
     record = time <= t_to
-    start_offset = measure.start_error(time[record], correction[record], t_from + PREAMBLE * UI, 127 * UI,
+    words = measure.word_instants(time[keep], vectors["v(clk200)"][keep], vdd)
+    start_read = measure.first_counted_instant(shift, PREAMBLE, t_ref, UI, np.sort(instants), words)
+    start_offset = measure.start_error(time[record], correction[record], start_read, 127 * UI,
                                        1e3 * abs(slope) / gain)
     first = vectors["v(xlane.xfront.l1p)"] - vectors["v(xlane.xfront.l1n)"]
     window = (time >= t_from) & (time <= t_to)
@@ -278,6 +280,8 @@ def lane(channel, counted=COUNTED):
         "margin_left_ui": left,
         "margin_right_ui": right,
         "start_offset_mv": abs(start_offset),
+        "start_read_ns": 1e9 * (start_read - T_START),
+        "window_start_ns": 1e9 * (t_from + PREAMBLE * UI - T_START),
         "first_stage_swing_pct": swing,
         "energy_pj_per_bit": energy,
         "supply_total_ma": 1e3 * whole,

@@ -8,6 +8,10 @@ UI = 625e-12
 AVERAGE_WINDOW = 8 * UI
 PRBS7_PERIOD = 127 * UI
 UNKNOWN = -1  # bit whose demux output was too near mid-rail to read
+WORD = 8  # bits a clk200 word
+# From the data clock edge that samples a word's oldest bit to the clk200 rise that reads the word.
+# The lane runs give 14.4 to 14.7 UI at tt, ss_hot and ff_cold on both channels.
+WORD_LATENCY_UI = 14.5
 
 
 def bit_array(bits, allow_unknown):
@@ -29,21 +33,28 @@ def read_word_bits(samples, vdd):
     return bits.T.reshape(-1)
 
 
+def word_instants(t, clk200, vdd):
+    """Rising clk200 crossings of vdd/2, at which decode_words reads one word each."""
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    t, clk200 = as_series(t, clk200)
+    instants = crossings(t, clk200, vdd / 2, rising=True)
+    if instants.size == 0:
+        raise ValueError("clk200 never rises through vdd/2")
+    return instants
+
+
 def decode_words(t, clk200, data, edge, vdd):
     """Sample data0..7 and edge0..7 at every rising clk200 and return the data and edge bits in order.
 
     Each word is placed with data0, the oldest bit, first. A word with any bit within 10 % of vdd
     of mid-rail is returned as eight UNKNOWN bits.
     """
-    if len(data) != 8 or len(edge) != 8:
+    if len(data) != WORD or len(edge) != WORD:
         raise ValueError(f"need 8 data and 8 edge waveforms, got {len(data)} and {len(edge)}")
-    if not vdd > 0:
-        raise ValueError("vdd must be positive")
     t, clk200, *signals = as_series(t, clk200, *data, *edge)
 
-    instants = crossings(t, clk200, vdd / 2, rising=True)
-    if instants.size == 0:
-        raise ValueError("clk200 never rises through vdd/2")
+    instants = word_instants(t, clk200, vdd)
     samples = np.array([np.interp(instants, t, signal) for signal in signals])
     return read_word_bits(samples[:8], vdd), read_word_bits(samples[8:], vdd)
 
@@ -88,6 +99,49 @@ def align_and_count(sent, received, preamble, max_shift):
         raise ValueError(f"preamble has {mismatches[shift]} mismatches at its best shift {shift} "
                          f"(the {counted.size} bits after it hold {errors} errors)")
     return Count(errors, int(counted.size), shift)
+
+
+def first_counted_instant(shift, preamble, t_ref, ui, sampled, words):
+    """Instant at which the slicers sampled sent[shift + preamble], the first bit counted after the preamble.
+
+    shift is that of align_and_count, so received[k] is sent[k + shift], words are the clk200 rises at
+    which decode_words read received, and sampled holds the data clock's sampling instants. Bit n of
+    sent occupies the UI from t_ref + n * ui at the slicer inputs.
+    """
+    for name, value in (("shift", shift), ("preamble", preamble)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ValueError(f"{name} must be a whole number of bits, got {value!r}")
+    if shift < 0 or preamble < 1:
+        raise ValueError(f"shift {shift} and preamble {preamble} give no counted bit")
+    if not (np.isfinite(t_ref) and ui > 0):
+        raise ValueError("t_ref must be finite and ui positive")
+    sampled = np.asarray(sampled, dtype=float)
+    words = np.asarray(words, dtype=float)
+    for name, values in (("sampling", sampled), ("word", words)):
+        if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} instants are missing or not finite")
+        if np.any(np.diff(values) <= 0):
+            raise ValueError(f"{name} instants are not in order")
+
+    # BIT AND ITS SAMPLE
+    bit = shift + preamble
+    start = t_ref + bit * ui
+    inside = sampled[(sampled >= start) & (sampled < start + ui)]
+    if inside.size != 1:
+        raise ValueError(f"sent bit {bit} has {inside.size} data clock samples in its UI")
+    instant = float(inside[0])
+
+    # WORD THAT CARRIED IT
+    # A slip of a word or of a 127-bit pattern period would still give one sample in the bit's UI.
+    # The time the demux held the bit tells them apart, because it moves by the slip.
+    word = preamble // WORD
+    if word >= words.size:
+        raise ValueError(f"{words.size} words read, none holds received bit {preamble}")
+    held_ui = (words[word] - instant) / ui + preamble % WORD
+    if abs(held_ui - WORD_LATENCY_UI) > WORD / 2:
+        raise ValueError(f"the word holding sent bit {bit} was read {held_ui:.1f} UI after its oldest bit, "
+                         f"not within half a word of {WORD_LATENCY_UI} UI, so the alignment is inconsistent")
+    return instant
 
 
 def edge_errors(data, edge):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lucor import aperture, lane, model
+from lucor import aperture, lane, measure, model
 
 
 def test_gray_changes_one_bit_a_step():
@@ -132,3 +132,21 @@ def test_echoed_value_must_be_there():
     assert lane.echoed("gain0 = 1.5\nfull = 0.9", "full") == pytest.approx(0.9)
     with pytest.raises(lane.LaneError):
         lane.echoed("gain0 = 1.5", "ctl0")
+
+
+def test_start_offset_is_read_at_the_first_counted_bit():
+    # shift 49 puts the first counted bit at 81.48 UI, and the window start is at 92 UI
+    t_ref, shift, scale = 14e-9, 49, 1e3 * 0.75 / 1.67
+    sampled = t_ref + (np.arange(252) + 0.48) * lane.UI
+    words = t_ref + (shift + 8 * np.arange(31) + 0.48 + 14.5) * lane.UI
+    start_read = measure.first_counted_instant(shift, lane.PREAMBLE, t_ref, lane.UI, sampled, words)
+    window_start = t_ref + (lane.RUN_IN + lane.PREAMBLE) * lane.UI
+    step = t_ref + 82.5 * lane.UI
+    assert start_read < step < window_start - measure.AVERAGE_WINDOW
+
+    t = np.arange(0, t_ref + 252 * lane.UI, 5e-12)
+    for before, after in ((3e-3, 0.0), (0.0, 3e-3)):
+        correction = np.where(t < step, before, after)
+        read = measure.start_error(t, correction, start_read, 127 * lane.UI, scale)
+        assert read == pytest.approx((before - after) * scale, rel=1e-3)
+        assert measure.start_error(t, correction, window_start, 127 * lane.UI, scale) == pytest.approx(0, abs=1e-6)

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from lucor.measure import (AVERAGE_WINDOW, PRBS7_PERIOD, UI, UNKNOWN, align_and_count, align_delay,
-                           decode_words, edge_errors, energy_pj_per_bit, eye, margins, moving_average,
-                           open_span, ripple_pp, settle_time, start_error, supply_split, swing_pct)
+                           decode_words, edge_errors, energy_pj_per_bit, eye, first_counted_instant, margins,
+                           moving_average, open_span, ripple_pp, settle_time, start_error, supply_split,
+                           swing_pct, word_instants)
 from lucor.prbs import prbs7
 
 VDD = 1.8
@@ -91,6 +92,16 @@ def test_decode_words_garbled():
         decode_words(t, clk200, data, edge, 0.0)
 
 
+def test_word_instants_are_the_clk200_rises():
+    t, clk200, _, _ = demux_outputs(VDD * np.array(DATA_WORDS), VDD * np.array(EDGE_WORDS))
+    rises = word_instants(t, clk200, VDD)
+    assert np.allclose(rises, 2.5e-9 + WORD_PERIOD * np.arange(4), atol=1e-12)
+    with pytest.raises(ValueError):
+        word_instants(t, np.zeros_like(t), VDD)
+    with pytest.raises(ValueError):
+        word_instants(t, clk200[:-1], VDD)
+
+
 # ERROR COUNTS
 
 def test_align_and_count_planted_error():
@@ -155,6 +166,59 @@ def test_edge_errors_unknown_and_garbled():
         edge_errors([1], [1])
     with pytest.raises(ValueError):
         edge_errors([0, 0, 1], [0, 0.5, 1])
+
+
+# FIRST COUNTED BIT
+
+T_REF = 14e-9
+SAMPLE_UI = 0.48
+
+
+def lane_clocks(shift, bits=400, held_ui=14.5, every=1.0):
+    """Data clock samples 0.48 UI into each bit, and one clk200 rise a word, held_ui after its oldest bit's sample."""
+    sampled = T_REF + (np.arange(0, bits, every) + SAMPLE_UI) * UI
+    words = T_REF + (shift + 8 * np.arange(bits // 8) + SAMPLE_UI + held_ui) * UI
+    return sampled, words
+
+
+def test_first_counted_instant_known_alignment():
+    sampled, words = lane_clocks(49)
+    assert first_counted_instant(49, 32, T_REF, UI, sampled, words) == pytest.approx(T_REF + 81.48 * UI, abs=1e-13)
+    sampled, words = lane_clocks(52)
+    assert first_counted_instant(52, 36, T_REF, UI, sampled, words) == pytest.approx(T_REF + 88.48 * UI, abs=1e-13)
+    assert first_counted_instant(52, 39, T_REF, UI, sampled, words) == pytest.approx(T_REF + 91.48 * UI, abs=1e-13)
+    for held_ui in (14.4, 14.7):
+        sampled, words = lane_clocks(49, held_ui=held_ui)
+        assert first_counted_instant(49, 32, T_REF, UI, sampled, words) == pytest.approx(T_REF + 81.48 * UI, abs=1e-13)
+
+
+def test_first_counted_instant_refuses_slips():
+    sampled, words = lane_clocks(49)
+    for shift in (41, 57, 49 + 127):     # a word either way, a pattern period
+        with pytest.raises(ValueError, match="inconsistent"):
+            first_counted_instant(shift, 32, T_REF, UI, sampled, words)
+    with pytest.raises(ValueError, match="2 data clock samples"):
+        first_counted_instant(49, 32, T_REF, UI, *lane_clocks(49, every=0.5))
+    with pytest.raises(ValueError, match="0 data clock samples"):
+        first_counted_instant(49, 32, T_REF, UI, *lane_clocks(49, every=2.0))
+
+
+def test_first_counted_instant_missing_or_garbled():
+    sampled, words = lane_clocks(49)
+    for shift in (None, 49.0, -1, True):
+        with pytest.raises(ValueError):
+            first_counted_instant(shift, 32, T_REF, UI, sampled, words)
+    with pytest.raises(ValueError):
+        first_counted_instant(49, 0, T_REF, UI, sampled, words)
+    with pytest.raises(ValueError, match="none holds"):
+        first_counted_instant(49, 32, T_REF, UI, sampled, words[:4])
+    bad = sampled.copy()
+    bad[10] = np.nan
+    for arguments in ((sampled, []), ([], words), (bad, words), (sampled, words[::-1]), (sampled[:, None], words)):
+        with pytest.raises(ValueError):
+            first_counted_instant(49, 32, T_REF, UI, *arguments)
+    with pytest.raises(ValueError):
+        first_counted_instant(49, 32, T_REF, 0.0, sampled, words)
 
 
 # EYE
