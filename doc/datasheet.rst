@@ -273,9 +273,9 @@ All figures come from the CI run of ``make test`` on commit c3fa3df. Every bench
      - lane_long, lane_short
      - extracted
      - at most 1
-     - 0.08 / **1.45**
-     - **1.20** / **1.20**
-     - 0.02 / **3.19**
+     - **1.59** / **2.59**
+     - 0.03 / **4.90**
+     - 0.57 / **1.94**
    * - Offset loop phase margin (deg)
      - loop_ac
      - extracted
