@@ -17,7 +17,10 @@ COMMON_MODE = 1.2  # line, set by the transmitter
 TX_EDGE = 30e-12  # 20-80 %
 
 PULSE_START = 1e-9
-PULSE_RECORD = {"short": 20e-9, "long": 42e-9}
+# The record doubles while the response is still above the floor at its end. The project's short
+# line settles in the first record and its long line in the second.
+PULSE_RECORD = 21e-9
+PULSE_DOUBLINGS = 3  # to 168 ns
 PULSE_FLOOR = 2e-3  # of the peak; the skin-effect tail below it is cut
 PULSE_TAPS = 2048  # the model's limit
 
@@ -36,6 +39,10 @@ PI_START = 5e-9
 
 
 class CharacteriseError(spice.SpiceError):
+    pass
+
+
+class TailError(CharacteriseError):
     pass
 
 
@@ -72,7 +79,7 @@ def simulate(env, deck, name, vectors):
 
 # CHANNEL WITH RX_TERM
 
-def pulse_deck(env, channel):
+def pulse_deck(env, channel, record):
     ramp = TX_EDGE * RAMP_PER_20_80
     level = [(0.0, 0.0), (PULSE_START - ramp / 2, 0.0), (PULSE_START + ramp / 2, 1.0),
              (PULSE_START + UI - ramp / 2, 1.0), (PULSE_START + UI + ramp / 2, 0.0)]
@@ -93,7 +100,7 @@ Ib vdd ib 20u
 Xctle padp padn c1p c1n long ib vdd 0 ctle_stage
 Cw_c1p c1p 0 10f
 Cw_c1n c1n 0 10f
-""" + wrdata(PULSE_START + PULSE_RECORD[channel], f"pulse_{channel}", ["v(padp)", "v(padn)"])
+""" + wrdata(PULSE_START + record, f"pulse_{channel}", ["v(padp)", "v(padn)"])
 
 
 def pulse_taps(t, response):
@@ -108,15 +115,46 @@ def pulse_taps(t, response):
     first = max(above[0] - 2, 0)
     last = above[-1] + 2
     if last >= grid.size - 1:
-        raise CharacteriseError("the pulse response is still above the floor at the end of the record")
+        raise TailError("the pulse response is still above the floor at the end of the record")
     if last - first + 1 > PULSE_TAPS:
         raise CharacteriseError(f"the pulse response needs {last - first + 1} taps, over {PULSE_TAPS}")
     return float(grid[first]), sampled[first:last + 1]
 
 
+def sized_pulse(run):
+    """Start and taps from the first record of the doubling series that holds the whole response.
+
+    run(record) simulates record seconds after PULSE_START and returns the time and the response.
+    """
+    record = PULSE_RECORD
+    for doubling in range(PULSE_DOUBLINGS + 1):
+        try:
+            return pulse_taps(*run(record))
+        except TailError:
+            if doubling == PULSE_DOUBLINGS:
+                raise
+        record *= 2
+
+
+def pulse_peak(values, name):
+    """Time from the bit's leading boundary to the peak of the channel's pulse response at the pads."""
+    try:
+        start = float(values[f"channel_{name}_start"][0])
+        step = float(values[f"channel_{name}_step"][0])
+        taps = np.asarray(values[f"channel_{name}_pulse"], dtype=float)
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise CharacteriseError(f"no usable pulse response of the {name} channel") from None
+    if taps.size == 0 or not (np.all(np.isfinite(taps)) and np.isfinite(start) and step > 0):
+        raise CharacteriseError(f"the pulse response of the {name} channel is empty or not finite")
+    return start + step * int(np.argmax(taps))
+
+
 def channel(env, name):
-    t, v = simulate(env, pulse_deck(env, name), f"pulse_{name}", ["v(padp)", "v(padn)"])
-    start, taps = pulse_taps(t, v["v(padp)"] - v["v(padn)"])
+    def run(record):
+        t, v = simulate(env, pulse_deck(env, name, record), f"pulse_{name}", ["v(padp)", "v(padn)"])
+        return t, v["v(padp)"] - v["v(padn)"]
+
+    start, taps = sized_pulse(run)
     return {f"channel_{name}_step": [STEP], f"channel_{name}_start": [start],
             f"channel_{name}_taps": [taps.size], f"channel_{name}_pulse": list(taps)}
 

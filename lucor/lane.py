@@ -30,7 +30,11 @@ T_RESET = 3e-9  # demux divider released
 # for a correction held from the previous burst. wake is taken to rise at T_START with the transmitter.
 RUN_FALL = 1e-9
 
-CHANNEL_DELAY_MAX = {"short": 4e-9, "long": 16e-9}  # line delay plus the front end
+# The bit search runs to the channel's pulse peak at the pads plus the margin, which covers the
+# front end. It is rounded up to a whole ns so that the stop time, and the words decoded before it,
+# do not move with a few ps of peak between corners.
+DELAY_MARGIN = 2 * UI
+HARNESS_FLIGHT = {"short": 4e-9, "long": 16e-9}  # the model eye harness's record after the last bit
 
 REFERENCE = 20e-6  # bench reference into bias_gen, drawn from vdd beside the lane
 
@@ -168,8 +172,17 @@ def echoed(text, name):
     raise LaneError(f"no '{name}' in the log")
 
 
-def slicer_eye(time, diff, bits, channel, t_start=T_START):
-    delay = measure.align_delay(time, diff, bits, UI, t_start, CHANNEL_DELAY_MAX[channel])
+def delay_limit(peak):
+    """Longest delay that the bit search tries, from the pulse peak at the pads."""
+    if not (np.isfinite(peak) and peak > 0):
+        raise LaneError(f"pulse peak at {peak} s is no delay")
+    return float(np.ceil((peak + DELAY_MARGIN) * 1e9)) / 1e9
+
+
+def slicer_eye(time, diff, bits, channel, t_start=T_START, limit=None):
+    """Eye over the window after the run-in. Without a limit the search covers the harness's record."""
+    limit = HARNESS_FLIGHT[channel] if limit is None else limit
+    delay = measure.align_delay(time, diff, bits, UI, t_start, limit)
     t_ref = t_start + delay
     t_from = t_ref + RUN_IN * UI
     t_to = t_ref + (len(bits) - TAIL) * UI
@@ -214,26 +227,28 @@ def trained_code(env, channel):
 
 
 def lane(channel, counted=COUNTED):
-    from lucor import model_eye, wake
+    from lucor import characterise, model_eye, wake
 
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
     sent = prbs7(RUN_IN + PREAMBLE + counted + TAIL)
-    stop = T_START + CHANNEL_DELAY_MAX[channel] + len(sent) * UI
 
     # CODE FROM THE LOGIC TRAINED ON THE MODEL
     code, mean_code, instant, params = trained_code(env, channel)
+    limit = delay_limit(characterise.pulse_peak(characterise.read_params(params), channel))
+    stop = T_START + limit + len(sent) * UI
 
     # MODEL EYE ON THE SAME BITS AND WINDOW
     model_time, model_diff, model_sent, model_start = model_eye.slicer_waveform(env, params, channel, len(sent),
                                                                                 wake.run_rise(channel))
     if model_sent != sent:
         raise LaneError("the model transmitter sent other bits than the lane's")
-    modelled, _, _, _ = slicer_eye(model_time, model_diff, sent, channel, model_start)
+    modelled, _, _, _ = slicer_eye(model_time, model_diff, sent, channel, model_start, limit)
 
     # LANE AT THAT CODE
     time, vectors = simulate(env, lane_deck(env, channel, code, sent, stop), "lane", LANE)
-    eye, t_ref, t_from, t_to = slicer_eye(time, vectors["v(xlane.sp)"] - vectors["v(xlane.sn)"], sent, channel)
+    eye, t_ref, t_from, t_to = slicer_eye(time, vectors["v(xlane.sp)"] - vectors["v(xlane.sn)"], sent, channel,
+                                          limit=limit)
     instants = clock_phases(time, vectors, ["v(xlane.ckd)", "v(xlane.ckd_b)"], vdd, t_from, t_to, instant)
     sample = unwrap_about(((instants - t_ref) / UI) % 1.0, eye["centre_ui"])
     left = min(measure.margins(eye, value)["margin_left_ui"] for value in sample)

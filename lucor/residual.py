@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from lucor import cpu, front, lane, measure, spice, waveform
+from lucor import characterise, cpu, front, lane, measure, spice, waveform
 from lucor.prbs import nrz_pwl, prbs7
 from lucor.tx import PAD_FARADS, RAMP_PER_20_80, SOURCE_OHMS, pwl
 
@@ -139,18 +139,18 @@ Xtx txp txn 0 tx_residual
 
 def residual(env, channel):
     """Figures of one channel: sense-node offset, gain, residual at the pad and its drift, mV and V/V."""
+    limit = lane.delay_limit(characterise.pulse_peak(characterise.channel(env, channel), channel))
     sent = prbs7(RUN_IN + 2 * PERIOD + SPARE)
     t_fall = T_START + len(sent) * UI
     t_levels = t_fall + 1e-9
-    stop = t_levels + lane.CHANNEL_DELAY_MAX[channel] + 2 * LEVEL_TIME
+    stop = t_levels + limit + 2 * LEVEL_TIME
     spice.run(front_deck(env, channel, sent, t_fall, t_levels, stop), env["SIGNOFF_DIR"], f"residual_{channel}",
               ResidualError)
     time, vectors = waveform.read_wrdata(f"{env['SIGNOFF_DIR']}/residual_{channel}.txt", VECTORS)
     sense = vectors["v(xfront.l1p)"] - vectors["v(xfront.l1n)"]
     pad = vectors["v(padp)"] - vectors["v(padn)"]
 
-    delay = measure.align_delay(time, sense, sent[:RUN_IN + 2 * PERIOD], UI, T_START,
-                                lane.CHANNEL_DELAY_MAX[channel])
+    delay = measure.align_delay(time, sense, sent[:RUN_IN + 2 * PERIOD], UI, T_START, limit)
     t_ref = T_START + delay
     last = t_ref + (RUN_IN + 2 * PERIOD) * UI
     if last >= t_fall:
@@ -195,7 +195,7 @@ def main(argv=None):
                 figures[f"{name.removesuffix('_mv')}_{channel}" + "_mv" * name.endswith("_mv")] = value
             residuals[channel] = figures[f"residual_{channel}_mv"]
         _, value = worst(residuals)
-    except (lane.LaneError, ValueError) as problem:
+    except (lane.LaneError, characterise.CharacteriseError, ValueError) as problem:
         print(f"offset_mc failed: {problem}", file=sys.stderr)
         return 1
     figures["residual_mv"] = value

@@ -37,6 +37,79 @@ def test_pulse_taps_refuse_a_negative_response():
         characterise.pulse_taps(t, -triangle(t, 3e-9, 400e-12, 0.3))
 
 
+def recorded(response):
+    """A stand-in for the pulse run that logs each record asked for."""
+    records = []
+
+    def run(record):
+        records.append(record)
+        t = np.arange(0, characterise.PULSE_START + record, 5e-12)
+        return t, response(t)
+    return run, records
+
+
+def slow_tail(t):
+    # peak of 0.4 at 15 ns after the bit, then a 3 ns tail that falls under the floor at about 29.5 ns
+    after = np.clip(t - characterise.PULSE_START - 15e-9, 0, None)
+    return triangle(t, characterise.PULSE_START + 14.6e-9, 400e-12, 0.3) + 0.1 * (after > 0) * np.exp(-after / 3e-9)
+
+
+def test_record_doubles_until_the_tail_ends():
+    run, records = recorded(slow_tail)
+    start, taps = characterise.sized_pulse(run)
+    assert records == pytest.approx([21e-9, 42e-9])
+    assert start == pytest.approx(14.6e-9 - STEP, abs=STEP)
+    crossing = 15e-9 + 3e-9 * np.log(0.1 / (characterise.PULSE_FLOOR * 0.4))
+    assert start + STEP * (taps.size - 3) == pytest.approx(crossing, abs=2 * STEP)
+
+
+def test_record_stays_short_for_a_short_pulse():
+    run, records = recorded(lambda t: triangle(t, characterise.PULSE_START + 2e-9, 400e-12, 0.3))
+    start, taps = characterise.sized_pulse(run)
+    assert records == pytest.approx([21e-9])
+    assert start + STEP * np.argmax(taps) == pytest.approx(2.4e-9, abs=STEP)
+
+
+def test_tail_that_never_decays_still_raises():
+    run, records = recorded(lambda t: triangle(t, characterise.PULSE_START + 2e-9, 400e-12, 0.3) + 0.01 * (t > 3e-9))
+    with pytest.raises(CharacteriseError, match="still above the floor at the end of the record"):
+        characterise.sized_pulse(run)
+    assert records == pytest.approx([21e-9, 42e-9, 84e-9, 168e-9])
+
+
+def test_other_pulse_failures_are_not_retried():
+    run, records = recorded(lambda t: -triangle(t, characterise.PULSE_START + 2e-9, 400e-12, 0.3))
+    with pytest.raises(CharacteriseError, match="no positive peak"):
+        characterise.sized_pulse(run)
+    assert len(records) == 1
+
+
+def test_pulse_deck_runs_for_the_record():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.8"}
+    assert ".tran 5p 2.2e-08 0 5p" in characterise.pulse_deck(env, "short", 21e-9)
+    deck = characterise.pulse_deck(env, "long", 84e-9)
+    assert ".tran 5p 8.5e-08 0 5p" in deck and "channel_long.spice" in deck and "Vlong long 0 1.8" in deck
+
+
+def pulse_values(taps, start=2e-9, name="short"):
+    return {f"channel_{name}_step": [STEP], f"channel_{name}_start": [start],
+            f"channel_{name}_taps": [len(taps)], f"channel_{name}_pulse": list(taps)}
+
+
+def test_pulse_peak_takes_the_larger_tap_in_either_order():
+    assert characterise.pulse_peak(pulse_values([0.0, 0.1, 0.3, 0.2]), "short") == pytest.approx(2e-9 + 2 * STEP)
+    assert characterise.pulse_peak(pulse_values([0.3, 0.1, 0.2]), "short") == pytest.approx(2e-9)
+    assert characterise.pulse_peak(pulse_values([0.2, 0.1, 0.3], 13e-9, "long"), "long") == \
+        pytest.approx(13e-9 + 2 * STEP)
+
+
+@pytest.mark.parametrize("values", [{}, pulse_values([0.1, 0.3], name="long"), pulse_values([0.1, float("nan")]),
+                                    pulse_values([]), {**pulse_values([0.1, 0.3]), "channel_short_step": [0.0]}])
+def test_pulse_peak_refuses_a_missing_or_garbled_pulse(values):
+    with pytest.raises(CharacteriseError):
+        characterise.pulse_peak(values, "short")
+
+
 # CTLE FIT
 
 def test_fit_stage_recovers_its_own_response():

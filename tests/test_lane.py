@@ -1,7 +1,11 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
-from lucor import aperture, lane, model
+from lucor import aperture, channel, characterise, lane, model
+from lucor.prbs import nrz_pwl, prbs7
+from lucor.tx import RAMP_PER_20_80
 
 
 def test_gray_changes_one_bit_a_step():
@@ -38,9 +42,16 @@ def lane_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
 
-def trained_model(monkeypatch, tmp_path, printed):
+def pulse_values(name, start=1.875e-9, taps=(0.1, 0.3, 0.2)):
+    return {f"channel_{name}_step": [characterise.STEP], f"channel_{name}_start": [start],
+            f"channel_{name}_taps": [len(taps)], f"channel_{name}_pulse": list(taps)}
+
+
+def trained_model(monkeypatch, tmp_path, printed, pulses=None):
     binary = tmp_path / "Vlucor_tb"
     binary.write_text("")
+    pulses = {**pulse_values("short"), **pulse_values("long", 13.3e-9)} if pulses is None else pulses
+    (tmp_path / "model.params").write_text(characterise.format_params(pulses, {}))
     monkeypatch.setattr(model, "TB_BINARY", binary)
     monkeypatch.setattr(model, "measured", lambda env: ({"slicer_aperture": [13.6e-12]}, {}))
     monkeypatch.setattr(model, "write_params", lambda env, values: tmp_path / "model.params")
@@ -72,6 +83,15 @@ def test_missing_eye_harness_stops_the_lane(monkeypatch, tmp_path):
     trained_model(monkeypatch, tmp_path, "case lane_code_long: pass\ncodes = 61 62 63 0 1\n")
     monkeypatch.setattr(model_eye, "EYE_BINARY", tmp_path / "absent")
     assert lane.main(["long"]) == 1
+
+
+def test_params_without_the_channel_pulse_stop_the_lane(monkeypatch, tmp_path):
+    from lucor import model_eye
+
+    lane_environment(monkeypatch, tmp_path)
+    trained_model(monkeypatch, tmp_path, "case lane_code_short: pass\ncodes = 8 9\n", pulse_values("long", 13.3e-9))
+    monkeypatch.setattr(model_eye, "slicer_waveform", lambda *arguments: pytest.fail("the lane ran on"))
+    assert lane.main(["short"]) == 1
 
 
 def test_failed_training_stops_the_lane(monkeypatch, tmp_path):
@@ -132,3 +152,103 @@ def test_echoed_value_must_be_there():
     assert lane.echoed("gain0 = 1.5\nfull = 0.9", "full") == pytest.approx(0.9)
     with pytest.raises(lane.LaneError):
         lane.echoed("gain0 = 1.5", "ctl0")
+
+
+# DELAY SEARCH
+
+@pytest.mark.parametrize("peak, limit", [(2.51953125e-9, 4e-9), (14.140625e-9, 16e-9), (2.76e-9, 5e-9),
+                                         (4.4921875e-9, 6e-9)])
+def test_delay_limit_is_the_peak_and_margin_rounded_up(peak, limit):
+    assert lane.delay_limit(peak) == limit
+
+
+@pytest.mark.parametrize("peak", [0.0, -2e-9, float("nan"), float("inf")])
+def test_delay_limit_refuses_a_peak_that_is_no_delay(peak):
+    with pytest.raises(lane.LaneError):
+        lane.delay_limit(peak)
+
+
+def test_slicer_eye_searches_to_the_limit_given():
+    bits = prbs7(160)
+    t = np.arange(0, lane.T_START + 10e-9 + len(bits) * lane.UI, 5e-12)
+    points = nrz_pwl(bits, lane.UI, lane.T_START + 6e-9, 50e-12)
+    diff = 0.2 * np.interp(t, *zip(*points))
+    _, t_ref, _, _ = lane.slicer_eye(t, diff, bits, "short", limit=8e-9)
+    assert t_ref - lane.T_START == pytest.approx(6e-9, abs=lane.UI / 32)
+    with pytest.raises(ValueError):
+        lane.slicer_eye(t, diff, bits, "short")
+    _, t_ref, _, _ = lane.slicer_eye(t, diff, bits, "long")
+    assert t_ref - lane.T_START == pytest.approx(6e-9, abs=lane.UI / 32)
+
+
+# A LINE OF TWICE THE SHORT LINE'S DELAY IN THE SHORT SLOT
+
+SHORT = channel.LINES["short"]
+EDGE = characterise.TX_EDGE * RAMP_PER_20_80
+
+
+@pytest.fixture(scope="module")
+def double_deck(tmp_path_factory):
+    line = dataclasses.replace(SHORT, length=2 * SHORT.length, loss_db=2 * SHORT.loss_db)
+    path = tmp_path_factory.mktemp("double") / "channel_short.spice"
+    path.write_text(channel.deck_text(line, channel.fit_ladder(line)))
+    return path
+
+
+def far_end(deck, folder, name, level, stop, line=SHORT):
+    """Differential far-end voltage of a deck between matched terminations, driven at +-level."""
+    legs = {sign: "PWL(" + " ".join(f"{t:.6g} {sign * v:.6g}" for t, v in level) + ")" for sign in (1, -1)}
+    stimulus = f"Vp sp 0 {legs[1]}\nVn sn 0 {legs[-1]}"
+    analysis = f"tran 5p {stop:.6g} 0 5p\nwrdata {name}.txt v(outp) v(outn)"
+    channel.run_ngspice(channel.termination_bench(line, deck, stimulus, analysis), folder, name)
+    table = channel.read_columns(folder / f"{name}.txt", 3)
+    return table[:, 0], table[:, 1] - table[:, 2]
+
+
+def ladder_pulse(deck, folder, line=SHORT):
+    """Sized pulse response of a deck, the records it took and its peak."""
+    start = characterise.PULSE_START
+    level = [(0, 0), (start - EDGE / 2, 0), (start + EDGE / 2, 1), (start + lane.UI - EDGE / 2, 1),
+             (start + lane.UI + EDGE / 2, 0)]
+    records = []
+
+    def run(record):
+        records.append(record)
+        return far_end(deck, folder, "pulse", level, start + record, line)
+    first, taps = characterise.sized_pulse(run)
+    return first, taps, records, first + characterise.STEP * int(np.argmax(taps))
+
+
+def ladder_delay(deck, folder, limit=None, bits=prbs7(160)):
+    stop = lane.T_START + (limit or lane.HARNESS_FLIGHT["short"]) + len(bits) * lane.UI
+    t, diff = far_end(deck, folder, "prbs", nrz_pwl(bits, lane.UI, lane.T_START, EDGE), stop)
+    _, t_ref, _, _ = lane.slicer_eye(t, diff, bits, "short", lane.T_START, limit)
+    return t_ref - lane.T_START
+
+
+def test_double_line_sets_its_own_record_and_search(double_deck, tmp_path):
+    start, _, records, peak = ladder_pulse(double_deck, tmp_path)
+    assert records == pytest.approx([characterise.PULSE_RECORD])
+    limit = lane.delay_limit(peak)
+    assert limit == pytest.approx(6e-9)
+    delay = ladder_delay(double_deck, tmp_path, limit)
+    assert start < delay < peak
+
+    # the short line's own delay separates the two lines
+    short_start, _, _, short_peak = ladder_pulse(channel.deck_path(SHORT), tmp_path)
+    short_delay = ladder_delay(channel.deck_path(SHORT), tmp_path, lane.delay_limit(short_peak))
+    flight = SHORT.length * np.sqrt(SHORT.l * SHORT.c)
+    assert start - short_start == pytest.approx(flight, abs=0.1e-9)
+    assert delay - short_delay == pytest.approx(flight, abs=0.15e-9)
+
+
+def test_double_line_overruns_a_4ns_search(double_deck, tmp_path):
+    with pytest.raises(ValueError, match="search limit"):
+        ladder_delay(double_deck, tmp_path)
+
+
+def test_long_line_takes_a_second_record(tmp_path):
+    long = channel.LINES["long"]
+    start, taps, records, _ = ladder_pulse(channel.deck_path(long), tmp_path, long)
+    assert records == pytest.approx([characterise.PULSE_RECORD, 2 * characterise.PULSE_RECORD])
+    assert start + characterise.STEP * taps.size > characterise.PULSE_RECORD
