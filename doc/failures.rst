@@ -317,3 +317,12 @@ Vote-sign fault left behind by the retimed votes
 
 Flow on one core under sign-off
    Cause: signoff sets OMP_NUM_THREADS to 1, and nproc follows it, so the flow script gives OpenROAD one thread. Sign-off also starts the no-corner commands after the corner benches, so the flow began 28 minutes into the CI run on commit c3fa3df and took 1266 s there (561 s on eight cores by ``make flow``), most of it in detailed routing. The CI run took 63 minutes, against the 30-minute aim. Not fixed: the flow keeps what nproc gives, as the kit notes ask.
+
+Lines other than the project's own
+----------------------------------
+
+Longer line in the short slot outside the search
+   Cause: the characterisation's pulse record (20 ns short, 42 ns long) and the lane's delay search (4 ns short, 16 ns long) were set by the slot's name. A ladder from lucor/channel.py with twice the short line's length (3.83 ns of lossless line, 8.0 dB at 800 MHz) in the short slot puts its best delay at the slicer inputs at 4.27 ns, so the 4 ns search stopped at its limit. Fix: the pulse record doubles from 21 ns, at most three times, until the response is under the floor at its end, and the search runs to the pulse peak at the pads plus 2 UI, rounded up to a whole ns. The lane's stop time and offset_mc follow it. With this line lane_short at tt (extracted la_first, commit 8a993d3) searched to 6 ns, found 4.27 ns and counted 160 bits with no error, an eye of 0.804 UI and 427 mV and margins of 0.420 and 0.382 UI. Its start offset of 2.67 mV misses 1 mV, as the short line's own 1.45 mV does in the CI run on 16747cd.
+
+Long line's echo cut by its pulse record at ss_hot (open)
+   Cause: the long line's round trip between the pads and the transmitter returns an echo about 40.8 ns after the bit. At ss_hot it peaks at 0.43 % of the pulse, over the 0.2 % floor, and the 42 ns record ends inside it, so in the CI run on 16747cd the model's long channel at ss_hot has 1443 taps where an 80 ns record of the same deck gives 1772. At ff_cold the echo has the other sign and falls under the floor before 42 ns, and at tt it stays under. Not fixed: a record that stays under the floor for a whole round trip after the response would hold the echo, but it changes the ss_hot parameters and every model figure taken from them.
