@@ -17,10 +17,11 @@ CASES = [
     "cold_short", "cold_long",
     "wake_short_pos", "wake_short_neg", "wake_long_pos", "wake_long_neg",
     "offset_below", "offset_above", "offset_twice", "offset_four",
-    "no_transitions", "no_lock", "reset_mid_burst", "wake_toggle", "full_circle",
-    "registers", "run_wake", "lane_code_short", "lane_code_long",
+    "no_transitions", "silent_wake_neg", "silent_wake_pos", "no_lock", "reset_mid_burst", "wake_toggle",
+    "full_circle", "registers", "run_wake", "run_gap", "lane_code_short", "lane_code_long",
 ]
-RANGE_CASES = {"offset_below", "offset_above", "offset_twice", "offset_four", "no_transitions"}
+RANGE_CASES = {"offset_below", "offset_above", "offset_twice", "offset_four", "no_transitions",
+               "silent_wake_neg", "silent_wake_pos"}
 
 RESET_SOURCES = ["rtl/lucor_pkg.sv"]
 RESET_BENCH = "tb/reset_tb.sv"

@@ -14,7 +14,7 @@ module lucor_tb;
   localparam logic [5:0] AddrRunWait = 6'h08;
   localparam logic [15:0] RunWaitReset = 16'h0054;
   localparam logic [3:0] CauseSat = 4'b0001, CauseTimeouts = 4'b1110, CauseNoTransition = 4'b0010;
-  localparam logic [3:0] CauseNoLock = 4'b0100;
+  localparam logic [3:0] CauseNoLock = 4'b0100, CauseNoSeed = 4'b1000;
   localparam logic [2:0] StateSettle = 3'd1, StateTrack = 3'd4, StateHalt = 3'd5;
   localparam int ColdSettleCycles = 64;
 
@@ -158,8 +158,12 @@ module lucor_tb;
 
   // WORD STREAM CHECK
   // Every bit with seven predecessors in an unbroken run of valid words must follow PRBS7.
+  // All zeros also follow the recurrence, so a run of more than seven equal bits, longer than any
+  // in PRBS7, is an error too.
+  localparam int LongestRun = 7;
   logic [6:0] history;
   int         history_bits = 0;
+  int         equal_bits = 0;           // length of the run that ends at the newest bit
   longint     run_start = -1;           // first word of the current error-free run
   longint     word_errors = 0;          // bit errors since counting was armed
   bit         count_errors = 1'b0;
@@ -168,12 +172,14 @@ module lucor_tb;
     #1;
     if (!word_valid || !rstb) begin
       history_bits = 0;
+      equal_bits = 0;
       run_start = -1;
     end else begin
       bit bad;
       bad = 1'b0;
       for (int i = 0; i < 16; i++) begin
-        if (history_bits >= 7 && word[i] != (history[0] ^ history[1])) begin
+        equal_bits = (history_bits > 0 && word[i] == history[6]) ? equal_bits + 1 : 1;
+        if ((history_bits >= 7 && word[i] != (history[0] ^ history[1])) || equal_bits > LongestRun) begin
           bad = 1'b1;
           if (count_errors) word_errors++;
         end
@@ -327,6 +333,65 @@ module lucor_tb;
       $display("wake_ns = %.1f", wake_ns);
       check(wake_ns <= WakeLimitNs, $sformatf("wake took %.1f ns", wake_ns));
     end
+  endtask
+
+  // Trained, then a wake on a silent line with the offset moved by half the range while idle, so
+  // that the slicers read runs of all-zero and all-ones words. The sequencer must stop on a time-out
+  // without lock, and the next wake with data must lock. The bound counts clk100 edges after wake:
+  // 3 for the synchroniser, RUN_WAIT to run, SETTLE + 1 to SEED and 65 to the time-out's HALT.
+  // The loop runs on the idle detectors and may reach its range, so sat is not judged.
+  task automatic silent_wake_case(real multiple);
+    bit ok, locked_seen;
+    real range;
+    int cycles, bound;
+    logic [15:0] cause, settle_cycles, run_wait_cycles;
+    if (!$value$plusargs("range=%f", range)) $fatal(1, "silent wake cases need +range=V, the correction range in use");
+    start_link(1'b0, 100.0);
+    wait_trained(ok);
+    check(ok, "cold training did not end in trained within 25 us");
+    read_reg(AddrSettle, settle_cycles);
+    read_reg(AddrRunWait, run_wait_cycles);
+    bound = 3 + int'(run_wait_cycles[3:0]) + int'(settle_cycles[7:0]) + 1 + 65;
+    #1_000_000;
+
+    // Idle line, then wake with the transmitter still silent
+    tick();
+    #3210;
+    wake = 1'b0;
+    tx_active = 1'b0;
+    offset_v = multiple * range;
+    $display("offset_mv = %.1f", offset_v * 1000.0);
+    #(IdlePs);
+    wake = 1'b1;
+    locked_seen = 1'b0;
+    cycles = 0;
+    while (cycles < bound + 64 && u_logic.state != StateHalt) begin
+      tick();
+      cycles++;
+      if (locked) locked_seen = 1'b1;
+    end
+    $display("halt_cycles = %0d", cycles);
+    check(!locked_seen, "locked on a silent line");
+    check(u_logic.state == StateHalt, "sequencer is not halted");
+    check(cycles <= bound, $sformatf("halted %0d cycles after wake, bound %0d", cycles, bound));
+    read_reg(AddrCause, cause);
+    $display("cause = %0d", cause);
+    check((cause[3:0] & CauseTimeouts) == CauseNoTransition || (cause[3:0] & CauseTimeouts) == CauseNoSeed,
+          $sformatf("cause %0d, not the no-transition or no-seed time-out", cause));
+    check(fail, "fail is not set");
+    check(!locked, "locked after the halt");
+    check(run_start < 0, "the stream check took the silent line for PRBS7");
+
+    // The next wake finds data and locks
+    wake = 1'b0;
+    #(IdlePs);
+    wake = 1'b1;
+    tx_active = 1'b1;
+    count_errors = 1'b1;
+    #(BurstPs);
+    check(locked, "not locked at the end of the burst after the silent wake");
+    check(run_start >= 0, "no error-free run at the end of the burst after the silent wake");
+    check(!fail, "fail is set after the silent wake");
   endtask
 
   // Outcomes by offset: below the range it trains with no flag, above it sat is flagged and the
@@ -515,15 +580,20 @@ module lucor_tb;
   endtask
 
   // run rises WAIT + 1 to WAIT + 2 clk100 periods after wake, as the synchroniser catches it.
-  task automatic expect_run_after(int wait_cycles_set, string what);
-    longint delay, least, most;
+  task automatic check_run_after(int wait_cycles_set, string what, output longint delay);
+    longint least, most;
     least = longint'(wait_cycles_set + 1) * 10_000;
     most = longint'(wait_cycles_set + 2) * 10_000 + 100;
     check(run == 1'b0, {what, ": run high as wake rose"});
     time_to_run(most + 10_000, delay);
-    $display("%s_run_delay_ns = %.1f", what, real'(delay) / 1000.0);
     check(delay >= least && delay <= most,
           $sformatf("%s: run rose %0d ps after wake, not within %0d to %0d ps", what, delay, least, most));
+  endtask
+
+  task automatic expect_run_after(int wait_cycles_set, string what);
+    longint delay;
+    check_run_after(wait_cycles_set, what, delay);
+    $display("%s_run_delay_ns = %.1f", what, real'(delay) / 1000.0);
   endtask
 
   task automatic run_wake_case();
@@ -588,6 +658,45 @@ module lucor_tb;
     check(run == 1'b1, "run did not rise with the enable set");
   endtask
 
+  // Short gaps in wake, each starting a set time after a clk100 edge, from a run that has waited
+  task automatic run_gap_case();
+    int gaps_ns[4] = '{12, 15, 20, 25};
+    int starts_ns[2] = '{1, 9};
+    longint delay, least, most;
+    logic [15:0] value;
+    #20000;
+    rstb = 1'b1;
+    wait_cycles(4);
+    read_reg(AddrRunWait, value);
+    #3333;
+    wake = 1'b1;
+    wait_cycles(int'(value[3:0]) + 4);
+    check(run == 1'b1, "run low before the gaps");
+    least = -1;
+    most = -1;
+    foreach (gaps_ns[g]) begin
+      foreach (starts_ns[s]) begin
+        string what;
+        what = $sformatf("gap of %0d ns at %0d ns", gaps_ns[g], starts_ns[s]);
+        @(posedge clk100);
+        repeat (starts_ns[s]) #1000;
+        wake = 1'b0;
+        #1;
+        check(run == 1'b0, {what, ": run did not fall with wake"});
+        #999;
+        repeat (gaps_ns[g] - 1) #1000;
+        wake = 1'b1;
+        check_run_after(int'(value[3:0]), what, delay);
+        if (least < 0 || delay < least) least = delay;
+        if (delay > most) most = delay;
+        wait_cycles(4);
+        check(run == 1'b1, {what, ": run low after the wait"});
+      end
+    end
+    $display("least_run_delay_ns = %.1f", real'(least) / 1000.0);
+    $display("most_run_delay_ns = %.1f", real'(most) / 1000.0);
+  endtask
+
   task automatic lane_code_case(bit long_channel);
     bit ok;
     string codes;
@@ -622,12 +731,15 @@ module lucor_tb;
       "offset_twice":    offset_case(2.0, 1'b1, 1'b0);
       "offset_four":     offset_case(4.0, 1'b1, 1'b1);
       "no_transitions":  no_transitions_case();
+      "silent_wake_neg": silent_wake_case(-0.5);
+      "silent_wake_pos": silent_wake_case(0.5);
       "no_lock":         no_lock_case();
       "reset_mid_burst": reset_mid_burst_case();
       "wake_toggle":     wake_toggle_case();
       "full_circle":     full_circle_case();
       "registers":       registers_case();
       "run_wake":        run_wake_case();
+      "run_gap":         run_gap_case();
       "lane_code_short": lane_code_case(1'b0);
       "lane_code_long":  lane_code_case(1'b1);
       default: $fatal(1, "unknown case %s", case_name);

@@ -35,8 +35,8 @@ module reset_tb;
 
   function automatic int unknown_outputs();
     logic [63:0] outputs;
-    outputs = {21'd0, clk100, reg_rdata, code, long, run, word, word_valid, locked, trained, fail};
-    return unknown_bits(outputs, 43);
+    outputs = {19'd0, clk100, reg_rdata, code, long, run, word, word_valid, locked, trained, fail};
+    return unknown_bits(outputs, 45);
   endfunction
 
   int in_reset, after_release;

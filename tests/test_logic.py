@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -61,6 +62,7 @@ def fake_binary(folder, outputs):
     script = folder / "fake_tb.py"
     table = {case: (CASES / name).read_text() for case, name in outputs.items()}
     script.write_text(f"""#!{sys.executable}
+import re
 import sys
 table = {table!r}
 case = [arg[6:] for arg in sys.argv if arg.startswith("+case=")][0]
@@ -102,3 +104,10 @@ def test_bench_without_a_verdict_exits_non_zero(tmp_path, monkeypatch, capsys):
 def test_bench_without_its_binary_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert logic.main(["--binary", str(tmp_path / "none"), "--params", str(CASES / "logic_params_ok.params")]) == 1
+
+
+def test_every_case_is_selected_by_the_testbench():
+    bench = (Path(logic.ROOT) / "tb" / "lucor_tb.sv").read_text()
+    selected = re.findall(r'^\s+"([a-z0-9_]+)":\s+\w+\(', bench, re.M)
+    assert sorted(selected) == sorted(logic.CASES)
+    assert logic.RANGE_CASES <= set(logic.CASES)
