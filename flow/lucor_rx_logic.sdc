@@ -51,6 +51,13 @@ set_max_delay 2.0 -from [get_ports wake] -to [get_ports run]
 
 # wake, sat and rstb reach no register but their synchronisers' first stages (rstb also the second,
 # through its asynchronous clear).
+#
+# wake also clears both stages of u_wake_run as it falls, however briefly. That synchroniser is
+# built as the reset synchronisers are. When wake releases it, the second stage's D is still low,
+# so only the first stage can go metastable. The second stage then releases the run-wait count and
+# run_waited on clk100, which is timed as recovery and removal like the resets. The clear reaches
+# run through run_waited only after the gate above has taken run low, so the 2 ns is set for the
+# gate alone, and OpenSTA doesn't follow clear arcs by default.
 set_false_path -from [get_ports {wake sat rstb}] -to [all_registers]
 
 # DERATE

@@ -4,6 +4,7 @@ module lucor_prbs_check (
   input  logic        rst_ni,
   input  logic [15:0] word_i,         // bit 0 the oldest
   input  logic        seed_i,         // load the generator from this word
+  output logic        zero_seed_o,    // this word would load the lock-up state
   input  logic        check_i,        // compare this word with the generator
   output logic        checked_o,      // a word was compared in the last cycle
   output logic        error_o,        // and it held at least one error
@@ -11,6 +12,9 @@ module lucor_prbs_check (
 );
 
   logic [15:0] expected;
+
+  // All zeros is the generator's lock-up state, whose output is all zeros
+  assign zero_seed_o = word_i[15:9] == '0;
 
   lucor_prbs7 u_generator (
     .clk_i,

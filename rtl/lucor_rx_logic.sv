@@ -69,6 +69,16 @@ module lucor_rx_logic
     .q_o    (sat_sync)
   );
 
+  // The run wait is cleared as wake falls, even in a gap that u_wake_sync misses, and released on
+  // the second clk100 edge after wake returns.
+  logic wake_run_n;
+
+  lucor_reset_sync u_wake_run (
+    .clk_i  (clk100),
+    .rst_ni (rst100_n & wake),
+    .rst_no (wake_run_n)
+  );
+
   // REGISTERS
   logic                enable;
   logic [3:0]          kp_shift, ki_shift;
@@ -130,19 +140,20 @@ module lucor_rx_logic
   );
 
   // CHECKER
-  logic        seed, check, checked, word_error, valid;
+  logic        seed, check, checked, word_error, zero_seed, valid;
   logic [15:0] word_q;
   logic        word_valid_q;
 
   lucor_prbs_check u_check (
-    .clk_i     (clk100),
-    .rst_ni    (rst100_n),
-    .word_i    (pair_data),
-    .seed_i    (seed),
-    .check_i   (check),
-    .checked_o (checked),
-    .error_o   (word_error),
-    .errors_o  (errors)
+    .clk_i       (clk100),
+    .rst_ni      (rst100_n),
+    .word_i      (pair_data),
+    .seed_i      (seed),
+    .zero_seed_o (zero_seed),
+    .check_i     (check),
+    .checked_o   (checked),
+    .error_o     (word_error),
+    .errors_o    (errors)
   );
 
   // SEQUENCER
@@ -150,6 +161,7 @@ module lucor_rx_logic
     .clk_i         (clk100),
     .rst_ni        (rst100_n),
     .wake_i        (wake_sync),
+    .wake_run_ni   (wake_run_n),
     .sat_i         (sat_sync),
     .settle_i      (settle),
     .run_wait_i    (run_wait),
@@ -158,6 +170,7 @@ module lucor_rx_logic
     .balanced_i    (balanced),
     .checked_i     (checked),
     .error_i       (word_error),
+    .zero_seed_i   (zero_seed),
     .run_o         (run_waited),
     .state_o       (state),
     .track_o       (track),

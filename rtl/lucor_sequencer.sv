@@ -5,6 +5,7 @@ module lucor_sequencer
   input  logic       clk_i,
   input  logic       rst_ni,
   input  logic       wake_i,          // synchronised
+  input  logic       wake_run_ni,     // low clears the run wait at once, released on clk_i
   input  logic       sat_i,           // synchronised
   input  logic [7:0] settle_i,
   input  logic [3:0] run_wait_i,
@@ -13,6 +14,7 @@ module lucor_sequencer
   input  logic       balanced_i,
   input  logic       checked_i,
   input  logic       error_i,
+  input  logic       zero_seed_i,
 
   output logic       run_o,           // wait after wake done, gated with wake outside
   output seq_state_e state_o,
@@ -34,7 +36,7 @@ module lucor_sequencer
   logic [3:0]  cause_q, cause_d;
   logic        trained_q, trained_d;
   logic        locked_q, locked_d;
-  logic        first_q;
+  logic        seed_due_q, seed_due;
   logic        watching, quiet_timeout;
   logic [3:0]  wake_count_q;
   logic        run_q;
@@ -42,11 +44,10 @@ module lucor_sequencer
   // RUN AFTER THE WAKE WAIT
   // The detectors start well below their level under data after an idle line, and the first
   // identical bits would charge one alone, so the loop stays held until both have charged.
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      wake_count_q <= '0;
-      run_q        <= 1'b0;
-    end else if (!wake_i) begin
+  // The wait is cleared as wake falls rather than through the synchroniser, which can miss a short
+  // gap or see it two cycles late while run follows wake at once.
+  always_ff @(posedge clk_i or negedge wake_run_ni) begin
+    if (!wake_run_ni) begin
       wake_count_q <= '0;
       run_q        <= 1'b0;
     end else begin
@@ -58,6 +59,8 @@ module lucor_sequencer
   // The transition watch starts after the settle wait, which has its own end, so sat is always read
   assign watching      = (state_q == ACQUIRE) || (state_q == SEED);
   assign quiet_timeout = watching && (quiet_q >= 8'(NoTransitionCycles - 1)) && !transition_i;
+
+  assign seed_due = seed_due_q || (checked_i && error_i);
 
   always_comb begin
     state_d      = state_q;
@@ -113,12 +116,14 @@ module lucor_sequencer
           end
         end
 
-        // Checker seeding, again after every word with an error
+        // Checker seeding, again after every word with an error. A word that would seed the
+        // lock-up state is refused and the next one tried, and a word counts as good only with
+        // a transition in it, so a stuck line can't lock.
         SEED: begin
-          seed_o = first_q || (checked_i && error_i);
-          if (seed_o) begin
+          seed_o = seed_due && !zero_seed_i;
+          if (seed_due) begin
             good_d = '0;
-          end else if (checked_i) begin
+          end else if (checked_i && transition_i) begin
             good_d = good_q + 1'b1;
           end
           if (good_d >= (trained_q ? 4'(WakeGoodWords) : 4'(ColdGoodWords))) begin
@@ -147,30 +152,30 @@ module lucor_sequencer
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q   <= IDLE;
-      count_q   <= '0;
-      quiet_q   <= '0;
-      good_q    <= '0;
-      cause_q   <= '0;
-      trained_q <= 1'b0;
-      locked_q  <= 1'b0;
-      first_q   <= 1'b0;
+      state_q    <= IDLE;
+      count_q    <= '0;
+      quiet_q    <= '0;
+      good_q     <= '0;
+      cause_q    <= '0;
+      trained_q  <= 1'b0;
+      locked_q   <= 1'b0;
+      seed_due_q <= 1'b0;
     end else begin
-      state_q   <= state_d;
-      count_q   <= count_d;
-      quiet_q   <= quiet_d;
-      good_q    <= good_d;
-      cause_q   <= cause_d;
-      trained_q <= trained_d;
-      locked_q  <= locked_d;
-      first_q   <= (state_d == SEED) && (state_q != SEED);
+      state_q    <= state_d;
+      count_q    <= count_d;
+      quiet_q    <= quiet_d;
+      good_q     <= good_d;
+      cause_q    <= cause_d;
+      trained_q  <= trained_d;
+      locked_q   <= locked_d;
+      seed_due_q <= (state_d == SEED) && ((state_q != SEED) || (seed_due && zero_seed_i));
     end
   end
 
   assign run_o        = run_q;
   assign state_o      = state_q;
   assign track_o      = (state_q == SETTLE) || (state_q == ACQUIRE) || (state_q == SEED) || (state_q == TRACK);
-  assign check_o      = ((state_q == SEED) && !seed_o) || (state_q == TRACK);
+  assign check_o      = ((state_q == SEED) && !seed_due) || (state_q == TRACK);
   assign word_valid_o = (state_q == ACQUIRE) || (state_q == SEED) || (state_q == TRACK);
   assign trained_o    = trained_q;
   assign locked_o     = locked_q;
