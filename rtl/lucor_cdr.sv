@@ -85,14 +85,24 @@ module lucor_cdr
   // the votes ahead of them.
   logic [PhaseBits-1:0]       phase_q, phase_d, phase_hold, phase_up, phase_down;
   logic signed [FreqBits-1:0] freq_q, freq_d, freq_up, freq_down;
-  logic signed [StepBits-1:0] kp;
-  logic signed [FreqBits-1:0] ki;
+  logic signed [StepBits-1:0] kp_q;
+  logic signed [FreqBits-1:0] ki_q;
   logic                       up, down;
 
   assign up   = track_i && vote_up;
   assign down = track_i && vote_down;
-  assign kp   = StepBits'(1) <<< kp_shift_i;
-  assign ki   = FreqBits'(1) <<< ki_shift_i;
+
+  // The gains are decoded from their shifts into registers, which keeps the decode off the
+  // one-cycle path to the code. A written gain reaches the loop a cycle later.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      kp_q <= StepBits'(1) <<< KpShiftReset;
+      ki_q <= FreqBits'(1) <<< KiShiftReset;
+    end else begin
+      kp_q <= StepBits'(1) <<< kp_shift_i;
+      ki_q <= FreqBits'(1) <<< ki_shift_i;
+    end
+  end
 
   // At most one code an update, so the Gray code changes one bit at a time
   function automatic logic signed [StepBits-1:0] limit(logic signed [StepBits-1:0] step);
@@ -105,10 +115,10 @@ module lucor_cdr
   endfunction
 
   assign phase_hold = phase_q + PhaseBits'(limit(StepBits'(freq_q)));
-  assign phase_up   = phase_q + PhaseBits'(limit(StepBits'(freq_q) + kp));
-  assign phase_down = phase_q + PhaseBits'(limit(StepBits'(freq_q) - kp));
-  assign freq_up    = (freq_q > FreqMax - ki) ? FreqMax : freq_q + ki;
-  assign freq_down  = (freq_q < -FreqMax + ki) ? -FreqMax : freq_q - ki;
+  assign phase_up   = phase_q + PhaseBits'(limit(StepBits'(freq_q) + kp_q));
+  assign phase_down = phase_q + PhaseBits'(limit(StepBits'(freq_q) - kp_q));
+  assign freq_up    = (freq_q > FreqMax - ki_q) ? FreqMax : freq_q + ki_q;
+  assign freq_down  = (freq_q < -FreqMax + ki_q) ? -FreqMax : freq_q - ki_q;
 
   logic keep_phase, keep_freq, step_up, step_down;
 
