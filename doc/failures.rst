@@ -288,6 +288,15 @@ Host writes racing clk100 under Verilator
 Reset in mid-burst against the model's code check
    Cause: the model's interpolator stopped the run on any Gray change of more than one bit, and an asynchronous reset clears the code in one jump, although the demux is held in reset by the same ``rstb``. Fix: the model's check holds only while ``rstb`` is high, and the testbench asserts reset at whatever code the CDR has reached.
 
+Lock declared on a silent line
+   Cause: in silent_wake_neg and silent_wake_pos the short-channel lane is trained, the offset moves by -0.5 and +0.5 times the correction range while the line is idle, and ``wake`` rises with the transmitter silent. The loop kicks the correction about 51 mV against the offset as ``run`` rises and then swings between the ends of its range on the idle detectors, so the slicers read runs of 7 to 14 all-ones or all-zero words. SEED loaded the checker from an all-zero word, which is the lock-up state of PRBS7, the next zero word matched, and ``locked`` rose 13 and 25 clk100 cycles after ``wake``. The word-stream check of the testbench passed the zero words too. Fix: SEED refuses a word whose seven seed bits are all zero and tries the next one, the refused seeds counting toward the seed time-out, and a matching word counts as good only when the CDR saw a transition in it. The stream check counts a run of more than seven equal bits as an error. Both cases now halt 76 cycles after ``wake`` with cause 9 (``sat`` and the seed time-out) and lock on the next wake with data.
+
+Short wake gap skipped the run wait
+   Cause: in run_gap ``wake`` falls for 12, 15, 20 and 25 ns, starting 1 ns and 9 ns after a clk100 edge. run_waited cleared only at the clk100 edge after the synchronised ``wake`` fell, so in 7 of the 8 gaps ``run`` rose again as soon as ``wake`` returned instead of RUN_WAIT + 1 to RUN_WAIT + 2 cycles later. Only the 25 ns gap starting at 9 ns passed. Fix: a synchroniser built like the reset synchronisers clears the wait count and run_waited asynchronously as ``wake`` falls and releases them on the second clk100 edge after it returns, so the release is timed as recovery and removal. ``run`` now rises 51.1 to 59.1 ns after ``wake`` returns in every gap, with RUN_WAIT at 4.
+
+Reset test blind to two outputs
+   Cause: the reset test packed 45 output bits into 64 but counted only the lowest 43, so ``clk100`` and ``reg_rdata[15]`` were never checked. Fix: it counts all 45. With the reset of the clk100 divider removed it reports 1 unknown bit, where the old count gave none.
+
 Supply split
 ------------
 
@@ -317,3 +326,6 @@ Vote-sign fault left behind by the retimed votes
 
 Flow on one core under sign-off
    Cause: signoff sets OMP_NUM_THREADS to 1, and nproc follows it, so the flow script gives OpenROAD one thread. Sign-off also starts the no-corner commands after the corner benches, so the flow began 28 minutes into the CI run on commit c3fa3df and took 1266 s there (561 s on eight cores by ``make flow``), most of it in detailed routing. The CI run took 63 minutes, against the 30-minute aim. Not fixed: the flow keeps what nproc gives, as the kit notes ask.
+
+Gain decode on the CDR's one-cycle path
+   Cause: with the wake synchroniser and the seed check added on commit 0c621f1, the flow placed the block differently, and its slowest path, from the KP_SHIFT register through the gain decode and the loop filter to the Gray code register, missed setup by 0.024 ns at the slow corner (0.473 ns of slack in the CI run of c3fa3df). Fix: the CDR decodes both gains into registers, so a written gain reaches the loop one cycle later. Every logic case gives the same log as before, and the flow on commit cab1433 meets setup by 0.454 ns at the slow corner.
