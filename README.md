@@ -47,7 +47,7 @@ Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc
 | pi_monotonic | pi_sweep.min_step_deg | schematic | at least 0 deg | 4.67 | 4.29 | 4.20 |
 | pi_inl | pi_sweep.inl_deg | schematic | at most 15 deg | 1.48 | 3.11 | 3.87 |
 | wake_short, wake_long | model.wake_short_ns, wake_long_ns | model | at most 250 ns | 116.9, 126.9 | 116.9, 126.9 | 116.9, 126.9 |
-| logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 19, 0 | | |
+| logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 22, 0 | | |
 | edge_pairing_long, _short | edge_errors | extracted | 0 bits | 0, 0 | 0, 0 | 0, 0 |
 | margin_left_long, _right_long | lane_long margins | extracted | at least 0.15 UI | 0.37, 0.38 | 0.28, 0.27 | 0.44, 0.42 |
 | margin_left_short, _right_short | lane_short margins | extracted | at least 0.15 UI | 0.48, 0.47 | 0.49, 0.47 | 0.50, 0.44 |
