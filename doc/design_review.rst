@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. A review of the model and logic section added M1 to M5, and a reading of the first lane as built added L1 to L5. The table keeps each fault, what was done about it and the test or run that covers it. A row that a test still misses stands in signoff/pending with its figure.
+Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. A review of the model and logic section added M1 to M5, a reading of the first lane as built added L1 to L5, and a review of the drawn block and the wake path added W1 to W5. The table keeps each fault, what was done about it and the test or run that covers it. A row that a test still misses stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,28 @@ Before any design work, reviewers with no part in the plan worked concrete cases
      - major
      - Profiled: 70 % of the steps sat at the 10 ps cap and the sparse solver took 40 % of the time. KLU and a 25 ps cap, checked against the 10 ps run. A second profile found the bench clock's PULSE corners adding about 19 points a period, and a smooth bench clock with a step at each ramp end took 6 to 9 % of the lane's iterations away.
      - The CPU table in the README from the CI run.
+   * - W1
+     - A trained wake on a silent line declares lock on all-zero words, because the checker seeds from the lock-up state of PRBS7.
+     - serious
+     - SEED refuses a zero seed (it counts toward the seed time-out), and a matching word counts only when the CDR saw a transition in it.
+     - Logic bench cases silent_wake_neg and silent_wake_pos (offset at -0.5 and +0.5 times the range, no transmitter): no lock, halt on NO_SEED after 76 cycles. Both failed on the RTL before the fix (doc/failures.rst). The testbench's stream check rejects runs of more than seven equal bits.
+   * - W2
+     - The loop corrects only part of the offset where la_first compresses.
+     - serious
+     - Not built.
+     - Not built (signoff/pending).
+   * - W3
+     - A wake gap of 10 to 30 ns lets ``run`` rise without RUN_WAIT.
+     - major
+     - A run-wait synchroniser cleared at once by the raw ``wake`` falling, released on the second clk100 edge, and timed as recovery and removal in the flow.
+     - Logic bench case run_gap (gaps of 12, 15, 20 and 25 ns starting 1 and 9 ns after a clk100 edge): ``run`` rises 51.1 to 59.1 ns after ``wake`` returns. Seven of the eight gaps failed on the RTL before the fix. The Icarus reset test checks all 45 output bits.
+   * - W4
+     - start_offset is read 5 to 10 ns after the bit it stands for.
+     - major
+     - Read at the data clock edge that sampled the first counted bit, found from the lane's alignment shift and checked against the demultiplexer's latency of 14.5 UI.
+     - Unit tests of the mapping (known alignment, word and pattern slips, a correction step between the two instants). Both lanes print start_read_ns and window_start_ns. start_offset_long misses at tt and start_offset_short at every corner on the new read (signoff/pending).
+   * - W5
+     - The loop's wander is three to six times the ideal-detector bound.
+     - major
+     - Not built.
+     - Not built. offset_ripple stands out of reach with its records in signoff/lucor.toml (signoff/pending).
