@@ -25,13 +25,28 @@ WAKE_CASES = {"wake_short_ns": ["wake_short_pos", "wake_short_neg"],
               "wake_long_ns": ["wake_long_pos", "wake_long_neg"]}
 COLD_CASES = {"cold_train_short_us": "cold_short", "cold_train_long_us": "cold_long"}
 
+# The testbench fails a wake case past 250 ns, the rows' own limit. A case whose only failed check is that
+# one still measured its wake, and the figure is printed so that the row, not the case, judges it.
+WAKE_LIMIT_CHECK = re.compile(r"^wake took [-+0-9.eE]+ ns$")
+
 
 class ModelError(spice.SpiceError):
     pass
 
 
 class CaseFailed(Exception):
-    """A testbench case that ran and reported a failure, which leaves its figure unmeasured."""
+    """A testbench case that ran and reported a failure, with the figures and failed checks it printed."""
+
+    def __init__(self, message, figures=None, checks=()):
+        super().__init__(message)
+        self.figures = figures or {}
+        self.checks = list(checks)
+
+    def late_wake(self):
+        """wake_ns when the testbench's own time limit is the only check that failed, else None."""
+        if self.checks and all(WAKE_LIMIT_CHECK.match(check) for check in self.checks):
+            return self.figures.get("wake_ns")
+        return None
 
 
 # SETTLE HARNESS
@@ -108,14 +123,15 @@ def case_result(text, case):
     verdicts = re.findall(rf"^case {re.escape(case)}: (.*)$", text, re.M)
     if len(verdicts) != 1:
         raise ModelError(f"case {case}: {len(verdicts)} verdict lines")
-    if verdicts[0].strip() != "pass":
-        raise CaseFailed(f"case {case}: {verdicts[0].strip()}")
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)\s*$", text, re.M):
         try:
             figures[name] = float(value)
         except ValueError:
             raise ModelError(f"case {case}: {name} = {value} is not a number")
+    if verdicts[0].strip() != "pass":
+        checks = [check.strip() for check in re.findall(r"^check failed: (.*)$", text, re.M)]
+        raise CaseFailed(f"case {case}: {verdicts[0].strip()}", figures, checks)
     return figures
 
 
@@ -159,7 +175,14 @@ def training(env, params):
             times = []
             for case in cases:
                 trace = Path(env["SIGNOFF_DIR"]) / f"wake_{case}.txt"
-                times.append(testbench_case(env, params, case, "wake_ns", [f"+wake_trace={trace}"]))
+                try:
+                    times.append(testbench_case(env, params, case, "wake_ns", [f"+wake_trace={trace}"]))
+                except CaseFailed as failure:
+                    late = failure.late_wake()
+                    if late is None or not np.isfinite(late):
+                        raise
+                    problems.append(str(failure))
+                    times.append(late)
                 swings.append(wake_swing_mv(trace))
             figures[name] = max(times)
         except CaseFailed as problem:

@@ -221,6 +221,56 @@ def test_case_result_refuses_failures_and_garbled_output(text, error):
         model.case_result(text, "wake_short_pos")
 
 
+
+LATE = ("check failed: wake took 312.5 ns\ncase wake_long_pos: fail (wake took 312.5 ns)\n"
+        "wake_ns = 312.5\nfailed_checks = 1\n")
+
+
+def test_a_late_wake_keeps_its_figure():
+    with pytest.raises(model.CaseFailed) as failure:
+        model.case_result(LATE, "wake_long_pos")
+    assert failure.value.late_wake() == 312.5
+
+
+@pytest.mark.parametrize("text", [
+    "check failed: not locked at the end of the burst\ncheck failed: wake took 312.5 ns\n"
+    "case wake_long_pos: fail (not locked at the end of the burst)\nwake_ns = 312.5\nfailed_checks = 2\n",
+    "check failed: wake took 312.5 ns\ncase wake_long_pos: fail (wake took 312.5 ns)\nfailed_checks = 1\n",
+    "case wake_long_pos: fail (no lock)\nfailed_checks = 1\n",
+])
+def test_any_other_failure_leaves_the_wake_unmeasured(text):
+    with pytest.raises(model.CaseFailed) as failure:
+        model.case_result(text, "wake_long_pos")
+    assert failure.value.late_wake() is None
+
+
+def fake_training(monkeypatch, tmp_path, outputs):
+    binary = tmp_path / "Vlucor_tb"
+    binary.write_text("")
+    monkeypatch.setattr(model, "TB_BINARY", binary)
+    monkeypatch.setattr(model, "wake_swing_mv", lambda trace: 0.5)
+
+    def run_binary(command, folder, name):
+        case = name.removeprefix("tb_")
+        return outputs.get(case, f"case {case}: pass\nwake_ns = 120.0\ncold_train_us = 0.8\nfailed_checks = 0\n")
+    monkeypatch.setattr(model, "run_binary", run_binary)
+    return model.training({"SIGNOFF_DIR": str(tmp_path)}, tmp_path / "model.params")
+
+
+def test_training_prints_a_late_wake_as_the_worse_case(monkeypatch, tmp_path):
+    figures, problems = fake_training(monkeypatch, tmp_path, {"wake_long_pos": LATE})
+    assert figures["wake_long_ns"] == 312.5
+    assert figures["wake_short_ns"] == 120.0
+    assert len(problems) == 1 and "wake took 312.5 ns" in problems[0]
+
+
+def test_training_leaves_out_a_wake_that_failed_otherwise(monkeypatch, tmp_path):
+    broken = LATE.replace("wake_long_pos", "wake_long_neg").replace("check failed: wake took",
+                                                               "check failed: fail is set\ncheck failed: wake took")
+    figures, problems = fake_training(monkeypatch, tmp_path, {"wake_long_neg": broken})
+    assert "wake_long_ns" not in figures
+    assert "wake_short_ns" in figures and len(problems) == 1
+
 # WAKE TRACE
 
 def write_wake_trace(path, swing=0.02, t_run_ps=40_000.0):
