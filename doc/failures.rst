@@ -317,3 +317,12 @@ Vote-sign fault left behind by the retimed votes
 
 Flow on one core under sign-off
    Cause: signoff sets OMP_NUM_THREADS to 1, and nproc follows it, so the flow script gives OpenROAD one thread. Sign-off also starts the no-corner commands after the corner benches, so the flow began 28 minutes into the CI run on commit c3fa3df and took 1266 s there (561 s on eight cores by ``make flow``), most of it in detailed routing. The CI run took 63 minutes, against the 30-minute aim. Not fixed: the flow keeps what nproc gives, as the kit notes ask.
+
+Planted faults
+--------------
+
+Inverted CTLE select not caught by the model bench
+   Cause: with XMLA and XMLB switched by ``long_b`` and XMSS by ``long`` in ctle_stage, each channel gets the other setting in the model bench's block runs. On a patched copy of commit 0eea34c (la_first extracted) the bench stopped at tt on the model's range check of la_first's held nodes in the short channel's wake case, and at ff_cold on the detector attack fit, which ended at the edge of its search. At ss_hot the long channel never trained, so wake_long_ns was not printed. No circuit slip can make this bench print a failing wake figure, because the logic testbench fails a wake case above 250 ns, the row's own limit, and the bench leaves out the figure of a failed case. Not fixed: the compensator fault stays pending.
+
+Second CTLE stage on the short setting, caught at ss_hot only
+   Cause: with the select of ``Xctle2`` tied to ``vss`` in rx_front, which the model's block runs do not include, lane_long on a patched copy of commit 0eea34c (la_first extracted) read eye_agreement at 18.0 % at tt, 34.0 % at ss_hot and 4.2 % at ff_cold. The transistor eye widened from 0.758 to 0.923 UI at tt and from 0.558 to 0.846 UI at ss_hot, and narrowed from 0.861 to 0.835 UI at ff_cold. Model eyes with one stage fitted to the geometric mean of the long and short responses agree with these within 0.01 UI. On such model runs the ff_cold eye stays above 0.76 UI with up to 0.2 V of offset at la_first's input, and half the bandwidth of either limiting stage moves it by under 0.01 UI. On the same model runs the row fails at all three corners only when about 85 % of the long setting's boost over the short setting (in dB) is lost, a narrow window that no wiring slip gives. Not listed as a fault.
