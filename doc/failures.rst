@@ -344,3 +344,12 @@ Longer line in the short slot outside the search
 
 Long line's echo cut by its pulse record at ss_hot (open)
    Cause: the long line's round trip between the pads and the transmitter returns an echo about 40.8 ns after the bit. At ss_hot it peaks at 0.43 % of the pulse, over the 0.2 % floor, and the 42 ns record ends inside it, so in the CI run on 16747cd the model's long channel at ss_hot has 1443 taps where an 80 ns record of the same deck gives 1772. At ff_cold the echo has the other sign and falls under the floor before 42 ns, and at tt it stays under. Not fixed: a record that stays under the floor for a whole round trip after the response would hold the echo, but it changes the ss_hot parameters and every model figure taken from them.
+
+Planted faults
+--------------
+
+Inverted CTLE select not caught by the model bench
+   Cause: with XMLA and XMLB switched by ``long_b`` and XMSS by ``long`` in ctle_stage, each channel gets the other setting in the model bench's block runs. On a patched copy of commit 0eea34c (la_first extracted) the bench stopped at tt on the model's range check of la_first's held nodes in the short channel's wake case, and at ff_cold on the detector attack fit, which ended at the edge of its search. At ss_hot the long channel never trained, so wake_long_ns was not printed. The bench could not have printed a failing wake figure for any slip either, because the logic testbench fails a wake case above 250 ns, the row's own limit, and the bench left out the figure of a failed case. Fix (bench only): a wake case whose only failed check is that time limit now gives its wake_ns, so the row judges it. Not fixed: the slip itself stops the bench, and the compensator fault stays pending.
+
+Second CTLE stage on the short setting, caught at ss_hot only
+   Cause: with the select of ``Xctle2`` tied to ``vss`` in rx_front, which the model's block runs do not include, lane_long on a patched copy of commit 0eea34c (la_first extracted) read eye_agreement at 18.0 % at tt, 34.0 % at ss_hot and 4.2 % at ff_cold. The transistor eye widened from 0.758 to 0.923 UI at tt and from 0.558 to 0.846 UI at ss_hot, and narrowed from 0.861 to 0.835 UI at ff_cold. Model eyes with one stage fitted to the geometric mean of the long and short responses agree with these within 0.01 UI. On such model runs the ff_cold eye stays above 0.76 UI with up to 0.2 V of offset at la_first's input, and half the bandwidth of either limiting stage moves it by under 0.01 UI. On the same model runs the row fails at all three corners only when about 85 % of the long setting's boost over the short setting (in dB) is lost, a narrow window that no wiring slip gives. Not listed as a fault.
