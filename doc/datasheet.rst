@@ -363,7 +363,7 @@ All figures come from the CI run of ``make test`` on commit c3fa3df. Every bench
 
 The model's eye width is measured at its slicer input on the same bits, window and alignment as the transistors'. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of input-referred noise at the slicer inputs. The lane runs count 160 bits and ngspice's devices add no noise in transient, so they show no low error rate.
 
-The slice is not tied to the project's two lines. The characterisation sizes each pulse record and the lane sizes its delay search from the channel deck in the slot. A lossless-fitted line of twice the short line's length (3.83 ns of flight, 8.0 dB at 800 MHz) in the short slot carried PRBS7 through the transistor lane at tt with no error in 160 bits. Its eye was 0.804 UI and 427 mV, with margins of 0.420 and 0.382 UI, at a delay of 4.27 ns (lane_short at tt, la_first extracted, on a copy of commit 8a993d3 with that line as the short channel). amp_settle and the wake sweep still assume the project's line delays and refuse other lines.
+The slice is not tied to the project's two lines. The characterisation sizes each pulse record and the lane sizes its delay search from the channel deck in the slot. A line of twice the short line's length and loss (3.83 ns of flight, 8.0 dB at 800 MHz) in the short slot carried PRBS7 through the transistor lane at tt with no error in 160 bits. Its eye was 0.804 UI and 427 mV, with margins of 0.420 and 0.382 UI, at a delay of 4.27 ns (lane_short at tt, la_first extracted, on a copy of commit 8a993d3 with that line as the short channel). amp_settle and the wake sweep still assume the project's line delays and refuse other lines.
 
 Eyes and bathtub
 ----------------
