@@ -17,8 +17,8 @@ COMMON_MODE = 1.2  # line, set by the transmitter
 TX_EDGE = 30e-12  # 20-80 %
 
 PULSE_START = 1e-9
-# The record doubles while the response is still above the floor at its end. The project's short
-# line settles in the first record and its long line in the second.
+# The record doubles until the response has stayed under the floor for a round trip at its end. The
+# project's short line settles in the first record and its long line in the third.
 PULSE_RECORD = 21e-9
 PULSE_DOUBLINGS = 3  # to 168 ns
 PULSE_FLOOR = 2e-3  # of the peak; the skin-effect tail below it is cut
@@ -116,13 +116,22 @@ def pulse_taps(t, response):
     last = above[-1] + 2
     if last >= grid.size - 1:
         raise TailError("the pulse response is still above the floor at the end of the record")
+
+    # An echo off the transmitter returns a round trip after the part of the response that made it,
+    # so the response must stay under the floor for a round trip before the record ends. Twice the
+    # time from the bit to the peak stands for the round trip, a little long because it counts the
+    # rise. An echo over the floor then lies inside the record and the taps run to its end.
+    round_trip = 2 * grid[np.argmax(sampled)]
+    if grid[last] + round_trip >= grid[-1]:
+        raise TailError(f"the pulse response is above the floor within a round trip ({1e9 * round_trip:.3g} ns) "
+                        "of the end of the record")
     if last - first + 1 > PULSE_TAPS:
         raise CharacteriseError(f"the pulse response needs {last - first + 1} taps, over {PULSE_TAPS}")
     return float(grid[first]), sampled[first:last + 1]
 
 
 def sized_pulse(run):
-    """Start and taps from the first record of the doubling series that holds the whole response.
+    """Start and taps from the first record of the doubling series that holds the response and its echo.
 
     run(record) simulates record seconds after PULSE_START and returns the time and the response.
     """

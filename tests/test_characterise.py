@@ -55,12 +55,86 @@ def slow_tail(t):
 
 
 def test_record_doubles_until_the_tail_ends():
+    # the 42 ns record holds the tail but not the round trip of 30 ns after it
     run, records = recorded(slow_tail)
     start, taps = characterise.sized_pulse(run)
-    assert records == pytest.approx([21e-9, 42e-9])
+    assert records == pytest.approx([21e-9, 42e-9, 84e-9])
     assert start == pytest.approx(14.6e-9 - STEP, abs=STEP)
     crossing = 15e-9 + 3e-9 * np.log(0.1 / (characterise.PULSE_FLOOR * 0.4))
     assert start + STEP * (taps.size - 3) == pytest.approx(crossing, abs=2 * STEP)
+
+
+def test_record_doubles_for_a_tail_over_the_floor_at_its_end():
+    # slow_tail 8 ns earlier, under the floor from 21.5 ns
+    run, records = recorded(lambda t: slow_tail(t + 8e-9))
+    start, taps = characterise.sized_pulse(run)
+    assert records == pytest.approx([21e-9, 42e-9])
+    crossing = 7e-9 + 3e-9 * np.log(0.1 / (characterise.PULSE_FLOOR * 0.4))
+    assert start + STEP * (taps.size - 3) == pytest.approx(crossing, abs=2 * STEP)
+
+
+def echoed(response, delay, size):
+    def with_echo(t):
+        return response(t) + size * response(t - delay)
+    return with_echo
+
+
+def pulse_at_15ns(t):
+    return triangle(t, characterise.PULSE_START + 14.6e-9, 400e-12, 0.3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_record_grows_for_an_echo_just_after_its_end(sign):
+    # the pulse runs from 14.6 to 15.4 ns, and its echo starts at 42.4 ns with 0.5 % of the peak
+    run, records = recorded(echoed(pulse_at_15ns, 27.8e-9, sign * 5e-3))
+    start, taps = characterise.sized_pulse(run)
+    assert records == pytest.approx([21e-9, 42e-9, 84e-9])
+    assert start == pytest.approx(14.6e-9 - STEP, abs=STEP)
+    late = start + STEP * np.arange(taps.size) > 30e-9
+    echo = np.argmax(sign * taps[late])
+    assert sign * taps[late][echo] == pytest.approx(1.5e-3, rel=0.05)
+    assert start + STEP * (np.flatnonzero(late)[0] + echo) == pytest.approx(42.8e-9, abs=STEP)
+    crossing = 42.8e-9 + 400e-12 * (1 - characterise.PULSE_FLOOR * 0.3 / 1.5e-3)
+    assert start + STEP * (taps.size - 3) == pytest.approx(crossing, abs=2 * STEP)
+
+
+def test_record_grows_for_an_echo_across_its_end():
+    # a doublet echo of slow_tail, over the floor before 42 ns and again after it, and under it at 42 ns
+    def response(t):
+        return slow_tail(t) + triangle(t, characterise.PULSE_START + 41e-9, 400e-12, 1.6e-3) - \
+            triangle(t, characterise.PULSE_START + 42.2e-9, 400e-12, 1.6e-3)
+
+    run, records = recorded(response)
+    start, taps = characterise.sized_pulse(run)
+    assert records == pytest.approx([21e-9, 42e-9, 84e-9])
+    times = start + STEP * np.arange(taps.size)
+    assert times[np.argmax(np.where(times > 35e-9, taps, 0))] == pytest.approx(41.4e-9, abs=STEP)
+    assert times[np.argmin(taps)] == pytest.approx(42.6e-9, abs=STEP)
+    assert taps.min() == pytest.approx(-1.6e-3, rel=0.05)
+    crossing = 42.6e-9 + 400e-12 * (1 - characterise.PULSE_FLOOR * 0.4 / 1.6e-3)
+    assert times[-3] == pytest.approx(crossing, abs=2 * STEP)
+
+
+def test_pulse_taps_refuse_a_response_within_a_round_trip_of_the_end():
+    t = np.arange(0, characterise.PULSE_START + 42e-9, 5e-12)
+    with pytest.raises(characterise.TailError, match="within a round trip"):
+        characterise.pulse_taps(t, pulse_at_15ns(t))
+    # quiet from 15.4 ns, and the round trip from the 15 ns peak is 30 ns
+    t = np.arange(0, characterise.PULSE_START + 46e-9, 5e-12)
+    start, taps = characterise.pulse_taps(t, pulse_at_15ns(t))
+    assert start + STEP * np.argmax(taps) == pytest.approx(15e-9, abs=STEP)
+
+
+def test_tail_ending_within_a_round_trip_of_the_last_record_raises():
+    # peak at 15 ns and a 26 ns tail under the floor from 140.5 ns, less than 30 ns before 168 ns
+    def response(t):
+        after = np.clip(t - characterise.PULSE_START - 15e-9, 0, None)
+        return pulse_at_15ns(t) + 0.1 * (after > 0) * np.exp(-after / 26e-9)
+
+    run, records = recorded(response)
+    with pytest.raises(CharacteriseError, match="within a round trip"):
+        characterise.sized_pulse(run)
+    assert records == pytest.approx([21e-9, 42e-9, 84e-9, 168e-9])
 
 
 def test_record_stays_short_for_a_short_pulse():
