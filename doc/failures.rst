@@ -327,5 +327,5 @@ Lines other than the project's own
 Longer line in the short slot outside the search
    Cause: the characterisation's pulse record (20 ns short, 42 ns long) and the lane's delay search (4 ns short, 16 ns long) were set by the slot's name. A ladder from lucor/channel.py with twice the short line's length (3.83 ns of lossless line, 8.0 dB at 800 MHz) in the short slot puts its best delay at the slicer inputs at 4.27 ns, so the 4 ns search stopped at its limit. Fix: the pulse record doubles from 21 ns, at most three times, until the response is under the floor at its end, and the search runs to the pulse peak at the pads plus 2 UI, rounded up to a whole ns. The lane's stop time and offset_mc follow it. With this line lane_short at tt (extracted la_first, commit 8a993d3) searched to 6 ns, found 4.27 ns and counted 160 bits with no error, an eye of 0.804 UI and 427 mV and margins of 0.420 and 0.382 UI. Its start offset of 2.67 mV misses 1 mV, as the short line's own 1.45 mV does in the CI run on 16747cd.
 
-Long line's echo cut by its pulse record at ss_hot (open)
-   Cause: the long line's round trip between the pads and the transmitter returns an echo about 40.8 ns after the bit. At ss_hot it peaks at 0.43 % of the pulse, over the 0.2 % floor, and the 42 ns record ends inside it, so in the CI run on 16747cd the model's long channel at ss_hot has 1443 taps where an 80 ns record of the same deck gives 1772. At ff_cold the echo has the other sign and falls under the floor before 42 ns, and at tt it stays under. Not fixed: a record that stays under the floor for a whole round trip after the response would hold the echo, but it changes the ss_hot parameters and every model figure taken from them.
+Long line's echo cut by its pulse record at ss_hot
+   Cause: the long line's round trip between the pads and the transmitter returns an echo about 40.8 ns after the bit. At ss_hot it peaks at 0.43 % of the pulse, over the 0.2 % floor, and the 42 ns record ended at a point under the floor inside it, so the record was accepted. In the CI run on 16747cd the model's long channel at ss_hot had 1443 taps, cut at 41.5 ns. Fix: a record is accepted only when the response has stayed under the floor for a round trip before its end, and twice the time from the bit to the pulse's peak (28.3 ns on the long line) stands for the round trip. The echo's peak comes 26.7 ns after the pulse's. The taps still end where the response last leaves the floor. The long line now settles in the 84 ns record at every corner and the short line in the 21 ns one. At ss_hot the long channel has 1772 taps, to 47.9 ns, and its first 1443 are unchanged. The model bench at ss_hot (la_first extracted, commit cbbd322) moves chain_ripple_mv from 16.68 to 16.63 mV and wake_swing_mv from 1.11 to 1.18 mV, and lane_long at ss_hot (same circuits and commit) moves model_eye_width_ui from 0.5588 to 0.5577 UI, so eye_width_error_pct goes from 0.20 to 0.01 %, with the transistors' eye, margins and code unchanged. At tt and ff_cold the model parameters and every model figure are unchanged. There the echo stays under the floor (tt) or falls under it at 40.9 ns (ff_cold), inside the old record.
