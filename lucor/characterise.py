@@ -116,18 +116,21 @@ def pulse_taps(t, response):
     last = above[-1] + 2
     if last >= grid.size - 1:
         raise TailError("the pulse response is still above the floor at the end of the record")
+    if last - first + 1 > PULSE_TAPS:
+        raise CharacteriseError(f"the pulse response needs {last - first + 1} taps, over {PULSE_TAPS}")
+    return float(grid[first]), sampled[first:last + 1]
 
+
+def require_round_trip(start, taps, end):
+    """Refuse taps that end less than a round trip before the end of their record (from the bit, s)."""
     # An echo off the transmitter returns a round trip after the part of the response that made it,
     # so the response must stay under the floor for a round trip before the record ends. Twice the
     # time from the bit to the peak stands for the round trip, a little long because it counts the
     # rise. An echo over the floor then lies inside the record and the taps run to its end.
-    round_trip = 2 * grid[np.argmax(sampled)]
-    if grid[last] + round_trip >= grid[-1]:
+    round_trip = 2 * (start + STEP * int(np.argmax(taps)))
+    if start + STEP * (len(taps) - 1) + round_trip >= end:
         raise TailError(f"the pulse response is above the floor within a round trip ({1e9 * round_trip:.3g} ns) "
                         "of the end of the record")
-    if last - first + 1 > PULSE_TAPS:
-        raise CharacteriseError(f"the pulse response needs {last - first + 1} taps, over {PULSE_TAPS}")
-    return float(grid[first]), sampled[first:last + 1]
 
 
 def sized_pulse(run):
@@ -138,7 +141,10 @@ def sized_pulse(run):
     record = PULSE_RECORD
     for doubling in range(PULSE_DOUBLINGS + 1):
         try:
-            return pulse_taps(*run(record))
+            t, response = run(record)
+            start, taps = pulse_taps(t, response)
+            require_round_trip(start, taps, float(np.max(t)) - PULSE_START)
+            return start, taps
         except TailError:
             if doubling == PULSE_DOUBLINGS:
                 raise

@@ -115,21 +115,21 @@ def test_record_grows_for_an_echo_across_its_end():
     assert times[-3] == pytest.approx(crossing, abs=2 * STEP)
 
 
-def test_pulse_taps_refuse_a_response_within_a_round_trip_of_the_end():
-    t = np.arange(0, characterise.PULSE_START + 42e-9, 5e-12)
-    with pytest.raises(characterise.TailError, match="within a round trip"):
-        characterise.pulse_taps(t, pulse_at_15ns(t))
-    # quiet from 15.4 ns, and the round trip from the 15 ns peak is 30 ns
-    t = np.arange(0, characterise.PULSE_START + 46e-9, 5e-12)
-    start, taps = characterise.pulse_taps(t, pulse_at_15ns(t))
-    assert start + STEP * np.argmax(taps) == pytest.approx(15e-9, abs=STEP)
+def test_round_trip_counts_from_the_end_of_the_taps():
+    # taps from 14 ns to 15.5 ns with the peak at 15 ns, so the record must run past 45.5 ns
+    taps = triangle(14e-9 + STEP * np.arange(77), 14e-9, 1e-9, 0.3)
+    characterise.require_round_trip(14e-9, taps, 45.6e-9)
+    for end in (45.3e-9, 42e-9):
+        with pytest.raises(characterise.TailError, match="within a round trip"):
+            characterise.require_round_trip(14e-9, taps, end)
 
 
-def test_tail_ending_within_a_round_trip_of_the_last_record_raises():
-    # peak at 15 ns and a 26 ns tail under the floor from 140.5 ns, less than 30 ns before 168 ns
+def test_response_ending_within_a_round_trip_of_the_last_record_raises():
+    # a step of 0.01 from 20 ns leads a pulse that peaks at 58 ns, so the record must run past 174 ns
     def response(t):
-        after = np.clip(t - characterise.PULSE_START - 15e-9, 0, None)
-        return pulse_at_15ns(t) + 0.1 * (after > 0) * np.exp(-after / 26e-9)
+        after = t - characterise.PULSE_START
+        step = 0.01 * ((after > 20e-9) & (after < 58e-9))
+        return step + triangle(t, characterise.PULSE_START + 57.6e-9, 400e-12, 0.3)
 
     run, records = recorded(response)
     with pytest.raises(CharacteriseError, match="within a round trip"):

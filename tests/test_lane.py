@@ -244,7 +244,7 @@ def ladder_delay(deck, folder, limit=None, bits=prbs7(160)):
 
 def test_double_line_sets_its_own_record_and_search(double_deck, tmp_path):
     start, _, records, peak = ladder_pulse(double_deck, tmp_path)
-    assert records == pytest.approx([characterise.PULSE_RECORD])
+    assert records == pytest.approx([characterise.PULSE_RECORD, 2 * characterise.PULSE_RECORD])
     limit = lane.delay_limit(peak)
     assert limit == pytest.approx(6e-9)
     delay = ladder_delay(double_deck, tmp_path, limit)
@@ -263,8 +263,9 @@ def test_double_line_overruns_a_4ns_search(double_deck, tmp_path):
         ladder_delay(double_deck, tmp_path)
 
 
-def test_long_line_takes_a_second_record(tmp_path):
+def test_long_line_takes_a_third_record(tmp_path):
     long = channel.LINES["long"]
     start, taps, records, _ = ladder_pulse(channel.deck_path(long), tmp_path, long)
-    assert records == pytest.approx([characterise.PULSE_RECORD, 2 * characterise.PULSE_RECORD])
+    assert records == pytest.approx([characterise.PULSE_RECORD, 2 * characterise.PULSE_RECORD,
+                                     4 * characterise.PULSE_RECORD])
     assert start + characterise.STEP * taps.size > characterise.PULSE_RECORD
