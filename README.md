@@ -146,7 +146,7 @@ bash .ci/run       # installs what the tests use, runs the unit tests and signof
 
 `lane_long` and `lane_short` run `python3 -m lucor.lane long|short` at each corner. The command writes its own decks around `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and works in four steps:
 
-1. It measures every block at the corner in short ngspice runs, exactly as the `model` bench does (channel pulse responses, CTLE fits, la_first, the compensator, la_stage, the detectors under PRBS7, the interpolators' delay tables and the slicer's sampling instant), and writes the model's parameters.
+1. It measures every block at the corner in short ngspice runs, exactly as the `model` bench does (channel pulse responses, CTLE fits, la_first, the compensator, la_stage, the detectors under PRBS7, the interpolators' delay tables and the slicer's sampling instant), and writes the model's parameters. Each channel's pulse response at the pads is recorded over 21 ns after the bit, and the record is doubled, up to three times, until the response has stayed under 0.2 % of its peak for a round trip (twice the time from the bit to the peak) before the record ends, so a line's echo is kept (the long line needs 84 ns). The lane searches for the delay of its bits up to the pulse peak plus 2 UI, rounded up to a whole ns, and offset_mc sizes its search the same way, so a line other than the project's can sit in either slot.
 2. The logic testbench, built by Verilator, trains `lucor_rx_logic` on the model from reset at 0 ppm. The code applied to the transistors is the circular mean of the CDR's last 64 updates, rounded to a step.
 3. The model's front end runs on the same bits at the same parameters (harness `lucor_eye_tb`), and its slicer-input eye is measured by the same function, window and alignment as the transistors'. eye_width_error_pct is the difference of the two eye widths over the transistors' width.
 4. The whole transistor lane runs at that code.
