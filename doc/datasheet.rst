@@ -152,7 +152,7 @@ Unless stated, figures are at the typical corner (tt, 1.8 V, 27 C), with the ben
 Results
 -------
 
-All figures come from the CI run of ``make test`` on commit c3fa3df. Every bench that holds la_first simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures are from the schematic, and the model's figures from the real-number model on parameters measured at the same corner with la_first extracted. Figures in bold miss their row and stand in signoff/pending.
+All figures come from the CI run of ``make test`` on commit fc23a6b. Every bench that holds la_first simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures are from the schematic, and the model's figures from the real-number model on parameters measured at the same corner with la_first extracted. Figures in bold miss their row and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +232,7 @@ All figures come from the CI run of ``make test`` on commit c3fa3df. Every bench
      - model and extracted
      - at most 20 on the long channel
      - 0.18 / 0.75
-     - 0.20 / 1.28
+     - 0.01 / 1.28
      - 1.07 / 0.56
    * - Offset settling after a 20 mV step, worse channel (ns)
      - amp_settle
@@ -336,7 +336,7 @@ All figures come from the CI run of ``make test`` on commit c3fa3df. Every bench
      - logic
      - model (design values)
      - 0 / at least 6 / 0
-     - 0 / 19 / 0
+     - 0 / 22 / 0
      - 
      - 
    * - Wake to first error-free word, short / long (ns)
@@ -384,7 +384,7 @@ The bathtub comes from the real-number model on its design values (``model/defau
 Power
 -----
 
-Each block's supply runs through its own zero-volt source in ``rx_front`` and ``rx_lane``, and the lane benches print the mean current of each group over the counted window, which must add up to the total. The table is lane_long at tt with la_first extracted, from the CI run on commit c3fa3df.
+Each block's supply runs through its own zero-volt source in ``rx_front`` and ``rx_lane``, and the lane benches print the mean current of each group over the counted window, which must add up to the total. The table is lane_long at tt with la_first extracted, from the CI run on commit fc23a6b.
 
 .. list-table::
    :header-rows: 1
@@ -452,7 +452,7 @@ The SDC describes the slice as built:
 - ``wake`` reaches ``run`` through one gate, within 2.0 ns, and otherwise only its synchroniser. It also clears the run-wait synchroniser asynchronously, and that clear's release into the wait registers is timed as recovery and removal on clk100. ``sat`` and ``rstb`` also enter through synchronisers.
 - code, long and run must settle within 5.75 ns of clk100, which leaves 3.0 ns of routing at ss_hot and a 1.25 ns retiming period in the interpolators.
 
-Results of the CI run on commit c3fa3df:
+Results of the CI run on commit fc23a6b:
 
 .. list-table::
    :header-rows: 1
@@ -465,18 +465,18 @@ Results of the CI run on commit c3fa3df:
      - 0 (0 antenna nets)
    * - Worst setup slack, slow and fast corners, 5 % derate (ns)
      - at least 0
-     - 0.473 (slow; 1.632 fast)
+     - 0.454 (slow; 1.588 fast)
    * - Worst hold slack, slow and fast corners, 5 % derate (ns)
      - at least 0
-     - 0.086 (fast; 0.214 slow)
+     - 0.105 (fast; 0.199 slow)
    * - Demux output delays inside the input window, nearer edge (ps)
      - at least 0
      - 70.7 / 9.0 / 9.9 at tt / ss_hot / ff_cold (schematic)
    * - Flow wall time under sign-off, one core (s)
      - 
-     - 1266
+     - 884
 
-The flow's own two-corner session reports 0.13 ns of setup slack and host outputs 1.76 ns short of hold. That figure comes from the mixed latency described above and judges nothing. In ``make flow`` on commit d7518f0 (eight cores, 561 s) the routed block held 4207 cells with fill on a die 277 um square, with the same slacks.
+The flow's own two-corner session reports 0.06 ns of setup slack and host outputs 1.74 ns short of hold. That figure comes from the mixed latency described above and judges nothing. The recovery and removal slack of the run-wait registers, timed from ``wake``'s clear, was 8.31 and 1.04 ns at the slow corner and 9.38 and 0.40 ns at the fast one in ``make flow`` on commit cab1433 (three threads, 676 s). In ``make flow`` on commit d7518f0, before the wake-path repairs (eight cores, 561 s), the routed block held 4207 cells with fill on a die 277 um square.
 
 Layout of la_first
 ------------------
@@ -524,7 +524,7 @@ The figures below come from the model with the logic, on parameters measured at 
 
 - ``run`` rises RUN_WAIT cycles after the wake synchroniser and falls with ``wake``. On an idle line both detectors fall 159 to 210 mV below their level under data, and PRBS7 starts with a run of identical bits, so a loop running as data starts would let one detector charge alone and swing the correction. The wait lets both charge first. The sequencer reads ``sat`` after SETTLE's 4 cycles (40 ns), counted from ``run``.
 - The CDR keeps its code and frequency word through idle and advances the phase at the frequency word, so it is on the eye when data returns.
-- Wake takes 116.9 ns on the short channel and 126.9 ns on the long one, at every corner and for both signs of the offset. The figures are set by the sequencer's waits, RUN_WAIT among them, not by the channel. The model's detectors relax to their idle level on a quiet line, and after ``run`` rises the correction goes 0.34 to 0.91 mV beyond the span between its held value and zero (wake_swing_mv, input-referred, with the pattern wander taken out by comparing points whole PRBS7 periods apart). Note that the model's offset loop does not settle under PRBS7 (see Results).
+- Wake takes 116.9 ns on the short channel and 126.9 ns on the long one, at every corner and for both signs of the offset. The figures are set by the sequencer's waits, RUN_WAIT among them, not by the channel. The model's detectors relax to their idle level on a quiet line, and after ``run`` rises the correction goes 0.55 to 1.18 mV beyond the span between its held value and zero (wake_swing_mv, input-referred, with the pattern wander taken out by comparing points whole PRBS7 periods apart). Note that the model's offset loop does not settle under PRBS7 (see Results).
 - Cold training from reset reaches its first error-free word in 0.79 to 0.80 us on parameters measured at each corner.
 
 The CDR is a second-order bang-bang loop updated once a ``clk100`` cycle from 16 data and 16 edge bits. Its proportional step is 0.25 code and its integral step 1/1024 code an update at the reset values of CDR_GAIN. The phase accumulator keeps 16 fractional bits, the code moves at most one step an update, and the frequency word covers about ±490 ppm. The lane applies the circular mean of the last 64 codes after cold training at 0 ppm.

@@ -23,7 +23,7 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit c3fa3df, whose spec check in `signoff run signoff/lucor.toml` ended OPEN with every failing item in signoff/pending. Its faults check failed, because the cdr_vote_sign patch no longer applied to the retimed CDR; commit 16747cd retakes the patch and changes nothing that the benches simulate. The CI run on 16747cd, on a clean clone, gave every figure the same, caught the fault, and ended SIGNOFF OPEN for the lane and SIGNOFF PASS for la_first, in 62 minutes on 8 cores.
+Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit fc23a6b, on a clean clone, whose spec check in `signoff run signoff/lucor.toml` ended OPEN with every failing item in signoff/pending. It ended SIGNOFF OPEN for the lane (the cdr_vote_sign and correction_sign faults caught, compensator_capacitor pending) and SIGNOFF PASS for la_first, in 48 minutes on 8 cores. Against the run on 16747cd only start_offset (now read at the first counted bit), the ss_hot model figures that the long line's echo moved, and the logic and flow figures of the wake-path repairs changed.
 
 | Row | Figure | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc
 | prbs_short_bits | lane_short.bits | extracted | at least 127 | 160 | 160 | 160 |
 | eye_width_slow | lane_long.eye_width_ui | extracted | at least 0.45 UI | (0.758) | 0.558 | (0.861) |
 | eye_height_slow | lane_long.eye_height_mv | extracted | at least 80 mV | (453) | 544 | (356) |
-| eye_agreement | lane_long.eye_width_error_pct | model and extracted | at most 20 % | 0.18 | 0.20 | 1.07 |
+| eye_agreement | lane_long.eye_width_error_pct | model and extracted | at most 20 % | 0.18 | 0.01 | 1.07 |
 | offset_settle | amp_settle.settle_ns | extracted | at most 60 ns | **210** | **210** | **210** |
 | offset_ripple | amp_settle.ripple_mv | extracted | at most 0.5 mV | **13.8** | **21.6** | **12.2** |
 | offset_settle_model | model.settle_ns | model | at most 60 ns | **400** | **400** | **400** |
@@ -58,7 +58,7 @@ Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc
 | demux_window | demux_timing.input_window_margin_ps | schematic | at least 0 ps | 70.7 | 9.0 | 9.9 |
 | pi_runts, pi_slips | pi_step.runt_pulses, divider_slips | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | flow_violations | flow.route_violations | routed logic | 0 markers | 0 | | |
-| flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns, slow and fast Liberty with 5 % derate | routed logic | at least 0 ns | 0.473, 0.086 | | |
+| flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns, slow and fast Liberty with 5 % derate | routed logic | at least 0 ns | 0.454, 0.105 | | |
 | loop_phase_margin | loop_ac.phase_margin_deg | extracted | at least 45 deg | 89.4 | 89.8 | 86.4 |
 | bias_start | bias_dc.start_core_ua, -40 and 125 C at 1.71 and 1.89 V | schematic | at least 10 uA | 16.5 to 25.0 | 13.4 to 19.3 | 20.1 to 32.3 |
 | energy (stretch) | lane_long.energy_pj_per_bit | extracted | at most 35 pJ/bit | 15.7 | (12.9) | (19.1) |
@@ -90,26 +90,26 @@ The twelve offset_mc samples are new draws, because the extracted block has one 
 
 `layout/la_first.tcl` draws la_first in Magic from the kit's device generators, in twelve rows symmetric about the vertical axis: loads and resistors at the top, the input pair in common centroid inside its guard ring, the correction pair, the tails and bias mirrors, the two detectors mirrored about the axis, the hold and common-mode capacitors, the common-mode amplifier and its well, and the replica and reference resistors. `signoff run signoff/la_first.toml` finds no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, 18 037 um2 and la_first_correction_range met at every corner on the extracted block. The plot is drawn by `doc/plot_layout.py` from the GDS that `make layout` builds. doc/datasheet.rst describes the floorplan.
 
-Other figures of the CI run on commit c3fa3df: the lanes ran at the codes that the logic found on the model (long channel 62, 0 and 1, short channel 8, 6 and 13 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 0.18 to 1.07 % on the long channel and 0.56 to 1.28 % on the short one. After `run` rises at a wake the model's correction goes 0.55 to 1.11 mV beyond the span between its held value and zero (model.wake_swing_mv). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 58 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
+Other figures of the CI run on commit fc23a6b: the lanes ran at the codes that the logic found on the model (long channel 62, 0 and 1, short channel 8, 6 and 13 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 0.01 to 1.07 % on the long channel and 0.56 to 1.28 % on the short one. After `run` rises at a wake the model's correction goes 0.55 to 1.18 mV beyond the span between its held value and zero (model.wake_swing_mv). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 58 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
 
 The lane draws 13.95 mA at tt (15.7 pJ/bit on the long channel), of which the two interpolators take 37 %, the CTLE stages 28 %, the limiting stages 16 % and la_first 12 %. Each block's supply runs through its own zero-volt source in `rx_front` and `rx_lane`, and the datasheet gives the whole table. pi_step steps the code 7 to 8, 15 to 16, 31 to 32 and 63 to 0 and back through both interpolators, the demultiplexer and the four slicers, with the bits skewed by 50 ps each and arriving at eight instants over a period in each direction. It counts no runt pulse and no divider slip at any corner, and one step changes a clock period by at most 28 to 32 ps. The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`, `make flow`), and the `flow` bench times the routed block once for each Liberty corner with the flow's SDC and SPEF. Its input window on clk200 falling (0.20 to 0.38 ns) comes from demux_timing at ff_cold and ss_hot, and the demux_window row holds every corner's measured delays inside it.
 
-The CI run on commit c3fa3df took 63 minutes on 8 cores, against the 30-minute aim. Its CPU by bench, as `make test` prints it:
+The CI run on commit fc23a6b took 48 minutes on 8 cores, against the 30-minute aim. Its CPU by bench, as `make test` prints it:
 
 | Bench | Runs | CPU s (all runs) | Note |
 |---|---|---|---|
-| lane_long | 3 | 3032 | 876 to 1153 a corner, model characterisation included |
-| lane_short | 3 | 2877 | 862 to 1081 a corner |
-| offset_mc | 12 | 4332 | 337 to 388 a sample |
-| amp_settle | 3 | 2067 | 682 to 697 a corner |
-| pi_step | 3 | 1942 | four runs a corner |
-| flow | 1 | 1269 | OpenROAD on one core, 1266 s of wall time |
-| model | 3 | 900 | 284 to 316 a corner |
-| logic | 1 | 24 | no corner |
-| pi_sweep, demux_timing | 3 each | 962, 609 | deck wall seconds |
-| la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 160, 11, 5, 105 | deck wall seconds |
+| lane_long | 3 | 2625 | 766 to 990 a corner, model characterisation included |
+| lane_short | 3 | 2537 | 763 to 913 a corner |
+| offset_mc | 12 | 3105 | 237 to 273 a sample |
+| amp_settle | 3 | 1597 | 503 to 553 a corner |
+| pi_step | 3 | 1456 | four runs a corner |
+| flow | 1 | 886 | OpenROAD on one core, 884 s of wall time |
+| model | 3 | 696 | 220 to 240 a corner |
+| logic | 1 | 19 | no corner |
+| pi_sweep, demux_timing | 3 each | 670, 379 | deck wall seconds |
+| la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 107, 6, 3, 68 | deck wall seconds |
 
-The faults check took 630 s more. Sign-off starts the flow, a command with no corner, after the corner benches, and under sign-off it runs on one core, so it ends the spec check (see doc/failures.rst). The extracted la_first made the benches that hold it slower: Magic extracts each finger as its own transistor, 180 against the schematic's 45 instances, and a front-end detector run took 63 CPU s against 27 s on the schematic (56 s without the wiring capacitors). The benches are not cut. lane_long at ff_cold costs 20 CPU minutes against the 15-minute aim, and the model bench 321 CPU s against its 4-minute aim (see doc/failures.rst).
+The faults check took 436 s more. Sign-off starts the flow, a command with no corner, after the corner benches, and under sign-off it runs on one core, so it ends the spec check (see doc/failures.rst). The extracted la_first made the benches that hold it slower: Magic extracts each finger as its own transistor, 180 against the schematic's 45 instances, and a front-end detector run took 63 CPU s against 27 s on the schematic (56 s without the wiring capacitors). The benches are not cut. lane_long at ff_cold costs 16.5 CPU minutes against the 15-minute aim, and the model bench up to 240 CPU s, at its 4-minute aim (see doc/failures.rst). The same benches cost 10 to 30 % more in the run on c3fa3df, with the same decks.
 
 ![Eye at the slicer inputs, long channel, tt](doc/eye_long_tt.png)
 ![Channel loss](doc/channel_loss.png)
@@ -168,7 +168,7 @@ What is not met or not built is listed in `signoff/pending`, which CI prints. `d
 - `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is missed at tt (1.59 mV) and start_offset_short at every corner (1.94 to 4.90 mV), from the held value's distance to the settled one and the pattern wander behind offset_ripple (lane records of the CI run on 16747cd, read again at that edge).
 - The model's detector ripple agrees with the transistors' within 0.3 mV at ss_hot (0.12 mV) but not at tt (0.32 mV) or ff_cold (0.79 mV) with la_first extracted.
 - The compensator_capacitor fault cannot be caught while offset_settle_model misses without it. Two circuit slips were tried in its place on patched copies: ctle_stage's long select inverted stops the model bench at tt and ff_cold, and the second CTLE stage tied to the short setting fails eye_agreement at ss_hot only (see doc/failures.rst).
-- A lane bench at ff_cold costs 1153 CPU s against the 15-minute aim, the model bench 316 CPU s against 4 minutes, and CI 63 minutes against 30. pi_step costs 552 to 759 CPU s a corner, twice what pi_sweep costs, most of it in the demultiplexer. The flow runs on one core under sign-off and starts after the corner benches (see doc/failures.rst).
+- A lane bench at ff_cold costs 990 CPU s against the 15-minute aim, and CI 48 minutes against 30. pi_step costs 415 to 593 CPU s a corner, twice what pi_sweep costs, most of it in the demultiplexer. The flow runs on one core under sign-off and starts after the corner benches (see doc/failures.rst).
 
 ## Files
 
