@@ -165,7 +165,7 @@ What is not met or not built is listed in `signoff/pending`, which CI prints. `d
 
 - The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern (the long setting over-equalises, the short one under-equalises), each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The correction's 8-UI average moves 12 to 22 mV on transistors with la_first extracted (amp_settle), and as much in the model, so offset_settle, offset_ripple and offset_settle_model are missed. Three attempts on the loop are recorded.
 - The residual offset after the loop (offset_mc) is 4.4 to 58.7 mV over twelve mismatch samples on the extracted block against 5 mV. On the schematic a split by device (`make offset-split`, which instruments the schematic) put 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
-- `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is missed at tt (1.59 mV) and start_offset_short at every corner (1.94 to 4.90 mV), from the held value's distance to the settled one and the pattern wander behind offset_ripple (lane records of the CI run on 16747cd, read again at that edge).
+- `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is missed at tt (1.59 mV) and start_offset_short at every corner (1.94 to 4.90 mV), from the held value's distance to the settled one and the pattern wander behind offset_ripple (CI run on fc23a6b).
 - The model's detector ripple agrees with the transistors' within 0.3 mV at ss_hot (0.12 mV) but not at tt (0.32 mV) or ff_cold (0.79 mV) with la_first extracted.
 - The compensator_capacitor fault cannot be caught while offset_settle_model misses without it. Two circuit slips were tried in its place on patched copies: ctle_stage's long select inverted stops the model bench at tt and ff_cold, and the second CTLE stage tied to the short setting fails eye_agreement at ss_hot only (see doc/failures.rst).
 - A lane bench at ff_cold costs 990 CPU s against the 15-minute aim, and CI 48 minutes against 30. pi_step costs 415 to 593 CPU s a corner, twice what pi_sweep costs, most of it in the demultiplexer. The flow runs on one core under sign-off and starts after the corner benches (see doc/failures.rst).
