@@ -151,7 +151,7 @@ bash .ci/run       # installs what the tests use, runs the unit tests and signof
 3. The model's front end runs on the same bits at the same parameters (harness `lucor_eye_tb`), and its slicer-input eye is measured by the same function, window and alignment as the transistors'. eye_width_error_pct is the difference of the two eye widths over the transistors' width.
 4. The whole transistor lane runs at that code.
 
-The lane starts from the operating point with `run` high and the transmitter at zero differential, so the loop settles on the idle line, standing in for a correction held from the previous burst. `run` falls at 1 ns, the transmitter sends 252 bits of PRBS7 from 2 ns, where `wake` is taken to rise, and `run` rises 50 ns (short channel) or 60 ns (long channel) after it, as the logic's reset RUN_WAIT gives. The first 60 UI at the slicer inputs are run-in, and the demux words after them give a 32-bit preamble and at least 127 counted bits. The words at the demux outputs are sampled on clk200's rising edge, the alignment is found once on the preamble and then held, and every counted bit is compared with the bit sent. Each edge bit is checked against its data neighbours. The eye and the margins are measured at the slicer inputs against the sampling instants that the lane's own data clocks apply, each clock edge plus the slicer's sampling instant measured at the corner. The deck uses KLU and a 25 ps step cap (see doc/failures.rst).
+The lane starts from the operating point with `run` high and the transmitter at zero differential, so the loop settles on the idle line, standing in for a correction held from the previous burst. `run` falls at 1 ns, the transmitter sends 252 bits of PRBS7 from 2 ns, where `wake` is taken to rise, and `run` rises 50 ns (short channel) or 60 ns (long channel) after it, as the logic's reset RUN_WAIT gives. The first 60 UI at the slicer inputs are run-in, and the demux words after them give a 32-bit preamble and at least 127 counted bits. The words at the demux outputs are sampled on clk200's rising edge, the alignment is found once on the preamble and then held, and every counted bit is compared with the bit sent. Each edge bit is checked against its data neighbours. start_offset is the 8-UI average of the correction, referred to la_first's input, at the data clock edge that sampled the first counted bit, taken from the alignment shift and checked against the demultiplexer's 14.5 UI of latency. The lane prints that instant as start_read_ns beside window_start_ns, the start of the window plus the preamble, both from the transmitter's start. The eye and the margins are measured at the slicer inputs against the sampling instants that the lane's own data clocks apply, each clock edge plus the slicer's sampling instant measured at the corner. The deck uses KLU and a 25 ps step cap (see doc/failures.rst).
 
 ## Model and logic
 
