@@ -159,6 +159,8 @@ The lane starts from the operating point with `run` high and the transmitter at 
 
 `rtl/` holds `lucor_rx_logic`: the 2:1 stage on clk200, clk100 as an output, PRBS7 generator and checker, the register block on clk100, channel-mode selection, the wake and training sequencer with its time-outs, and a second-order bang-bang CDR that keeps code and frequency through idle and sends `code` as a registered Gray code. `tb/` holds the Verilator testbench that closes the loops around the model, and the Icarus reset test. The register map is in doc/datasheet.rst.
 
+After a wake, `run` rises RUN_WAIT + 1 to RUN_WAIT + 2 clk100 cycles after `wake`, and any gap in `wake` clears that wait at once. The checker is then seeded from a received word whose seven seed bits are not all zero (the lock-up state of PRBS7), and `locked` rises on the first matching word in which the CDR saw a transition. On a silent or stuck line `locked` stays low, and the sequencer halts on NO_TRANSITIONS or NO_SEED within 77 clk100 cycles of `wake` at the reset values (logic bench cases silent_wake_neg, silent_wake_pos and run_gap).
+
 ## Status
 
 What is not met or not built is listed in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the review findings and the test that covers each, and `doc/failures.rst` the design failures met so far, with the attempts on each open one.
