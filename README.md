@@ -109,7 +109,7 @@ The CI run on commit fc23a6b took 48 minutes on 8 cores, against the 30-minute a
 | pi_sweep, demux_timing | 3 each | 670, 379 | deck wall seconds |
 | la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 107, 6, 3, 68 | deck wall seconds |
 
-The faults check took 436 s more. Sign-off starts the flow, a command with no corner, after the corner benches, and under sign-off it runs on one core, so it ends the spec check (see doc/failures.rst). The extracted la_first made the benches that hold it slower: Magic extracts each finger as its own transistor, 180 against the schematic's 45 instances, and a front-end detector run took 63 CPU s against 27 s on the schematic (56 s without the wiring capacitors). The benches are not cut. lane_long at ff_cold costs 16.5 CPU minutes against the 15-minute aim, and the model bench up to 240 CPU s, at its 4-minute aim (see doc/failures.rst). The same benches cost 10 to 30 % more in the run on c3fa3df, with the same decks.
+The faults check took 436 s more. A second clean-clone run on f77e10c, which changed only documents, gave every figure the same in 58 minutes, with 18 % more CPU over the same decks, so the CPU figures carry that much spread between runs. Sign-off starts the flow, a command with no corner, after the corner benches, and under sign-off it runs on one core, so it ends the spec check (see doc/failures.rst). The extracted la_first made the benches that hold it slower: Magic extracts each finger as its own transistor, 180 against the schematic's 45 instances, and a front-end detector run took 63 CPU s against 27 s on the schematic (56 s without the wiring capacitors). The benches are not cut. lane_long at ff_cold costs 16.5 CPU minutes against the 15-minute aim, and the model bench up to 240 CPU s, at its 4-minute aim (see doc/failures.rst). The same benches cost 10 to 30 % more in the run on c3fa3df, with the same decks.
 
 ![Eye at the slicer inputs, long channel, tt](doc/eye_long_tt.png)
 ![Channel loss](doc/channel_loss.png)
