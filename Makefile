@@ -3,7 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/lucor.toml
 
-.PHONY: all build unit signoff signoff-layout layout test lane lane-short lanes-ss-hot amp-settle offset-mc pi-step demux-stimulus plots clean logic-bin logic crossed model wake-sweep offset-split flow
+.PHONY: all build unit signoff signoff-layout layout test lane lane-short lanes-ss-hot amp-settle loop-settle offset-mc offset-mc-slow pi-step demux-stimulus plots clean logic-bin logic crossed model wake-sweep offset-split flow
 
 all: test
 
@@ -55,9 +55,22 @@ lanes-ss-hot: build model logic-bin layout
 amp-settle: build layout
 	signoff sim $(CONFIG) amp_settle --corner tt
 
+# amp_settle's running case with and without the step on the same bits, each corner, outside CI,
+# about 14 CPU minutes a corner
+loop-settle: build layout
+	$(PYTHON) -c 'from lucor import settle; settle.write_config("build/loop-settle", "loop_settle", "python3 -m lucor.settle --loop-settle")'
+	status=0; for corner in tt ss_hot ff_cold; do \
+	  signoff sim build/loop-settle/loop_settle.toml loop_settle --corner $$corner --out build/loop-settle/$$corner || status=1; \
+	done; exit $$status
+
 # Residual offset after the loop over the twelve mismatch samples, both channels
 offset-mc: build layout
 	signoff sim $(CONFIG) offset_mc --corner tt
+
+# The same twelve samples at ss_hot on the long channel alone, outside CI
+offset-mc-slow: build layout
+	$(PYTHON) -c 'from lucor import settle; settle.write_config("build/offset-mc-slow", "offset_mc_long", "python3 -m lucor.residual long", like="offset_mc")'
+	signoff sim build/offset-mc-slow/offset_mc_long.toml offset_mc_long --corner ss_hot --samples 12 --out build/offset-mc-slow/run
 
 # Correction swing after run rises at a wake against the wait, long channel at tt, about 15 CPU minutes
 wake-sweep: build

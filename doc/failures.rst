@@ -153,6 +153,12 @@ Residual offset after the loop (open)
 
    By Pelgrom's law the followers alone would need about 460 um2 each to reach 0.8 mV of sigma, which takes la_first's bandwidth from 2.59 to 0.36 GHz. The compression term (about 3.4 mV of sigma on the long channel) and the nominal offset each exceed the budget even with ideal detectors. Not fixed, and out of reach by analysis for this detector and sense node. Untried: a correction injected ahead of la_first's compression, and a detector with a low offset gain and no droop at each transition.
 
+Offset left by the loop where la_first compresses (open)
+   Cause: the detectors hold la_first's compressed peaks, and the loop balances those rather than the crossings. amp_settle reads the offset left after its 20 mV step at la_first's output against the same bits of the held run before the step, at the eye midpoint and at the crossing level, and refers both to la_first's input through its small-signal gain. On the records of the CI run on commit f77e10c (la_first extracted) the worse reading is the crossing level on the long channel at every corner: 9.77, 17.09 and 6.71 mV at tt, ss_hot and ff_cold, against 4.56 to 6.72 mV on the short channel. Read the same way on the held run, the step itself moves the long channel's midpoint by 16.6 mV and its crossing level by 19.9 mV at tt, so the midpoint under-reads what the slicers see. With the pattern's wander taken out by a running run with no step (``make loop-settle``, tt), the offset left settles within about 60 ns at a steady 7.8 mV (short) and 4.3 mV (long) through the detectors' scale, so it never comes within 1 mV of zero. Not fixed.
+
+Wander three to seven times the ideal-detector bound (open)
+   Cause: with the loop held the transistor detectors' difference wanders more than that of ideal detectors on the same outputs, and the loop's 25 MHz crossover is faster than settling in 60 ns needs, so more of PRBS7's 12.6 MHz line reaches the correction. On the records of the CI run on commit f77e10c (la_first extracted), the worse channel's wander over the worse channel's bound reads 4.07 at tt, 7.24 at ss_hot and 3.14 at ff_cold, against 1.5 (bounds of 3.39, 2.99 and 3.90 mV). Not fixed.
+
 Interpolator not monotonic at ss, 1.71 V and -40 C
    Found by ``make crossed``: the smallest step was -0.34 degrees there, against 3.9 to 4.2 degrees at the other crossings. The crossing of the mixing nodes is monotonic, with steps of 4.7 to 6.2 degrees, but the delay from that crossing to ckd moved by 16 degrees with the code, so the limiter and inverter chain had a slope-dependent delay. Two attempts did not help: mixing MIMs 15 % larger (-0.27 degrees, INL 9.08 degrees) and sign switches of 8 um instead of 16 um (-0.37 degrees, INL 9.18 degrees). Fix: a second differential limiter, equal to the first, ahead of the CML-to-CMOS stage, so the edge into the inverters is steep whatever the slope at the mixing crossing. pi_sweep at ss_cold now gives a smallest step of 3.74 degrees and 3.30 degrees of INL, and at tt, ss_hot and ff_cold 4.67, 4.20 and 4.26 degrees with 1.85, 3.03 and 3.64 degrees of INL (schematic, ``signoff sim`` on the configuration that ``make crossed`` writes and on signoff/lucor.toml, with the PULSE bench clock of the time). The two limiters draw 0.8 mA from each interpolator.
 
@@ -212,6 +218,9 @@ Long channel outside the search window
 
 Start offset read after the bit it stands for
    Cause: the lane read start_offset at the window start plus the 32-UI preamble on the slicer-input axis, but each word decoded after the window start holds bits sampled 7.5 to 14.5 UI before the word is read, so the first counted bit had crossed the slicers 6.6 ns earlier on the long channel and 4.7 ns earlier on the short one. The 8-UI average of the correction moved by 0.6 to 5.1 mV between the two instants, so the figure described another instant. Fix: the lane takes the data clock edge that sampled the first counted bit from its alignment shift, checks that the word holding it was read 14.5 UI, within half a word, after its oldest bit, and reads the correction there. It prints that instant and the old one. On the lane records of the CI run on commit 16747cd the figure moved from 0.08, 1.20 and 0.02 mV to 1.59, 0.03 and 0.57 mV on the long channel at tt, ss_hot and ff_cold, and from 1.45, 1.20 and 3.19 mV to 2.59, 4.90 and 1.94 mV on the short one.
+
+Held correction floating in a DC analysis
+   Cause: with ``run`` low the correction node holds no charge in a DC analysis, so only the leakage of the open run switches and their dummies sets it. In amp_settle's gain deck at tt on the long channel it sat 96 mV below ctln and moved 26 mV across a sweep of 14.5 mV at la_first's input, and a sweep there read la_first's gain as 0.65 against 1.67. Fix: the gain deck reads la_first's gain on a copy of it whose inputs and correction are set by ``alter`` to the front's levels with the loop closed on the idle line, where the settling runs start. The copy's output there must agree with the front's within 2 mV, and at tt it does within 0.002 mV.
 
 Real-number model
 -----------------

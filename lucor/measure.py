@@ -302,6 +302,31 @@ def settle_time(t, v, t_run, final_window, tolerance, scale, window=AVERAGE_WIND
     return float(t[last] + fraction * (t[last + 1] - t[last]) - t_run)
 
 
+def settle_about(t, v, t_run, level, tolerance, scale, window=AVERAGE_WINDOW):
+    """Last time after t_run at which the average of v, less level and times scale, lies beyond tolerance.
+
+    A record that never settles gives its end less t_run.
+    """
+    t, v = as_series(t, v)
+    if not (tolerance > 0 and np.isfinite(scale) and scale != 0 and np.isfinite(level)):
+        raise ValueError("tolerance must be positive, scale finite and not zero, and level finite")
+    check_window(t, t_run, t[-1])
+    deviation = np.abs((moving_average(t, v, window) - level) * scale)
+
+    after = t >= t_run
+    if np.any(np.isnan(deviation[after])):
+        raise ValueError("the averaging window reaches back before the record")
+    outside = np.flatnonzero(after & (deviation > tolerance))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        return float(t[-1] - t_run)
+
+    fraction = (deviation[last] - tolerance) / (deviation[last] - deviation[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - t_run)
+
+
 def start_error(t, v, t_first, final_window, scale, window=AVERAGE_WINDOW):
     """Signed error of the averaged v at t_first from final, times scale."""
     t, v = as_series(t, v)
