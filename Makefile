@@ -56,7 +56,7 @@ amp-settle: build layout
 	signoff sim $(CONFIG) amp_settle --corner tt
 
 # amp_settle's running case with and without the step on the same bits, each corner, outside CI,
-# about 14 CPU minutes a corner
+# about 18 CPU minutes a corner
 loop-settle: build layout
 	$(PYTHON) -c 'from lucor import settle; settle.write_config("build/loop-settle", "loop_settle", "python3 -m lucor.settle --loop-settle")'
 	status=0; for corner in tt ss_hot ff_cold; do \
@@ -67,7 +67,7 @@ loop-settle: build layout
 offset-mc: build layout
 	signoff sim $(CONFIG) offset_mc --corner tt
 
-# The same twelve samples at ss_hot on the long channel alone, outside CI
+# The same twelve samples at ss_hot on the long channel alone, outside CI, about 35 CPU minutes
 offset-mc-slow: build layout
 	$(PYTHON) -c 'from lucor import settle; settle.write_config("build/offset-mc-slow", "offset_mc_long", "python3 -m lucor.residual long", like="offset_mc")'
 	signoff sim build/offset-mc-slow/offset_mc_long.toml offset_mc_long --corner ss_hot --samples 12 --out build/offset-mc-slow/run

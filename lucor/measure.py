@@ -221,6 +221,27 @@ def eye(t, v, ui, t_ref, bits, t_from, t_to, points=128):
             "phase_ui": phases, "opening_mv": 1e3 * opening}
 
 
+def eye_midpoint(t, v, t_ref, bits, phase_ui, first, count, ui=UI):
+    """Mean of the ones and the mean of the zeros of v, averaged, at one phase of bits first to first+count-1.
+
+    Bit k is read at t_ref + (k + phase_ui) * ui. Each class is averaged on its own, so the one more
+    one than zero in a PRBS7 period does not shift the result. offset_mc reads its residual this way.
+    """
+    t, v = as_series(t, v)
+    bits = bit_array(bits, allow_unknown=False)
+    if not (0 <= first and count >= 2 and first + count <= bits.size and np.isfinite(phase_ui)):
+        raise ValueError(f"bits {first} to {first + count - 1} do not lie in the {bits.size} sent")
+    index = np.arange(first, first + count)
+    instants = t_ref + (index + phase_ui) * ui
+    if instants[0] < t[0] or instants[-1] > t[-1]:
+        raise ValueError("the measured bits lie outside the record")
+    samples = np.interp(instants, t, v)
+    chosen = bits[index]
+    if np.all(chosen == chosen[0]):
+        raise ValueError("the measured bits hold no ones or no zeros")
+    return float((samples[chosen == 1].mean() + samples[chosen == 0].mean()) / 2)
+
+
 def align_delay(t, v, bits, ui, t_start, max_delay, steps_per_ui=64):
     """Delay after t_start, where the first bit leaves the transmitter, that best matches v to the bits."""
     t, v = as_series(t, v)

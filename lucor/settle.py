@@ -284,9 +284,6 @@ def final_error(running, held, bits, channel, t_run, gain):
     running run's eye over its last period, and at the crossing level, and each difference is divided
     by la_first's gain.
     """
-    # residual imports lane, which reaches this module through wake, so it is imported here
-    from lucor.residual import eye_midpoint
-
     if not gain > 0:
         raise SettleError(f"la_first gain {gain:.3g} is not positive")
     t_held, held_vectors = held
@@ -303,8 +300,8 @@ def final_error(running, held, bits, channel, t_run, gain):
         raise SettleError(f"the eye at la_first's output is closed (height {eye['height_mv']:.1f} mV)")
     phase = eye["centre_ui"] % 1.0
     later = first + REPEAT_BITS
-    midpoint = eye_midpoint(t_running, running_out, t_ref, bits, phase, later, count) - \
-        eye_midpoint(t_held, held_out, t_ref, bits, phase, first, count)
+    midpoint = measure.eye_midpoint(t_running, running_out, t_ref, bits, phase, later, count) - \
+        measure.eye_midpoint(t_held, held_out, t_ref, bits, phase, first, count)
     crossing = crossing_level(t_running, running_out, t_ref, bits, phase, later, count) - \
         crossing_level(t_held, held_out, t_ref, bits, phase, first, count)
     return {"midpoint_mv": 1e3 * midpoint / gain, "crossing_mv": 1e3 * crossing / gain, "bits": count}

@@ -3,7 +3,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from lucor import settle
+from lucor import residual, settle
 from lucor.measure import PRBS7_PERIOD
 from lucor.prbs import nrz_pwl, prbs7
 
@@ -192,6 +192,23 @@ def test_only_the_crossing_level_moves_when_the_ones_narrow():
     assert error["midpoint_mv"] == pytest.approx(0.0, abs=0.01)
     assert error["crossing_mv"] == pytest.approx(-7.5, abs=0.05)
 
+
+def test_midpoint_of_a_known_offset_ignores_the_extra_one():
+    bits = prbs7(200)
+    t = np.arange(0.0, 130e-9, 2e-12)
+    for offset in (3e-3, -3e-3):
+        wave = nrz(t, bits, 1e-9) + offset
+        # a plain mean of the period would hold 0.3 V / 127 = 2.4 mV more
+        assert settle.measure.eye_midpoint(t, wave, 1e-9, bits, 0.5, 20, 127) == pytest.approx(offset, abs=1e-9)
+    # it reads as offset_mc's own copy does
+    rng = np.random.default_rng(2)
+    rough = nrz(t, bits, 1e-9) + rng.normal(0.0, 0.01, t.size)
+    assert settle.measure.eye_midpoint(t, rough, 1e-9, bits, 0.4, 20, 127) == \
+        pytest.approx(residual.eye_midpoint(t, rough, 1e-9, bits, 0.4, 20, 127), abs=1e-12)
+    with pytest.raises(ValueError):
+        settle.measure.eye_midpoint(t, rough, 1e-9, bits, 0.5, 150, 127)
+    with pytest.raises(ValueError):
+        settle.measure.eye_midpoint(t, rough, 1e-9, [1] * 200, 0.5, 20, 127)
 
 def test_crossing_level_of_a_known_wave_and_a_closed_one():
     bits = prbs7(200)
