@@ -154,7 +154,7 @@ Residual offset after the loop (open)
    By Pelgrom's law the followers alone would need about 460 um2 each to reach 0.8 mV of sigma, which takes la_first's bandwidth from 2.59 to 0.36 GHz. The compression term (about 3.4 mV of sigma on the long channel) and the nominal offset each exceed the budget even with ideal detectors. Not fixed, and out of reach by analysis for this detector and sense node. Untried: a correction injected ahead of la_first's compression, and a detector with a low offset gain and no droop at each transition.
 
 Offset left by the loop where la_first compresses (open)
-   Cause: the detectors hold la_first's compressed peaks, and the loop balances those rather than the crossings. amp_settle reads the offset left after its 20 mV step at la_first's output against the same bits of the held run before the step, at the eye midpoint and at the crossing level, and refers both to la_first's input through its small-signal gain. On the records of the CI run on commit f77e10c (la_first extracted) the worse reading is the crossing level on the long channel at every corner: 9.77, 17.09 and 6.71 mV at tt, ss_hot and ff_cold, against 4.56 to 6.72 mV on the short channel. Read the same way on the held run, the step itself moves the long channel's midpoint by 16.6 mV and its crossing level by 19.9 mV at tt, so the midpoint under-reads what the slicers see. With the pattern's wander taken out by a running run with no step (``make loop-settle``, tt), the offset left settles within about 60 ns at a steady 7.8 mV (short) and 4.3 mV (long) through the detectors' scale, so it never comes within 1 mV of zero. Not fixed.
+   Cause: the detectors hold la_first's compressed peaks, and the loop balances those rather than the crossings. amp_settle reads the offset left after its 20 mV step at la_first's output against the same bits of the held run before the step, at the eye midpoint and at the crossing level, and refers both to la_first's input through its small-signal gain. On the records of the CI run on commit f77e10c (la_first extracted) the worse reading is the crossing level on the long channel at every corner: 9.77, 17.09 and 6.71 mV at tt, ss_hot and ff_cold, against 4.56 to 6.72 mV on the short channel. Read the same way on the held run, the step itself moves the long channel's midpoint by 16.6 mV and its crossing level by 19.9 mV at tt, so the midpoint under-reads what the slicers see. With the pattern's wander taken out by a running run with no step (``make loop-settle`` on the same circuits), the offset left settles within about 60 ns at tt, through the detectors' scale, at a steady 7.8 mV (short) and 4.3 mV (long), and at 10.2 and 8.6 mV at ss_hot and 6.4 and 4.0 mV at ff_cold, so it never comes within 1 mV of zero. Not fixed.
 
 Wander three to seven times the ideal-detector bound (open)
    Cause: with the loop held the transistor detectors' difference wanders more than that of ideal detectors on the same outputs, and the loop's 25 MHz crossover is faster than settling in 60 ns needs, so more of PRBS7's 12.6 MHz line reaches the correction. On the records of the CI run on commit f77e10c (la_first extracted), the worse channel's wander over the worse channel's bound reads 4.07 at tt, 7.24 at ss_hot and 3.14 at ff_cold, against 1.5 (bounds of 3.39, 2.99 and 3.90 mV). Not fixed.
