@@ -221,6 +221,27 @@ def eye(t, v, ui, t_ref, bits, t_from, t_to, points=128):
             "phase_ui": phases, "opening_mv": 1e3 * opening}
 
 
+def eye_midpoint(t, v, t_ref, bits, phase_ui, first, count, ui=UI):
+    """Mean of the ones and the mean of the zeros of v, averaged, at one phase of bits first to first+count-1.
+
+    Bit k is read at t_ref + (k + phase_ui) * ui. Each class is averaged on its own, so the one more
+    one than zero in a PRBS7 period does not shift the result. offset_mc reads its residual this way.
+    """
+    t, v = as_series(t, v)
+    bits = bit_array(bits, allow_unknown=False)
+    if not (0 <= first and count >= 2 and first + count <= bits.size and np.isfinite(phase_ui)):
+        raise ValueError(f"bits {first} to {first + count - 1} do not lie in the {bits.size} sent")
+    index = np.arange(first, first + count)
+    instants = t_ref + (index + phase_ui) * ui
+    if instants[0] < t[0] or instants[-1] > t[-1]:
+        raise ValueError("the measured bits lie outside the record")
+    samples = np.interp(instants, t, v)
+    chosen = bits[index]
+    if np.all(chosen == chosen[0]):
+        raise ValueError("the measured bits hold no ones or no zeros")
+    return float((samples[chosen == 1].mean() + samples[chosen == 0].mean()) / 2)
+
+
 def align_delay(t, v, bits, ui, t_start, max_delay, steps_per_ui=64):
     """Delay after t_start, where the first bit leaves the transmitter, that best matches v to the bits."""
     t, v = as_series(t, v)
@@ -287,6 +308,31 @@ def settle_time(t, v, t_run, final_window, tolerance, scale, window=AVERAGE_WIND
     check_window(t, t_run, t[-1])
     final = final_value(t, v, t_run, final_window)
     deviation = np.abs((moving_average(t, v, window) - final) * scale)
+
+    after = t >= t_run
+    if np.any(np.isnan(deviation[after])):
+        raise ValueError("the averaging window reaches back before the record")
+    outside = np.flatnonzero(after & (deviation > tolerance))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1:
+        return float(t[-1] - t_run)
+
+    fraction = (deviation[last] - tolerance) / (deviation[last] - deviation[last + 1])
+    return float(t[last] + fraction * (t[last + 1] - t[last]) - t_run)
+
+
+def settle_about(t, v, t_run, level, tolerance, scale, window=AVERAGE_WINDOW):
+    """Last time after t_run at which the average of v, less level and times scale, lies beyond tolerance.
+
+    A record that never settles gives its end less t_run.
+    """
+    t, v = as_series(t, v)
+    if not (tolerance > 0 and np.isfinite(scale) and scale != 0 and np.isfinite(level)):
+        raise ValueError("tolerance must be positive, scale finite and not zero, and level finite")
+    check_window(t, t_run, t[-1])
+    deviation = np.abs((moving_average(t, v, window) - level) * scale)
 
     after = t >= t_run
     if np.any(np.isnan(deviation[after])):
