@@ -36,6 +36,15 @@ Replica current 10 % above the tails
 Boost spread of 2.5 dB over corners
    Cause: the boost shape was set by the degeneration RC against a 3 GHz output pole. Fix: a MIM brings the output pole to about 750 MHz, so the boost follows R and C ratios.
 
+la_first compressed by the long setting
+   Cause: in the CI run on f77e10c the long channel drove la_first to 83.8, 98.3 and 58.2 % of its full swing at tt, ss_hot and ff_cold, over the 70 % budget, so the offset loop balanced compressed peaks. A 9 dB line in the long slot (the long line's stripline cut to 1.1125 m and fitted by lucor/channel.py, 8.99 dB at 800 MHz) reached 104 % at tt and 107 % at ss_hot with no error in 160 bits. The long setting's zero and output pole are set by absolute R and C, which rise together by about 45 % at ss_hot. The boost at 800 MHz then holds, but the gain at 200 to 400 MHz, where these lines' PRBS7 peaks come from, rises by 2 to 3 dB. Fix: a shunt of two 298 Ohm poly halves and a pfet switch across each stage's outputs, on in the long setting only, takes the long DC gain from -7.3 to -19.5 dB at tt. The long zero capacitors shrink from 325 to 227 fF, which gives back part of the boost that the shunt's higher output pole adds and lowers the gain at 200 to 400 MHz at ss_hot. ctle_ac reads a long boost of 18.35, 19.90 and 15.25 dB at tt, ss_hot and ff_cold. With ``signoff sim`` of lane_long on commit 058e31a (la_first extracted) la_first runs at 23.9, 36.2 and 14.7 %, with no error in 160 bits, and the eye widens at ss_hot from 0.558 to 0.705 UI while its height falls from 544 to 323 mV. The 9 dB line runs at 47.2 and 62.3 % at tt and ss_hot, and an 8 dB line cut the same way (0.989 m) at 66.7 % at ss_hot, each with no error. The price is signal at la_first. On the long channel the eye height at its output falls from 381 to 88 mV at tt and from 353 to 97 mV at ss_hot (front end alone under PRBS7, loop held, hand runs), so a given offset at the sense node closes about four times as much of the eye.
+
+Short setting loaded by the long shunt's switch
+   Cause: the switch sits at the shunt's midpoint, which carries no differential signal in the long setting. In the short setting the switch is off, and its junction and overlap capacitance then hangs on each output through a shunt half. A 40 um switch cost the short setting 0.33 dB at 800 MHz at tt (schematic AC). Fix: a 20 um switch, whose 290 Ohm on-resistance at tt is counted in the shunt. The short setting loses 0.19 dB at 800 MHz, boost_short reads 1.06, 1.52 and 0.55 dB against 1.25, 1.78 and 0.68 dB, and lane_short at ss_hot (commit 058e31a, la_first extracted) reads 0.958 UI and 598 mV against 0.964 UI and 600 mV, with margins of 0.48 and 0.47 UI and la_first at 61.0 %.
+
+Lane operating point lost with the long shunt
+   Cause: with the shunt switch's gate on ``long_b`` and the setting inverter placed after it in ctle_stage, dynamic gmin, true gmin and source stepping all failed at tt on the long channel (code 56) and on a 9 dB line (code 4), and the transient operating point had not finished after 24 minutes. The same netlist with the switch's gate on ``vss``, or with a plain resistor in its place, converged. Fix: the setting inverter stands first in ctle_stage. The lane's operating point then converges by dynamic gmin stepping at codes 0 to 60 in steps of 4 on the long, short and 9 dB lines at tt, ss_hot and ff_cold, as it does with the old stage.
+
 First amplifier and offset loop
 -------------------------------
 
