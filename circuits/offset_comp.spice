@@ -5,15 +5,21 @@ XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 p
 XMT ts ibias vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA tail, saturated with the detectors at 0.75 V
 
 * OTA
-XMIP da pkp ts vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, 0.28 mS at 20 uA, 48 um2 for matching
-XMIN ota pkn ts vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XMIP
-XMLA da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short enough to keep the mirror pole above 300 MHz
-XMLB ota da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMLA, DC gain about 36 dB
+XMIP sa pkp ts vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, 0.28 mS at 20 uA, 48 um2 for matching
+XMIN sb pkn ts vss sky130_fd_pr__nfet_01v8_lvt W=24 L=2 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XMIP
+XMCA da vc sa vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, holds sa near 0.56 V
+XMCB ota vc sb vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to XMCA
+XMLA da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror pole near 100 MHz
+XMLB ota da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XMLA, sets rout near 0.8 MOhm, DC gain about 47 dB
+
+* CASCODE BIAS
+XMCS vc ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+XMCD vc vc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ a quarter of XMLA's current density, vc about 1.18 V
 
 * REFERENCE
 XMRT nr ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, one half of the OTA tail
 XMRC ctln ctln nr vss sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half an input device, holds XMRT near the tail's drain voltage
-XMRL ctln ctln vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of XMLA, so ctln sits on the OTA's balanced output
+XMRL ctln ctln vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=1.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ replica of XMLA, so ctln sits on the OTA's balanced output
 XCR ctln vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF keeps data kickback off the reference
 
 * RUN SWITCHES
@@ -25,8 +31,12 @@ XDP ctlp run ctlp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 XSK ota runb da vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the OTA output on its mirror diode while held, which keeps its current off the ctln reference
 
 * LAG-LEAD NETWORK
-XRZ ctlp cz sky130_fd_pr__res_generic_po W=1 L=78 $ 4.0 kOhm, zero near 32 MHz on the detectors' effective pole
-XCI cz vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 1.27 pF integrating capacitor, also the hold capacitor
+* Under data the detectors' tracking pole falls to 10 to 17 MHz, near the loop's crossover.
+* XCRP integrates with XCI below the zero and alone above the pole, so the detectors' wander
+* sees no flat proportional path.
+XRZ ctlp cz sky130_fd_pr__res_generic_po W=1 L=304 $ 15.5 kOhm, zero near 7.7 MHz
+XCI cz vss sky130_fd_pr__cap_mim_m3_1 W=25.7 L=25.7 $ 1.34 pF integrating capacitor
+XCRP ctlp vss sky130_fd_pr__cap_mim_m3_1 W=26.6 L=26.6 $ 1.44 pF ripple capacitor, pole near 15 MHz with XRZ, holds the correction with XCI
 
 * SATURATION FLAG
 XMPB pb ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA into the pfet reference

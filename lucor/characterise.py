@@ -395,7 +395,7 @@ print y_real[0] y_imag[0] y_real[1] y_imag[1]
 """
 
 
-def lag_lead_branch(admittance, frequencies, shunts=np.linspace(0, 200e-15, 2001)):
+def lag_lead_branch(admittance, frequencies, shunts=np.linspace(0, 4e-12, 40001)):
     """R and C of a series branch seen beside a shunt capacitance, from its admittance at two frequencies."""
     best, spread = None, np.inf
     for shunt in shunts:

@@ -220,6 +220,13 @@ def test_lag_lead_branch_separates_the_node_capacitance():
     assert c == pytest.approx(5.1e-12, rel=0.01)
 
 
+def test_lag_lead_branch_separates_a_ripple_capacitor():
+    frequencies = [10e6, 100e6]
+    r, c = characterise.lag_lead_branch(branch_admittance(19.8e3, 0.96e-12, 1.61e-12, frequencies), frequencies)
+    assert r == pytest.approx(19.8e3, rel=0.01)
+    assert c == pytest.approx(0.96e-12, rel=0.01)
+
+
 def test_lag_lead_branch_refuses_a_resistor():
     with pytest.raises(CharacteriseError, match="does not fit"):
         characterise.lag_lead_branch([1 / 4e3, 1 / 4e3], [10e6, 100e6])
