@@ -153,6 +153,22 @@ Residual offset after the loop (open)
 
    By Pelgrom's law the followers alone would need about 460 um2 each to reach 0.8 mV of sigma, which takes la_first's bandwidth from 2.59 to 0.36 GHz. The compression term (about 3.4 mV of sigma on the long channel) and the nominal offset each exceed the budget even with ideal detectors. Not fixed, and out of reach by analysis for this detector and sense node. Untried: a correction injected ahead of la_first's compression, and a detector with a low offset gain and no droop at each transition.
 
+Offset loop faster than its settling needs
+   Cause: the OTA's 0.28 mS into 4.0 kOhm and 1.27 pF crossed over at 23.1, 16.5 and 27.8 MHz (loop_ac at tt, ss_hot and ff_cold), and above 30 MHz its proportional path passed the detectors' wander to the correction at about 0.65 of its size. Under data the detectors' tracking pole is only about 0.35 of the static one that loop_ac sees (14, 9.5 and 17 MHz, fitted to the correction's response to the step, read as the running record less a running record with no step). At ss_hot the loop rang, and the short channel's step, scaled to 20 mV, settled in 61 ns. Fix: XRZ of 15.5 kOhm, XCI of 1.34 pF and a ripple capacitor XCRP of 1.44 pF at ctlp, which integrates alone above the network's pole near 15 MHz. loop_ac now reads 14.7, 10.6 and 17.7 MHz with 79.7, 79.2 and 80.6 deg of phase margin (commit 21b5d5e). On the short channel the step settles in 30 ns at tt and 43 ns at ss_hot, or 32 and 48 ns scaled to 20 mV (amp_settle records against a run with no step, la_first extracted, same commit). To move the detector pole and the zero by 25 % at ss_hot, the detector hold capacitors and XRZ were scaled on copies. Scaled to 20 mV, the step then settles in 54.5 ns (detector fast, zero high), 52.4 ns (detector slow, zero high), 42.6 ns (detector fast, zero low) and 71.9 ns (detector slow, zero low), where the overshoot reaches 1.06 mV against the 1 mV band. The difference between the two runs carries about 0.3 mV of pattern noise.
+
+OTA gain too low for the offset left
+   Cause: with 36 dB in the OTA the loop's DC gain was 43, 38 and 41, so 0.45 to 0.65 mV of a 20 mV step stayed at the sense node. Fix: a cascode on the input pair, biased at about 1.18 V from a low-density pfet diode, and a 12/1.5 um mirror with its ctln replica to match. The loop's DC gain is now 142, 112 and 147 (loop_ac, commit 21b5d5e). The mirror pole near 100 MHz costs about 4 deg at crossover, and the OTA still swings 0.73 V, so ``sat`` is reached at 90 % of the range.
+
+Offset loop wander over the ideal-detector bound (open)
+   Cause: the row holds the worse channel's ripple within 1.5 times the worse channel's wander for ideal detectors (instant attack, 0.3 mV/ns droop) closed by a first-order loop of 20 ns. Three parts keep the loop above it. First, the zero that makes up for the detectors' lag under data also passes their wander, because the wander enters after that lag: the correction carries the closed-loop response times 1 + f/f_d, which is 1.25 to 1.65 at PRBS7's 12.6 MHz line. Second, the loop gain under data spans a factor of about 1.8 from ss_hot to ff_cold (gm 0.24 to 0.345 mS in weak inversion, and la_first's compression leaves 0.70 to 0.78 of the small-signal gain at ss_hot), so tt and ff_cold run faster than ss_hot needs. Third, on the long channel at ss_hot, where la_first runs at 98 % of full swing, the first-order loop itself would pass 4.86 mV of our detectors' wander, 1.75 times the worse channel's bound, while ideal detectors there give 1.25 mV. At tt and ff_cold the same loop on our detectors reads 1.02 and 1.04 times the bound. A linear model of the loop, fitted to these runs, gives 1.6 at best under the same settling if the detectors had no lag. Four attempts (amp_settle, la_first extracted, the rest schematic, ripple on the short/long channel, settle_ns 201.6 to 209.95 ns on every run, so the band is never met):
+
+   - R 21 kOhm, XCI 0.75 pF and 1.9 pF at ctlp, OTA as before: loop_ac 12.1, 8.8 and 14.8 MHz with 80.5, 79.8 and 80.7 deg; short channel 7.33, 4.78 and 8.74 mV at tt, ss_hot and ff_cold;
+   - cascoded OTA, 19.8 kOhm, 0.96 pF and 1.58 pF: 14.3, 10.3 and 17.4 MHz with 75.9, 75.6 and 76.3 deg; 8.45/7.91 mV at tt, 5.95/11.13 mV at ss_hot, 9.77 mV (short) at ff_cold; with the detector slow and the zero high at ss_hot the step overshoots 1.68 mV and settles in 92 ns;
+   - 15.5 kOhm, 1.11 pF and 1.82 pF: 12.0, 8.6 and 14.5 MHz with 80.8, 80.5 and 80.7 deg; 4.93 mV (short) at ss_hot and 8.73 mV (short) at ff_cold; the same slow case settles in 98 ns;
+   - kept, 15.5 kOhm, 1.34 pF and 1.44 pF (commit 21b5d5e): 8.27/8.17 mV at tt, 6.07/11.42 mV at ss_hot and 9.46/4.04 mV at ff_cold, against ideal-detector bounds from the same held records of 3.38/2.83, 2.77/1.25 and 3.12/3.65 mV, so ripple_to_bound reads 2.45, 4.12 and 2.59. Before the change ripple_mv read 13.8, 21.6 and 12.2 mV.
+
+   Not fixed. The long channel's figures will move with its gain plan.
+
 Interpolator not monotonic at ss, 1.71 V and -40 C
    Found by ``make crossed``: the smallest step was -0.34 degrees there, against 3.9 to 4.2 degrees at the other crossings. The crossing of the mixing nodes is monotonic, with steps of 4.7 to 6.2 degrees, but the delay from that crossing to ckd moved by 16 degrees with the code, so the limiter and inverter chain had a slope-dependent delay. Two attempts did not help: mixing MIMs 15 % larger (-0.27 degrees, INL 9.08 degrees) and sign switches of 8 um instead of 16 um (-0.37 degrees, INL 9.18 degrees). Fix: a second differential limiter, equal to the first, ahead of the CML-to-CMOS stage, so the edge into the inverters is steep whatever the slope at the mixing crossing. pi_sweep at ss_cold now gives a smallest step of 3.74 degrees and 3.30 degrees of INL, and at tt, ss_hot and ff_cold 4.67, 4.20 and 4.26 degrees with 1.85, 3.03 and 3.64 degrees of INL (schematic, ``signoff sim`` on the configuration that ``make crossed`` writes and on signoff/lucor.toml, with the PULSE bench clock of the time). The two limiters draw 0.8 mA from each interpolator.
 
@@ -242,6 +258,9 @@ Benches slower with the extracted block
 
 Compensator capacitor fault cannot be caught yet
    Cause: offset_settle_model already misses without the fault, because the model's correction carries the same pattern wander as the transistors. The patch is built and listed, and the fault counts once the row is met.
+
+Compensator branch fit refused the ripple capacitor
+   Cause: the fit that separates XRZ and XCI from the node capacitance at ctlp searched shunts up to 200 fF, and the 1.44 pF ripple capacitor lies far outside, so the model bench stopped in its characterisation. Fix: the search runs to 4 pF at the same 0.1 fF step. At tt it reads 15.5 kOhm and 1.333 pF for 15.5 kOhm and 1.34 pF drawn. Not fixed: the model's compensator has no shunt, so it integrates on XCI alone and keeps a flat proportional path of gm times R (4.2) that the circuit no longer has. The model bench at tt (commit 21b5d5e, la_first extracted) reads ripple_difference_mv of 3.34 mV against 0.32 mV before, with the model's ripple at 4.26 mV against the block run's 0.92 mV, and wake_swing_mv of 4.71 mV. The wake and cold-training figures are unchanged (116.9 and 126.9 ns, 0.793 and 0.803 us).
 
 Layout of la_first
 ------------------
