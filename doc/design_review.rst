@@ -145,8 +145,8 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - W2
      - The loop corrects only part of the offset where la_first compresses.
      - serious
-     - Not built.
-     - Not built (signoff/pending).
+     - The long setting switches a shunt across each CTLE stage's outputs, so la_first stays under 70 % of its full swing on lines of 8 to 16 dB at every corner. The OTA is cascoded (about 47 dB), which raises the loop's DC gain from 38 to 43 (over the corners) to 112 to 147.
+     - amp_settle prints final_error_mv, the offset left at la_first's output against the same bits of the held run before the step, read at the eye midpoint and at the crossing level, with unit tests on known offsets and on a waveform where the two readings part. Row final_error (1 mV) and row first_stage_swing_long (70 %) on lane_long. final_error still misses at every corner (signoff/pending); first_stage_swing_long is met.
    * - W3
      - A wake gap of 10 to 30 ns lets ``run`` rise without RUN_WAIT.
      - major
@@ -160,5 +160,5 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - W5
      - The loop's wander is three to six times the ideal-detector bound.
      - major
-     - Not built.
-     - Not built. offset_ripple stands out of reach with its records in signoff/lucor.toml (signoff/pending).
+     - The loop crosses over at 10.6 to 17.7 MHz instead of 16.5 to 27.8 MHz, set by the slowest corner with every pole and zero moved 25 %, and a ripple capacitor at ctlp takes away the flat proportional path of the lag-lead network. The detectors, in the drawn la_first, were not changed.
+     - amp_settle prints ripple_bound_mv (ideal detectors with a fixed 0.3 mV/ns droop on the held run's la_first outputs, closed by a first-order loop that settles 20 mV to 1 mV in 60 ns) and ripple_to_bound, with unit tests on signals of known droop and wander. Row ripple_to_bound (1.5) misses at every corner after four recorded attempts (signoff/pending). ``make loop-settle`` gives the loop's own settling apart from the pattern.
