@@ -396,7 +396,7 @@ print y_real[0] y_imag[0] y_real[1] y_imag[1]
 
 
 def lag_lead_branch(admittance, frequencies, shunts=np.linspace(0, 4e-12, 40001)):
-    """R and C of a series branch seen beside a shunt capacitance, from its admittance at two frequencies."""
+    """R and C of a series branch and the shunt capacitance beside it, from the admittance at two frequencies."""
     best, spread = None, np.inf
     for shunt in shunts:
         found = []
@@ -410,30 +410,31 @@ def lag_lead_branch(admittance, frequencies, shunts=np.linspace(0, 4e-12, 40001)
         (r1, c1), (r2, c2) = found
         value = abs(r1 - r2) / abs(r1) + abs(c1 - c2) / abs(c1)
         if value < spread:
-            best, spread = ((r1 + r2) / 2, (c1 + c2) / 2), value
+            best, spread = ((r1 + r2) / 2, (c1 + c2) / 2, shunt), value
     if best is None or spread > 0.02:
         raise CharacteriseError("the lag-lead branch does not fit R + 1/sC beside a capacitance")
     return best
 
 
 def compensator(env):
-    """OTA gm and output resistance, the lag-lead R and C, and the clipped swing, at the corner.
+    """OTA gm and output resistance, the lag-lead R and C, the shunt at ctlp and the clipped swing.
 
     A test current at ctlp sees rout at 1 kHz with run high. With the OTA switched off it sees the
-    branch R + 1/sC beside the node's own capacitance, which is solved from 10 MHz and 100 MHz.
+    branch R + 1/sC beside the ripple capacitor and the node's own capacitance, which are solved
+    from 10 MHz and 100 MHz.
     """
     names = ["ota_swing", "transfer_low", "z_low", "y_real[0]", "y_imag[0]", "y_real[1]", "y_imag[1]"]
     got = printed(run(env, comp_deck(env), "comp"), names)
     rout = got["z_low"]
     admittance = [complex(got["y_real[0]"], got["y_imag[0]"]), complex(got["y_real[1]"], got["y_imag[1]"])]
-    r, capacitance = lag_lead_branch(admittance, [10e6, 100e6])
+    r, capacitance, shunt = lag_lead_branch(admittance, [10e6, 100e6])
     if not (rout > 10 * r > 0):
         raise CharacteriseError(f"offset_comp output resistance {rout:.4g} Ohm against R {r:.4g} Ohm")
     gm = got["transfer_low"] / rout
     if not (gm > 0 and capacitance > 0):
         raise CharacteriseError(f"offset_comp gm {gm:.4g} S, C {capacitance:.4g} F")
     return {"ota_gm": [gm], "ota_rout": [rout], "ota_swing": [got["ota_swing"]],
-            "compensator_r": [r], "compensator_c": [capacitance]}
+            "compensator_r": [r], "compensator_c": [capacitance], "compensator_shunt_c": [shunt]}
 
 
 # LA_STAGE

@@ -212,19 +212,36 @@ def branch_admittance(r, c, shunt, frequencies):
 
 def test_lag_lead_branch_separates_the_node_capacitance():
     frequencies = [10e6, 100e6]
-    r, c = characterise.lag_lead_branch(branch_admittance(4e3, 1.27e-12, 30e-15, frequencies), frequencies)
+    r, c, shunt = characterise.lag_lead_branch(branch_admittance(4e3, 1.27e-12, 30e-15, frequencies), frequencies)
     assert r == pytest.approx(4e3, rel=0.01)
     assert c == pytest.approx(1.27e-12, rel=0.01)
-    r, c = characterise.lag_lead_branch(branch_admittance(2e3, 5.1e-12, 10e-15, frequencies), frequencies)
+    assert shunt == pytest.approx(30e-15, rel=0.05)
+    r, c, shunt = characterise.lag_lead_branch(branch_admittance(2e3, 5.1e-12, 10e-15, frequencies), frequencies)
     assert r == pytest.approx(2e3, rel=0.01)
     assert c == pytest.approx(5.1e-12, rel=0.01)
+    assert shunt == pytest.approx(10e-15, rel=0.05)
 
 
 def test_lag_lead_branch_separates_a_ripple_capacitor():
     frequencies = [10e6, 100e6]
-    r, c = characterise.lag_lead_branch(branch_admittance(19.8e3, 0.96e-12, 1.61e-12, frequencies), frequencies)
+    r, c, shunt = characterise.lag_lead_branch(branch_admittance(19.8e3, 0.96e-12, 1.61e-12, frequencies),
+                                               frequencies)
     assert r == pytest.approx(19.8e3, rel=0.01)
     assert c == pytest.approx(0.96e-12, rel=0.01)
+    assert shunt == pytest.approx(1.61e-12, rel=0.01)
+    r, c, shunt = characterise.lag_lead_branch(branch_admittance(15.5e3, 1.34e-12, 1.45e-12, frequencies),
+                                               frequencies)
+    assert r == pytest.approx(15.5e3, rel=0.01)
+    assert c == pytest.approx(1.34e-12, rel=0.01)
+    assert shunt == pytest.approx(1.45e-12, rel=0.01)
+
+
+def test_lag_lead_branch_with_no_shunt():
+    frequencies = [10e6, 100e6]
+    r, c, shunt = characterise.lag_lead_branch(branch_admittance(15.5e3, 1.34e-12, 0.0, frequencies), frequencies)
+    assert r == pytest.approx(15.5e3, rel=0.01)
+    assert c == pytest.approx(1.34e-12, rel=0.01)
+    assert shunt == pytest.approx(0.0, abs=1e-16)
 
 
 def test_lag_lead_branch_refuses_a_resistor():
