@@ -279,6 +279,9 @@ Compensator capacitor fault cannot be caught yet
 Compensator branch fit refused the ripple capacitor
    Cause: the fit that separates XRZ and XCI from the node capacitance at ctlp searched shunts up to 200 fF, and the 1.44 pF ripple capacitor lies far outside, so the model bench stopped in its characterisation. Fix: the search runs to 4 pF at the same 0.1 fF step. At tt it reads 15.5 kOhm and 1.333 pF for 15.5 kOhm and 1.34 pF drawn. Not fixed: the model's compensator has no shunt, so it integrates on XCI alone and keeps a flat proportional path of gm times R (4.2) that the circuit no longer has. The model bench at tt (commit 21b5d5e, la_first extracted) reads ripple_difference_mv of 3.34 mV against 0.32 mV before, with the model's ripple at 4.26 mV against the block run's 0.92 mV, and wake_swing_mv of 4.71 mV. The wake and cold-training figures are unchanged (116.9 and 126.9 ns, 0.793 and 0.803 us).
 
+Model compensator without the ripple capacitor
+   Cause: the model's OTA drove R in series with C alone, so its loop integrated on XCI and kept a proportional path that XCRP now shorts, while the fit threw the shunt away. Fix: the fit returns the shunt, reported as compensator_shunt_c (1.468 pF at tt, XCRP with the node's own capacitance), and the model's OTA drives a node with that shunt to ground and the branch R + 1/sC, both integrated at the model step. POLE_SCALE scales the series of C and the shunt, and rout follows so that the OTA's output pole moves by the same factor. The model bench (commit 0322ece, la_first extracted, the rest schematic) reads ripple_difference_mv of 0.050 mV at tt (model 0.834 mV, block 0.883 mV) and 0.072 mV at ss_hot (1.373 and 1.445 mV), and wake_swing_mv of 0.222 and 0.221 mV. The wake and cold-training figures are unchanged. Not fixed: settle_ns reads 399.92 ns at both corners, the end of the record, with the nominal spread column the worst, because the chain's wander (chain_ripple_mv 10.69 mV at tt, 7.83 mV at ss_hot) keeps the correction out of the band, as on the transistors.
+
 Layout of la_first
 ------------------
 
