@@ -45,6 +45,9 @@ Short setting loaded by the long shunt's switch
 Lane operating point lost with the long shunt
    Cause: with the shunt switch's gate on ``long_b`` and the setting inverter placed after it in ctle_stage, dynamic gmin, true gmin and source stepping all failed at tt on the long channel (code 56) and on a 9 dB line (code 4), and the transient operating point had not finished after 24 minutes. The same netlist with the switch's gate on ``vss``, or with a plain resistor in its place, converged. Fix: the setting inverter stands first in ctle_stage. The lane's operating point then converges by dynamic gmin stepping at codes 0 to 60 in steps of 4 on the long, short and 9 dB lines at tt, ss_hot and ff_cold, as it does with the old stage.
 
+Pad-referred residual offset grown by the long shunt (open)
+   Cause: offset_mc refers the offset left at la_first's output to the pad through the front end's DC gain, and the long shunt takes 12 dB off that gain. ``make offset-mc-slow`` (twelve samples, long channel, ss_hot, la_first extracted) read 0.66 to 84.6 mV, 41 mV rms, on the circuits of commit 2350e28 and 22.0 to 171.5 mV, 101 mV rms, on commit 20eee17. The samples are not the same draws, because the new devices in ctle_stage and offset_comp take their own mismatch. offset_residual was out of reach before. Not fixed.
+
 First amplifier and offset loop
 -------------------------------
 
@@ -164,6 +167,8 @@ Residual offset after the loop (open)
 
 Offset left by the loop where la_first compresses (open)
    Cause: the detectors hold la_first's compressed peaks, and the loop balances those rather than the crossings. amp_settle reads the offset left after its 20 mV step at la_first's output against the same bits of the held run before the step, at the eye midpoint and at the crossing level, and refers both to la_first's input through its small-signal gain. On the records of the CI run on commit f77e10c (la_first extracted) the worse reading is the crossing level on the long channel at every corner: 9.77, 17.09 and 6.71 mV at tt, ss_hot and ff_cold, against 4.56 to 6.72 mV on the short channel. Read the same way on the held run, the step itself moves the long channel's midpoint by 16.6 mV and its crossing level by 19.9 mV at tt, so the midpoint under-reads what the slicers see. With the pattern's wander taken out by a running run with no step (``make loop-settle`` on the same circuits), the offset left settles within about 60 ns at tt, through the detectors' scale, at a steady 7.8 mV (short) and 4.3 mV (long), and at 10.2 and 8.6 mV at ss_hot and 6.4 and 4.0 mV at ff_cold, so it never comes within 1 mV of zero. Not fixed.
+
+   Three attempts since, read by amp_settle (la_first extracted). With the long-setting shunt alone (commit 525b7cc, old loop), tt reads 5.94 mV on the short channel and 3.81 mV on the long one. With the cascoded OTA and the slower lag-lead loop alone (offset_comp of commit 21b5d5e on commit af3f65c), tt reads 4.99 and 8.96 mV. With both (commit 20eee17) it reads 5.03 and 4.52 mV at tt, 4.50 and 4.34 mV at ss_hot and 3.87 and 3.76 mV at ff_cold, the crossing level the worse reading every time. The long channel now drives la_first to only 24 to 36 % of its swing, yet it still leaves about 4 mV, so compression is not the whole cause. The running run carries the loop's pattern wander, 6 to 14 mV pp in its 8-UI average, and the 44 bits read hold part of it. The short channel, at 57 to 61 % of la_first's swing, is not touched by the long-setting plan. Not fixed.
 
 Wander three to seven times the ideal-detector bound (open)
    Cause: with the loop held the transistor detectors' difference wanders more than that of ideal detectors on the same outputs, and the loop's 25 MHz crossover is faster than settling in 60 ns needs, so more of PRBS7's 12.6 MHz line reaches the correction. On the records of the CI run on commit f77e10c (la_first extracted), the worse channel's wander over the worse channel's bound reads 4.07 at tt, 7.24 at ss_hot and 3.14 at ff_cold, against 1.5 (bounds of 3.39, 2.99 and 3.90 mV). Not fixed.
