@@ -365,6 +365,59 @@ The model's eye width is measured at its slicer input on the same bits, window a
 
 The slice is not tied to the project's two lines. The characterisation sizes each pulse record and the lane sizes its delay search from the channel deck in the slot. A line of twice the short line's length and loss (3.83 ns of flight, 8.0 dB at 800 MHz) in the short slot carried PRBS7 through the transistor lane at tt with no error in 160 bits. Its eye was 0.804 UI and 427 mV, with margins of 0.420 and 0.382 UI, at a delay of 4.27 ns (lane_short at tt, la_first extracted, on a copy of commit 8a993d3 with that line as the short channel). amp_settle and the wake sweep still assume the project's line delays and refuse other lines.
 
+Offset loop
+-----------
+
+The loop cancels the offset at la_first's output while ``run`` is high. Each output has a CMOS peak detector, and the OTA in offset_comp (about 0.28 mS, with a cascoded input pair for about 47 dB) compares the two peaks. It drives ctlp, the gate of the correction pair in la_first, through a lag-lead network: 15.5 kOhm (XRZ) in series with 1.34 pF (XCI), and a 1.44 pF ripple capacitor (XCRP) from ctlp to ground. Below the zero near 7.7 MHz both capacitors integrate, and above the network's pole near 15 MHz XCRP integrates alone, so the detectors' wander has no flat path to the correction. With ``run`` low the OTA is parked and both capacitors hold the correction. The crossover was chosen at the slow corner, where the loop must still settle 20 mV to 1 mV in 60 ns with the detectors' pole and the network's zero moved 25 % the wrong way. loop_ac reads 14.7, 10.6 and 17.7 MHz with 79.7, 79.2 and 80.6 deg of phase margin at tt, ss_hot and ff_cold (schematic of offset_comp, commit 21b5d5e).
+
+The long setting switches a shunt of two 298 Ohm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -19.5 dB at tt without moving the output common mode, and smaller long zero capacitors keep the boost at 800 MHz at 15.3 dB or more. la_first then runs at 24, 36 and 15 % of its full swing on the long channel at tt, ss_hot and ff_cold (lane_long, commit 20eee17, extracted), against 84, 98 and 58 % before. The short channel is unchanged at 57 to 61 %. A 9 dB line made from the long line's own ladder (1.11 m instead of 2 m) drives la_first to 47 % at tt and 62 % at ss_hot on the long setting, against 104 and 107 % before, with no error in 160 bits (lane_long on copies of commits 2350e28 and 058e31a with that line in the long slot). An 8 dB line reaches 67 % at ss_hot, so ss_hot sets how light a line the long setting serves.
+
+amp_settle reads the loop on transistors, both channels, under PRBS7 with the loop held and running, where a 20 mV input-referred step reaches la_first's input as ``run`` rises. Its figures are:
+
+- ripple_mv, the peak-to-peak of the 8-UI average of the correction over the last PRBS7 period, input-referred.
+- ripple_bound_mv, the same for ideal detectors (instant attack, a fixed droop of 0.3 mV/ns) run on the held run's la_first outputs and closed by a first-order loop that settles 20 mV to 1 mV in exactly 60 ns (20.0 ns), referred to la_first's input through its small-signal gain. ripple_to_bound is the worse channel's wander over the worse channel's bound.
+- final_error_mv, the offset that the loop leaves at la_first's output after the step. The running run is read over the 44 bits of its last PRBS7 period that repeat bits of the held run's window before the step, and the held run over the same bits 254 UI earlier, which carry neither the step nor a change of the correction. Each is read at the eye midpoint (mean of the ones and mean of the zeros at the eye centre) and at the crossing level (the level at which ones and zeros are equally wide, by bisection). Each difference is divided by la_first's small-signal gain, which the gain deck reads on a copy of la_first at the front end's levels with the loop closed on the idle line. The worse reading and channel is kept. The running run carries the loop's pattern wander, which the slicers see as offset too.
+
+``make loop-settle`` runs the running case again with no step on the same bits, at every corner. The difference of the two corrections, referred through the detectors' scale and taken from the step, is the offset that the loop leaves apart from the pattern. loop_settle_ns is the time from ``run`` rising until its 8-UI average stays within 1 mV of zero, and loop_left_mv its mean over the last PRBS7 period.
+
+.. list-table:: Offset loop on transistors, short / long channel (``make loop-settle`` on commit 20eee17, la_first extracted; la_first's swing from lane_long on the same commit at tt and ss_hot, on commit 058e31a at ff_cold, and lane_short in the CI run of fc23a6b)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Loop's own settling, loop_settle_ns (ns)
+     - not settled / not settled
+     - not settled / not settled
+     - not settled / 75.7
+   * - Offset left apart from the pattern, loop_left_mv (mV)
+     - 7.79 / 1.17
+     - 10.18 / 2.61
+     - 6.44 / 0.53
+   * - Wander, ripple_mv (mV pp)
+     - 8.59 / 8.96
+     - 6.42 / 4.62
+     - 9.64 / 13.83
+   * - Ideal-detector bound, ripple_bound_mv (mV pp)
+     - 3.39 / 1.20
+     - 3.25 / 1.12
+     - 3.12 / 1.98
+   * - Error left at the eye centre, final_error_mv (mV)
+     - 5.03 / 4.52
+     - 4.50 / 4.34
+     - 3.87 / 3.76
+   * - la_first's swing (% of full swing)
+     - 57 / 24
+     - 61 / 36
+     - 50 / 15
+
+"Not settled" means the 8-UI average was still over 1 mV from zero at the end of the 210 ns after ``run`` rises. On the short channel the loop rebalances the detectors with only 10 to 14 mV of the 20 mV step, read through their scale, because la_first's peaks there lie where its gain has begun to fall, and the correction pair adds its current after that compression. The crossing level is the worse reading of final_error at every corner.
+
+The loop leaves 0.5 to 2.6 mV of the step on the long channel and 6.4 to 10.2 mV on the short one apart from the pattern, and its wander stays two to four times the bound, so offset_settle, offset_ripple, final_error and ripple_to_bound are missed at every corner. Three things keep the wander over the bound. The zero that makes up for the detectors' lag under data also passes their wander, by 1.25 to 1.65 times at PRBS7's 12.6 MHz line. The loop gain under data spans a factor of about 1.8 from ss_hot to ff_cold, so tt and ff_cold run faster than ss_hot needs. On the long channel, with la_first at 15 to 36 % of its swing, the ideal detectors' bound falls to 1.1 to 2.0 mV while the drawn detectors' own wander does not. The detectors are part of the drawn la_first and were not changed.
+
+``make offset-mc-slow`` runs offset_mc's twelve mismatch samples on the long channel at ss_hot. On the circuits of commit 2350e28 it read 0.66 to 84.6 mV (41 mV rms), and on commit 20eee17, with the long shunt, 22.0 to 171.5 mV (101 mV rms), la_first extracted. The offset left at la_first's output is referred to the pad through the front end's DC gain, which the shunt lowers by 12 dB, and the samples are new draws, because the new devices in ctle_stage and offset_comp take their own mismatch.
+
 Eyes and bathtub
 ----------------
 
