@@ -152,7 +152,7 @@ Unless stated, figures are at the typical corner (tt, 1.8 V, 27 C), with the ben
 Results
 -------
 
-All figures come from the CI run of ``make test`` on commit fc23a6b. Every bench that holds la_first simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures are from the schematic, and the model's figures from the real-number model on parameters measured at the same corner with la_first extracted. Figures in bold miss their row and stand in signoff/pending.
+All figures come from the CI run of ``make test`` on commit 9ba4dbf. Every bench that holds la_first simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures are from the schematic, and the model's figures from the real-number model on parameters measured at the same corner with la_first extracted. Figures in bold miss their row and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -175,44 +175,44 @@ All figures come from the CI run of ``make test`` on commit fc23a6b. Every bench
      - lane_long, lane_short
      - extracted
      - 0.45 at ss_hot, long
-     - 0.76 / 0.95
-     - 0.56 / 0.96
-     - 0.86 / 0.95
+     - 0.83 / 0.94
+     - 0.71 / 0.96
+     - 0.87 / 0.94
    * - Eye height at the slicer inputs, long / short (mV)
      - lane_long, lane_short
      - extracted
      - 80 at ss_hot, long
-     - 453 / 461
-     - 544 / 600
-     - 356 / 362
+     - 251 / 461
+     - 326 / 598
+     - 158 / 362
    * - Sampling margin left / right, long channel (UI)
      - lane_long
      - extracted
      - at least 0.15
-     - 0.37 / 0.38
-     - 0.28 / 0.27
-     - 0.44 / 0.42
+     - 0.42 / 0.41
+     - 0.31 / 0.41
+     - 0.46 / 0.40
    * - Sampling margin left / right, short channel (UI)
      - lane_short
      - extracted
      - at least 0.15
-     - 0.48 / 0.47
-     - 0.49 / 0.47
      - 0.50 / 0.44
+     - 0.48 / 0.47
+     - 0.49 / 0.44
    * - Code applied, long / short (trained on the model)
      - lane_long, lane_short
      - model
      - 
-     - 62 / 8
-     - 0 / 6
-     - 1 / 13
+     - 56 / 9
+     - 54 / 6
+     - 59 / 13
    * - CTLE boost at 800 MHz, long / short setting (dB)
      - ctle_ac
      - extracted la_first as load
      - at least 14 / at most 3
-     - 16.1 / 1.25
-     - 15.1 / 1.78
-     - 14.9 / 0.68
+     - 18.3 / 1.06
+     - 19.9 / 1.52
+     - 15.3 / 0.55
    * - Offset correction range at la_first's input (mV)
      - la_dc
      - extracted
@@ -223,17 +223,17 @@ All figures come from the CI run of ``make test`` on commit fc23a6b. Every bench
    * - First-stage swing, short / long channel (% of full swing)
      - lane_short, lane_long
      - extracted
-     - at most 75 on the short channel
-     - 57 / 84
-     - 61 / 98
-     - 50 / 58
+     - at most 75 on the short channel, 70 on the long one
+     - 58 / 24
+     - 62 / 36
+     - 51 / 15
    * - Model eye width against the transistors', long / short channel (%)
      - lane_long, lane_short
      - model and extracted
      - at most 20 on the long channel
-     - 0.18 / 0.75
-     - 0.01 / 1.28
-     - 1.07 / 0.56
+     - 2.93 / 0.47
+     - 2.20 / 0.45
+     - 6.27 / 0.16
    * - Offset settling after a 20 mV step, worse channel (ns)
      - amp_settle
      - extracted
@@ -245,9 +245,23 @@ All figures come from the CI run of ``make test`` on commit fc23a6b. Every bench
      - amp_settle
      - extracted
      - at most 0.5
+     - **8.96**
+     - **6.42**
      - **13.8**
-     - **21.6**
-     - **12.2**
+   * - Wander over the ideal-detector bound, worse channels
+     - amp_settle
+     - extracted
+     - at most 1.5
+     - **2.64**
+     - **1.98**
+     - **4.43**
+   * - Offset left at the eye centre after a 20 mV step, worse channel (mV)
+     - amp_settle
+     - extracted
+     - at most 1
+     - **5.03**
+     - **4.50**
+     - **3.87**
    * - Offset settling, worst over the pole and zero spread (ns)
      - model
      - model
@@ -259,30 +273,30 @@ All figures come from the CI run of ``make test`` on commit fc23a6b. Every bench
      - model
      - model and extracted
      - at most 0.3
-     - **0.32**
-     - 0.12
-     - **0.79**
+     - 0.05
+     - 0.07
+     - **0.36**
    * - Residual offset referred to the pad, 12 samples (mV)
      - offset_mc
      - extracted
      - at most 5
-     - **4.4 to 58.7**
+     - **13.8 to 137.2**
      - 
      - 
    * - Loop correction error at the first counted bit, long / short (mV)
      - lane_long, lane_short
      - extracted
      - at most 1
-     - **1.59** / **2.59**
-     - 0.03 / **4.90**
-     - 0.57 / **1.94**
+     - 0.42 / **2.00**
+     - 0.34 / **1.73**
+     - 0.51 / **2.28**
    * - Offset loop phase margin (deg)
      - loop_ac
      - extracted
      - at least 45
-     - 89.4
-     - 89.8
-     - 86.4
+     - 79.7
+     - 79.2
+     - 80.6
    * - Interpolator smallest step / INL (deg)
      - pi_sweep
      - schematic
@@ -370,7 +384,7 @@ Offset loop
 
 The loop cancels the offset at la_first's output while ``run`` is high. Each output has a CMOS peak detector, and the OTA in offset_comp (about 0.28 mS, with a cascoded input pair for about 47 dB) compares the two peaks. It drives ctlp, the gate of the correction pair in la_first, through a lag-lead network: 15.5 kOhm (XRZ) in series with 1.34 pF (XCI), and a 1.44 pF ripple capacitor (XCRP) from ctlp to ground. Below the zero near 7.7 MHz both capacitors integrate, and above the network's pole near 15 MHz XCRP integrates alone, so the detectors' wander has no flat path to the correction. With ``run`` low the OTA is parked and both capacitors hold the correction. The crossover was chosen at the slow corner, where the loop must still settle 20 mV to 1 mV in 60 ns with the detectors' pole and the network's zero moved 25 % the wrong way. loop_ac reads 14.7, 10.6 and 17.7 MHz with 79.7, 79.2 and 80.6 deg of phase margin at tt, ss_hot and ff_cold (schematic of offset_comp, commit 21b5d5e).
 
-The long setting switches a shunt of two 298 Ohm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -19.5 dB at tt without moving the output common mode, and smaller long zero capacitors keep the boost at 800 MHz at 15.3 dB or more. la_first then runs at 24, 36 and 15 % of its full swing on the long channel at tt, ss_hot and ff_cold (lane_long, commit 20eee17, extracted), against 84, 98 and 58 % before. The short channel is unchanged at 57 to 61 %. A 9 dB line made from the long line's own ladder (1.11 m instead of 2 m) drives la_first to 47 % at tt and 62 % at ss_hot on the long setting, against 104 and 107 % before, with no error in 160 bits (lane_long on copies of commits 2350e28 and 058e31a with that line in the long slot). An 8 dB line reaches 67 % at ss_hot, so ss_hot sets how light a line the long setting serves.
+The long setting switches a shunt of two 298 Ohm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -19.5 dB at tt without moving the output common mode, and smaller long zero capacitors keep the boost at 800 MHz at 15.3 dB or more. la_first then runs at 24, 36 and 15 % of its full swing on the long channel at tt, ss_hot and ff_cold (CI run of commit 9ba4dbf, extracted), against 84, 98 and 58 % before. The short channel stays at 51 to 62 %. A 9 dB line made from the long line's own ladder (1.11 m instead of 2 m) drives la_first to 47 % at tt and 62 % at ss_hot on the long setting, against 104 and 107 % before, with no error in 160 bits (lane_long on copies of commits 2350e28 and 058e31a with that line in the long slot). An 8 dB line reaches 67 % at ss_hot, so ss_hot sets how light a line the long setting serves.
 
 amp_settle reads the loop on transistors, both channels, under PRBS7 with the loop held and running, where a 20 mV input-referred step reaches la_first's input as ``run`` rises. Its figures are:
 
@@ -380,7 +394,7 @@ amp_settle reads the loop on transistors, both channels, under PRBS7 with the lo
 
 ``make loop-settle`` runs the running case again with no step on the same bits, at every corner. The difference of the two corrections, referred through the detectors' scale and taken from the step, is the offset that the loop leaves apart from the pattern. loop_settle_ns is the time from ``run`` rising until its 8-UI average stays within 1 mV of zero, and loop_left_mv its mean over the last PRBS7 period.
 
-.. list-table:: Offset loop on transistors, short / long channel (``make loop-settle`` on commit 20eee17, la_first extracted; la_first's swing from lane_long on the same commit at tt and ss_hot, on commit 058e31a at ff_cold, and lane_short in the CI run of fc23a6b)
+.. list-table:: Offset loop on transistors, short / long channel (``make loop-settle`` on commit 20eee17, la_first extracted; la_first's swing from lane_long and lane_short in the CI run of commit 9ba4dbf)
    :header-rows: 1
 
    * - Figure
@@ -408,9 +422,9 @@ amp_settle reads the loop on transistors, both channels, under PRBS7 with the lo
      - 4.50 / 4.34
      - 3.87 / 3.76
    * - la_first's swing (% of full swing)
-     - 57 / 24
-     - 61 / 36
-     - 50 / 15
+     - 58 / 24
+     - 62 / 36
+     - 51 / 15
 
 "Not settled" means the 8-UI average was still over 1 mV from zero at the end of the 210 ns after ``run`` rises. On the short channel the loop rebalances the detectors with only 10 to 14 mV of the 20 mV step, read through their scale, because la_first's peaks there lie where its gain has begun to fall, and the correction pair adds its current after that compression. The crossing level is the worse reading of final_error at every corner.
 
@@ -437,7 +451,7 @@ The bathtub comes from the real-number model on its design values (``model/defau
 Power
 -----
 
-Each block's supply runs through its own zero-volt source in ``rx_front`` and ``rx_lane``, and the lane benches print the mean current of each group over the counted window, which must add up to the total. The table is lane_long at tt with la_first extracted, from the CI run on commit fc23a6b.
+Each block's supply runs through its own zero-volt source in ``rx_front`` and ``rx_lane``, and the lane benches print the mean current of each group over the counted window, which must add up to the total. The table is lane_long at tt with la_first extracted, from the CI run on commit 9ba4dbf.
 
 .. list-table::
    :header-rows: 1
@@ -447,37 +461,37 @@ Each block's supply runs through its own zero-volt source in ``rx_front`` and ``
      - Share
      - Energy (pJ/bit)
    * - phase_interp, two
-     - 5.172
+     - 5.187
      - 37.1 %
-     - 5.82
+     - 5.84
    * - ctle_stage, two
      - 3.928
-     - 28.2 %
+     - 28.1 %
      - 4.42
    * - la_stage, two
-     - 2.250
+     - 2.246
      - 16.1 %
      - 2.53
    * - la_first with its detectors
-     - 1.607
-     - 11.5 %
-     - 1.81
+     - 1.597
+     - 11.4 %
+     - 1.80
    * - slicer, four
-     - 0.326
-     - 2.3 %
+     - 0.331
+     - 2.4 %
      - 0.37
    * - demux
-     - 0.324
+     - 0.325
      - 2.3 %
-     - 0.36
+     - 0.37
    * - bias_gen
      - 0.218
      - 1.6 %
      - 0.24
    * - offset_comp
-     - 0.107
+     - 0.116
      - 0.8 %
-     - 0.12
+     - 0.13
    * - iref, from the bench
      - 0.020
      - 0.1 %
@@ -487,11 +501,11 @@ Each block's supply runs through its own zero-volt source in ``rx_front`` and ``
      - 
      - 
    * - Total
-     - 13.95
+     - 13.97
      - 100 %
      - 15.7
 
-The interpolators and the CTLE stages take two thirds of the power. The offset loop itself (offset_comp and la_first's detectors, which are part of la_first's figure) is a small part. At ss_hot the lane draws 12.05 mA on the long channel (12.9 pJ/bit).
+The interpolators and the CTLE stages take two thirds of the power. The offset loop itself (offset_comp and la_first's detectors, which are part of la_first's figure) is a small part. At ss_hot the lane draws 12.17 mA on the long channel (13.0 pJ/bit).
 
 Logic implementation
 --------------------

@@ -31,38 +31,41 @@ Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc
 | prbs_long_bits | lane_long.bits | extracted | at least 127 | 160 | 160 | 160 |
 | prbs_short | lane_short.errors | extracted | 0 bits | 0 | 0 | 0 |
 | prbs_short_bits | lane_short.bits | extracted | at least 127 | 160 | 160 | 160 |
-| eye_width_slow | lane_long.eye_width_ui | extracted | at least 0.45 UI | (0.758) | 0.558 | (0.861) |
-| eye_height_slow | lane_long.eye_height_mv | extracted | at least 80 mV | (453) | 544 | (356) |
-| eye_agreement | lane_long.eye_width_error_pct | model and extracted | at most 20 % | 0.18 | 0.01 | 1.07 |
+| eye_width_slow | lane_long.eye_width_ui | extracted | at least 0.45 UI | (0.830) | 0.713 | (0.867) |
+| eye_height_slow | lane_long.eye_height_mv | extracted | at least 80 mV | (251) | 326 | (158) |
+| eye_agreement | lane_long.eye_width_error_pct | model and extracted | at most 20 % | 2.93 | 2.20 | 6.27 |
 | offset_settle | amp_settle.settle_ns | extracted | at most 60 ns | **210** | **210** | **210** |
-| offset_ripple | amp_settle.ripple_mv | extracted | at most 0.5 mV | **13.8** | **21.6** | **12.2** |
+| offset_ripple | amp_settle.ripple_mv | extracted | at most 0.5 mV | **8.96** | **6.42** | **13.83** |
+| ripple_to_bound | amp_settle.ripple_to_bound | extracted | at most 1.5 | **2.64** | **1.98** | **4.43** |
+| final_error | amp_settle.final_error_mv | extracted | at most 1 mV | **5.03** | **4.50** | **3.87** |
 | offset_settle_model | model.settle_ns | model | at most 60 ns | **400** | **400** | **400** |
-| offset_residual | offset_mc.residual_mv, 12 samples | extracted | at most 5 mV | **4.4 to 58.7** | | |
-| model_ripple_agreement | model.ripple_difference_mv | model and extracted | at most 0.3 mV | **0.32** | 0.12 | **0.79** |
+| offset_residual | offset_mc.residual_mv, 12 samples | extracted | at most 5 mV | **13.8 to 137.2** | | |
+| model_ripple_agreement | model.ripple_difference_mv | model and extracted | at most 0.3 mV | 0.05 | 0.07 | **0.36** |
 | correction_range | la_dc.correction_range_mv | extracted | at least 40 mV | 67.8 | 88.6 | 54.1 |
 | la_first_correction_range | la_dc.correction_range_mv in signoff/la_first.toml | extracted | at least 40 mV | 67.8 | 88.6 | 54.1 |
-| first_stage_linear | lane_short.first_stage_swing_pct | extracted | at most 75 % | 56.9 | 60.9 | 50.5 |
-| ctle_boost_long | ctle_ac.boost_long_db | extracted (as load) | at least 14 dB | 16.1 | 15.1 | 14.9 |
-| ctle_boost_short | ctle_ac.boost_short_db | extracted (as load) | at most 3 dB | 1.25 | 1.78 | 0.68 |
+| first_stage_linear | lane_short.first_stage_swing_pct | extracted | at most 75 % | 57.7 | 61.6 | 50.7 |
+| first_stage_swing_long | lane_long.first_stage_swing_pct | extracted | at most 70 % | 23.8 | 36.4 | 14.7 |
+| ctle_boost_long | ctle_ac.boost_long_db | extracted (as load) | at least 14 dB | 18.3 | 19.9 | 15.3 |
+| ctle_boost_short | ctle_ac.boost_short_db | extracted (as load) | at most 3 dB | 1.06 | 1.52 | 0.55 |
 | pi_monotonic | pi_sweep.min_step_deg | schematic | at least 0 deg | 4.67 | 4.29 | 4.20 |
 | pi_inl | pi_sweep.inl_deg | schematic | at most 15 deg | 1.48 | 3.11 | 3.87 |
 | wake_short, wake_long | model.wake_short_ns, wake_long_ns | model | at most 250 ns | 116.9, 126.9 | 116.9, 126.9 | 116.9, 126.9 |
 | logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 22, 0 | | |
 | edge_pairing_long, _short | edge_errors | extracted | 0 bits | 0, 0 | 0, 0 | 0, 0 |
-| margin_left_long, _right_long | lane_long margins | extracted | at least 0.15 UI | 0.37, 0.38 | 0.28, 0.27 | 0.44, 0.42 |
-| margin_left_short, _right_short | lane_short margins | extracted | at least 0.15 UI | 0.48, 0.47 | 0.49, 0.47 | 0.50, 0.44 |
-| start_offset_long | lane_long.start_offset_mv | extracted | at most 1 mV | **1.59** | 0.03 | 0.57 |
-| start_offset_short | lane_short.start_offset_mv | extracted | at most 1 mV | **2.59** | **4.90** | **1.94** |
+| margin_left_long, _right_long | lane_long margins | extracted | at least 0.15 UI | 0.42, 0.41 | 0.31, 0.41 | 0.46, 0.40 |
+| margin_left_short, _right_short | lane_short margins | extracted | at least 0.15 UI | 0.50, 0.44 | 0.48, 0.47 | 0.49, 0.44 |
+| start_offset_long | lane_long.start_offset_mv | extracted | at most 1 mV | 0.42 | 0.34 | 0.51 |
+| start_offset_short | lane_short.start_offset_mv | extracted | at most 1 mV | **2.00** | **1.73** | **2.28** |
 | demux_setup, demux_hold | demux_timing slack | schematic | at least 0 ps | 183, 185 | 164, 185 | 197, 185 |
 | demux_words | demux_timing.errors | schematic | 0 bits | 0 | 0 | 0 |
 | demux_window | demux_timing.input_window_margin_ps | schematic | at least 0 ps | 70.7 | 9.0 | 9.9 |
 | pi_runts, pi_slips | pi_step.runt_pulses, divider_slips | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | flow_violations | flow.route_violations | routed logic | 0 markers | 0 | | |
 | flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns, slow and fast Liberty with 5 % derate | routed logic | at least 0 ns | 0.454, 0.105 | | |
-| loop_phase_margin | loop_ac.phase_margin_deg | extracted | at least 45 deg | 89.4 | 89.8 | 86.4 |
+| loop_phase_margin | loop_ac.phase_margin_deg | extracted | at least 45 deg | 79.7 | 79.2 | 80.6 |
 | bias_start | bias_dc.start_core_ua, -40 and 125 C at 1.71 and 1.89 V | schematic | at least 10 uA | 16.5 to 25.0 | 13.4 to 19.3 | 20.1 to 32.3 |
-| energy (stretch) | lane_long.energy_pj_per_bit | extracted | at most 35 pJ/bit | 15.7 | (12.9) | (19.1) |
-| cold_train_short, _long (stretch) | model.cold_train_*_us | model | at most 20 us | 0.793, 0.803 | 0.791, 0.801 | 0.793, 0.802 |
+| energy (stretch) | lane_long.energy_pj_per_bit | extracted | at most 35 pJ/bit | 15.7 | (13.0) | (19.1) |
+| cold_train_short, _long (stretch) | model.cold_train_*_us | model | at most 20 us | 0.793, 0.802 | 0.791, 0.801 | 0.793, 0.802 |
 
 Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. The planted faults correction_sign (patched in the schematic and the layout script alike), cdr_vote_sign and missing_contact (caught by LVS in signoff/la_first.toml) are caught. compensator_capacitor cannot be caught while offset_settle_model misses without it, and stands in signoff/pending.
 
@@ -73,7 +76,7 @@ Against the CI run on commit abc8c53, where la_first was a schematic with estima
 | Row | Schematic (abc8c53) | Extracted (3a5514d) |
 |---|---|---|
 | correction_range, tt / ss_hot / ff_cold | 68.6 / 89.8 / 54.4 mV | 67.8 / 88.6 / 54.1 mV |
-| offset_settle | 210 ns at every corner | 210 ns at every corner |
+| offset_settle | amp_settle.settle_ns | extracted | at most 60 ns | **210** | **210** | **210** |
 | offset_ripple, tt / ss_hot / ff_cold | 16.7 / 25.4 / 12.4 mV | 13.8 / 21.6 / 12.2 mV |
 | offset_residual, 12 samples at tt | 2.4 to 47.1 mV | 4.4 to 58.7 mV |
 | start_offset_long, tt / ss_hot / ff_cold | 0.53 / 1.44 / 0.39 mV | 0.08 / 1.20 / 0.02 mV |
@@ -90,9 +93,9 @@ The twelve offset_mc samples are new draws, because the extracted block has one 
 
 `layout/la_first.tcl` draws la_first in Magic from the kit's device generators, in twelve rows symmetric about the vertical axis: loads and resistors at the top, the input pair in common centroid inside its guard ring, the correction pair, the tails and bias mirrors, the two detectors mirrored about the axis, the hold and common-mode capacitors, the common-mode amplifier and its well, and the replica and reference resistors. `signoff run signoff/la_first.toml` finds no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, 18 037 um2 and la_first_correction_range met at every corner on the extracted block. The plot is drawn by `doc/plot_layout.py` from the GDS that `make layout` builds. doc/datasheet.rst describes the floorplan.
 
-Other figures of the CI run on commit fc23a6b: the lanes ran at the codes that the logic found on the model (long channel 62, 0 and 1, short channel 8, 6 and 13 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 0.01 to 1.07 % on the long channel and 0.56 to 1.28 % on the short one. After `run` rises at a wake the model's correction goes 0.55 to 1.18 mV beyond the span between its held value and zero (model.wake_swing_mv). The long channel drives la_first to 84 % of its full swing at tt, 98 % at ss_hot and 58 % at ff_cold, over the 70 % budget (no locked row). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
+Other figures of the CI run on commit 9ba4dbf: the lanes ran at the codes that the logic found on the model (long channel 56, 54 and 59, short channel 9, 6 and 13 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 2.20 to 6.27 % on the long channel and 0.16 to 0.47 % on the short one. After `run` rises at a wake the model's correction goes 0.19 to 0.22 mV beyond the span between its held value and zero (model.wake_swing_mv). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
 
-The lane draws 13.95 mA at tt (15.7 pJ/bit on the long channel), of which the two interpolators take 37 %, the CTLE stages 28 %, the limiting stages 16 % and la_first 12 %. Each block's supply runs through its own zero-volt source in `rx_front` and `rx_lane`, and the datasheet gives the whole table. pi_step steps the code 7 to 8, 15 to 16, 31 to 32 and 63 to 0 and back through both interpolators, the demultiplexer and the four slicers, with the bits skewed by 50 ps each and arriving at eight instants over a period in each direction. It counts no runt pulse and no divider slip at any corner, and one step changes a clock period by at most 28 to 32 ps. The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`, `make flow`), and the `flow` bench times the routed block once for each Liberty corner with the flow's SDC and SPEF. Its input window on clk200 falling (0.20 to 0.38 ns) comes from demux_timing at ff_cold and ss_hot, and the demux_window row holds every corner's measured delays inside it.
+The lane draws 13.97 mA at tt (15.7 pJ/bit on the long channel), of which the two interpolators take 37 %, the CTLE stages 28 %, the limiting stages 16 % and la_first 11 %. Each block's supply runs through its own zero-volt source in `rx_front` and `rx_lane`, and the datasheet gives the whole table. pi_step steps the code 7 to 8, 15 to 16, 31 to 32 and 63 to 0 and back through both interpolators, the demultiplexer and the four slicers, with the bits skewed by 50 ps each and arriving at eight instants over a period in each direction. It counts no runt pulse and no divider slip at any corner, and one step changes a clock period by at most 28 to 32 ps. The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`, `make flow`), and the `flow` bench times the routed block once for each Liberty corner with the flow's SDC and SPEF. Its input window on clk200 falling (0.20 to 0.38 ns) comes from demux_timing at ff_cold and ss_hot, and the demux_window row holds every corner's measured delays inside it.
 
 The CI run on commit fc23a6b took 48 minutes on 8 cores, against the 30-minute aim. Its CPU by bench, as `make test` prints it:
 
@@ -137,6 +140,8 @@ make lanes-ss-hot  # both lanes at ss_hot, for the eye plots (about 30 CPU minut
 make crossed       # block benches at crossed corners, outside CI (about 80 CPU minutes)
 make wake-sweep    # correction swing at a wake against the wait before run, outside CI (about 15 CPU minutes)
 make offset-split  # residual offset after the loop split by device at tt, outside CI
+make loop-settle   # amp_settle's running case with and without the step at every corner, outside CI (about 56 CPU minutes)
+make offset-mc-slow  # offset_mc's twelve samples on the long channel at ss_hot, outside CI (about 40 CPU minutes)
 bash .ci/run       # installs what the tests use, runs the unit tests and signoff run on both configurations
 ```
 
@@ -165,10 +170,11 @@ After a wake, `run` rises RUN_WAIT + 1 to RUN_WAIT + 2 clk100 cycles after `wake
 
 What is not met or not built is listed in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the review findings and the test that covers each, and `doc/failures.rst` the design failures met so far, with the attempts on each open one.
 
-- The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern (the long setting over-equalises, the short one under-equalises), each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The correction's 8-UI average moves 12 to 22 mV on transistors with la_first extracted (amp_settle), and as much in the model, so offset_settle, offset_ripple and offset_settle_model are missed. Three attempts on the loop are recorded.
-- The residual offset after the loop (offset_mc) is 4.4 to 58.7 mV over twelve mismatch samples on the extracted block against 5 mV. On the schematic a split by device (`make offset-split`, which instruments the schematic) put 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
-- `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is missed at tt (1.59 mV) and start_offset_short at every corner (1.94 to 4.90 mV), from the held value's distance to the settled one and the pattern wander behind offset_ripple (CI run on fc23a6b).
-- The model's detector ripple agrees with the transistors' within 0.3 mV at ss_hot (0.12 mV) but not at tt (0.32 mV) or ff_cold (0.79 mV) with la_first extracted.
+- The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern, each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The loop now crosses over at 10.6 to 17.7 MHz, set by the slow corner with every pole and zero moved 25 %, and a ripple capacitor at ctlp takes away the flat proportional path of its lag-lead network. Its wander fell to 6.4 to 13.8 mV on the worse channel (amp_settle, la_first extracted), still two to four times what ideal detectors pass through a first-order loop just fast enough for 60 ns (ripple_to_bound). offset_settle, offset_ripple, offset_settle_model and ripple_to_bound are missed, with the attempts recorded in doc/failures.rst.
+- The loop leaves 3.9 to 5.0 mV of a 20 mV step at the eye centre (final_error, worse channel, crossing level). A shunt switched across the CTLE stages in the long setting keeps la_first at 15 to 36 % of its full swing on the long channel (84 to 98 % before) and under 70 % on a 9 dB line. There the loop leaves 0.5 to 2.6 mV apart from the pattern (`make loop-settle`), but on the short channel, with la_first at 57 to 61 %, it leaves 6.4 to 10.2 mV. Three attempts are recorded.
+- The residual offset after the loop (offset_mc) is 13.8 to 137.2 mV over twelve mismatch samples on the extracted block against 5 mV (4.4 to 58.7 mV before the long shunt, which lowers the gain that refers it to the pad by 12 dB on the long channel). On the schematic a split by device (`make offset-split`, which instruments the schematic) put 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
+- `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is met at every corner (0.34 to 0.51 mV) and start_offset_short missed at every corner (1.73 to 2.28 mV), from the held value's distance to the settled one and the pattern wander behind offset_ripple (CI run on 9ba4dbf).
+- The model's compensator carries the ripple capacitor, whose value the characterisation fits beside the lag-lead branch. The model's ripple agrees with the transistors' within 0.3 mV at tt (0.05 mV) and ss_hot (0.07 mV) but not at ff_cold (0.36 mV) with la_first extracted.
 - The compensator_capacitor fault cannot be caught while offset_settle_model misses without it. Two circuit slips were tried in its place on patched copies: ctle_stage's long select inverted stops the model bench at tt and ff_cold, and the second CTLE stage tied to the short setting fails eye_agreement at ss_hot only (see doc/failures.rst).
 - A lane bench at ff_cold costs 990 CPU s against the 15-minute aim, and CI 48 minutes against 30. pi_step costs 415 to 593 CPU s a corner, twice what pi_sweep costs, most of it in the demultiplexer. The flow runs on one core under sign-off and starts after the corner benches (see doc/failures.rst).
 
