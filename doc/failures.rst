@@ -397,3 +397,6 @@ Inverted CTLE select not caught by the model bench
 
 Second CTLE stage on the short setting, caught at ss_hot only
    Cause: with the select of ``Xctle2`` tied to ``vss`` in rx_front, which the model's block runs do not include, lane_long on a patched copy of commit 0eea34c (la_first extracted) read eye_agreement at 18.0 % at tt, 34.0 % at ss_hot and 4.2 % at ff_cold. The transistor eye widened from 0.758 to 0.923 UI at tt and from 0.558 to 0.846 UI at ss_hot, and narrowed from 0.861 to 0.835 UI at ff_cold. Model eyes with one stage fitted to the geometric mean of the long and short responses agree with these within 0.01 UI. On such model runs the ff_cold eye stays above 0.76 UI with up to 0.2 V of offset at la_first's input, and half the bandwidth of either limiting stage moves it by under 0.01 UI. On the same model runs the row fails at all three corners only when about 85 % of the long setting's boost over the short setting (in dB) is lost, a narrow window that no wiring slip gives. Not listed as a fault.
+
+Saturation flag in the model's offset_below case (open)
+   Cause: not yet found. After the model's compensator gained the ripple capacitor (the shunt node ctl, clipped at the OTA's swing), the logic bench's case offset_below, an offset at 0.8 of the correction range on the design values, flags ``sat``, where the case expects it low. The CI run of commit 9ba4dbf reads 1 failed check in 22 cases, and ``make logic`` with the OTA swing default put back from 0.73 to 0.7 V gives the same. The case's steady correction, the clip on the shunt node and the flag's threshold in model/offset_comp.sv are to be read first. Not fixed.
