@@ -23,7 +23,7 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit fc23a6b, on a clean clone, whose spec check in `signoff run signoff/lucor.toml` ended OPEN with every failing item in signoff/pending. It ended SIGNOFF OPEN for the lane (the cdr_vote_sign and correction_sign faults caught, compensator_capacitor pending) and SIGNOFF PASS for la_first, in 48 minutes on 8 cores. Against the run on 16747cd only start_offset (now read at the first counted bit), the ss_hot model figures that the long line's echo moved, and the logic and flow figures of the wake-path repairs changed.
+Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 9ba4dbf, on a clean clone. Its spec check in `signoff run signoff/lucor.toml` failed on one item outside signoff/pending, the logic bench's offset_below case, which flags `sat` on the model since the model's compensator gained the ripple capacitor; that item now stands in signoff/pending, and no run has been made since. The CPU table below is still that of the run on fc23a6b.
 
 | Row | Figure | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc
 | pi_monotonic | pi_sweep.min_step_deg | schematic | at least 0 deg | 4.67 | 4.29 | 4.20 |
 | pi_inl | pi_sweep.inl_deg | schematic | at most 15 deg | 1.48 | 3.11 | 3.87 |
 | wake_short, wake_long | model.wake_short_ns, wake_long_ns | model | at most 250 ns | 116.9, 126.9 | 116.9, 126.9 | 116.9, 126.9 |
-| logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 22, 0 | | |
+| logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | **1**, 22, 0 | | |
 | edge_pairing_long, _short | edge_errors | extracted | 0 bits | 0, 0 | 0, 0 | 0, 0 |
 | margin_left_long, _right_long | lane_long margins | extracted | at least 0.15 UI | 0.42, 0.41 | 0.31, 0.41 | 0.46, 0.40 |
 | margin_left_short, _right_short | lane_short margins | extracted | at least 0.15 UI | 0.50, 0.44 | 0.48, 0.47 | 0.49, 0.44 |
