@@ -45,8 +45,10 @@ XMPS vhi pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4
 XRTH vhi ctln sky130_fd_pr__res_generic_po W=0.5 L=161 $ 17.5 kOhm, 0.175 V above ctln is about 90 percent of the range
 XRTL ctln vlo sky130_fd_pr__res_generic_po W=0.5 L=161 $ matched to XRTH
 XMNS vlo ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA out of the threshold string
-XCA vhi ctlp satp ibias vdd vss offset_comp_cmp
-XCB ctlp vlo satn ibias vdd vss offset_comp_cmp
+* The comparators read the integrating node, which carries the held correction without the
+* pattern wander at ctlp, so a correction inside its range never trips them at the wander's peaks.
+XCA vhi cz satp ibias vdd vss offset_comp_cmp
+XCB cz vlo satn ibias vdd vss offset_comp_cmp
 XNOR satb satp satn vdd vss offset_comp_nor2
 XISAT sat satb vdd vss offset_comp_inv
 

@@ -8,7 +8,7 @@ module offset_comp #(
   input real pkn,
   input logic run,
   output real ctl,  // ctlp - ctln
-  output logic sat
+  output logic sat  // judged on the integrating capacitor, as the circuit's comparators are
 );
   import lucor_model_pkg::*;
 
@@ -69,5 +69,6 @@ module offset_comp #(
   end
 
   // SATURATION FLAG
-  always_comb sat = tanh(slope * ctl / range) >= 0.9 || tanh(slope * ctl / range) <= -0.9;
+  // The held state carries the mean correction without the pattern wander that ctl shows.
+  always_comb sat = tanh(slope * held / range) >= 0.9 || tanh(slope * held / range) <= -0.9;
 endmodule

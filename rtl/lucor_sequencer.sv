@@ -56,7 +56,8 @@ module lucor_sequencer
     end
   end
 
-  // The transition watch starts after the settle wait, which has its own end, so sat is always read
+  // The transition watch starts after the settle wait, which has its own end. From cold, a quiet
+  // line halts acquisition before sat is read, and the cause then names the line alone.
   assign watching      = (state_q == ACQUIRE) || (state_q == SEED);
   assign quiet_timeout = watching && (quiet_q >= 8'(NoTransitionCycles - 1)) && !transition_i;
 
@@ -89,12 +90,14 @@ module lucor_sequencer
           end
         end
 
-        // Offset loop settle wait from run, then sat flags a correction beyond its range
+        // Offset loop settle wait from run, then sat flags a correction beyond its range. From
+        // cold the loop overshoots a large offset for up to a microsecond, so sat is read only as
+        // frequency acquisition ends.
         SETTLE: begin
           if (!run_q) begin
             count_d = '0;
           end else if (count_q >= (trained_q ? 16'(settle_i) : 16'(ColdSettleCycles))) begin
-            if (sat_i) begin
+            if (trained_q && sat_i) begin
               cause_d[CauseSat] = 1'b1;
             end
             if (trained_q) begin
@@ -109,8 +112,10 @@ module lucor_sequencer
         // Frequency acquisition from zero, ended by a balanced vote window
         ACQUIRE: begin
           if (count_q >= 16'(AcquireMinCycles) && window_done_i && balanced_i) begin
+            if (sat_i) cause_d[CauseSat] = 1'b1;
             state_d = SEED;
           end else if (count_q >= 16'(LockTimeoutCycles)) begin
+            if (sat_i) cause_d[CauseSat] = 1'b1;
             cause_d[CauseNoLock] = 1'b1;
             state_d = HALT;
           end
