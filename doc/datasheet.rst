@@ -69,7 +69,7 @@ The pins are those of ``rx_lane``.
    * - sat
      - digital
      - out
-     - high when the offset correction is within 10 % of its range
+     - high when the held offset correction is within 10 % of its range
      - CMOS
    * - vdd
      - power
@@ -589,7 +589,8 @@ Wake and training
 
 The figures below come from the model with the logic, on parameters measured at each corner by the ``model`` bench. A wake follows 1 us of idle line at 100 ppm between the transmitter and the bench clocks, both signs, and counts from ``wake`` rising to the first word of an error-free run lasting to the end of a burst of at least 2 us.
 
-- ``run`` rises RUN_WAIT cycles after the wake synchroniser and falls with ``wake``. On an idle line both detectors fall 159 to 210 mV below their level under data, and PRBS7 starts with a run of identical bits, so a loop running as data starts would let one detector charge alone and swing the correction. The wait lets both charge first. The sequencer reads ``sat`` after SETTLE's 4 cycles (40 ns), counted from ``run``.
+- ``run`` rises RUN_WAIT cycles after the wake synchroniser and falls with ``wake``. On an idle line both detectors fall 159 to 210 mV below their level under data, and PRBS7 starts with a run of identical bits, so a loop running as data starts would let one detector charge alone and swing the correction. The wait lets both charge first. The sequencer reads ``sat`` after SETTLE's 4 cycles (40 ns), counted from ``run``. ``sat`` compares the correction held on the integrating capacitor, which carries none of the pattern wander at ctlp.
+- From cold the loop overshoots a large offset two to three times and takes up to a microsecond to come back (0.8 of the range on the design values: 0.451 V of held correction for a settled 0.136 V, back under the flag 660 ns after ``run``). The sequencer therefore reads ``sat`` from cold as frequency acquisition ends, at least 5.12 us after its settle wait, and not at the end of that wait.
 - The CDR keeps its code and frequency word through idle and advances the phase at the frequency word, so it is on the eye when data returns.
 - Wake takes 116.9 ns on the short channel and 126.9 ns on the long one, at every corner and for both signs of the offset. The figures are set by the sequencer's waits, RUN_WAIT among them, not by the channel. The model's detectors relax to their idle level on a quiet line, and after ``run`` rises the correction goes 0.55 to 1.18 mV beyond the span between its held value and zero (wake_swing_mv, input-referred, with the pattern wander taken out by comparing points whole PRBS7 periods apart). Note that the model's offset loop does not settle under PRBS7 (see Results).
 - Cold training from reset reaches its first error-free word in 0.79 to 0.80 us on parameters measured at each corner.
@@ -627,7 +628,7 @@ The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_
      - 7:0
      - 0x0004
      - read/write
-     - Offset loop settle wait after a wake, in ``clk100`` cycles counted from ``run`` rising. ``sat`` is read at its end.
+     - Offset loop settle wait after a wake, in ``clk100`` cycles counted from ``run`` rising. After a wake ``sat`` is read at its end.
    * - 0x03
      - STATUS
      - 0 TRAINED, 1 LOCKED, 2 FAIL, 6:4 STATE

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. A review of the model and logic section added M1 to M5, a reading of the first lane as built added L1 to L5, and a review of the drawn block and the wake path added W1 to W5. The table keeps each fault, what was done about it and the test or run that covers it. A row that a test still misses stands in signoff/pending with its figure.
+Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. A review of the model and logic section added M1 to M5, a reading of the first lane as built added L1 to L5, a review of the drawn block and the wake path added W1 to W5, and a review of the loop repairs added V1 to V5. The table keeps each fault, what was done about it and the test or run that covers it. A row that a test still misses stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,28 @@ Before any design work, reviewers with no part in the plan worked concrete cases
      - major
      - The loop crosses over at 10.6 to 17.7 MHz instead of 16.5 to 27.8 MHz, set by the slowest corner with every pole and zero moved 25 %, and a ripple capacitor at ctlp takes away the flat proportional path of the lag-lead network. The detectors, in the drawn la_first, were not changed.
      - amp_settle prints ripple_bound_mv (ideal detectors with a fixed 0.3 mV/ns droop on the held run's la_first outputs, closed by a first-order loop that settles 20 mV to 1 mV in 60 ns) and ripple_to_bound, with unit tests on signals of known droop and wander. Row ripple_to_bound (1.5) misses at every corner after four recorded attempts (signoff/pending). ``make loop-settle`` gives the loop's own settling apart from the pattern.
+   * - V1
+     - The logic bench's case offset_below (offset at 0.8 of the range) flags ``sat``, so a die with that offset fails its wake.
+     - serious
+     - The cold loop overshoots such an offset two to three times for up to a microsecond, and ``sat`` was read 640 ns after ``run``. The comparators now read the integrating node cz (the model its held state), and from cold ``sat`` is read as frequency acquisition ends. The overshoot itself stays (doc/failures.rst).
+     - Logic bench: offset_below passes, offset_above, offset_twice and offset_four flag. Row logic_bench (0 failures) and the fault cdr_vote_sign.
+   * - V2
+     - la_first's compression hides part of the offset from its detectors.
+     - serious
+     - Not built. The correction is to move to the split tails' source nodes, ahead of the compression.
+     - Row final_error (signoff/pending).
+   * - V3
+     - The lock's out_of_reach entries were sentences, which signoff can't read as records.
+     - serious
+     - One record file an attempt and one for the bounding analysis, in doc/attempts/offset_loop and doc/attempts/offset_residual, named by the lock for offset_settle, offset_settle_model and offset_residual and by signoff/lucor.toml for offset_ripple.
+     - signoff's spec check reads the records under those rows in CI.
+   * - V4
+     - The long shunt costs 12 dB of DC gain and four times the residual at the pad.
+     - major
+     - Not built. The shunt is to be sized for the 16 dB line once the correction acts ahead of the compression.
+     - Row first_stage_swing_long and ``make offset-mc-slow``.
+   * - V5
+     - The fourth fault catches nothing, because its row is out of reach.
+     - major
+     - FAULT_FIX
+     - FAULT_TEST

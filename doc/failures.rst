@@ -398,5 +398,5 @@ Inverted CTLE select not caught by the model bench
 Second CTLE stage on the short setting, caught at ss_hot only
    Cause: with the select of ``Xctle2`` tied to ``vss`` in rx_front, which the model's block runs do not include, lane_long on a patched copy of commit 0eea34c (la_first extracted) read eye_agreement at 18.0 % at tt, 34.0 % at ss_hot and 4.2 % at ff_cold. The transistor eye widened from 0.758 to 0.923 UI at tt and from 0.558 to 0.846 UI at ss_hot, and narrowed from 0.861 to 0.835 UI at ff_cold. Model eyes with one stage fitted to the geometric mean of the long and short responses agree with these within 0.01 UI. On such model runs the ff_cold eye stays above 0.76 UI with up to 0.2 V of offset at la_first's input, and half the bandwidth of either limiting stage moves it by under 0.01 UI. On the same model runs the row fails at all three corners only when about 85 % of the long setting's boost over the short setting (in dB) is lost, a narrow window that no wiring slip gives. Not listed as a fault.
 
-Saturation flag in the model's offset_below case (open)
-   Cause: not yet found. After the model's compensator gained the ripple capacitor (the shunt node ctl, clipped at the OTA's swing), the logic bench's case offset_below, an offset at 0.8 of the correction range on the design values, flags ``sat``, where the case expects it low. The CI run of commit 9ba4dbf reads 1 failed check in 22 cases, and ``make logic`` with the OTA swing default put back from 0.73 to 0.7 V gives the same. The case's steady correction, the clip on the shunt node and the flag's threshold in model/offset_comp.sv are to be read first. Not fixed.
+Saturation flag in the model's offset_below case
+   Cause: from cold the loop overshoots a large offset by two to three times and takes up to a microsecond to come back, and the sequencer read ``sat`` at the end of the cold settle wait, 640 ns after ``run``. Under data each held node falls only by the difference of its rise and fall steps, about 0.05 mV a transition in the model, so once the correction passes the offset the detector that held the higher peak releases slowly and the loop integrates on. In the logic bench on the design values (commit c7a9d45, ``sat`` judged on the integrating node) the held correction reached 0.451 V for a settled 0.136 V at 0.8 of the range, and stayed above the flag's 0.188 V until 660 ns after ``run``. At 0.5, 0.7, 0.85 and 0.9 of the range it peaked at 0.172, 0.321, 0.538 and 0.641 V and was back under the flag 0, 420, 840 and 1140 ns after ``run``. The pattern wander at ctl, which the flag also read, added to this, and with the flag on cz alone the case still failed. A die with such an offset works once the loop has settled, so the flag was a false alarm that cost a wake. A clamp of the OTA's swing at 0.22 to 0.3 V shortened the excursion to 470 to 540 ns in the model, not enough on its own, and was not built. Fix: the comparators of offset_comp read the integrating node cz instead of ctlp (the model's flag reads its held state), and from cold the sequencer reads ``sat`` as frequency acquisition ends, at least 5.12 us after the settle wait, instead of at the end of that wait. After a wake the held correction starts near its settled value and ``sat`` is still read after SETTLE. The logic bench reads 0 failures in 22 cases, offset_above still flags, and a DC sweep of offset_comp at tt trips the flag between 0.11 and 0.19 V of held correction on either side. The large-signal overshoot itself is not fixed and is not yet measured on transistors.
