@@ -76,7 +76,6 @@ Against the CI run on commit abc8c53, where la_first was a schematic with estima
 | Row | Schematic (abc8c53) | Extracted (3a5514d) |
 |---|---|---|
 | correction_range, tt / ss_hot / ff_cold | 68.6 / 89.8 / 54.4 mV | 67.8 / 88.6 / 54.1 mV |
-| offset_settle | amp_settle.settle_ns | extracted | at most 60 ns | **210** | **210** | **210** |
 | offset_ripple, tt / ss_hot / ff_cold | 16.7 / 25.4 / 12.4 mV | 13.8 / 21.6 / 12.2 mV |
 | offset_residual, 12 samples at tt | 2.4 to 47.1 mV | 4.4 to 58.7 mV |
 | start_offset_long, tt / ss_hot / ff_cold | 0.53 / 1.44 / 0.39 mV | 0.08 / 1.20 / 0.02 mV |
