@@ -251,6 +251,9 @@ Start offset read after the bit it stands for
 Held correction floating in a DC analysis
    Cause: with ``run`` low the correction node holds no charge in a DC analysis, so only the leakage of the open run switches and their dummies sets it. In amp_settle's gain deck at tt on the long channel it sat 96 mV below ctln and moved 26 mV across a sweep of 14.5 mV at la_first's input, and a sweep there read la_first's gain as 0.65 against 1.67. Fix: the gain deck reads la_first's gain on a copy of it whose inputs and correction are set by ``alter`` to the front's levels with the loop closed on the idle line, where the settling runs start. The copy's output there must agree with the front's within 2 mV, and at tt it does within 0.002 mV.
 
+amp_settle's CPU doubled between two CI runs (open)
+   Cause: not in the decks. The CI runs read 503 to 553 CPU s a corner on commit fc23a6b and 1053 to 1119 s on 9ba4dbf. Profiled at tt on both commits side by side (``signoff sim`` of amp_settle, ngspice's ``rusage all``), the bench took 278 and 293 to 302 CPU s. Each of the four transients takes the same time points on both commits (26,561 to 27,768), 93 % of them at the 10 ps cap, so the cascode, the ripple capacitor and the switched shunt add no points. Their equations add 1.7 % and their iterations 0.1 to 3.8 %, and the added DC gain deck about 9 s. A 60 ns piece of the long held run took 19.4 CPU s alone and 28.9 to 37.2 s with eight copies on the eight cores, so CPU seconds follow the machine's load, and the CI figures are 1.8 to 3.8 times this machine's quiet ones. Not fixed: raising amp_settle's step cap to 20 or 25 ps took its tt cost to 189 and 163 CPU s and moved its figures by at most 0.03 mV, and is to be checked at ss_hot and ff_cold before it is made. The lanes' growth was not profiled.
+
 Real-number model
 -----------------
 
