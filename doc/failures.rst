@@ -400,3 +400,27 @@ Second CTLE stage on the short setting, caught at ss_hot only
 
 Saturation flag in the model's offset_below case (open)
    Cause: not yet found. After the model's compensator gained the ripple capacitor (the shunt node ctl, clipped at the OTA's swing), the logic bench's case offset_below, an offset at 0.8 of the correction range on the design values, flags ``sat``, where the case expects it low. The CI run of commit 9ba4dbf reads 1 failed check in 22 cases, and ``make logic`` with the OTA swing default put back from 0.73 to 0.7 V gives the same. The case's steady correction, the clip on the shunt node and the flag's threshold in model/offset_comp.sv are to be read first. Not fixed.
+
+Load resistor of la_first a tenth long, not caught
+   Cause: XRLP drawn at L=2.02 in place of 20.2 in the schematic and the layout script, on a patched copy of commit eadae65 (model bench, la_first extracted). The model never sees la_first's offset, because characterise.la_first writes la_first_offset as zero, its deck reads its figures as differences about the operating point or as small-signal responses, and the wake cases leave offset_v at zero. A ``sat`` flag would set fail_o and fail the wake case on more than its time limit, so it could not print a failing wake figure either. At tt and ss_hot the bench stopped on the detector attack fit at the edge of its search, and at ff_cold on la_first's range check of the held nodes in the settle harness. No row was judged. Record: doc/attempts/fourth_fault/1-load-resistor.rst.
+
+Outp hold capacitor a quarter size, not caught
+   Cause: XCHP drawn 7 um square in place of 14 um in the schematic and the layout script, on a patched copy of commit eadae65 (model bench, la_first extracted). ripple_difference_mv read 0.298 at tt and 0.084 at ss_hot against 0.3, and at ff_cold the attack fit stopped the bench. The wake figures stayed at 116.9 and 126.9 ns. Record: doc/attempts/fourth_fault/2-hold-capacitor-quarter.rst.
+
+Outp hold capacitor with a side of 1.4 um, not run
+   Cause: XCHP drawn 1.4 um square on a patched copy of commit eadae65. Extraction found pkp shorted to vss on the substrate's net, so the model bench did not start at tt. Record: doc/attempts/fourth_fault/3-hold-capacitor-tenth-side.rst.
+
+Outp hold capacitor across the held nodes, not caught
+   Cause: XCHP's second terminal on pkn in place of vss on a patched copy of commit eadae65 (model bench, la_first extracted). ripple_difference_mv read 0.105 at tt, and the other corners were not run. Record: doc/attempts/fourth_fault/4-hold-capacitor-across.rst.
+
+Outp steering tail one unit of three, not caught
+   Cause: XMTDP drawn as one unit in place of three on a patched copy of commit eadae65 (model bench, la_first extracted). At tt the logic testbench stopped in wake_short_pos on la_first's range check of the held nodes, so no figure was printed. The other corners were not run. Record: doc/attempts/fourth_fault/5-steering-tail.rst.
+
+Outn hold capacitor a quarter size, not caught
+   Cause: XCHN drawn 7 um square in place of 14 um on a patched copy of commit eadae65 (model bench, la_first extracted). ripple_difference_mv read 0.029 at tt, against 0.298 for the same slip on pkp, and the other corners were not run. Record: doc/attempts/fourth_fault/6-pkn-hold-capacitor-quarter.rst.
+
+Outp hold capacitor with a dropped digit, not counted by the faults check
+   Cause: XCHP drawn 4 um square in place of 14 um in the schematic and the layout script, which still pass DRC and LVS, on a patched copy of commit eadae65 (model bench, la_first extracted). ripple_difference_mv read 0.380 at tt against 0.3 (0.048 unpatched), with the wake figures unchanged at 116.9 and 126.9 ns. At ss_hot and ff_cold the detector attack fit stopped the bench at the edge of its search. ``signoff run --only faults`` on a copy that held the model bench and this fault alone answered that spec:model_ripple_agreement fails without the fault too (0.356 mV at ff_cold), so it can catch nothing. The check judges an item over every corner, so neither this row nor offset_settle_model can carry a fault while they miss at any corner. Record: doc/attempts/fourth_fault/7-hold-capacitor-dropped-digit.rst.
+
+Wake figures fixed by the sequencer
+   Cause: wake_short and wake_long are the only rows of the model bench met at every corner. On the tt parameters of commit eadae65 the four wake cases read 116.7 to 126.9 ns under changes of 3 to 20 times in the stage poles, the detector attack and idle droop, the OTA gm, the integrating capacitance and the correction range, and a long-setting CTLE zero up to 2.62 times its value. At 2.66 times wake_long_neg reads 2037.1 ns, at 2.70 it ends with no error-free run, and from 2.77 cold training fails on the long channel. The wake time is the sequencer's, and a slip must land in that narrow window at one corner while the other corners still train. Not fixed. Record: doc/attempts/fourth_fault/8-wake-sensitivity.rst.

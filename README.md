@@ -175,7 +175,7 @@ What is not met or not built is listed in `signoff/pending`, which CI prints. `d
 - The residual offset after the loop (offset_mc) is 13.8 to 137.2 mV over twelve mismatch samples on the extracted block against 5 mV (4.4 to 58.7 mV before the long shunt, which lowers the gain that refers it to the pad by 12 dB on the long channel). On the schematic a split by device (`make offset-split`, which instruments the schematic) put 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
 - `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is met at every corner (0.34 to 0.51 mV) and start_offset_short missed at every corner (1.73 to 2.28 mV), from the held value's distance to the settled one and the pattern wander behind offset_ripple (CI run on 9ba4dbf).
 - The model's compensator carries the ripple capacitor, whose value the characterisation fits beside the lag-lead branch. The model's ripple agrees with the transistors' within 0.3 mV at tt (0.05 mV) and ss_hot (0.07 mV) but not at ff_cold (0.36 mV) with la_first extracted.
-- The compensator_capacitor fault cannot be caught while offset_settle_model misses without it. Two circuit slips were tried in its place on patched copies: ctle_stage's long select inverted stops the model bench at tt and ff_cold, and the second CTLE stage tied to the short setting fails eye_agreement at ss_hot only (see doc/failures.rst).
+- The compensator_capacitor fault cannot be caught while offset_settle_model misses without it. Two circuit slips were tried in its place on patched copies: ctle_stage's long select inverted stops the model bench at tt and ff_cold, and the second CTLE stage tied to the short setting fails eye_agreement at ss_hot only (see doc/failures.rst). Seven slips in la_first followed on commit eadae65 (doc/attempts/fourth_fault). The model never sees la_first's offset, so a load resistor a tenth long only stops the bench on its detector fits. The outp hold capacitor drawn 4 um square in place of 14 um reads 0.380 mV on model_ripple_agreement at tt, but the faults check judges a row over every corner and that row misses at ff_cold without a fault. wake_short and wake_long, the model bench's only rows met at every corner, are set by the sequencer and move only where the long channel's eye is about to close.
 - A lane bench at ff_cold costs 990 CPU s against the 15-minute aim, and CI 48 minutes against 30. pi_step costs 415 to 593 CPU s a corner, twice what pi_sweep costs, most of it in the demultiplexer. The flow runs on one core under sign-off and starts after the corner benches (see doc/failures.rst).
 
 ## Files
