@@ -185,5 +185,5 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - V5
      - The fourth fault catches nothing, because its row is out of reach.
      - major
-     - FAULT_FIX
-     - FAULT_TEST
+     - Eight more attempts on la_first, recorded in doc/attempts/fourth_fault: a load resistor a tenth long, the hold capacitors at a quarter, a tenth and a dropped digit of their size, a hold capacitor across the held nodes and a steering tail one unit of three. None is counted. The model never sees la_first's offset, model_ripple_agreement misses at ff_cold without a fault, and the wake rows are set by the sequencer. compensator_capacitor stays on its out-of-reach row.
+     - The faults check in CI. compensator_capacitor stands in signoff/pending.
