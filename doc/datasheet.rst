@@ -152,7 +152,7 @@ Unless stated, figures are at the typical corner (tt, 1.8 V, 27 C), with the ben
 Results
 -------
 
-All figures come from the CI run of ``make test`` on commit 9ba4dbf. Every bench that holds la_first simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures are from the schematic, and the model's figures from the real-number model on parameters measured at the same corner with la_first extracted. Figures in bold miss their row and stand in signoff/pending.
+All figures come from the CI run of ``make test`` on commit 1eaf05d. Every bench that holds la_first simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures are from the schematic, and the model's figures from the real-number model on parameters measured at the same corner with la_first extracted. Figures in bold miss their row and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -231,9 +231,9 @@ All figures come from the CI run of ``make test`` on commit 9ba4dbf. Every bench
      - lane_long, lane_short
      - model and extracted
      - at most 20 on the long channel
-     - 2.93 / 0.47
+     - 2.94 / 0.46
      - 2.20 / 0.45
-     - 6.27 / 0.16
+     - 6.26 / 0.17
    * - Offset settling after a 20 mV step, worse channel (ns)
      - amp_settle
      - extracted
@@ -245,22 +245,22 @@ All figures come from the CI run of ``make test`` on commit 9ba4dbf. Every bench
      - amp_settle
      - extracted
      - at most 0.5
-     - **8.96**
-     - **6.42**
-     - **13.8**
+     - **8.98**
+     - **6.44**
+     - **13.9**
    * - Wander over the ideal-detector bound, worse channels
      - amp_settle
      - extracted
      - at most 1.5
-     - **2.64**
+     - **2.65**
      - **1.98**
-     - **4.43**
+     - **4.44**
    * - Offset left at the eye centre after a 20 mV step, worse channel (mV)
      - amp_settle
      - extracted
      - at most 1
-     - **5.03**
-     - **4.50**
+     - **5.05**
+     - **4.53**
      - **3.87**
    * - Offset settling, worst over the pole and zero spread (ns)
      - model
@@ -288,7 +288,7 @@ All figures come from the CI run of ``make test`` on commit 9ba4dbf. Every bench
      - extracted
      - at most 1
      - 0.42 / **2.00**
-     - 0.34 / **1.73**
+     - 0.35 / **1.74**
      - 0.51 / **2.28**
    * - Offset loop phase margin (deg)
      - loop_ac
@@ -364,7 +364,7 @@ All figures come from the CI run of ``make test`` on commit 9ba4dbf. Every bench
      - model
      - model
      - at most 20 (stretch)
-     - 0.793 / 0.803
+     - 0.793 / 0.802
      - 0.791 / 0.801
      - 0.793 / 0.802
    * - Lane energy (pJ/bit)
@@ -372,7 +372,7 @@ All figures come from the CI run of ``make test`` on commit 9ba4dbf. Every bench
      - extracted
      - at most 35 (stretch)
      - 15.7
-     - 12.9
+     - 13.0
      - 19.1
 
 The model's eye width is measured at its slicer input on the same bits, window and alignment as the transistors'. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of input-referred noise at the slicer inputs. The lane runs count 160 bits and ngspice's devices add no noise in transient, so they show no low error rate.
