@@ -293,7 +293,11 @@ def ctle(env):
 # LA_FIRST
 
 def la_first_deck(env):
-    """la_dc's circuit and figures on coarser sweeps, to keep the model bench short."""
+    """la_dc's circuit and figures on coarser sweeps, to keep the model bench short.
+
+    The correction is read as the shift of the transfer's crossing along the input axis, because
+    la_first injects it at its input pair's sources and the model adds it ahead of its tanh.
+    """
     return preamble(env, "LUCOR la_first gain, full swing, pole and signed correction range, la_stage loads") + """
 Ibias vdd ibias 20u
 Vcm cm 0 1.3
@@ -322,11 +326,19 @@ print gain_vv
 dc Vdif -1 1 2
 let full_swing = v(outp)[1] - v(outn)[1] - v(outp)[0] + v(outn)[0]
 print full_swing
-dc Vctl -0.3 0.3 0.3
+alter Vctl dc=0.3
+dc Vdif -0.15 0.15 0.005
 let vo = v(outp) - v(outn)
-let correction_high = -(vo[2] - vo[1]) / dc1.gain_vv
-let correction_low = (vo[0] - vo[1]) / dc1.gain_vv
-print correction_high correction_low
+meas dc crossing_high find v(dif) when vo=0 cross=1
+let correction_high = crossing_high
+print correction_high
+alter Vctl dc=-0.3
+dc Vdif -0.15 0.15 0.005
+let vo = v(outp) - v(outn)
+meas dc crossing_low find v(dif) when vo=0 cross=1
+let correction_low = -crossing_low
+print correction_low
+alter Vctl dc=0
 dc Vctl -0.004 0.004 0.004
 let vo = v(outp) - v(outn)
 let correction_slope = -(vo[2] - vo[0]) / 0.008 / dc1.gain_vv
