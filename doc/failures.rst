@@ -72,6 +72,24 @@ Residual of 12 mV at ss_hot
 Constant-gm bias latched at ss, 1.71 V and -40 C
    Found by ``make crossed``: the start-up kick ran from g2 to g1, and g2 sits below g1 at that crossing, so the kick shorted the two gates and the core stayed at 0.46 uA. Fix: the kick runs from vdd into the unit diode. The core now gives 13.4 uA there, and the currents at the locked corners are unchanged to five digits.
 
+Correction pair too weak at 120 um a side
+   Cause: with the correction moved to the split tails' sources (commit f7b8bcc, schematic), the pfet_01v8_lvt pair at its least length of 0.35 um gave 2.87 mS at 0.3 mA with 120 um a side (gm/Id 9.6), which against the 198 Ohm of XRS is a correction slope of 0.29 against 0.47 before. Fix: 240 um a side, 3.56 mS, and la_dc reads a slope of 0.390, 0.431 and 0.387 at tt, ss_hot and ff_cold. The rest of the loop gain is restored in offset_comp (below). A wider pair would put more than the 0.19 pF it already adds on ctlp.
+
+Correction tail short of its current
+   Cause: the pfet tail has vdd less ctln less the pair's source-gate voltage, about 0.2 to 0.3 V. At 5 uA/um (128 um at L = 0.5 for 0.66 mA) it needed 0.68 V of source-gate voltage and lost 22 % of its current at 0.3 V across it at tt. Fix: 512 um at 1.25 uA/um, Vdsat 0.15, 0.19 and 0.13 V at tt, ss_hot and ff_cold against 0.31, 0.28 and 0.37 V across it at balance, and 0.23 V at ss_hot with ctlp 0.3 V above a ctln of 1.05 V. Channel-length modulation still leaves it about 10 % under the mirror ratio (0.58 mA), so the common-mode replica takes its share through one unit of the tail in series with a copy of the pair at balance, which sits at the tail's drain voltage: 9.08 uA times 64 against 0.580 mA at tt. With the replica exact the outputs would sit at vref, 0.8 vdd, where the old replica left out the correction current and put them at 0.75 vdd, so vref is now 0.75 vdd and XRCM 200 Ohm, which keeps the full swing and the output levels. la_dc reads an output common mode of 1363, 1302 and 1426 mV.
+
+la_first gain 3.2 dB with the old input pair
+   Cause: XM1 and XM2 at 16 um gave 5.1 mS at 0.49 mA, and against 198 Ohm of degeneration la_dc read 3.17, 2.80 and 3.21 dB at tt, ss_hot and ff_cold (schematic). Fix: 28 um a side, 4.46, 3.90 and 4.59 dB (4.32, 4.00 and 4.19 dB before). ctle_ac reads long boosts of 18.33, 19.87 and 15.24 dB and short boosts of 1.01, 1.47 and 0.51 dB with the larger load.
+
+Offset loop crossover down to 9.4 MHz
+   Cause: the slope fell from 0.47 to 0.39, and the correction now passes through the stage's compression at loop_ac's 200 mV input. loop_ac (commit f7b8bcc's la_first with the old offset_comp, schematic) read 9.37, 6.58 and 13.12 MHz at 89.8, 90.6 and 87.0 deg against 15.5, 10.9 and 18.5 MHz at 79.8, 80.5 and 80.6 deg before. A first scaling of the lag-lead network's impedance by 1.66 gave 20.4, 14.3 and 27.9 MHz at 69.6, 70.9 and 65.6 deg, because the crossover sat in the flat part between the zero and the ripple pole. Fix: XRZ 1.4 times longer and XCI and XCRP 1.4 times smaller, less the pair's 0.19 pF of gate on ctlp, which keeps the zero and the ripple pole. loop_ac reads 16.7, 11.7 and 23.0 MHz at 77.3, 78.3 and 73.4 deg.
+
+la_dc sweeps slow
+   Cause: the new peak-gain sweeps at 0.5 mV over 1.2 V, where ngspice steps gmin at every point, took 5 min 46 s at tt. Fix: 1 and 2 mV steps, about 2 min 20 s a corner with three runs at once, with the figures unchanged to four digits.
+
+Offset left at the eye with the correction ahead of the compression, tt
+   Cause: amp_settle on commit f7b8bcc (schematic, tt) reads final_error 4.42 mV, on the long channel at the crossing level (3.41 mV at the midpoint), and 2.38 and 2.06 mV on the short channel, against 5.05 mV on the extracted block before, when the short channel was the worse. ripple_mv reads 10.37 mV and ripple_to_bound 3.19. The loop-settle figures at tt read loop_left 1.10 mV on the long channel and 7.36 mV on the short one. On the short channel the loop moves ctlp - ctln by 52.9 mV for the 20 mV step, which the pair's slope of about 0.38 over that span turns into about 20 mV at the input, but the referral scale that the bench takes from the detectors reads 0.242 V/V there and 0.362 V/V on the long channel, so loop_left on the short channel is read through a scale well under la_dc's slope. Not fixed: why the detectors see the injected correction under data as weaker than the step is not yet found, and final_error stays over its 1 mV at tt.
+
 Limiting stages and slicers
 ---------------------------
 
