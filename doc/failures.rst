@@ -90,6 +90,9 @@ la_dc sweeps slow
 Offset left at the eye with the correction ahead of the compression, tt
    Cause: amp_settle on commit f7b8bcc (schematic, tt) reads final_error 4.42 mV, on the long channel at the crossing level (3.41 mV at the midpoint), and 2.38 and 2.06 mV on the short channel, against 5.05 mV on the extracted block before, when the short channel was the worse. ripple_mv reads 10.37 mV and ripple_to_bound 3.19. The loop-settle figures at tt read loop_left 1.10 mV on the long channel and 7.36 mV on the short one. On the short channel the loop moves ctlp - ctln by 52.9 mV for the 20 mV step, which the pair's slope of about 0.38 over that span turns into about 20 mV at the input, but the referral scale that the bench takes from the detectors reads 0.242 V/V there and 0.362 V/V on the long channel, so loop_left on the short channel is read through a scale well under la_dc's slope. Not fixed: why the detectors see the injected correction under data as weaker than the step is not yet found, and final_error stays over its 1 mV at tt.
 
+Model training fails on the new la_first's parameters, tt
+   Cause: the model bench on commit f7b8bcc (schematic, tt) measured la_first at a gain of 1.672, a full swing of 1.027 V, a correction range of 61.6 mV and a slope of 0.390, as la_dc does, but every wake and cold case of the logic testbench failed (``fail`` set on the short channel, no training within 25 us on the long one), and ripple_difference_mv read 6.08 (block 9.36 mV, model 3.27 mV). The detector fits came out lopsided: steps of -2.01 and +2.12 mV on pkp but -1.46 and +0.54 mV on pkn, an attack of 14.2 ns and an idle time constant of 0.96 us. lane_short at tt stops for the same reason in its training on the model (case lane_code_short), so it never reached the transistor lane. Not fixed: the detector block run under the new block has not been examined yet.
+
 Limiting stages and slicers
 ---------------------------
 
