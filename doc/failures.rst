@@ -91,7 +91,11 @@ Offset left at the eye with the correction ahead of the compression, tt
    Cause: amp_settle on commit f7b8bcc (schematic, tt) reads final_error 4.42 mV, on the long channel at the crossing level (3.41 mV at the midpoint), and 2.38 and 2.06 mV on the short channel, against 5.05 mV on the extracted block before, when the short channel was the worse. ripple_mv reads 10.37 mV and ripple_to_bound 3.19. The loop-settle figures at tt read loop_left 1.10 mV on the long channel and 7.36 mV on the short one. On the short channel the loop moves ctlp - ctln by 52.9 mV for the 20 mV step, which the pair's slope of about 0.38 over that span turns into about 20 mV at the input, but the referral scale that the bench takes from the detectors reads 0.242 V/V there and 0.362 V/V on the long channel, so loop_left on the short channel is read through a scale well under la_dc's slope. Not fixed: why the detectors see the injected correction under data as weaker than the step is not yet found, and final_error stays over its 1 mV at tt.
 
 Model training fails on the new la_first's parameters, tt
-   Cause: the model bench on commit f7b8bcc (schematic, tt) measured la_first at a gain of 1.672, a full swing of 1.027 V, a correction range of 61.6 mV and a slope of 0.390, as la_dc does, but every wake and cold case of the logic testbench failed (``fail`` set on the short channel, no training within 25 us on the long one), and ripple_difference_mv read 6.08 (block 9.36 mV, model 3.27 mV). The detector fits came out lopsided: steps of -2.01 and +2.12 mV on pkp but -1.46 and +0.54 mV on pkn, an attack of 14.2 ns and an idle time constant of 0.96 us. lane_short at tt stops for the same reason in its training on the model (case lane_code_short), so it never reached the transistor lane. Not fixed: the detector block run under the new block has not been examined yet.
+   Cause: the detector block run started with the loop running from the first bit. The first bits of PRBS7 charged pkn 150 mV above pkp, and the OTA drove ctlp - ctln to -168 mV within 15 ns, past the 158 mV that a range of 61.6 mV at a slope of 0.390 gives. Under data la_first limits, and its correction now moves the transfer along the input axis, so it hardly moves the high levels that the detectors hold. With the loop held and ctlp - ctln forced to 30 mV either side in the same deck (commit f7b8bcc, schematic, tt), pkp - pkn moved by 0.018 V per V of correction, against 0.72 V/V with the circuits before that commit, and by 0.035 V per V of offset at la_first's input, against 0.10 V/V. The loop therefore came back at about 0.3 mV/ns with pkp - pkn held at 1.5 to 2 mV, and the fits read the last two PRBS7 periods while ctlp - ctln moved from -124 to -68 mV, which gave the lopsided steps, the 14.2 ns attack and block_ripple_mv of 9.36. In the idle run the loop held about -70 mV of correction, so on the idle line pkp settled 28 mV above and pkn 15 mV below the operating point that the fit takes as the idle level, and pkp's time constant came out at 1.8 us. The circuits before the change came back from the same start (-56 mV) within 40 ns.
+
+   Fix (characterisation): the block and idle runs hold the loop from 1 ns until 50 ns after the first bit, the short channel's reset wait, as after a wake, so both detectors have charged before the loop runs. At tt the steps read -1.97 and +1.44 mV on pkp and -1.97 and +1.53 mV on pkn, the attack 1.12 ns and the idle time constant 86 ns. The model bench then trains in every case (wake_short 116.9 ns, wake_long 126.9 ns, cold training 0.793 and 0.802 us). ripple_difference_mv reads 0.84 mV (block 2.12, model 1.28) against 0.3, and offset_settle_model 399.9 ns.
+
+   Not fixed: the loop's gain under data is about a fortieth of what it was, and the model does not show it, because its detectors read the correction through a tanh that limits far more softly at the peaks. In the forced runs pkp - pkn crosses zero at +26 mV of correction (about 10 mV at la_first's input), while on the idle line the loop settles at zero, so after a wake the loop drifts towards that point at about 0.06 mV/ns (-1 to +8 mV over the fitted periods). The detectors would need to see the crossing, or la_first to stop limiting under data, for the correction at the sources to close the loop as the output pair did.
 
 Limiting stages and slicers
 ---------------------------
