@@ -93,7 +93,7 @@ Offset left at the eye with the correction ahead of the compression, tt
 Model training fails on the new la_first's parameters, tt
    Cause: the detector block run started with the loop running from the first bit. The first bits of PRBS7 charged pkn 150 mV above pkp, and the OTA drove ctlp - ctln to -168 mV within 15 ns, past the 158 mV that a range of 61.6 mV at a slope of 0.390 gives. Under data la_first limits, and its correction now moves the transfer along the input axis, so it hardly moves the high levels that the detectors hold. With the loop held and ctlp - ctln forced to 30 mV either side in the same deck (commit f7b8bcc, schematic, tt), pkp - pkn moved by 0.018 V per V of correction, against 0.72 V/V with the circuits before that commit, and by 0.035 V per V of offset at la_first's input, against 0.10 V/V. The loop therefore came back at about 0.3 mV/ns with pkp - pkn held at 1.5 to 2 mV, and the fits read the last two PRBS7 periods while ctlp - ctln moved from -124 to -68 mV, which gave the lopsided steps, the 14.2 ns attack and block_ripple_mv of 9.36. In the idle run the loop held about -70 mV of correction, so on the idle line pkp settled 28 mV above and pkn 15 mV below the operating point that the fit takes as the idle level, and pkp's time constant came out at 1.8 us. The circuits before the change came back from the same start (-56 mV) within 40 ns.
 
-   Fix (characterisation): the block and idle runs hold the loop from 1 ns until 50 ns after the first bit, the short channel's reset wait, as after a wake, so both detectors have charged before the loop runs. At tt the steps read -1.97 and +1.44 mV on pkp and -1.97 and +1.53 mV on pkn, the attack 1.12 ns and the idle time constant 86 ns. The model bench then trains in every case (wake_short 116.9 ns, wake_long 126.9 ns, cold training 0.793 and 0.802 us). ripple_difference_mv reads 0.84 mV (block 2.12, model 1.28) against 0.3, and offset_settle_model 399.9 ns.
+   Fix (characterisation): the block and idle runs hold the loop from 1 ns until 50 ns after the first bit, the short channel's reset wait, as after a wake, so both detectors have charged before the loop runs. At tt the steps read -1.97 and +1.44 mV on pkp and -1.97 and +1.53 mV on pkn, the attack 1.12 ns and the idle time constant 86 ns. The model bench then trains in every case (wake_short 116.9 ns, wake_long 126.9 ns, cold training 0.793 and 0.802 us). ripple_difference_mv reads 0.84 mV (block 2.12, model 1.28) against 0.3, and offset_settle_model 399.9 ns. lane_short at tt (schematic, commit 430dced) counts 160 bits with no error, an eye of 0.945 UI and 462 mV, margins of 0.491 and 0.450 UI and eye_width_error_pct of 0.51, and misses start_offset_short at 2.89 mV.
 
    Not fixed: the loop's gain under data is about a fortieth of what it was, and the model does not show it, because its detectors read the correction through a tanh that limits far more softly at the peaks. In the forced runs pkp - pkn crosses zero at +26 mV of correction (about 10 mV at la_first's input), while on the idle line the loop settles at zero, so after a wake the loop drifts towards that point at about 0.06 mV/ns (-1 to +8 mV over the fitted periods). The detectors would need to see the crossing, or la_first to stop limiting under data, for the correction at the sources to close the loop as the output pair did.
 
