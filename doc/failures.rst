@@ -317,6 +317,9 @@ Input risers beside bias nets
 Detector attack fit off its range on the extracted block
    Cause: with la_first extracted, one detector's fit error was flat over the attack search (1.243 mV from 0.14 to 0.22 ns at ss_hot for the p side, 1.188 mV at 0.02 ns against 1.199 mV at 0.2 ns at ff_cold), so the fit stopped the lane and model benches at ss_hot and ff_cold, although the two held nodes' mean responses to an edge agreed within 0.1 mV. The held nodes also coupled 6 fF to the steering pair's common source and 3.8 fF to the follower copy. Fix: the detector rows space their bars 1 um apart and the held nodes' risers stand clear of the fast nodes (2.8 fF to the copy), and the model's one attack is fitted on both detectors together, which gives 0.45, 0.32 and 0.40 ns at tt, ss_hot and ff_cold.
 
+Contacts in the corners of the n-well ring
+   Cause: the guard ring's tap columns ran through the strips' contact areas, so each corner held an L-shaped contact region. Magic cut contacts in it that the local interconnect enclosed by only 0.015 um on one side (li.5, 4 places in the KLayout deck and 8 in Magic's rules), at the corners of the new ring on vdd around the pfet correction pair. The input pair's substrate ring, of the same shape, had passed. Fix: the columns' contacts stop 0.28 um short of the strips' own, and the tap diffusion and the metal1 along the ring still join them.
+
 Logic
 -----
 
