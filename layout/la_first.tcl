@@ -391,10 +391,11 @@ proc units {pattern model w l a b {bulk vss} {fingers 1} {first 0}} {
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
-set pfet sky130_fd_pr__pfet_01v8
 
 # SIZES OF THE CORRECTION PATH AND COMMON-MODE LOOP
-# pairs: w per finger and fingers per unit, one pattern a row; devices {name model w l nf gate source drain}
+# A pair is given as its w per finger, fingers per unit and one unit pattern a row. Devices are
+# {name model w l nf gate source drain}, resistors {name w l segments near far}, and the
+# degeneration resistor {name w l} for its two halves.
 set input_w 4
 set input_pattern dbaabbaadbbaabbad
 set pair_model $plvt
@@ -417,7 +418,7 @@ set tail_rows [list \
 set mirror_unit [list XMKS $nfet 2 0.5 2 ibias vss kd]
 set replica_input [list XMRI $nlvt 0.875 0.15 1 icm rs rep]
 set main_tail_fingers 32
-set degeneration {XRS 2 8 2}
+set degeneration {XRS 2 8}
 set common_drop {XRCM 4 16.4 1 top vdd}
 set replica_load {XRRP 0.5 265.8 6 vdd rep}
 set reference_top {XRDT 0.4 131.7 3 vdd vref}
@@ -427,8 +428,8 @@ set reference_top {XRDT 0.4 131.7 3 vdd vref}
 # sense resistors stand at the ends of this row, so that the inputs stay short and never run
 # beside a bias net.
 set y 0
-lassign $degeneration name w l segments
-set half [expr {$l / $segments}]
+lassign $degeneration name w l
+set half [expr {$l / 2.0}]
 lassign [res_row $y 1.2 [list \
     {XRIP 0.5 100 4 inp icm} \
     [list ${name}_a $w $half 1 sp mid] \
@@ -448,9 +449,10 @@ ring [expr {$left - 1.6}] [expr {$right + 1.6}] $ring_top [expr {$y - 0.6}]
 set y [expr {$y - 1.0}]
 
 # CORRECTION PAIR, ITS TAIL AND MIRROR
-# The pfet pair stands in two rows of common centroid inside an n-well ring on vdd, and its tail,
-# mirror diode and the replica's share below it in the same well, the tail in halves about the
-# diode. The pair drains into the split tails' source nodes, so it shares their risers.
+# The pfet pair stands in two rows of common centroid inside an n-well ring on vdd. Its tail is
+# drawn below in the same well in four parts over two rows, with the mirror diode between the
+# first two and the replica's injection between the other two. The pair drains into the split
+# tails' source nodes and shares their risers.
 set well_top [expr {$y - 1.4}]
 set ring_top [expr {$well_top - 1.0}]
 set y [expr {$ring_top - 0.8}]
