@@ -563,7 +563,7 @@ Each row takes its gates up to metal2 bars above it and its sources and drains d
 .. image:: la_first_layout.png
    :width: 300
 
-The configuration ``signoff/la_first.toml`` signs the block off alone. Its results from ``signoff run signoff/la_first.toml`` on commit ab98123:
+The configuration ``signoff/la_first.toml`` signs the block off alone. Its results from ``signoff run signoff/la_first.toml`` on commit 5380b84:
 
 .. list-table::
    :header-rows: 1
