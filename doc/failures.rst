@@ -46,7 +46,24 @@ Lane operating point lost with the long shunt
    Cause: with the shunt switch's gate on ``long_b`` and the setting inverter placed after it in ctle_stage, dynamic gmin, true gmin and source stepping all failed at tt on the long channel (code 56) and on a 9 dB line (code 4), and the transient operating point had not finished after 24 minutes. The same netlist with the switch's gate on ``vss``, or with a plain resistor in its place, converged. Fix: the setting inverter stands first in ctle_stage. The lane's operating point then converges by dynamic gmin stepping at codes 0 to 60 in steps of 4 on the long, short and 9 dB lines at tt, ss_hot and ff_cold, as it does with the old stage.
 
 Pad-referred residual offset grown by the long shunt (open)
-   Cause: offset_mc refers the offset left at la_first's output to the pad through the front end's DC gain, and the long shunt takes 12 dB off that gain. ``make offset-mc-slow`` (twelve samples, long channel, ss_hot, la_first extracted) read 0.66 to 84.6 mV, 41 mV rms, on the circuits of commit 2350e28 and 22.0 to 171.5 mV, 101 mV rms, on commit 20eee17. The samples are not the same draws, because the new devices in ctle_stage and offset_comp take their own mismatch. offset_residual was out of reach before. Not fixed.
+   Cause: offset_mc refers the offset left at la_first's output to the pad through the front end's DC gain, and the long shunt takes 12 dB off that gain. ``make offset-mc-slow`` (twelve samples, long channel, ss_hot, la_first extracted) read 0.66 to 84.6 mV, 41 mV rms, on the circuits of commit 2350e28 and 22.0 to 171.5 mV, 101 mV rms, on commit 20eee17. The samples are not the same draws, because the new devices in ctle_stage and offset_comp take their own mismatch. offset_residual was out of reach before. The run repeated on commit 4265811 read the same figures. Not fixed.
+
+Long shunt sized for a DC gain of -7 to -9 dB
+   Cause: the gain plan put the long setting's DC gain near -7 to -9 dB once the shunt was sized for the 16 dB line alone, but la_first's swing at ss_hot and boost_long at ff_cold pull the shunt apart. A lighter shunt lowers the output pole, so boost_long falls at ff_cold, and larger long zero capacitors that would restore it lift the gain at 200 to 400 MHz at ss_hot. We swept the shunt halves and XCLA/XCLB by hand on commit 4265811 (both halves the same, 20 um switch kept). Each point ran the ctle_ac deck and the front end alone on the long channel under the lane's 252 bits of PRBS7, with the loop held and la_first extracted. That run read la_first at 23.0, 36.0 and 13.5 % for the 298 Ohm shunt, against 23.8, 36.4 and 14.7 % from lane_long in the CI run on 1eaf05d.
+
+   ==============  =======  ================  ==================  ======================
+   Shunt halves    XCLA     DC gain, tt (dB)  la_first, ss_hot    boost_long, ff_cold
+   ==============  =======  ================  ==================  ======================
+   49.6 kOhm       227 fF   -7.41             84.1 %              12.23 dB
+   4.46 kOhm       227 fF   -8.88             78.1 %              12.77 dB
+   2.48 kOhm       227 fF   -10.01            73.1 %              13.15 dB
+   1.49 kOhm       227 fF   -11.50            66.6 %              13.60 dB
+   1.24 kOhm       273 fF   -12.16            71.7 %              15.18 dB
+   0.99 kOhm       227 fF   -13.07            59.8 %              14.02 dB
+   1.09 kOhm       242 fF   -12.67            64.3 %              14.42 dB
+   ==============  =======  ================  ==================  ======================
+
+   Every lighter shunt that held 70 % at ss_hot left boost_long under 14 dB at ff_cold. Fix: halves of 1.09 kOhm (L = 44 um) and 242 fF long zero capacitors, the last row. The long DC gain at tt rises from -19.5 to -12.7 dB, so an offset at the sense node is referred to the pad with 2.2 times the gain it had with the 298 Ohm shunt.
 
 First amplifier and offset loop
 -------------------------------
