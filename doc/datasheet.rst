@@ -384,7 +384,7 @@ Offset loop
 
 The loop cancels the offset at la_first's output while ``run`` is high. Each output has a CMOS peak detector, and the OTA in offset_comp (about 0.28 mS, with a cascoded input pair for about 47 dB) compares the two peaks. It drives ctlp, the gate of the correction pair in la_first, through a lag-lead network: 15.5 kOhm (XRZ) in series with 1.34 pF (XCI), and a 1.44 pF ripple capacitor (XCRP) from ctlp to ground. Below the zero near 7.7 MHz both capacitors integrate, and above the network's pole near 15 MHz XCRP integrates alone, so the detectors' wander has no flat path to the correction. With ``run`` low the OTA is parked and both capacitors hold the correction. The crossover was chosen at the slow corner, where the loop must still settle 20 mV to 1 mV in 60 ns with the detectors' pole and the network's zero moved 25 % the wrong way. loop_ac reads 14.7, 10.6 and 17.7 MHz with 79.7, 79.2 and 80.6 deg of phase margin at tt, ss_hot and ff_cold (schematic of offset_comp, commit 21b5d5e).
 
-The long setting switches a shunt of two 298 Ohm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -19.5 dB at tt without moving the output common mode, and smaller long zero capacitors keep the boost at 800 MHz at 15.3 dB or more. la_first then runs at 24, 36 and 15 % of its full swing on the long channel at tt, ss_hot and ff_cold (CI run of commit 9ba4dbf, extracted), against 84, 98 and 58 % before. The short channel stays at 51 to 62 %. A 9 dB line made from the long line's own ladder (1.11 m instead of 2 m) drives la_first to 47 % at tt and 62 % at ss_hot on the long setting, against 104 and 107 % before, with no error in 160 bits (lane_long on copies of commits 2350e28 and 058e31a with that line in the long slot). An 8 dB line reaches 67 % at ss_hot, so ss_hot sets how light a line the long setting serves.
+The long setting switches a shunt of two 1.09 kOhm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -12.7 dB at tt without moving the output common mode, and 242 fF long zero capacitors keep the boost at 800 MHz at 14.4 dB or more. The shunt is sized for the 16 dB line. la_first runs at 45, 64 and 29 % of its full swing on the long channel at tt, ss_hot and ff_cold (lane_long on commit f82dad3, extracted), against 84, 98 and 58 % before the shunt. A lighter shunt either takes la_first over 70 % at ss_hot or leaves the boost under 14 dB at ff_cold (see doc/failures.rst). The short channel stays at 51 to 62 %. Lighter lines on the long setting may take la_first up to 85 % of its full swing, and lighter lines still use the short setting. The 9 dB and 8 dB lines were run on the earlier 298 Ohm shunt only, where they reached 62 and 67 % at ss_hot.
 
 amp_settle reads the loop on transistors, both channels, under PRBS7 with the loop held and running, where a 20 mV input-referred step reaches la_first's input as ``run`` rises. Its figures are:
 

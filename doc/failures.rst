@@ -63,7 +63,7 @@ Long shunt sized for a DC gain of -7 to -9 dB
    1.09 kOhm       242 fF   -12.67            64.3 %              14.42 dB
    ==============  =======  ================  ==================  ======================
 
-   Every lighter shunt that held 70 % at ss_hot left boost_long under 14 dB at ff_cold. Fix: halves of 1.09 kOhm (L = 44 um) and 242 fF long zero capacitors, the last row. The long DC gain at tt rises from -19.5 to -12.7 dB, so an offset at the sense node is referred to the pad with 2.2 times the gain it had with the 298 Ohm shunt.
+   Every lighter shunt that held 70 % at ss_hot left boost_long under 14 dB at ff_cold. Fix: halves of 1.09 kOhm (L = 44 um) and 242 fF long zero capacitors, the last row. The long DC gain at tt rises from -19.5 to -12.7 dB, so an offset at the sense node is referred to the pad with 2.2 times the gain it had with the 298 Ohm shunt. With ``signoff sim`` on commit f82dad3 (la_first extracted), ctle_ac reads a long boost of 16.75, 17.25 and 14.42 dB at tt, ss_hot and ff_cold, and a short boost of 1.05, 1.51 and 0.54 dB. lane_long reads la_first at 44.9, 64.2 and 29.0 %, no error in 160 bits, and at ss_hot an eye of 0.677 UI and 517 mV with margins of 0.30 and 0.37 UI. lane_short at tt reads no error, an eye of 0.944 UI and 461 mV, margins of 0.50 and 0.44 UI and la_first at 57.7 %, as in the CI run on 1eaf05d.
 
 First amplifier and offset loop
 -------------------------------
