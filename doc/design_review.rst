@@ -170,7 +170,7 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - V2
      - la_first's compression hides part of the offset from its detectors.
      - serious
-     - Not built. The correction is to move to the split tails' source nodes, ahead of the compression.
+     - Not built. One attempt moved the correction to a pfet pair at the split tails' sources. la_dc showed the transfer moving along its input axis, but under data la_first limits on the short channel, and its detectors then saw a fortieth of the correction (doc/failures.rst). The attempt was not merged.
      - Row final_error (signoff/pending).
    * - V3
      - The lock's out_of_reach entries were sentences, which signoff can't read as records.
@@ -180,7 +180,7 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - V4
      - The long shunt costs 12 dB of DC gain and four times the residual at the pad.
      - major
-     - Not built. The shunt is to be sized for the 16 dB line once the correction acts ahead of the compression.
+     - Not built. The lightest shunt that keeps la_first under 70 % at ss_hot and boost_long over 14 dB at ff_cold gives -12.7 dB at tt, not -7 to -9 dB (doc/failures.rst). It waits on V2 and was not merged.
      - Row first_stage_swing_long and ``make offset-mc-slow``.
    * - V5
      - The fourth fault catches nothing, because its row is out of reach.
