@@ -171,7 +171,7 @@ Offset left by the loop where la_first compresses (open)
    Three attempts since, read by amp_settle (la_first extracted). With the long-setting shunt alone (commit 525b7cc, old loop), tt reads 5.94 mV on the short channel and 3.81 mV on the long one. With the cascoded OTA and the slower lag-lead loop alone (offset_comp of commit 21b5d5e on commit af3f65c), tt reads 4.99 and 8.96 mV. With both (commit 20eee17) it reads 5.03 and 4.52 mV at tt, 4.50 and 4.34 mV at ss_hot and 3.87 and 3.76 mV at ff_cold, the crossing level the worse reading every time. The long channel now drives la_first to only 24 to 36 % of its swing, yet it still leaves about 4 mV, so compression is not the whole cause. The running run carries the loop's pattern wander, 6 to 14 mV pp in its 8-UI average, and the 44 bits read hold part of it. The short channel, at 57 to 61 % of la_first's swing, is not touched by the long-setting plan. Not fixed.
 
 Correction at the input pair's sources blind under data (open)
-   Cause: the loop balances the detectors' peaks, and a correction that slides la_first's transfer along its input axis moves those peaks only while the stage stays off its limits. On PRBS7's long runs the short channel drives one input device of la_first off, so the high level at each output is set by the load alone and does not move with the correction. We moved the correction from the output pair to a pfet pair injecting at the split tails' sources (240 um a side at L = 0.35 um on a 0.58 mA tail, XRS 198 Ohm, main tails 0.8 mA, input pair 28 um, a replica of the injection in the common-mode loop, and the lag-lead network scaled by 1.4 for the slope of 0.39 against 0.47), on commit f7b8bcc with la_first as a schematic. la_dc showed the transfer moving along its input axis with its shape kept (range 61.6, 76.3 and 52.5 mV at tt, ss_hot and ff_cold, the crossing at 80 % of the range within 1 % of it, and the gain there within 1 % of the small-signal gain), and loop_ac read 16.7, 11.7 and 23.0 MHz at 77.3, 78.3 and 73.4 deg. Under data, with the loop held and ctlp - ctln forced 30 mV either side in the detector block run at tt, pkp - pkn moved by 0.018 V per V of correction against 0.72 V/V with the output pair, and by 0.035 V per V of offset at la_first's input against 0.10 V/V. amp_settle at tt read final_error 4.42 mV (long channel, crossing level) and 2.38 mV on the short channel, ripple 10.37 mV and ripple_to_bound 3.19, and make loop-settle left 1.10 mV (long) and 7.36 mV (short) of the 20 mV step. The model's tanh limits softly at the peaks and hides the loss. The characterisation's detector block run also had to hold the loop until both detectors had charged (commit 430dced), after which the model bench trained at tt and lane_short at tt counted no error but read start_offset_short at 2.89 mV. The block was drawn for it (DRC 0 in both decks, LVS match, 21 371 um2, correction range on the extracted block 61.3, 75.6 and 53.3 mV, commit 5380b84). Not merged: the detectors would have to see the crossings, or la_first would have to stay off its limits on the short channel, for a correction at the sources to close the loop. The commits stay in the history as the second parent of commit a4fbc5c.
+   Cause: the loop balances the detectors' peaks, and a correction that slides la_first's transfer along its input axis moves those peaks only while the stage stays off its limits. On PRBS7's long runs the short channel drives one input device of la_first off, so the high level at each output is set by the load alone and does not move with the correction. We moved the correction from the output pair to a pfet pair injecting at the split tails' sources (240 um a side at L = 0.35 um on a 0.58 mA tail, XRS 198 Ohm, main tails 0.8 mA, input pair 28 um, a replica of the injection in the common-mode loop, and the lag-lead network scaled by 1.4 for the slope of 0.39 against 0.47), on commit f7b8bcc with la_first as a schematic. la_dc showed the transfer moving along its input axis with its shape kept (range 61.6, 76.3 and 52.5 mV at tt, ss_hot and ff_cold, the crossing at 80 % of the range within 1 % of it, and the gain there within 1 % of the small-signal gain), and loop_ac read 16.7, 11.7 and 23.0 MHz at 77.3, 78.3 and 73.4 deg. Under data, with the loop held and ctlp - ctln forced 30 mV either side in the detector block run at tt, pkp - pkn moved by 0.018 V per V of correction against 0.72 V/V with the output pair, and by 0.035 V per V of offset at la_first's input against 0.10 V/V. amp_settle at tt read final_error 4.42 mV (long channel, crossing level) and 2.38 mV on the short channel, ripple 10.37 mV and ripple_to_bound 3.19, and make loop-settle left 1.10 mV (long) and 7.36 mV (short) of the 20 mV step. The model's tanh limits softly at the peaks and hides the loss. The characterisation's detector block run also had to hold the loop until both detectors had charged (commit 430dced), after which the model bench trained at tt and lane_short at tt counted no error but read start_offset_short at 2.89 mV. The block was drawn for it (DRC 0 in both decks, LVS match, 21 371 um2, correction range on the extracted block 61.3, 75.6 and 53.3 mV, commit 5380b84). Not merged: the detectors would have to see the crossings, or la_first would have to stay off its limits on the short channel, for a correction at the sources to close the loop. The commits stay in the history as parents of the merge commit a4fbc5c.
 
 Long shunt sized for a DC gain of -7 to -9 dB (open)
    Cause: a lighter long shunt lowers the CTLE stages' output pole, so boost_long falls at ff_cold, and larger long zero capacitors that restore it lift la_first's swing at ss_hot. Swept by hand on commit 4265811 with la_first extracted (ctle_ac and the front end alone under the lane's PRBS7 on the 16 dB line): shunt halves of 49.6, 4.46, 2.48 and 1.49 kOhm gave a long DC gain of -7.4, -8.9, -10.0 and -11.5 dB at tt but either la_first over 70 % at ss_hot (84.1, 78.1 and 73.1 %) or boost_long under 14 dB at ff_cold (12.2 to 13.6 dB). The lightest shunt that held both was 1.09 kOhm halves with 242 fF long zero capacitors (commit f82dad3): -12.7 dB at tt, ctle_ac 16.75, 17.25 and 14.42 dB, lane_long with la_first at 44.9, 64.2 and 29.0 %, no error, the ss_hot eye at 0.677 UI and 517 mV with margins of 0.30 and 0.37 UI. That raises the gain to the pad 2.2 times against the 298 Ohm shunt, but without the correction ahead of the compression it would also raise the offset left on the long channel, so it was not merged. ``make offset-mc-slow`` on commit 4265811 read 21.9 to 171.5 mV (101 mV rms) over its twelve samples, as before.
