@@ -51,22 +51,100 @@ dc Vdif -1 1 0.01
 let vo = v(outp)-v(outn)
 let full_swing_mv = 1000*(vecmax(vo)-vecmin(vo))
 print full_swing_mv
+let level = full_swing_mv/2000
+set short_level = "$&level"
+let level = -level
+set short_low = "$&level"
 
-* correction referred to the input through the gain above, positive when it opposes the
-* offset that drives ctlp above ctln; the slope is input-referred mV per mV of ctlp-ctln
+* correction as the shift of the transfer's crossing along the input axis, positive when it
+* opposes the offset that drives ctlp above ctln
+alter Vctl dc=0.3
+dc Vdif -0.15 0.15 0.001
+let vo = v(outp)-v(outn)
+meas dc crossing_high find v(dif) when vo=0 cross=1
+let correction = 1000*crossing_high
+set correction_high = "$&correction"
+alter Vctl dc=-0.3
+dc Vdif -0.15 0.15 0.001
+let vo = v(outp)-v(outn)
+meas dc crossing_low find v(dif) when vo=0 cross=1
+alter Vctl dc=0
+let correction_high_mv = $correction_high
+let correction_low_mv = -1000*crossing_low
+let correction_range_mv = (correction_high_mv+correction_low_mv-abs(correction_high_mv-correction_low_mv))/2
+print correction_high_mv correction_low_mv
+print correction_range_mv
+let shifted = -0.8*correction_range_mv/1000
+set shifted_input = "$&shifted"
+
+* slope, input-referred mV per mV of ctlp-ctln at the centre
 dc Vctl -0.3 0.3 0.005
 let vo = v(outp)-v(outn)
 let s = -deriv(vo)
-meas dc vo_low find vo at=-0.3
-meas dc vo_mid find vo at=0
-meas dc vo_high find vo at=0.3
 meas dc slope_out find s at=0
-let correction_high_mv = -1000*(vo_high-vo_mid)/dc1.gain_vv
-let correction_low_mv = 1000*(vo_low-vo_mid)/dc1.gain_vv
-let correction_range_mv = (correction_high_mv+correction_low_mv-abs(correction_high_mv-correction_low_mv))/2
 let correction_slope = slope_out/dc1.gain_vv
-print correction_high_mv correction_low_mv
-print correction_range_mv
 print correction_slope
+
+* GAIN AT THE PEAKS
+* Incremental gain where the output peaks at the short channel's swing fraction (60 %) and the
+* long channel's (36 %), over the gain at the crossing with no correction, first with no correction
+* and then with the correction at 80 % of its range. That correction is found as the ctl that gives
+* the output which an input of -0.8 of the range gives with no correction, which holds only while
+* the transfer moves without changing its shape, and crossing80_mv shows that it does.
+dc Vdif -0.6 0.6 0.002
+let vo = v(outp)-v(outn)
+let g = deriv(vo)
+meas dc g_centre find g when vo=0 cross=1
+meas dc vin_short_high find v(dif) when vo=$short_level*0.6 cross=1
+meas dc vin_short_low find v(dif) when vo=$short_low*0.6 cross=1
+meas dc vin_long_high find v(dif) when vo=$short_level*0.36 cross=1
+meas dc vin_long_low find v(dif) when vo=$short_low*0.36 cross=1
+meas dc level80 find vo at=$shifted_input
+let peak = vin_short_high
+meas dc g_short_high find g at=$&peak
+let peak = vin_short_low
+meas dc g_short_low find g at=$&peak
+let peak = vin_long_high
+meas dc g_long_high find g at=$&peak
+let peak = vin_long_low
+meas dc g_long_low find g at=$&peak
+let peak_gain_short_pct = 50*(g_short_high+g_short_low)/g_centre
+let peak_gain_long_pct = 50*(g_long_high+g_long_low)/g_centre
+print peak_gain_short_pct peak_gain_long_pct
+set centre_gain = "$&g_centre"
+set level_80 = "$&level80"
+
+dc Vctl 0 0.3 0.001
+let vo = v(outp)-v(outn)
+meas dc ctl80 find v(ctlp) when vo=$level_80 cross=1
+let ctl80_mv = 1000*(ctl80-v(ctln)[0])
+print ctl80_mv
+let ctl80_v = ctl80_mv/1000
+set ctl_80 = "$&ctl80_v"
+alter Vctl dc=$ctl_80
+dc Vdif -0.6 0.6 0.002
+alter Vctl dc=0
+let vo = v(outp)-v(outn)
+let g = deriv(vo)
+meas dc crossing80 find v(dif) when vo=0 cross=1
+meas dc gain80_vv find g when vo=0 cross=1
+meas dc vin80_short_high find v(dif) when vo=$short_level*0.6 cross=1
+meas dc vin80_short_low find v(dif) when vo=$short_low*0.6 cross=1
+meas dc vin80_long_high find v(dif) when vo=$short_level*0.36 cross=1
+meas dc vin80_long_low find v(dif) when vo=$short_low*0.36 cross=1
+let peak = vin80_short_high
+meas dc g80_short_high find g at=$&peak
+let peak = vin80_short_low
+meas dc g80_short_low find g at=$&peak
+let peak = vin80_long_high
+meas dc g80_long_high find g at=$&peak
+let peak = vin80_long_low
+meas dc g80_long_low find g at=$&peak
+let crossing80_mv = 1000*crossing80
+let full_swing80_mv = 1000*(vecmax(vo)-vecmin(vo))
+let peak_gain_short80_pct = 50*(g80_short_high+g80_short_low)/$centre_gain
+let peak_gain_long80_pct = 50*(g80_long_high+g80_long_low)/$centre_gain
+print crossing80_mv gain80_vv full_swing80_mv
+print peak_gain_short80_pct peak_gain_long80_pct
 .endc
 .end

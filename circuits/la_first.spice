@@ -2,34 +2,42 @@
 
 * BIAS
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode for the correction and detector tails, which follow the constant-gm ibias
-XMTC sc ibias vss vss sky130_fd_pr__nfet_01v8 W=28 L=0.5 nf=14 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 14 units, 0.28 mA, about 70 mV of correction range at the input
-XMBT nt nt vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units, takes the 30 to 55 uA set by the common-mode loop
-XMTP sp nt vss vss sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=25 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 25 units of nt, 0.5 mA, half of the 1 mA tail
-XMTN sn nt vss vss sky130_fd_pr__nfet_01v8 W=50 L=0.5 nf=25 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ other half, split so XRS degenerates without a common tail node
+XMBT nt nt vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 units, takes the 40 to 60 uA set by the common-mode loop
+XMTP sp nt vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=32 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 32 units of nt, 0.82 mA, of which the correction pair brings 0.32 mA at balance
+XMTN sn nt vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=32 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ other half, split so XRS degenerates without a common tail node
 
 * LOADS
-XRCM vdd top sky130_fd_pr__res_generic_po W=4 L=7.5 $ 95 Ohm common drop, outputs at 0.76 vdd
-XRLP top outp sky130_fd_pr__res_generic_po W=2 L=20.2 $ 500 Ohm, full swing 2 x 1 mA x 500 Ohm = 1.0 V
+XRCM vdd top sky130_fd_pr__res_generic_po W=4 L=16.4 $ 200 Ohm common drop, outputs at 0.75 vdd with XRLP
+XRLP top outp sky130_fd_pr__res_generic_po W=2 L=20.2 $ 500 Ohm, full swing 2 x 1 mA x 500 Ohm = 1.0 V, 1 mA being both tails less the correction tail
 XRLN top outn sky130_fd_pr__res_generic_po W=2 L=20.2 $ matched to XRLP
 
 * INPUT PAIR
-XM1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 5 mS at 0.5 mA
-XM2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XM1
-XRS sp sn sky130_fd_pr__res_generic_po W=2 L=4 $ 100 Ohm degeneration for 4 dB
+XM1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt W=28 L=0.15 nf=7 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ about 6.5 mS at 0.5 mA, gm/Id 13 for 4 dB against the 198 Ohm of XRS
+XM2 outp inn sn vss sky130_fd_pr__nfet_01v8_lvt W=28 L=0.15 nf=7 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ matched to XM1
+XRS sp sn sky130_fd_pr__res_generic_po W=2 L=8 $ 198 Ohm with its heads, 4 dB with XM1 and +-0.32 mA x 198 Ohm of correction
 
 * CORRECTION PAIR
-XM3 outp ctlp sc vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ctlp above ctln pulls outp down, the polarity the loop needs
-XM4 outn ctln sc vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.47 mV input-referred per mV of ctlp-ctln at the centre
+* The pair steers its tail between the two source nodes, so the input pair's whole transfer,
+* limits included, moves along the input axis by the half difference times XRS.
+XMKS kd ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA of ibias into the pfet mirror
+XMKD kd kd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 units at 10 uA, weak inversion for a low Vdsat on the tail
+XMKT sk kd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=512 L=0.5 nf=128 ad=148.48 as=148.48 pd=1024.58 ps=1024.58 $ 64 units, 0.58 mA, saturated with 0.2 V between vdd and the pair's sources
+XMKP sp ctln sk vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=0.35 nf=24 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ about 3.5 mS at balance, 0.39 V of input shift per V of ctlp-ctln
+XMKN sn ctlp sk vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=0.35 nf=24 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ ctlp above ctln starves XM2's source and pulls outp down, the polarity the loop needs
 
 * COMMON-MODE LOOP
-* The main tails are set so that a replica of one load and the common drop at balance takes 0.2 vdd.
+* The main tails are set so that a replica of one load and the common drop at balance takes 0.25 vdd.
 * The drop I*R then holds over the poly corners, and with it the full swing and the output common mode.
+* The replica takes its share of the correction tail through a copy of the pair at balance, so the
+* load current it holds is the tail less the injection, whatever the pfet corner.
 XRIP inp icm sky130_fd_pr__res_generic_po W=0.5 L=100 $ input common-mode sense, 20 kOhm across the input
 XRIN inn icm sky130_fd_pr__res_generic_po W=0.5 L=100 $ matched to XRIP
-XRRP vdd rep sky130_fd_pr__res_generic_po W=0.5 L=154 $ 25 loads plus 50 common drops in series, for 1/25 of a half tail
-XMRI rep icm rs vss sky130_fd_pr__nfet_01v8_lvt W=0.64 L=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ 1/25 of XM1, holds XMRT at the tails' drain voltage
+XRRP vdd rep sky130_fd_pr__res_generic_po W=0.5 L=265.8 $ 32 loads plus 64 common drops in series, for 1/32 of a load current
+XMRI rep icm rs vss sky130_fd_pr__nfet_01v8_lvt W=0.875 L=0.15 ad=0.254 as=0.254 pd=2.33 ps=2.33 $ 1/32 of XM1, holds XMRT at the tails' drain voltage
 XMRT rs nt vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit of nt
-XRDT vdd vref sky130_fd_pr__res_generic_po W=0.4 L=100 $ vref = 0.8 vdd at about 30 uA
+XMRK rk kd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of XMKT, 1/64 of the correction tail
+XMRC rs ctln rk vdd sky130_fd_pr__pfet_01v8_lvt W=7.5 L=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ both halves of the pair at balance over 64, holds XMRK at XMKT's drain voltage
+XRDT vdd vref sky130_fd_pr__res_generic_po W=0.4 L=131.7 $ vref = 0.75 vdd at about 25 uA
 XRDB vref vss sky130_fd_pr__res_generic_po W=0.4 L=395 $ with XRDT
 XMOT ot ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA tail
 XMO1 no1 vref ot vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OTA input, L = 0.5 for gain and offset

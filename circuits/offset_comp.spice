@@ -34,9 +34,9 @@ XSK ota runb da vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 p
 * Under data the detectors' tracking pole falls to 10 to 17 MHz, near the loop's crossover.
 * XCRP integrates with XCI below the zero and alone above the pole, so the detectors' wander
 * sees no flat proportional path.
-XRZ ctlp cz sky130_fd_pr__res_generic_po W=1 L=304 $ 15.5 kOhm, zero near 7.7 MHz
-XCI cz vss sky130_fd_pr__cap_mim_m3_1 W=25.7 L=25.7 $ 1.34 pF integrating capacitor
-XCRP ctlp vss sky130_fd_pr__cap_mim_m3_1 W=26.6 L=26.6 $ 1.44 pF ripple capacitor, pole near 15 MHz with XRZ, holds the correction with XCI
+XRZ ctlp cz sky130_fd_pr__res_generic_po W=1 L=426 $ 21.7 kOhm, zero near 7.7 MHz
+XCI cz vss sky130_fd_pr__cap_mim_m3_1 W=21.7 L=21.7 $ 0.96 pF integrating capacitor
+XCRP ctlp vss sky130_fd_pr__cap_mim_m3_1 W=20.3 L=20.3 $ 0.84 pF ripple capacitor, with la_first's 0.19 pF of pair gate a pole near 15 MHz with XRZ
 
 * SATURATION FLAG
 XMPB pb ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA into the pfet reference

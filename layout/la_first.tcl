@@ -54,8 +54,8 @@ proc risers {side start nets} {
 }
 
 risers left 9 {outp sp ctlp top inp}
-risers right 9 {outn sn ctln sc inn}
-risers left 14 {ibias}
+risers right 9 {outn sn ctln sk inn}
+risers left 14 {ibias kd}
 risers right 14 {ibias}
 risers left 16 {fp sdp}
 risers right 16 {fn sdn}
@@ -353,11 +353,13 @@ proc cap_row {y_top gap caps} {
 }
 
 # GUARD RING
-proc ring {left right top bottom} {
-    tap_strip $left $right $top vss 0
-    tap_strip $left $right $bottom vss
-    tap_column [expr {$left + 0.25}] [expr {$bottom - 0.25}] [expr {$top + 0.25}] vss
-    tap_column [expr {$right - 0.25}] [expr {$bottom - 0.25}] [expr {$top + 0.25}] vss
+# The columns' contacts stop short of the strips' own. Where the two overlapped, Magic cut
+# contacts in the corner that the local interconnect did not enclose (li.5).
+proc ring {left right top bottom {net vss}} {
+    tap_strip $left $right $top $net 0
+    tap_strip $left $right $bottom $net
+    tap_column [expr {$left + 0.25}] [expr {$bottom + 0.3}] [expr {$top - 0.3}] $net
+    tap_column [expr {$right - 0.25}] [expr {$bottom + 0.3}] [expr {$top - 0.3}] $net
     vwire m1 [expr {$left + 0.25}] $bottom $top 0.23
     vwire m1 [expr {$right - 0.25}] $bottom $top 0.23
     hwire m1 $top $left $right 0.23
@@ -365,21 +367,22 @@ proc ring {left right top bottom} {
 
 # UNIT ARRAYS
 set dummies 0
-# A matched pair drawn as single-finger units in the order given, one letter a unit:
-# a and b are the two devices, d a dummy with every terminal on vss.
-proc units {pattern model w l a b} {
+# A matched pair drawn as units in the order given, one letter a unit: a and b are the two
+# devices, d a dummy with every terminal on the bulk net. A pair drawn over several rows numbers
+# its units on from the row before, because gencell would reuse an instance of the same name.
+proc units {pattern model w l a b {bulk vss} {fingers 1} {first 0}} {
     set out {}
-    set i 0
+    set i $first
     foreach letter [split $pattern ""] {
         switch $letter {
             a { lassign $a name gate source drain }
             b { lassign $b name gate source drain }
             d {
                 global dummies
-                set name XDUM[incr dummies]; set gate vss; set source vss; set drain vss
+                set name XDUM[incr dummies]; set gate $bulk; set source $bulk; set drain $bulk
             }
         }
-        lappend out [list ${name}_u$i $model $w $l 1 $gate $source $drain]
+        lappend out [list ${name}_u$i $model $w $l $fingers $gate $source $drain]
         incr i
     }
     return $out
@@ -389,38 +392,97 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 
+# SIZES OF THE CORRECTION PATH AND COMMON-MODE LOOP
+# A pair is given as its w per finger, fingers per unit and one unit pattern a row. Devices are
+# {name model w l nf gate source drain}, resistors {name w l segments near far}, and the
+# degeneration resistor {name w l} for its two halves.
+set input_w 4
+set input_pattern dbaabbaadbbaabbad
+set pair_model $plvt
+set pair_w 10
+set pair_l 0.35
+set pair_unit_fingers 2
+set pair_rows {dabbaabbaabbad dbaabbaabbaabd}
+set pair_p {XMKP ctln sk sp}
+set pair_n {XMKN ctlp sk sn}
+set tail_rows [list \
+    [list \
+        [list XMKT_a $plvt 4 0.5 32 kd vdd sk] \
+        [list XMKD $plvt 4 0.5 8 kd vdd kd] \
+        [list XMKT_b $plvt 4 0.5 32 kd vdd sk]] \
+    [list \
+        [list XMKT_c $plvt 4 0.5 32 kd vdd sk] \
+        [list XMRK $plvt 4 0.5 2 kd vdd rk] \
+        [list XMRC $plvt 7.5 0.35 1 ctln rk rs] \
+        [list XMKT_d $plvt 4 0.5 32 kd vdd sk]]]
+set mirror_unit [list XMKS $nfet 2 0.5 2 ibias vss kd]
+set replica_input [list XMRI $nlvt 0.875 0.15 1 icm rs rep]
+set main_tail_fingers 32
+set degeneration {XRS 2 8}
+set common_drop {XRCM 4 16.4 1 top vdd}
+set replica_load {XRRP 0.5 265.8 6 vdd rep}
+set reference_top {XRDT 0.4 131.7 3 vdd vref}
+
 # LOADS, DEGENERATION AND INPUT COMMON-MODE SENSE
 # The degeneration resistor is split in two halves beside the loads, joined over the top. The
 # sense resistors stand at the ends of this row, so that the inputs stay short and never run
 # beside a bias net.
 set y 0
-lassign [res_row $y 1.2 {
-    {XRIP 0.5 100 4 inp icm}
-    {XRS_a 2 2 1 sp mid}
-    {XRLP 2 20.2 1 outp top}
-    {XRCM 4 7.5 1 top vdd}
-    {XRLN 2 20.2 1 outn top}
-    {XRS_b 2 2 1 sn mid}
-    {XRIN 0.5 100 4 inn icm}
-}] - - - y
+lassign $degeneration name w l
+set half [expr {$l / 2.0}]
+lassign [res_row $y 1.2 [list \
+    {XRIP 0.5 100 4 inp icm} \
+    [list ${name}_a $w $half 1 sp mid] \
+    {XRLP 2 20.2 1 outp top} \
+    $common_drop \
+    {XRLN 2 20.2 1 outn top} \
+    [list ${name}_b $w $half 1 sn mid] \
+    {XRIN 0.5 100 4 inn icm}]] - - - y
 
 # INPUT PAIR
-# common centroid in one row, dummies at the ends, inside its own guard ring
+# Common centroid in one row inside its own guard ring. Seven units a side allow no mirror-image
+# order, so a dummy stands on the axis and the units about it are chosen for equal centroids.
 set ring_top [expr {$y - 1.0}]
 lassign [mos_row [expr {$ring_top - 0.8}] 0.6 \
-    [units dabbaabbad $nlvt 4 0.15 {XM1 inp sp outn} {XM2 inn sn outp}] ""] left right - y
+    [units $input_pattern $nlvt $input_w 0.15 {XM1 inp sp outn} {XM2 inn sn outp}] ""] left right - y
 ring [expr {$left - 1.6}] [expr {$right + 1.6}] $ring_top [expr {$y - 0.6}]
 set y [expr {$y - 1.0}]
 
-# CORRECTION PAIR
-lassign [mos_row [expr {$y - 1.0}] 0.6 \
-    [units dabbad $nlvt 4 0.15 {XM3 ctlp sc outp} {XM4 ctln sc outn}]] - - - y
+# CORRECTION PAIR, ITS TAIL AND MIRROR
+# The pfet pair stands in two rows of common centroid inside an n-well ring on vdd. Its tail is
+# drawn below in the same well in four parts over two rows, with the mirror diode between the
+# first two and the replica's injection between the other two. The pair drains into the split
+# tails' source nodes and shares their risers.
+set well_top [expr {$y - 1.4}]
+set ring_top [expr {$well_top - 1.0}]
+set y [expr {$ring_top - 0.8}]
+set first 0
+set well_left 0
+set well_right 0
+foreach pattern $pair_rows {
+    lassign [mos_row $y 0.6 [units $pattern $pair_model $pair_w $pair_l $pair_p $pair_n \
+        vdd $pair_unit_fingers $first] ""] left right - y
+    set well_left [expr {min($well_left, $left - 1.6)}]
+    set well_right [expr {max($well_right, $right + 1.6)}]
+    incr first [string length $pattern]
+    set y [expr {$y - 1.0}]
+}
+ring $well_left $well_right $ring_top [expr {$y + 0.4}] vdd
+set y [expr {$y - 0.6}]
+
+foreach devices $tail_rows {
+    set taps [expr {$devices eq [lindex $tail_rows end] ? "vdd" : ""}]
+    lassign [mos_row [expr {$y - 1.0}] 1.0 $devices $taps] left right - y
+    set well_left [expr {min($well_left, $left - 0.5)}]
+    set well_right [expr {max($well_right, $right + 0.5)}]
+}
+rect nwell [expr {$well_left - 0.6}] [expr {$y - 0.6}] [expr {$well_right + 0.6}] $well_top
+set y [expr {$y - 0.6}]
 
 # TAILS
 lassign [mos_row [expr {$y - 1.0}] 1.0 [list \
-    [list XMTP $nfet 2 0.5 25 nt vss sp] \
-    [list XMTC $nfet 2 0.5 14 ibias vss sc] \
-    [list XMTN $nfet 2 0.5 25 nt vss sn]]] - - - y
+    [list XMTP $nfet 2 0.5 $main_tail_fingers nt vss sp] \
+    [list XMTN $nfet 2 0.5 $main_tail_fingers nt vss sn]]] - - - y
 
 # BIAS MIRRORS
 # mirrored about the axis: detector tails outside, the diodes in the middle
@@ -429,6 +491,7 @@ lassign [mos_row [expr {$y - 1.0}] 1.0 [list \
     [list XMTBP $nfet 2 0.5 2 ibias vss fp] \
     [list XMB $nfet 2 0.5 1 ibias vss ibias] \
     [list XMOT $nfet 2 0.5 1 ibias vss ot] \
+    $mirror_unit \
     [list XMBT $nfet 2 0.5 2 nt vss nt] \
     [list XMRT $nfet 2 0.5 1 nt vss rs] \
     [list XMTBN $nfet 2 0.5 2 ibias vss fn] \
@@ -461,7 +524,7 @@ lassign [cap_row [expr {$y - 1.0}] 2.0 {
 # COMMON-MODE AMPLIFIER
 lassign [mos_row [expr {$y - 1.0}] 0.6 [concat \
     [units dabd $nfet 2 0.5 {XMO1 vref ot no1} {XMO2 rep ot pg}] \
-    [list [list XMRI $nlvt 0.64 0.15 1 icm rs rep]]]] - - - y
+    [list $replica_input]]] - - - y
 
 # well for the loads of the amplifier and the tail source
 set well_top [expr {$y - 1.0}]
@@ -473,11 +536,10 @@ rect nwell [expr {$left - 1.5}] [expr {$y - 0.6}] [expr {$right + 1.5}] $well_to
 set y [expr {$y - 0.6}]
 
 # COMMON-MODE REPLICA AND REFERENCE
-lassign [res_row [expr {$y - 1.5}] 1.2 {
-    {XRRP 0.5 154 2 vdd rep}
-    {XRDT 0.4 100 2 vdd vref}
-    {XRDB 0.4 395 5 vref vss}
-}] - - - y
+lassign [res_row [expr {$y - 1.5}] 1.2 [list \
+    $replica_load \
+    $reference_top \
+    {XRDB 0.4 395 5 vref vss}]] - - - y
 
 # RISERS AND PORTS
 dict for {key ys} $span {

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lucor import measure, spice, waveform
+from lucor import measure, spice, waveform, wake
 from lucor.prbs import nrz_pwl, prbs7
 from lucor.tx import PAD_FARADS, RAMP_PER_20_80, SOURCE_OHMS, pwl
 
@@ -28,6 +28,7 @@ BLOCK_SWING = 0.6  # V ppd into the ctle_stage ahead of la_first, about 400 mV a
 BLOCK_EDGE = 60e-12  # 20-80 %
 BLOCK_START = 2e-9
 BLOCK_BITS = 340
+RUN_FALL = 1e-9  # loop held from here until the reset wait after the first bit
 DETECTOR_TAUS = np.geomspace(0.2e-9, 20e-9, 41)
 
 # Coarse pass: every eighth code, codes between interpolated. After a jump of eight codes the output
@@ -293,7 +294,11 @@ def ctle(env):
 # LA_FIRST
 
 def la_first_deck(env):
-    """la_dc's circuit and figures on coarser sweeps, to keep the model bench short."""
+    """la_dc's circuit and figures on coarser sweeps, to keep the model bench short.
+
+    The correction is read as the shift of the transfer's crossing along the input axis, because
+    la_first injects it at its input pair's sources and the model adds it ahead of its tanh.
+    """
     return preamble(env, "LUCOR la_first gain, full swing, pole and signed correction range, la_stage loads") + """
 Ibias vdd ibias 20u
 Vcm cm 0 1.3
@@ -322,11 +327,19 @@ print gain_vv
 dc Vdif -1 1 2
 let full_swing = v(outp)[1] - v(outn)[1] - v(outp)[0] + v(outn)[0]
 print full_swing
-dc Vctl -0.3 0.3 0.3
+alter Vctl dc=0.3
+dc Vdif -0.15 0.15 0.005
 let vo = v(outp) - v(outn)
-let correction_high = -(vo[2] - vo[1]) / dc1.gain_vv
-let correction_low = (vo[0] - vo[1]) / dc1.gain_vv
-print correction_high correction_low
+meas dc crossing_high find v(dif) when vo=0 cross=1
+let correction_high = crossing_high
+print correction_high
+alter Vctl dc=-0.3
+dc Vdif -0.15 0.15 0.005
+let vo = v(outp) - v(outn)
+meas dc crossing_low find v(dif) when vo=0 cross=1
+let correction_low = -crossing_low
+print correction_low
+alter Vctl dc=0
 dc Vctl -0.004 0.004 0.004
 let vo = v(outp) - v(outn)
 let correction_slope = -(vo[2] - vo[0]) / 0.008 / dc1.gain_vv
@@ -523,12 +536,26 @@ def block_legs(level):
     return {sign: [(t, COMMON_MODE + sign * BLOCK_SWING / 2 * value) for t, value in level] for sign in (1, -1)}
 
 
+def block_run(vdd, hold=None):
+    """run for the block runs: held while the detectors charge, as after a wake, and again from hold.
+
+    Run from the first bit, the loop is driven past its range by the detector that charges first.
+    la_first's correction hardly moves the held peaks under data, so the loop then takes longer than
+    the record to come back, and the detector fits would read a loop still on its way.
+    """
+    start = BLOCK_START + wake.run_rise("short")
+    edges = [(0, vdd), (RUN_FALL, vdd), (RUN_FALL + 100e-12, 0), (start, 0), (start + 100e-12, vdd)]
+    if hold is not None:
+        edges += [(hold, vdd), (hold + 100e-12, 0)]
+    return "PWL(" + " ".join(f"{time:.6g} {level:g}" for time, level in edges) + ")"
+
+
 def block_deck(env):
     ramp = BLOCK_EDGE * RAMP_PER_20_80
     legs = block_legs(nrz_pwl(block_bits(), UI, BLOCK_START, ramp))
     stop = BLOCK_START + BLOCK_BITS * UI
     return preamble(env, "LUCOR la_first detectors and offset loop under PRBS7, short setting") + \
-        block_circuit(env, legs, env["SIGNOFF_VDD"]) + wrdata(stop, "block", BLOCK_VECTORS, step="10p")
+        block_circuit(env, legs, block_run(float(env["SIGNOFF_VDD"]))) + wrdata(stop, "block", BLOCK_VECTORS, step="10p")
 
 
 def transition_steps(t, out, held, side, window=(0.25 * UI, 0.1 * UI, 0.5 * UI)):
@@ -641,7 +668,7 @@ def idle_deck(env):
     ramp = BLOCK_EDGE * RAMP_PER_20_80
     data_end = BLOCK_START + IDLE_DATA_BITS * UI
     level = nrz_pwl(prbs7(IDLE_DATA_BITS), UI, BLOCK_START, ramp) + [(data_end + ramp / 2, 0.0)]
-    run = f"PWL(0 {vdd:g} {data_end:.6g} {vdd:g} {data_end + 100e-12:.6g} 0)"
+    run = block_run(vdd, hold=data_end)
     # At tt a 50 ps step gave the depth and time constant of a 20 ps step within 0.1 %, for 23 CPU s against 55.
     return preamble(env, "LUCOR la_first detectors under PRBS7, then an idle line with the loop held") + \
         block_circuit(env, block_legs(level), run) + wrdata(data_end + IDLE_TIME, "idle", IDLE_VECTORS, step="50p")
