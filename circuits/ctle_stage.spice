@@ -21,13 +21,14 @@ Cw_outp outp vss 10f $ estimated wire load
 Cw_outn outn vss 10f $ estimated wire load
 
 * LONG SHUNT
-* The shunt lowers the long setting's gain so that la_first stays under 70 % of its full swing on
-* lines of 9 to 16 dB. Its switch sits at the midpoint, which carries no differential signal, so the
-* switch capacitance loads the outputs only in the short setting and only through XRHA and XRHB.
+* The shunt is sized for the 16 dB line: it keeps la_first under 70 % of its full swing there at
+* ss_hot, and a heavier shunt would only scale the offset referred to the pad. Lighter lines may take
+* la_first to 85 %. The switch sits at the midpoint, which carries no differential signal, so its
+* capacitance loads the outputs only in the short setting and only through XRHA and XRHB.
 * A pfet is used because the midpoint sits at the 1.3 to 1.45 V output common mode.
-XRHA outp nha sky130_fd_pr__res_generic_po W=2 L=12 $ 298 Ohm, same width as the loads, so the shunt tracks them over the corners
-XMSH nha long_b nhb vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 290 Ohm on at tt and 410 Ohm at ss_hot, the shunt is then 0.89 kOhm across 0.97 kOhm of loads, -6 dB a stage
-XRHB nhb outn sky130_fd_pr__res_generic_po W=2 L=12 $ as XRHA
+XRHA outp nha sky130_fd_pr__res_generic_po W=2 L=44 $ 1.09 kOhm, same width as the loads, so the shunt tracks them over the corners
+XMSH nha long_b nhb vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ 290 Ohm on at tt, the shunt is then 2.47 kOhm across 0.97 kOhm of loads, -2.6 dB a stage
+XRHB nhb outn sky130_fd_pr__res_generic_po W=2 L=44 $ as XRHA
 
 * DEGENERATION
 XRS sa sb sky130_fd_pr__res_generic_po W=1 L=23 $ 1.17 kOhm, -3.5 dB a stage before the long shunt
@@ -35,9 +36,9 @@ XCS sa sb sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 206 fF, zero just under the out
 XRPA sa npa sky130_fd_pr__res_generic_po W=1 L=120 $ 6.1 kOhm, the pair in series lifts the short setting to -3 dB a stage
 XMSS npa long_b npb vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.2 kOhm on, small next to 12.3 kOhm
 XRPB npb sb sky130_fd_pr__res_generic_po W=1 L=120 $ as XRPA
-XCLA sa nla sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ 227 fF, with XCLB and XCS puts the long zero near 205 MHz, for 18 dB over two stages with the long shunt
+XCLA sa nla sky130_fd_pr__cap_mim_m3_1 W=10.85 L=10.85 $ 242 fF, long zero near 197 MHz with XCLB and XCS. More lifts la_first's swing at ss_hot, less takes boost_long under 14.4 dB at ff_cold
 XMLA nla long sb vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 100 Ohm on at tt and 170 Ohm at ss_hot, its pole with XCLA stays above 2.5 GHz
-XCLB sb nlb sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ as XCLA
+XCLB sb nlb sky130_fd_pr__cap_mim_m3_1 W=10.85 L=10.85 $ as XCLA
 XMLB nlb long sa vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ as XMLA
 Cw_sa sa vss 5f $ estimated wire load
 Cw_sb sb vss 5f $ estimated wire load
