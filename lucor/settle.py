@@ -19,11 +19,15 @@ T_START = 2e-9  # transmitter leaves zero differential
 EDGE = 100e-12
 FLIGHT = {"short": 2.05e-9, "long": 13.55e-9}  # transmitter to la_first's input, within 0.5 ns
 FLIGHT_TOLERANCE = 0.5e-9
-RUN_AFTER_DATA = 64 * UI  # detectors reach the data levels while the loop holds
+# The held window before run rises starts after a whole PRBS7 period of data at la_first, so that
+# the held detectors have seen the pattern's longest runs and sit at their data levels. From 64 UI
+# the window began 16 UI into the data, and the held run's sense moved between it and its repeat by
+# the detectors' own charging as well as by the step, which took the referral scale low.
+RUN_AFTER_DATA = 176 * UI
 BASELINE = 48 * UI  # held window before run rises
 REPEAT_BITS = 2 * 127
 REPEAT = REPEAT_BITS * UI
-RECORD = 400 * UI  # from the first bit at la_first's input to the end of the run
+RECORD = 512 * UI  # from the first bit at la_first's input to the end of the run, 336 UI after run rises
 MIN_BITS = 32  # fewest repeated bits that final_error reads
 
 # Ideal-detector bound of the wander
