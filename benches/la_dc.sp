@@ -58,14 +58,16 @@ set short_low = "$&level"
 
 * correction as the shift of the transfer's crossing along the input axis, positive when it
 * opposes the offset that drives ctlp above ctln
+* Under the kit's hsa behaviour every sweep point starts with gmin stepping, about 0.25 CPU s a
+* point on the extracted block, so the sweeps below take 5 mV steps and the figures interpolate.
 alter Vctl dc=0.3
-dc Vdif -0.15 0.15 0.001
+dc Vdif -0.15 0.15 0.005
 let vo = v(outp)-v(outn)
 meas dc crossing_high find v(dif) when vo=0 cross=1
 let correction = 1000*crossing_high
 set correction_high = "$&correction"
 alter Vctl dc=-0.3
-dc Vdif -0.15 0.15 0.001
+dc Vdif -0.15 0.15 0.005
 let vo = v(outp)-v(outn)
 meas dc crossing_low find v(dif) when vo=0 cross=1
 alter Vctl dc=0
@@ -91,7 +93,7 @@ print correction_slope
 * and then with the correction at 80 % of its range. That correction is found as the ctl that gives
 * the output which an input of -0.8 of the range gives with no correction, which holds only while
 * the transfer moves without changing its shape, and crossing80_mv shows that it does.
-dc Vdif -0.6 0.6 0.002
+dc Vdif -0.5 0.5 0.005
 let vo = v(outp)-v(outn)
 let g = deriv(vo)
 meas dc g_centre find g when vo=0 cross=1
@@ -114,7 +116,7 @@ print peak_gain_short_pct peak_gain_long_pct
 set centre_gain = "$&g_centre"
 set level_80 = "$&level80"
 
-dc Vctl 0 0.3 0.001
+dc Vctl 0 0.3 0.005
 let vo = v(outp)-v(outn)
 meas dc ctl80 find v(ctlp) when vo=$level_80 cross=1
 let ctl80_mv = 1000*(ctl80-v(ctln)[0])
@@ -122,7 +124,7 @@ print ctl80_mv
 let ctl80_v = ctl80_mv/1000
 set ctl_80 = "$&ctl80_v"
 alter Vctl dc=$ctl_80
-dc Vdif -0.6 0.6 0.002
+dc Vdif -0.5 0.5 0.005
 alter Vctl dc=0
 let vo = v(outp)-v(outn)
 let g = deriv(vo)

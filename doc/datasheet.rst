@@ -384,7 +384,7 @@ Offset loop
 
 The loop cancels the offset at la_first's output while ``run`` is high. Each output has a CMOS peak detector, and the OTA in offset_comp (about 0.28 mS, with a cascoded input pair for about 47 dB) compares the two peaks. It drives ctlp, the gate of the correction pair in la_first, through a lag-lead network: 15.5 kOhm (XRZ) in series with 1.34 pF (XCI), and a 1.44 pF ripple capacitor (XCRP) from ctlp to ground. Below the zero near 7.7 MHz both capacitors integrate, and above the network's pole near 15 MHz XCRP integrates alone, so the detectors' wander has no flat path to the correction. With ``run`` low the OTA is parked and both capacitors hold the correction. The crossover was chosen at the slow corner, where the loop must still settle 20 mV to 1 mV in 60 ns with the detectors' pole and the network's zero moved 25 % the wrong way. loop_ac reads 14.7, 10.6 and 17.7 MHz with 79.7, 79.2 and 80.6 deg of phase margin at tt, ss_hot and ff_cold (schematic of offset_comp, commit 21b5d5e).
 
-The long setting switches a shunt of two 298 Ohm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -19.5 dB at tt without moving the output common mode, and smaller long zero capacitors keep the boost at 800 MHz at 15.3 dB or more. la_first then runs at 24, 36 and 15 % of its full swing on the long channel at tt, ss_hot and ff_cold (CI run of commit 9ba4dbf, extracted), against 84, 98 and 58 % before. The short channel stays at 51 to 62 %. A 9 dB line made from the long line's own ladder (1.11 m instead of 2 m) drives la_first to 47 % at tt and 62 % at ss_hot on the long setting, against 104 and 107 % before, with no error in 160 bits (lane_long on copies of commits 2350e28 and 058e31a with that line in the long slot). An 8 dB line reaches 67 % at ss_hot, so ss_hot sets how light a line the long setting serves.
+The long setting switches a shunt of two 1.09 kOhm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -12.7 dB at tt without moving the output common mode, and 242 fF long zero capacitors keep the boost at 800 MHz at 14.4 dB or more. The shunt is sized for the 16 dB line. la_first runs at 45, 64 and 29 % of its full swing on the long channel at tt, ss_hot and ff_cold (lane_long on commit f82dad3, extracted), against 84, 98 and 58 % before the shunt. A lighter shunt either takes la_first over 70 % at ss_hot or leaves the boost under 14 dB at ff_cold (see doc/failures.rst). The short channel stays at 51 to 62 %. Lighter lines on the long setting may take la_first up to 85 % of its full swing, and lighter lines still use the short setting. The 9 dB and 8 dB lines were run on the earlier 298 Ohm shunt only, where they reached 62 and 67 % at ss_hot.
 
 amp_settle reads the loop on transistors, both channels, under PRBS7 with the loop held and running, where a 20 mV input-referred step reaches la_first's input as ``run`` rises. Its figures are:
 
@@ -548,21 +548,22 @@ The flow's own two-corner session reports 0.06 ns of setup slack and host output
 Layout of la_first
 ------------------
 
-la_first, the first amplifier stage with its correction pair and both peak detectors, is the drawn block. ``layout/la_first.tcl`` places the kit's own device generators in Magic (nfet_01v8_lvt, nfet_01v8, pfet_01v8_lvt, res_generic_po, cap_mim_m3_1) and wires them with explicit boxes and vias. ``make layout`` runs it in batch and writes ``build/layout/la_first.gds``. The devices stand in twelve rows, symmetric about the block's vertical axis:
+la_first, the first amplifier stage with its correction pair and both peak detectors, is the drawn block. ``layout/la_first.tcl`` places the kit's own device generators in Magic (nfet_01v8_lvt, nfet_01v8, pfet_01v8_lvt, res_generic_po, cap_mim_m3_1) and wires them with explicit boxes and vias. ``make layout`` runs it in batch and writes ``build/layout/la_first.gds``. The devices stand in fifteen rows, symmetric about the block's vertical axis:
 
 - the loads side by side, with the two halves of the degeneration resistor and the two input common-mode sense resistors beside them;
-- the input pair as single-finger units in common centroid (dummy, A B B A A B B A, dummy) inside its own substrate guard ring;
-- the correction pair in common centroid (dummy, A B B A, dummy);
-- the main and correction tails, and the bias mirrors mirrored about the axis;
+- the input pair as single-finger units in common centroid inside its own substrate guard ring, seven a side about a dummy on the axis (dummy, B A A B B A A, dummy, B B A A B B A, dummy);
+- the pfet correction pair as two-finger units in two rows of common centroid (dummy, A B B A A B B A A B B A, dummy over dummy, B A A B B A A B B A A B, dummy) inside an n-well ring on vdd;
+- in the same well, the correction tail in four parts over two rows, its mirror diode between the first two and the replica's injection devices between the other two;
+- the main tails and the bias mirrors, mirrored about the axis;
 - the two detectors' followers, steering pairs and charge-cancelling devices, each side's devices interleaved and the n side mirroring the p side, then the two hold capacitors mirrored about the axis (the right one flipped) with the common-mode capacitor between them;
 - the common-mode amplifier, its pfet loads and the tail source in their well, and the replica and reference resistors.
 
-Each row takes its gates up to metal2 bars above it and its sources and drains down to metal2 bars below it. A net that leaves its row rises on metal3: over the devices for nets that stay above the capacitors, beside the rows otherwise. The inputs run only from the sense resistors to the pair, and the held nodes' risers stand apart from the detectors' fast nodes. Every nfet row has a substrate tap strip and the pfet well its own tap. Long resistors are equal whole-micron segments in series, because other lengths were rounded on extraction. The ports are labelled on metal3 in the top cell.
+Each row takes its gates up to metal2 bars above it and its sources and drains down to metal2 bars below it. A net that leaves its row rises on metal3: over the devices for nets that stay above the capacitors, beside the rows otherwise. The correction pair drains into the split tails' source nodes on their own risers. The inputs run only from the sense resistors to the pair, and the held nodes' risers stand apart from the detectors' fast nodes. Every nfet row has a substrate tap strip and each pfet well its own tap. Long resistors are equal segments in series. Their lengths are whole microns or tenths (44.3 um for the replica load, 43.9 um for the upper reference resistor), which extraction keeps exactly, because 49.375 um was rounded to 49 um. The ports are labelled on metal3 in the top cell.
 
 .. image:: la_first_layout.png
    :width: 300
 
-The configuration ``signoff/la_first.toml`` signs the block off alone. Its results from the CI run on commit 94bcc56, since which neither the layout script nor la_first has changed:
+The configuration ``signoff/la_first.toml`` signs the block off alone. Its results from ``signoff run signoff/la_first.toml`` on commit 5380b84:
 
 .. list-table::
    :header-rows: 1
@@ -574,13 +575,15 @@ The configuration ``signoff/la_first.toml`` signs the block off alone. Its resul
    * - LVS, Magic extraction against circuits/la_first.spice
      - match
    * - Area
-     - 18 037 um2 (72 by 249 um)
+     - 21 371 um2 (72 by 295 um)
    * - Extracted wiring capacitance, all nets
-     - 668 fF
+     - 1483 fF
    * - Correction range at the input, extracted, tt / ss_hot / ff_cold
-     - 67.8 / 88.6 / 54.1 mV (at least 40)
+     - 61.3 / 75.6 / 53.3 mV (at least 40)
    * - Missing-contact fault (one via of the correction pair's drain strap left out)
      - caught by LVS
+
+The correction pair adds wiring at the tails' source nodes: sp and sn carry 96 and 97 fF against 28 and 29 fF before, of which 33 fF each is to the pair's common source sk between the interleaved strips.
 
 Extraction is capacitance only. In signoff/lucor.toml la_first has its layout key, so every bench that holds it simulates the extracted block with the other blocks as schematics.
 

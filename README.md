@@ -90,7 +90,7 @@ The twelve offset_mc samples are new draws, because the extracted block has one 
 
 ![Layout of la_first](doc/la_first_layout.png)
 
-`layout/la_first.tcl` draws la_first in Magic from the kit's device generators, in twelve rows symmetric about the vertical axis: loads and resistors at the top, the input pair in common centroid inside its guard ring, the correction pair, the tails and bias mirrors, the two detectors mirrored about the axis, the hold and common-mode capacitors, the common-mode amplifier and its well, and the replica and reference resistors. `signoff run signoff/la_first.toml` finds no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, 18 037 um2 and la_first_correction_range met at every corner on the extracted block. The plot is drawn by `doc/plot_layout.py` from the GDS that `make layout` builds. doc/datasheet.rst describes the floorplan.
+`layout/la_first.tcl` draws la_first in Magic from the kit's device generators, in fifteen rows symmetric about the vertical axis: loads and resistors at the top, the input pair in common centroid inside its guard ring, the pfet correction pair in two rows of common centroid inside its n-well ring, the correction tail and its mirror in the same well, the main tails and bias mirrors, the two detectors mirrored about the axis, the hold and common-mode capacitors, the common-mode amplifier and its well, and the replica and reference resistors. `signoff run signoff/la_first.toml` on commit 5380b84 finds no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, 21 371 um2 and la_first_correction_range met at every corner on the extracted block. The plot is drawn by `doc/plot_layout.py` from the GDS that `make layout` builds. doc/datasheet.rst describes the floorplan.
 
 Other figures of the CI run on commit 1eaf05d: the lanes ran at the codes that the logic found on the model (long channel 56, 54 and 59, short channel 9, 6 and 13 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 2.20 to 6.26 % on the long channel and 0.17 to 0.46 % on the short one. After `run` rises at a wake the model's correction goes 0.20 to 0.22 mV beyond the span between its held value and zero (model.wake_swing_mv). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
 
