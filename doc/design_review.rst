@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. A review of the model and logic section added M1 to M5, a reading of the first lane as built added L1 to L5, a review of the drawn block and the wake path added W1 to W5, and a review of the loop repairs added V1 to V5. The table keeps each fault, what was done about it and the test or run that covers it. A row that a test still misses stands in signoff/pending with its figure.
+Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. A review of the model and logic section added M1 to M5, a reading of the first lane as built added L1 to L5, a review of the drawn block and the wake path added W1 to W5, a review of the loop repairs added V1 to V5, and a review of the correction's move and the DFE plan added D1 to D7, of which D2 and D5 are built so far. The table keeps each fault, what was done about it and the test or run that covers it. A row that a test still misses stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +170,8 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - V2
      - la_first's compression hides part of the offset from its detectors.
      - serious
-     - Not built. One attempt moved the correction to a pfet pair at the split tails' sources. la_dc showed the transfer moving along its input axis, but under data la_first limits on the short channel, and its detectors then saw a fortieth of the correction (doc/failures.rst). The attempt was not merged.
-     - Row final_error (signoff/pending).
+     - A pfet pair from vdd steers a 0.58 mA tail between the split tails' sources, so the transfer moves along the input axis by the half difference times XRS (198 Ohm), its limits included. The main tails rose to 0.82 mA, the input pair to 28 um, the common-mode replica takes its share of the injection, and offset_comp's lag-lead network was scaled by 1.4 for the slope of 0.39 V/V. A first reading under data, taken against a window where the detectors were still charging, made the move look blind on the short channel (doc/failures.rst).
+     - la_dc prints the crossing with the correction at 80 % of its range and the gain at the long and short channels' peaks with and without it, at every corner. ``make loop-settle`` reads loop_left at every corner on both channels (doc/datasheet.rst). Row final_error stays in signoff/pending.
    * - V3
      - The lock's out_of_reach entries were sentences, which signoff can't read as records.
      - serious
@@ -180,10 +180,20 @@ Before any design work, reviewers with no part in the plan worked concrete cases
    * - V4
      - The long shunt costs 12 dB of DC gain and four times the residual at the pad.
      - major
-     - Not built. The lightest shunt that keeps la_first under 70 % at ss_hot and boost_long over 14 dB at ff_cold gives -12.7 dB at tt, not -7 to -9 dB (doc/failures.rst). It waits on V2 and was not merged.
-     - Row first_stage_swing_long and ``make offset-mc-slow``.
+     - Shunt halves of 1.09 kOhm in place of 298 Ohm and long zero capacitors of 242 fF give -12.7 dB at tt in place of -19.5 dB. A lighter shunt takes boost_long under 14 dB at ff_cold or la_first over 70 % at ss_hot, so -7 to -9 dB is not reached (doc/failures.rst).
+     - Row first_stage_swing_long at every corner, and ``make offset-mc-slow`` before and after (doc/datasheet.rst).
    * - V5
      - The fourth fault catches nothing, because its row is out of reach.
      - major
      - Eight more attempts on la_first, recorded in doc/attempts/fourth_fault: a load resistor a tenth long, the hold capacitors at a quarter, a tenth and a dropped digit of their size, a hold capacitor across the held nodes and a steering tail one unit of three. None is counted. The model never sees la_first's offset, model_ripple_agreement misses at ff_cold without a fault, and the wake rows are set by the sequencer. compensator_capacitor stays on its out-of-reach row.
      - The faults check in CI. compensator_capacitor stands in signoff/pending.
+   * - D2
+     - Holding la_first at 70 % down to 9 dB lines would take the long setting's DC gain to -12.25 dB or less and put the residual at the pad over its budget.
+     - serious
+     - The long shunt is sized for the 16 dB line alone (V4). Lighter lines on the long setting may take la_first up to 85 %, and lighter lines still use the short setting. A 12 dB line ran with la_first at 79.9 % at ss_hot, no error in 168 bits and final_error 4.49 mV (hand run, doc/datasheet.rst).
+     - Row first_stage_swing_long and ``make offset-mc-slow``.
+   * - D5
+     - A degeneration of 430 Ohm asks la_first for a gm/Id that is out of reach at 125 degC.
+     - major
+     - XRS is 198 Ohm with its heads, the correction tail 0.58 mA for about 60 mV of range, and the input pair 28 um at about 6.5 mS for 4.5 dB at tt.
+     - la_dc (gain, range and the peaks' gain) and ctle_ac at every corner on the extracted block.

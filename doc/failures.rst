@@ -165,16 +165,18 @@ Residual offset after the loop (open)
 
    By Pelgrom's law the followers alone would need about 460 um2 each to reach 0.8 mV of sigma, which takes la_first's bandwidth from 2.59 to 0.36 GHz. The compression term (about 3.4 mV of sigma on the long channel) and the nominal offset each exceed the budget even with ideal detectors. Not fixed, and out of reach by analysis for this detector and sense node. Untried: a correction injected ahead of la_first's compression, and a detector with a low offset gain and no droop at each transition.
 
-Offset left by the loop where la_first compresses (open)
+Offset left by the loop under data (open)
    Cause: the detectors hold la_first's compressed peaks, and the loop balances those rather than the crossings. amp_settle reads the offset left after its 20 mV step at la_first's output against the same bits of the held run before the step, at the eye midpoint and at the crossing level, and refers both to la_first's input through its small-signal gain. On the records of the CI run on commit f77e10c (la_first extracted) the worse reading is the crossing level on the long channel at every corner: 9.77, 17.09 and 6.71 mV at tt, ss_hot and ff_cold, against 4.56 to 6.72 mV on the short channel. Read the same way on the held run, the step itself moves the long channel's midpoint by 16.6 mV and its crossing level by 19.9 mV at tt, so the midpoint under-reads what the slicers see. With the pattern's wander taken out by a running run with no step (``make loop-settle`` on the same circuits), the offset left settles within about 60 ns at tt, through the detectors' scale, at a steady 7.8 mV (short) and 4.3 mV (long), and at 10.2 and 8.6 mV at ss_hot and 6.4 and 4.0 mV at ff_cold, so it never comes within 1 mV of zero. Not fixed.
 
    Three attempts since, read by amp_settle (la_first extracted). With the long-setting shunt alone (commit 525b7cc, old loop), tt reads 5.94 mV on the short channel and 3.81 mV on the long one. With the cascoded OTA and the slower lag-lead loop alone (offset_comp of commit 21b5d5e on commit af3f65c), tt reads 4.99 and 8.96 mV. With both (commit 20eee17) it reads 5.03 and 4.52 mV at tt, 4.50 and 4.34 mV at ss_hot and 3.87 and 3.76 mV at ff_cold, the crossing level the worse reading every time. The long channel now drives la_first to only 24 to 36 % of its swing, yet it still leaves about 4 mV, so compression is not the whole cause. The running run carries the loop's pattern wander, 6 to 14 mV pp in its 8-UI average, and the 44 bits read hold part of it. The short channel, at 57 to 61 % of la_first's swing, is not touched by the long-setting plan. Not fixed.
 
-Correction at the input pair's sources blind under data (open)
-   Cause: the loop balances the detectors' peaks, and a correction that slides la_first's transfer along its input axis moves those peaks only while the stage stays off its limits. On PRBS7's long runs the short channel drives one input device of la_first off, so the high level at each output is set by the load alone and does not move with the correction. We moved the correction from the output pair to a pfet pair injecting at the split tails' sources (240 um a side at L = 0.35 um on a 0.58 mA tail, XRS 198 Ohm, main tails 0.8 mA, input pair 28 um, a replica of the injection in the common-mode loop, and the lag-lead network scaled by 1.4 for the slope of 0.39 against 0.47), on commit f7b8bcc with la_first as a schematic. la_dc showed the transfer moving along its input axis with its shape kept (range 61.6, 76.3 and 52.5 mV at tt, ss_hot and ff_cold, the crossing at 80 % of the range within 1 % of it, and the gain there within 1 % of the small-signal gain), and loop_ac read 16.7, 11.7 and 23.0 MHz at 77.3, 78.3 and 73.4 deg. Under data, with the loop held and ctlp - ctln forced 30 mV either side in the detector block run at tt, pkp - pkn moved by 0.018 V per V of correction against 0.72 V/V with the output pair, and by 0.035 V per V of offset at la_first's input against 0.10 V/V. amp_settle at tt read final_error 4.42 mV (long channel, crossing level) and 2.38 mV on the short channel, ripple 10.37 mV and ripple_to_bound 3.19, and make loop-settle left 1.10 mV (long) and 7.36 mV (short) of the 20 mV step. The model's tanh limits softly at the peaks and hides the loss. The characterisation's detector block run also had to hold the loop until both detectors had charged (commit 430dced), after which the model bench trained at tt and lane_short at tt counted no error but read start_offset_short at 2.89 mV. The block was drawn for it (DRC 0 in both decks, LVS match, 21 371 um2, correction range on the extracted block 61.3, 75.6 and 53.3 mV, commit 5380b84). Not merged: the detectors would have to see the crossings, or la_first would have to stay off its limits on the short channel, for a correction at the sources to close the loop. The commits stay in the history as parents of the merge commit a4fbc5c.
+   The correction now acts at the input pair's sources, ahead of the compression (next note), and ``make loop-settle`` on commit ae26c36 leaves 0.63 mV or less of the step apart from the pattern at every corner on both channels. final_error still reads 0.40 to 2.65 mV on the short channel and 3.05 to 5.44 mV on the long one, because its 44 bits hold the loop's pattern wander of 5 to 16 mV pp. Not fixed: that wander is the out-of-reach term of offset_ripple.
+
+Correction at the input pair's sources read as blind under data
+   Cause: amp_settle's referral scale divides the held detectors' response to the correction by their response to the step, and the step's response was read between the held window before ``run`` and its repeat two PRBS7 periods later. That window began 16 UI after the data reached la_first, while the held detectors were still charging, so the held sense moved by their charging as well as by the step. On the short channel at tt (schematic, pfet pair at the sources) it sat at -14.8 mV in that window and near -0.7 mV a period later, the step read 1.86 V/V instead of 1.19, and the scale 0.24 instead of about 0.38. loop_left then read 7.36 mV (short) and 2.91 mV (long) although the loop had moved ctlp - ctln by 52.2 and 51.0 mV, 20.4 and 19.9 mV at la_first's input by la_dc's slope, and the detectors stood balanced within 0.7 mV of the run with no step. With that reading and a block run of the characterisation (one CTLE stage and la_first driven by a 0.6 V step source, ctlp - ctln forced 30 mV either side), the move was judged blind and left unmerged on commit a4fbc5c. The block-run reading was not repeated. Fix: ``run`` rises 176 UI after the data reaches la_first instead of 64, with the same 336 UI after it, so the held window starts a whole period into the data. loop_left then reads 0.12 and 0.33 mV at tt, and the scale 0.380 and 0.385 against la_dc's 0.39 (commit ae26c36, la_first extracted). The loop-settle figures for the output pair (commit 20eee17) were read on the earlier window too.
 
 Long shunt sized for a DC gain of -7 to -9 dB (open)
-   Cause: a lighter long shunt lowers the CTLE stages' output pole, so boost_long falls at ff_cold, and larger long zero capacitors that restore it lift la_first's swing at ss_hot. Swept by hand on commit 4265811 with la_first extracted (ctle_ac and the front end alone under the lane's PRBS7 on the 16 dB line): shunt halves of 49.6, 4.46, 2.48 and 1.49 kOhm gave a long DC gain of -7.4, -8.9, -10.0 and -11.5 dB at tt but either la_first over 70 % at ss_hot (84.1, 78.1 and 73.1 %) or boost_long under 14 dB at ff_cold (12.2 to 13.6 dB). The lightest shunt that held both was 1.09 kOhm halves with 242 fF long zero capacitors (commit f82dad3): -12.7 dB at tt, ctle_ac 16.75, 17.25 and 14.42 dB, lane_long with la_first at 44.9, 64.2 and 29.0 %, no error, the ss_hot eye at 0.677 UI and 517 mV with margins of 0.30 and 0.37 UI. That raises the gain to the pad 2.2 times against the 298 Ohm shunt, but without the correction ahead of the compression it would also raise the offset left on the long channel, so it was not merged. ``make offset-mc-slow`` on commit 4265811 read 21.9 to 171.5 mV (101 mV rms) over its twelve samples, as before.
+   Cause: a lighter long shunt lowers the CTLE stages' output pole, so boost_long falls at ff_cold, and larger long zero capacitors that restore it lift la_first's swing at ss_hot. Swept by hand on commit 4265811 with la_first extracted (ctle_ac and the front end alone under the lane's PRBS7 on the 16 dB line): shunt halves of 49.6, 4.46, 2.48 and 1.49 kOhm gave a long DC gain of -7.4, -8.9, -10.0 and -11.5 dB at tt but either la_first over 70 % at ss_hot (84.1, 78.1 and 73.1 %) or boost_long under 14 dB at ff_cold (12.2 to 13.6 dB). The lightest shunt that held both was 1.09 kOhm halves with 242 fF long zero capacitors (commit f82dad3): -12.7 dB at tt, ctle_ac 16.75, 17.25 and 14.42 dB, lane_long with la_first at 44.9, 64.2 and 29.0 %, no error, the ss_hot eye at 0.677 UI and 517 mV with margins of 0.30 and 0.37 UI. That raises the gain to the pad 2.2 times against the 298 Ohm shunt. It went in with the correction at the sources (commit f518ef2), and -7 to -9 dB stays unreached. ``make offset-mc-slow`` read 21.9 to 171.5 mV (101 mV rms) over its twelve samples on commit 4265811 and 0.44 to 95.7 mV (44 mV rms) on commit ae26c36.
 
 Wander three to seven times the ideal-detector bound (open)
    Cause: with the loop held the transistor detectors' difference wanders more than that of ideal detectors on the same outputs, and the loop's 25 MHz crossover is faster than settling in 60 ns needs, so more of PRBS7's 12.6 MHz line reaches the correction. On the records of the CI run on commit f77e10c (la_first extracted), the worse channel's wander over the worse channel's bound reads 4.07 at tt, 7.24 at ss_hot and 3.14 at ff_cold, against 1.5 (bounds of 3.39, 2.99 and 3.90 mV). Not fixed.
@@ -259,6 +261,9 @@ Held correction floating in a DC analysis
 
 amp_settle's CPU doubled between two CI runs (open)
    Cause: not in the decks. The CI runs read 503 to 553 CPU s a corner on commit fc23a6b and 1053 to 1119 s on 9ba4dbf. Profiled at tt on both commits side by side (``signoff sim`` of amp_settle, ngspice's ``rusage all``), the bench took 278 and 293 to 302 CPU s. Each of the four transients takes the same time points on both commits (26,561 to 27,768), 93 % of them at the 10 ps cap, so the cascode, the ripple capacitor and the switched shunt add no points. Their equations add 1.7 % and their iterations 0.1 to 3.8 %, and the added DC gain deck about 9 s. A 60 ns piece of the long held run took 19.4 CPU s alone and 28.9 to 37.2 s with eight copies on the eight cores, so CPU seconds follow the machine's load, and the CI figures are 1.8 to 3.8 times this machine's quiet ones. Not fixed: raising amp_settle's step cap to 20 or 25 ps took its tt cost to 189 and 163 CPU s and moved its figures by at most 0.03 mV, and is to be checked at ss_hot and ff_cold before it is made. The lanes' growth was not profiled.
+
+la_dc over its time limit on the extracted block
+   Cause: the sweeps that read the correction's shift and the gain at the channels' peaks took 2528 DC points at 1 and 2 mV steps. Under the kit's hsa behaviour, which signoff sets for sky130, every sweep point starts with gmin stepping, about 0.25 CPU s a point on the extracted la_first against 0.03 s on the schematic. ``signoff run signoff/la_first.toml`` hit the 30-minute limit at tt with the machine at a load of 12 to 15. Fix: 5 mV steps, about 1200 points, with the crossings and peak gains interpolated in the near-linear regions that they read.
 
 Real-number model
 -----------------

@@ -172,8 +172,8 @@ After a wake, `run` rises RUN_WAIT + 1 to RUN_WAIT + 2 clk100 cycles after `wake
 What is not met or not built is listed in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the review findings and the test that covers each, and `doc/failures.rst` the design failures met so far, with the attempts on each open one.
 
 - The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern, each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The loop now crosses over at 10.6 to 17.7 MHz, set by the slow corner with every pole and zero moved 25 %, and a ripple capacitor at ctlp takes away the flat proportional path of its lag-lead network. Its wander fell to 6.4 to 13.9 mV on the worse channel (amp_settle, la_first extracted), still two to four times what ideal detectors pass through a first-order loop just fast enough for 60 ns (ripple_to_bound). offset_settle, offset_ripple, offset_settle_model and ripple_to_bound are missed, with the attempts recorded in doc/failures.rst and doc/attempts/offset_loop.
-- The loop leaves 3.9 to 5.0 mV of a 20 mV step at the eye centre (final_error, worse channel, crossing level). A shunt switched across the CTLE stages in the long setting keeps la_first at 15 to 36 % of its full swing on the long channel (84 to 98 % before) and under 70 % on a 9 dB line. There the loop leaves 0.5 to 2.6 mV apart from the pattern (`make loop-settle`), but on the short channel, with la_first at 57 to 61 %, it leaves 6.4 to 10.2 mV. Three attempts are recorded.
-- Moving the correction ahead of la_first's compression, to a pfet pair at the split tails' sources, was tried and not merged. la_dc showed the transfer sliding along its input axis, but on PRBS7's long runs the short channel drives la_first onto its limits, where a shift at the input no longer moves the peaks that the detectors hold (0.018 V of detector difference per V of correction against 0.72 V/V with the output pair). A lighter long shunt, which waits on that move, reaches -12.7 dB at tt at best, not -7 to -9 dB, because boost_long then falls under 14 dB at ff_cold or la_first passes 70 % at ss_hot. Both are recorded in doc/failures.rst, and their commits stay in the history behind commit a4fbc5c.
+- la_first takes its correction at the split tails' sources, through a pfet pair that moves the stage's whole transfer along its input axis, so the loop's balanced peaks stand for a centred input at any swing. `make loop-settle` leaves 0.63 mV or less of a 20 mV step apart from the pattern at every corner on both channels (commit ae26c36, la_first extracted). final_error still reads 0.40 to 2.65 mV on the short channel and 3.05 to 5.44 mV on the long one, because the 44 bits it reads hold the loop's pattern wander. A first attempt at the move was left unmerged after a bench window that read the detectors while they were still charging (doc/failures.rst).
+- The long shunt has 1.09 kOhm halves in place of 298 Ohm, which takes the long setting's DC gain to -12.7 dB at tt in place of -19.5 dB while la_first stays under 70 % at ss_hot. The -7 to -9 dB of the plan is not reached, because boost_long then falls under 14 dB at ff_cold or la_first passes 70 % at ss_hot. A 12 dB line on the long setting ran with la_first at 79.9 % at ss_hot and no error (hand run, doc/datasheet.rst).
 - The residual offset after the loop (offset_mc) is 13.8 to 137.2 mV over twelve mismatch samples on the extracted block against 5 mV (4.4 to 58.7 mV before the long shunt, which lowers the gain that refers it to the pad by 12 dB on the long channel). On the schematic a split by device (`make offset-split`, which instruments the schematic) put 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
 - `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is met at every corner (0.35 to 0.51 mV) and start_offset_short missed at every corner (1.74 to 2.28 mV), from the held value's distance to the settled one and the pattern wander behind offset_ripple (CI run on 1eaf05d).
 - The model's compensator carries the ripple capacitor, whose value the characterisation fits beside the lag-lead branch. The model's ripple agrees with the transistors' within 0.3 mV at tt (0.05 mV) and ss_hot (0.07 mV) but not at ff_cold (0.36 mV) with la_first extracted.
