@@ -34,12 +34,15 @@ Cw_sp sp 0 25f
 Cw_sn sn 0 25f
 
 .control
+* Under the kit's hsa behaviour every sweep point starts with gmin stepping, and the extracted
+* block has one device a finger, so a point costs 0.25 CPU s or more there. The sweeps are kept
+* short, and the crossings and the gains at the peaks interpolate on 5 mV steps.
 op
 let out_cm_mv = 500*(v(outp)+v(outn))
 print out_cm_mv
 
 * small-signal DC gain
-dc Vdif -0.05 0.05 0.001
+dc Vdif -0.01 0.01 0.001
 let vo = v(outp)-v(outn)
 let g = deriv(vo)
 meas dc gain_vv find g at=0
@@ -47,7 +50,7 @@ let gain_db = 20*log10(gain_vv)
 print gain_db
 
 * full swing with the input overdriven both ways
-dc Vdif -1 1 0.01
+dc Vdif -1 1 0.5
 let vo = v(outp)-v(outn)
 let full_swing_mv = 1000*(vecmax(vo)-vecmin(vo))
 print full_swing_mv
@@ -58,8 +61,6 @@ set short_low = "$&level"
 
 * correction as the shift of the transfer's crossing along the input axis, positive when it
 * opposes the offset that drives ctlp above ctln
-* Under the kit's hsa behaviour every sweep point starts with gmin stepping, about 0.25 CPU s a
-* point on the extracted block, so the sweeps below take 5 mV steps and the figures interpolate.
 alter Vctl dc=0.3
 dc Vdif -0.15 0.15 0.005
 let vo = v(outp)-v(outn)
@@ -80,7 +81,7 @@ let shifted = -0.8*correction_range_mv/1000
 set shifted_input = "$&shifted"
 
 * slope, input-referred mV per mV of ctlp-ctln at the centre
-dc Vctl -0.3 0.3 0.005
+dc Vctl -0.01 0.01 0.001
 let vo = v(outp)-v(outn)
 let s = -deriv(vo)
 meas dc slope_out find s at=0

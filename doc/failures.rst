@@ -263,7 +263,7 @@ amp_settle's CPU doubled between two CI runs (open)
    Cause: not in the decks. The CI runs read 503 to 553 CPU s a corner on commit fc23a6b and 1053 to 1119 s on 9ba4dbf. Profiled at tt on both commits side by side (``signoff sim`` of amp_settle, ngspice's ``rusage all``), the bench took 278 and 293 to 302 CPU s. Each of the four transients takes the same time points on both commits (26,561 to 27,768), 93 % of them at the 10 ps cap, so the cascode, the ripple capacitor and the switched shunt add no points. Their equations add 1.7 % and their iterations 0.1 to 3.8 %, and the added DC gain deck about 9 s. A 60 ns piece of the long held run took 19.4 CPU s alone and 28.9 to 37.2 s with eight copies on the eight cores, so CPU seconds follow the machine's load, and the CI figures are 1.8 to 3.8 times this machine's quiet ones. Not fixed: raising amp_settle's step cap to 20 or 25 ps took its tt cost to 189 and 163 CPU s and moved its figures by at most 0.03 mV, and is to be checked at ss_hot and ff_cold before it is made. The lanes' growth was not profiled.
 
 la_dc over its time limit on the extracted block
-   Cause: the sweeps that read the correction's shift and the gain at the channels' peaks took 2528 DC points at 1 and 2 mV steps. Under the kit's hsa behaviour, which signoff sets for sky130, every sweep point starts with gmin stepping, about 0.25 CPU s a point on the extracted la_first against 0.03 s on the schematic. ``signoff run signoff/la_first.toml`` hit the 30-minute limit at tt with the machine at a load of 12 to 15. Fix: 5 mV steps, about 1200 points, with the crossings and peak gains interpolated in the near-linear regions that they read.
+   Cause: the sweeps that read the correction's shift and the gain at the channels' peaks took 2528 DC points at 1 and 2 mV steps. Under the kit's hsa behaviour, which signoff sets for sky130, every sweep point starts with gmin stepping, and the extracted la_first has one device a finger (383 against about 50 instances in the schematic), so a point cost 0.25 CPU s there on a quiet machine against 0.03 s on the schematic, and more near the limits. ``signoff run signoff/la_first.toml`` hit the 30-minute limit at tt with the machine at a load of 12 to 15. Fix: 633 points, with short sweeps for the gains and the full swing and 5 mV steps elsewhere, which the crossings and the gains at the peaks interpolate. The three corners then took 198 s together, and the figures at tt moved by under 0.01 mV.
 
 Real-number model
 -----------------
