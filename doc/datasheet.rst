@@ -571,7 +571,7 @@ Each row takes its gates up to metal2 bars above it and its sources and drains d
 .. image:: la_first_layout.png
    :width: 300
 
-The configuration ``signoff/la_first.toml`` signs the block off alone. Its results from ``signoff run signoff/la_first.toml`` on commit 5380b84:
+The configuration ``signoff/la_first.toml`` signs the block off alone. Its results from ``signoff run signoff/la_first.toml`` on commit 5380b84, and its correction range from the run on commit d4c51a0, which draws the same block:
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +587,7 @@ The configuration ``signoff/la_first.toml`` signs the block off alone. Its resul
    * - Extracted wiring capacitance, all nets
      - 1483 fF
    * - Correction range at the input, extracted, tt / ss_hot / ff_cold
-     - 61.3 / 75.6 / 53.3 mV (at least 40)
+     - 61.6 / 75.3 / 53.7 mV (at least 40)
    * - Missing-contact fault (one via of the correction pair's drain strap left out)
      - caught by LVS
 
