@@ -42,8 +42,8 @@ XCRP ctlp vss sky130_fd_pr__cap_mim_m3_1 W=20.3 L=20.3 $ 0.84 pF ripple capacito
 XMPB pb ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA into the pfet reference
 XMPD pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet reference
 XMPS vhi pb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA into the threshold string
-XRTH vhi ctln sky130_fd_pr__res_generic_po W=0.5 L=161 $ 17.5 kOhm, 0.175 V above ctln is about 90 percent of the range
-XRTL ctln vlo sky130_fd_pr__res_generic_po W=0.5 L=161 $ matched to XRTH
+XRTH vhi ctln sky130_fd_pr__res_generic_po W=0.5 L=188.6 $ 20.5 kOhm, 0.205 V above ctln at tt, where la_first's correction reaches 90 % of its range
+XRTL ctln vlo sky130_fd_pr__res_generic_po W=0.5 L=188.6 $ matched to XRTH
 XMNS vlo ibias vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA out of the threshold string
 * The comparators read the integrating node, which carries the held correction without the
 * pattern wander at ctlp, so a correction inside its range never trips them at the wander's peaks.

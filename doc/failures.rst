@@ -175,6 +175,9 @@ Offset left by the loop under data (open)
 Correction at the input pair's sources read as blind under data
    Cause: amp_settle's referral scale divides the held detectors' response to the correction by their response to the step, and the step's response was read between the held window before ``run`` and its repeat two PRBS7 periods later. That window began 16 UI after the data reached la_first, while the held detectors were still charging, so the held sense moved by their charging as well as by the step. On the short channel at tt (schematic, pfet pair at the sources) it sat at -14.8 mV in that window and near -0.7 mV a period later, the step read 1.86 V/V instead of 1.19, and the scale 0.24 instead of about 0.38. loop_left then read 7.36 mV (short) and 2.91 mV (long) although the loop had moved ctlp - ctln by 52.2 and 51.0 mV, 20.4 and 19.9 mV at la_first's input by la_dc's slope, and the detectors stood balanced within 0.7 mV of the run with no step. With that reading and a block run of the characterisation (one CTLE stage and la_first driven by a 0.6 V step source, ctlp - ctln forced 30 mV either side), the move was judged blind and left unmerged on commit a4fbc5c. The block-run reading was not repeated. Fix: ``run`` rises 176 UI after the data reaches la_first instead of 64, with the same 336 UI after it, so the held window starts a whole period into the data. loop_left then reads 0.12 and 0.33 mV at tt, and the scale 0.380 and 0.385 against la_dc's 0.39 (commit ae26c36, la_first extracted). The loop-settle figures for the output pair (commit 20eee17) were read on the earlier window too.
 
+Saturation flag inside the range after the correction's move
+   Cause: offset_comp's comparators trip where the held correction passes a fixed voltage above ctln, 0.175 V, which was about 90 % of the output pair's range. With the pfet pair at the sources, la_first's correction reaches 80 % of its range at 0.159, 0.173 and 0.144 V of ctlp - ctln and 90 % at 0.199, 0.213 and 0.188 V at tt, ss_hot and ff_cold (DC sweeps of the schematic), so the flag would have tripped at 0.140 V at ff_cold, inside 80 % of the range. Fix: the threshold string's resistors at 188.6 um for 0.205 V at tt. A DC sweep of offset_comp alone then trips at 0.210, 0.277 and 0.164 V, which is 91, 99 and 85 % of the range. The flag's spread over the corners comes from the string's current and poly and does not follow the pair, so at ss_hot it trips near the range's end.
+
 Long shunt sized for a DC gain of -7 to -9 dB (open)
    Cause: a lighter long shunt lowers the CTLE stages' output pole, so boost_long falls at ff_cold, and larger long zero capacitors that restore it lift la_first's swing at ss_hot. Swept by hand on commit 4265811 with la_first extracted (ctle_ac and the front end alone under the lane's PRBS7 on the 16 dB line): shunt halves of 49.6, 4.46, 2.48 and 1.49 kOhm gave a long DC gain of -7.4, -8.9, -10.0 and -11.5 dB at tt but either la_first over 70 % at ss_hot (84.1, 78.1 and 73.1 %) or boost_long under 14 dB at ff_cold (12.2 to 13.6 dB). The lightest shunt that held both was 1.09 kOhm halves with 242 fF long zero capacitors (commit f82dad3): -12.7 dB at tt, ctle_ac 16.75, 17.25 and 14.42 dB, lane_long with la_first at 44.9, 64.2 and 29.0 %, no error, the ss_hot eye at 0.677 UI and 517 mV with margins of 0.30 and 0.37 UI. That raises the gain to the pad 2.2 times against the 298 Ohm shunt. It went in with the correction at the sources (commit f518ef2), and -7 to -9 dB stays unreached. ``make offset-mc-slow`` read 21.9 to 171.5 mV (101 mV rms) over its twelve samples on commit 4265811 and 0.44 to 95.7 mV (44 mV rms) on commit ae26c36.
 
