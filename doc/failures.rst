@@ -304,6 +304,9 @@ Compensator branch fit refused the ripple capacitor
 Model compensator without the ripple capacitor
    Cause: the model's OTA drove R in series with C alone, so its loop integrated on XCI and kept a proportional path that XCRP now shorts, while the fit threw the shunt away. Fix: the fit returns the shunt, reported as compensator_shunt_c (1.468 pF at tt, XCRP with the node's own capacitance), and the model's OTA drives a node with that shunt to ground and the branch R + 1/sC, both integrated at the model step. POLE_SCALE scales the series of C and the shunt, and rout follows so that the OTA's output pole moves by the same factor. The model bench (commit 0322ece, la_first extracted, the rest schematic) reads ripple_difference_mv of 0.050 mV at tt (model 0.834 mV, block 0.883 mV) and 0.072 mV at ss_hot (1.373 and 1.445 mV), and wake_swing_mv of 0.222 and 0.221 mV. The wake and cold-training figures are unchanged. Not fixed: settle_ns reads 399.92 ns at both corners, the end of the record, with the nominal spread column the worst, because the chain's wander (chain_ripple_mv 10.69 mV at tt, 7.83 mV at ss_hot) keeps the correction out of the band, as on the transistors.
 
+Model ripple against the block run with the correction at the sources (open)
+   Cause: the characterisation's block run drives one CTLE stage with a 0.6 V ppd PRBS7 step source, which takes la_first to its limits (the output reached +0.505 and -0.512 V of a 1.0 V full swing at tt in the CI run of 4b8fc92), while the lanes run it at 45 to 63 % (long) and 52 to 61 % (short). With the correction at the sources the held peaks there hardly follow the correction, the loop runs nearly open, and the block run's ripple rose from 0.88 to 3.47 mV at tt, against the model's 2.13 mV, whose tanh never limits flat. model_ripple_agreement read 1.33, 1.88 and 1.79 mV. Two attempts at the block run's drive, model bench at tt with la_first extracted: 0.4 V ppd took la_first to 84 % and read 1.23 mV for the block against 0.50 mV for the model (0.73 mV apart), and 0.3 V ppd stopped the bench, because the detectors' attack fit then lies at the 0.2 ns edge of its search. Not fixed: the drive should match the lanes' swing, and the attack search and the model's limiting would have to follow.
+
 Layout of la_first
 ------------------
 
