@@ -152,7 +152,7 @@ Unless stated, figures are at the typical corner (tt, 1.8 V, 27 C), with the ben
 Results
 -------
 
-All figures come from the CI run of ``make test`` on commit 1eaf05d. Every bench that holds la_first simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures are from the schematic, and the model's figures from the real-number model on parameters measured at the same corner with la_first extracted. Figures in bold miss their row and stand in signoff/pending.
+All figures come from the CI run of ``make test`` on commit 4b8fc92. Every bench that holds la_first simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures are from the schematic, and the model's figures from the real-number model on parameters measured at the same corner with la_first extracted. Figures in bold miss their row and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -175,65 +175,65 @@ All figures come from the CI run of ``make test`` on commit 1eaf05d. Every bench
      - lane_long, lane_short
      - extracted
      - 0.45 at ss_hot, long
-     - 0.83 / 0.94
-     - 0.71 / 0.96
-     - 0.87 / 0.94
+     - 0.84 / 0.94
+     - 0.67 / 0.95
+     - 0.88 / 0.94
    * - Eye height at the slicer inputs, long / short (mV)
      - lane_long, lane_short
      - extracted
      - 80 at ss_hot, long
-     - 251 / 461
-     - 326 / 598
-     - 158 / 362
+     - 416 / 461
+     - 513 / 596
+     - 315 / 361
    * - Sampling margin left / right, long channel (UI)
      - lane_long
      - extracted
      - at least 0.15
-     - 0.42 / 0.41
-     - 0.31 / 0.41
-     - 0.46 / 0.40
+     - 0.41 / 0.43
+     - 0.32 / 0.35
+     - 0.47 / 0.41
    * - Sampling margin left / right, short channel (UI)
      - lane_short
      - extracted
      - at least 0.15
-     - 0.50 / 0.44
-     - 0.48 / 0.47
-     - 0.49 / 0.44
+     - 0.48 / 0.45
+     - 0.46 / 0.48
+     - 0.51 / 0.42
    * - Code applied, long / short (trained on the model)
      - lane_long, lane_short
      - model
      - 
-     - 56 / 9
-     - 54 / 6
-     - 59 / 13
+     - 59 / 9
+     - 59 / 6
+     - 63 / 14
    * - CTLE boost at 800 MHz, long / short setting (dB)
      - ctle_ac
      - extracted la_first as load
      - at least 14 / at most 3
-     - 18.3 / 1.06
-     - 19.9 / 1.52
-     - 15.3 / 0.55
+     - 16.6 / 0.87
+     - 17.1 / 1.31
+     - 14.3 / 0.40
    * - Offset correction range at la_first's input (mV)
      - la_dc
      - extracted
      - at least 40
-     - 67.8
-     - 88.6
-     - 54.1
+     - 61.6
+     - 75.3
+     - 53.7
    * - First-stage swing, short / long channel (% of full swing)
      - lane_short, lane_long
      - extracted
      - at most 75 on the short channel, 70 on the long one
-     - 58 / 24
-     - 62 / 36
-     - 51 / 15
+     - 58 / 45
+     - 61 / 63
+     - 52 / 30
    * - Model eye width against the transistors', long / short channel (%)
      - lane_long, lane_short
      - model and extracted
      - at most 20 on the long channel
-     - 2.94 / 0.46
-     - 2.20 / 0.45
-     - 6.26 / 0.17
+     - 1.86 / 0.52
+     - 1.90 / 0.23
+     - 1.11 / 1.21
    * - Offset settling after a 20 mV step, worse channel (ns)
      - amp_settle
      - extracted
@@ -245,23 +245,23 @@ All figures come from the CI run of ``make test`` on commit 1eaf05d. Every bench
      - amp_settle
      - extracted
      - at most 0.5
-     - **8.98**
-     - **6.44**
-     - **13.9**
+     - **15.0**
+     - **13.1**
+     - **16.3**
    * - Wander over the ideal-detector bound, worse channels
      - amp_settle
      - extracted
      - at most 1.5
-     - **2.65**
-     - **1.98**
-     - **4.44**
+     - **5.09**
+     - **4.17**
+     - **5.01**
    * - Offset left at the eye centre after a 20 mV step, worse channel (mV)
      - amp_settle
      - extracted
      - at most 1
-     - **5.05**
-     - **4.53**
-     - **3.87**
+     - **3.53**
+     - **3.05**
+     - **5.44**
    * - Offset settling, worst over the pole and zero spread (ns)
      - model
      - model
@@ -273,30 +273,30 @@ All figures come from the CI run of ``make test`` on commit 1eaf05d. Every bench
      - model
      - model and extracted
      - at most 0.3
-     - 0.05
-     - 0.07
-     - **0.36**
+     - **1.33**
+     - **1.88**
+     - **1.79**
    * - Residual offset referred to the pad, 12 samples (mV)
      - offset_mc
      - extracted
      - at most 5
-     - **13.8 to 137.2**
+     - **3.9 to 68.6**
      - 
      - 
    * - Loop correction error at the first counted bit, long / short (mV)
      - lane_long, lane_short
      - extracted
      - at most 1
-     - 0.42 / **2.00**
-     - 0.35 / **1.74**
-     - 0.51 / **2.28**
+     - 0.02 / **3.07**
+     - 0.41 / **3.29**
+     - 0.93 / **3.04**
    * - Offset loop phase margin (deg)
      - loop_ac
      - extracted
      - at least 45
-     - 79.7
-     - 79.2
-     - 80.6
+     - 75.7
+     - 77.8
+     - 71.0
    * - Interpolator smallest step / INL (deg)
      - pi_sweep
      - schematic
@@ -371,9 +371,9 @@ All figures come from the CI run of ``make test`` on commit 1eaf05d. Every bench
      - lane_long
      - extracted
      - at most 35 (stretch)
-     - 15.7
-     - 13.0
-     - 19.1
+     - 16.0
+     - 13.3
+     - 19.4
 
 The model's eye width is measured at its slicer input on the same bits, window and alignment as the transistors'. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of input-referred noise at the slicer inputs. The lane runs count 160 bits and ngspice's devices add no noise in transient, so they show no low error rate.
 
@@ -386,7 +386,7 @@ The loop cancels the offset of the front end while ``run`` is high. Each output 
 
 ctlp and ctln drive a pfet pair in la_first that steers a 0.58 mA tail between the sources of the input pair's split tails. A current difference of 2a there moves the stage's whole transfer, limits included, by a times XRS (198 Ohm) along the input axis, so the correction acts as an input voltage ahead of the compression, and balanced peaks at the output stand for a centred input. The main tails carry the injected current on top of the input pair's bias, and the common-mode replica takes its share through a copy of the pair at balance. la_dc reads the shift with the correction at 80 % of its range (see the layout section for the extracted figures). The earlier correction pair added its current at la_first's outputs, after the compression, and left 26 to 51 % of a step on the short channel.
 
-The long setting switches a shunt of two 1.09 kOhm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -12.7 dB at tt without moving the output common mode, and 242 fF long zero capacitors keep the boost at 800 MHz at 14.4 dB or more. The shunt is sized for the 16 dB line. la_first runs at 45, 64 and 29 % of its full swing on the long channel at tt, ss_hot and ff_cold (lane_long on commit f82dad3, extracted), against 84, 98 and 58 % before the shunt. A lighter shunt either takes la_first over 70 % at ss_hot or leaves the boost under 14 dB at ff_cold (see doc/failures.rst). The short channel stays at 51 to 62 %. Lighter lines on the long setting may take la_first up to 85 % of its full swing, and lighter lines still use the short setting. The 9 dB and 8 dB lines were run on the earlier 298 Ohm shunt only, where they reached 62 and 67 % at ss_hot.
+The long setting switches a shunt of two 1.09 kOhm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -12.7 dB at tt without moving the output common mode, and 242 fF long zero capacitors keep the boost at 800 MHz at 14.3 dB or more (ctle_ac, 16.6, 17.1 and 14.3 dB at tt, ss_hot and ff_cold). The shunt is sized for the 16 dB line. la_first runs at 45, 63 and 30 % of its full swing on the long channel at tt, ss_hot and ff_cold (CI run of commit 4b8fc92, extracted), against 84, 98 and 58 % before any shunt. A lighter shunt either takes la_first over 70 % at ss_hot or leaves the boost under 14 dB at ff_cold (see doc/failures.rst). The short channel stays at 51 to 62 %. Lighter lines on the long setting may take la_first up to 85 % of its full swing, and lighter lines still use the short setting. The 9 dB and 8 dB lines were run on the earlier 298 Ohm shunt only, where they reached 62 and 67 % at ss_hot.
 
 amp_settle reads the loop on transistors, both channels, under PRBS7 with the loop held and running, where a 20 mV input-referred step reaches la_first's input as ``run`` rises. Its figures are:
 
@@ -396,7 +396,7 @@ amp_settle reads the loop on transistors, both channels, under PRBS7 with the lo
 
 ``make loop-settle`` runs the running case again with no step on the same bits, at every corner. The difference of the two corrections, referred through the detectors' scale and taken from the step, is the offset that the loop leaves apart from the pattern. loop_settle_ns is the time from ``run`` rising until its 8-UI average stays within 1 mV of zero, and loop_left_mv its mean over the last PRBS7 period. The scale divides the held detectors' response to the correction by their response to the step, so ``run`` rises 176 UI after the data reaches la_first, and the held window before it starts only once the detectors have seen a whole PRBS7 period.
 
-.. list-table:: Offset loop on transistors, short / long channel (``make loop-settle`` on commit ae26c36, la_first extracted; la_first's swing from lane_short and lane_long in the CI run named in the README)
+.. list-table:: Offset loop on transistors, short / long channel (``make loop-settle`` on commit ae26c36, la_first extracted; la_first's swing from lane_short and lane_long in the CI run of commit 4b8fc92)
    :header-rows: 1
 
    * - Figure
@@ -428,9 +428,9 @@ amp_settle reads the loop on transistors, both channels, under PRBS7 with the lo
      - 2.65 / 3.05
      - 0.40 / 5.44
    * - la_first's swing (% of full swing)
-     - SWING_TT
-     - SWING_SS
-     - SWING_FF
+     - 58 / 45
+     - 61 / 63
+     - 52 / 30
 
 The loop now takes the whole step on both channels. loop_left stays within 0.63 mV at every corner, and the detectors' scale under data lies within 8 % of la_dc's slope of 0.39 V/V at tt, as it must when the correction shifts the transfer along the input axis. The same circuits on the earlier window read loop_left of 7.36 mV on the short channel at tt, because the held detectors were still charging 16 UI into the data (the held sense sat at -14.8 mV against -0.7 mV a period later) and the scale read 0.24. The loop's own settling exceeds 60 ns at ss_hot and on the long channel at ff_cold, where it settles to about 1 mV only slowly.
 
@@ -459,7 +459,7 @@ The bathtub comes from the real-number model on its design values (``model/defau
 Power
 -----
 
-Each block's supply runs through its own zero-volt source in ``rx_front`` and ``rx_lane``, and the lane benches print the mean current of each group over the counted window, which must add up to the total. The table is lane_long at tt with la_first extracted, from the CI run on commit 9ba4dbf.
+Each block's supply runs through its own zero-volt source in ``rx_front`` and ``rx_lane``, and the lane benches print the mean current of each group over the counted window, which must add up to the total. The table is lane_long at tt with la_first extracted, from the CI run on commit 4b8fc92.
 
 .. list-table::
    :header-rows: 1
@@ -469,35 +469,35 @@ Each block's supply runs through its own zero-volt source in ``rx_front`` and ``
      - Share
      - Energy (pJ/bit)
    * - phase_interp, two
-     - 5.187
-     - 37.1 %
-     - 5.84
+     - 5.178
+     - 36.3 %
+     - 5.82
    * - ctle_stage, two
      - 3.928
-     - 28.1 %
+     - 27.5 %
      - 4.42
    * - la_stage, two
-     - 2.246
-     - 16.1 %
+     - 2.248
+     - 15.8 %
      - 2.53
    * - la_first with its detectors
-     - 1.597
-     - 11.4 %
-     - 1.80
+     - 1.908
+     - 13.4 %
+     - 2.15
    * - slicer, four
-     - 0.331
-     - 2.4 %
-     - 0.37
-   * - demux
-     - 0.325
+     - 0.326
      - 2.3 %
      - 0.37
+   * - demux
+     - 0.324
+     - 2.3 %
+     - 0.36
    * - bias_gen
      - 0.218
-     - 1.6 %
+     - 1.5 %
      - 0.24
    * - offset_comp
-     - 0.116
+     - 0.117
      - 0.8 %
      - 0.13
    * - iref, from the bench
@@ -509,11 +509,11 @@ Each block's supply runs through its own zero-volt source in ``rx_front`` and ``
      - 
      - 
    * - Total
-     - 13.97
+     - 14.27
      - 100 %
-     - 15.7
+     - 16.0
 
-The interpolators and the CTLE stages take two thirds of the power. The offset loop itself (offset_comp and la_first's detectors, which are part of la_first's figure) is a small part. At ss_hot the lane draws 12.17 mA on the long channel (13.0 pJ/bit).
+The interpolators and the CTLE stages take nearly two thirds of the power. la_first draws 0.31 mA more than with the output correction pair, because its main tails carry the correction tail's current on top of the input pair's bias. The offset loop itself (offset_comp and la_first's detectors, which are part of la_first's figure) is a small part. At ss_hot the lane draws 12.48 mA on the long channel (13.3 pJ/bit at 1.71 V).
 
 Logic implementation
 --------------------

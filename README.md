@@ -23,7 +23,7 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 1eaf05d, on a clean clone. lucor ended SIGNOFF OPEN with every miss in signoff/pending, and la_first ended SIGNOFF PASS.
+Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 4b8fc92, on a clean clone. lucor ended SIGNOFF OPEN with every miss in signoff/pending, and la_first ended SIGNOFF PASS.
 
 | Row | Figure | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -31,40 +31,40 @@ Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc
 | prbs_long_bits | lane_long.bits | extracted | at least 127 | 160 | 160 | 160 |
 | prbs_short | lane_short.errors | extracted | 0 bits | 0 | 0 | 0 |
 | prbs_short_bits | lane_short.bits | extracted | at least 127 | 160 | 160 | 160 |
-| eye_width_slow | lane_long.eye_width_ui | extracted | at least 0.45 UI | (0.830) | 0.713 | (0.867) |
-| eye_height_slow | lane_long.eye_height_mv | extracted | at least 80 mV | (251) | 326 | (158) |
-| eye_agreement | lane_long.eye_width_error_pct | model and extracted | at most 20 % | 2.94 | 2.20 | 6.26 |
+| eye_width_slow | lane_long.eye_width_ui | extracted | at least 0.45 UI | (0.838) | 0.675 | (0.881) |
+| eye_height_slow | lane_long.eye_height_mv | extracted | at least 80 mV | (416) | 513 | (315) |
+| eye_agreement | lane_long.eye_width_error_pct | model and extracted | at most 20 % | 1.86 | 1.90 | 1.11 |
 | offset_settle | amp_settle.settle_ns | extracted | at most 60 ns | **210** | **210** | **210** |
-| offset_ripple | amp_settle.ripple_mv | extracted | at most 0.5 mV | **8.98** | **6.44** | **13.87** |
-| ripple_to_bound | amp_settle.ripple_to_bound | extracted | at most 1.5 | **2.65** | **1.98** | **4.44** |
-| final_error | amp_settle.final_error_mv | extracted | at most 1 mV | **5.05** | **4.53** | **3.87** |
+| offset_ripple | amp_settle.ripple_mv | extracted | at most 0.5 mV | **14.98** | **13.13** | **16.28** |
+| ripple_to_bound | amp_settle.ripple_to_bound | extracted | at most 1.5 | **5.09** | **4.17** | **5.01** |
+| final_error | amp_settle.final_error_mv | extracted | at most 1 mV | **3.53** | **3.05** | **5.44** |
 | offset_settle_model | model.settle_ns | model | at most 60 ns | **400** | **400** | **400** |
-| offset_residual | offset_mc.residual_mv, 12 samples | extracted | at most 5 mV | **13.8 to 137.2** | | |
-| model_ripple_agreement | model.ripple_difference_mv | model and extracted | at most 0.3 mV | 0.05 | 0.07 | **0.36** |
-| correction_range | la_dc.correction_range_mv | extracted | at least 40 mV | 67.8 | 88.6 | 54.1 |
-| la_first_correction_range | la_dc.correction_range_mv in signoff/la_first.toml | extracted | at least 40 mV | 67.8 | 88.6 | 54.1 |
-| first_stage_linear | lane_short.first_stage_swing_pct | extracted | at most 75 % | 57.7 | 61.6 | 50.7 |
-| first_stage_swing_long | lane_long.first_stage_swing_pct | extracted | at most 70 % | 23.8 | 36.4 | 14.7 |
-| ctle_boost_long | ctle_ac.boost_long_db | extracted (as load) | at least 14 dB | 18.3 | 19.9 | 15.3 |
-| ctle_boost_short | ctle_ac.boost_short_db | extracted (as load) | at most 3 dB | 1.06 | 1.52 | 0.55 |
+| offset_residual | offset_mc.residual_mv, 12 samples | extracted | at most 5 mV | **3.9 to 68.6** | | |
+| model_ripple_agreement | model.ripple_difference_mv | model and extracted | at most 0.3 mV | **1.33** | **1.88** | **1.79** |
+| correction_range | la_dc.correction_range_mv | extracted | at least 40 mV | 61.6 | 75.3 | 53.7 |
+| la_first_correction_range | la_dc.correction_range_mv in signoff/la_first.toml | extracted | at least 40 mV | 61.6 | 75.3 | 53.7 |
+| first_stage_linear | lane_short.first_stage_swing_pct | extracted | at most 75 % | 58.4 | 61.4 | 52.1 |
+| first_stage_swing_long | lane_long.first_stage_swing_pct | extracted | at most 70 % | 44.9 | 63.0 | 29.5 |
+| ctle_boost_long | ctle_ac.boost_long_db | extracted (as load) | at least 14 dB | 16.6 | 17.1 | 14.3 |
+| ctle_boost_short | ctle_ac.boost_short_db | extracted (as load) | at most 3 dB | 0.87 | 1.31 | 0.40 |
 | pi_monotonic | pi_sweep.min_step_deg | schematic | at least 0 deg | 4.67 | 4.29 | 4.20 |
 | pi_inl | pi_sweep.inl_deg | schematic | at most 15 deg | 1.48 | 3.11 | 3.87 |
 | wake_short, wake_long | model.wake_short_ns, wake_long_ns | model | at most 250 ns | 116.9, 126.9 | 116.9, 126.9 | 116.9, 126.9 |
 | logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 22, 0 | | |
 | edge_pairing_long, _short | edge_errors | extracted | 0 bits | 0, 0 | 0, 0 | 0, 0 |
-| margin_left_long, _right_long | lane_long margins | extracted | at least 0.15 UI | 0.42, 0.41 | 0.31, 0.41 | 0.46, 0.40 |
-| margin_left_short, _right_short | lane_short margins | extracted | at least 0.15 UI | 0.50, 0.44 | 0.48, 0.47 | 0.49, 0.44 |
-| start_offset_long | lane_long.start_offset_mv | extracted | at most 1 mV | 0.42 | 0.35 | 0.51 |
-| start_offset_short | lane_short.start_offset_mv | extracted | at most 1 mV | **2.00** | **1.74** | **2.28** |
+| margin_left_long, _right_long | lane_long margins | extracted | at least 0.15 UI | 0.41, 0.43 | 0.32, 0.35 | 0.47, 0.41 |
+| margin_left_short, _right_short | lane_short margins | extracted | at least 0.15 UI | 0.48, 0.45 | 0.46, 0.48 | 0.51, 0.42 |
+| start_offset_long | lane_long.start_offset_mv | extracted | at most 1 mV | 0.02 | 0.41 | 0.93 |
+| start_offset_short | lane_short.start_offset_mv | extracted | at most 1 mV | **3.07** | **3.29** | **3.04** |
 | demux_setup, demux_hold | demux_timing slack | schematic | at least 0 ps | 183, 185 | 164, 185 | 197, 185 |
 | demux_words | demux_timing.errors | schematic | 0 bits | 0 | 0 | 0 |
 | demux_window | demux_timing.input_window_margin_ps | schematic | at least 0 ps | 70.7 | 9.0 | 9.9 |
 | pi_runts, pi_slips | pi_step.runt_pulses, divider_slips | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | flow_violations | flow.route_violations | routed logic | 0 markers | 0 | | |
 | flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns, slow and fast Liberty with 5 % derate | routed logic | at least 0 ns | 0.488, 0.112 | | |
-| loop_phase_margin | loop_ac.phase_margin_deg | extracted | at least 45 deg | 79.7 | 79.2 | 80.6 |
+| loop_phase_margin | loop_ac.phase_margin_deg | extracted | at least 45 deg | 75.7 | 77.8 | 71.0 |
 | bias_start | bias_dc.start_core_ua, -40 and 125 C at 1.71 and 1.89 V | schematic | at least 10 uA | 16.5 to 25.0 | 13.4 to 19.3 | 20.1 to 32.3 |
-| energy (stretch) | lane_long.energy_pj_per_bit | extracted | at most 35 pJ/bit | 15.7 | (13.0) | (19.1) |
+| energy (stretch) | lane_long.energy_pj_per_bit | extracted | at most 35 pJ/bit | 16.0 | (13.3) | (19.4) |
 | cold_train_short, _long (stretch) | model.cold_train_*_us | model | at most 20 us | 0.793, 0.802 | 0.791, 0.801 | 0.793, 0.802 |
 
 Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. The planted faults correction_sign (patched in the schematic and the layout script alike), cdr_vote_sign and missing_contact (caught by LVS in signoff/la_first.toml) are caught. compensator_capacitor cannot be caught while offset_settle_model misses without it, and stands in signoff/pending with nine recorded attempts at a replacement. offset_settle, offset_settle_model, offset_ripple and offset_residual are out of reach by analysis and three or more recorded attempts, with their records in doc/attempts/offset_loop and doc/attempts/offset_residual.
@@ -92,9 +92,9 @@ The twelve offset_mc samples are new draws, because the extracted block has one 
 
 `layout/la_first.tcl` draws la_first in Magic from the kit's device generators, in fifteen rows symmetric about the vertical axis: loads and resistors at the top, the input pair in common centroid inside its guard ring, the pfet correction pair in two rows of common centroid inside its n-well ring, the correction tail and its mirror in the same well, the main tails and bias mirrors, the two detectors mirrored about the axis, the hold and common-mode capacitors, the common-mode amplifier and its well, and the replica and reference resistors. `signoff run signoff/la_first.toml` on commit 5380b84 finds no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, 21 371 um2 and la_first_correction_range met at every corner on the extracted block. The plot is drawn by `doc/plot_layout.py` from the GDS that `make layout` builds. doc/datasheet.rst describes the floorplan.
 
-Other figures of the CI run on commit 1eaf05d: the lanes ran at the codes that the logic found on the model (long channel 56, 54 and 59, short channel 9, 6 and 13 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 2.20 to 6.26 % on the long channel and 0.17 to 0.46 % on the short one. After `run` rises at a wake the model's correction goes 0.20 to 0.22 mV beyond the span between its held value and zero (model.wake_swing_mv). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
+Other figures of the CI run on commit 4b8fc92: the lanes ran at the codes that the logic found on the model (long channel 59, 59 and 63, short channel 9, 6 and 14 at tt, ss_hot and ff_cold). The model's eye width at the slicer inputs agrees with the transistors' within 1.11 to 1.90 % on the long channel and 0.23 to 1.21 % on the short one. After `run` rises at a wake the model's correction goes 1.87 to 4.46 mV beyond the span between its held value and zero (model.wake_swing_mv, 0.20 to 0.22 mV with the output correction pair). The slicer's sampling instant, measured at each corner, is 13.7, 21.9 and 6.9 ps after its clock's 50 % rise. The model assumes 2 ps rms of random jitter on the sampling clocks and 1 mV rms of noise at the slicer inputs. A short run proves no low error rate: each lane run compares 160 bits, and ngspice's devices add no noise in transient.
 
-The lane draws 13.97 mA at tt (15.7 pJ/bit on the long channel), of which the two interpolators take 37 %, the CTLE stages 28 %, the limiting stages 16 % and la_first 11 %. Each block's supply runs through its own zero-volt source in `rx_front` and `rx_lane`, and the datasheet gives the whole table. pi_step steps the code 7 to 8, 15 to 16, 31 to 32 and 63 to 0 and back through both interpolators, the demultiplexer and the four slicers, with the bits skewed by 50 ps each and arriving at eight instants over a period in each direction. It counts no runt pulse and no divider slip at any corner, and one step changes a clock period by at most 28 to 32 ps. The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`, `make flow`), and the `flow` bench times the routed block once for each Liberty corner with the flow's SDC and SPEF. Its input window on clk200 falling (0.20 to 0.38 ns) comes from demux_timing at ff_cold and ss_hot, and the demux_window row holds every corner's measured delays inside it.
+The lane draws 14.27 mA at tt (16.0 pJ/bit on the long channel), of which the two interpolators take 36 %, the CTLE stages 28 %, the limiting stages 16 % and la_first 13 %. Each block's supply runs through its own zero-volt source in `rx_front` and `rx_lane`, and the datasheet gives the whole table. pi_step steps the code 7 to 8, 15 to 16, 31 to 32 and 63 to 0 and back through both interpolators, the demultiplexer and the four slicers, with the bits skewed by 50 ps each and arriving at eight instants over a period in each direction. It counts no runt pulse and no divider slip at any corner, and one step changes a clock period by at most 28 to 32 ps. The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`, `make flow`), and the `flow` bench times the routed block once for each Liberty corner with the flow's SDC and SPEF. Its input window on clk200 falling (0.20 to 0.38 ns) comes from demux_timing at ff_cold and ss_hot, and the demux_window row holds every corner's measured delays inside it.
 
 The CI run on commit 1eaf05d took 29 minutes on 8 cores, against the 30-minute aim, with no other work of the project running beside it. Its CPU by bench, as `make test` prints it:
 
@@ -171,12 +171,12 @@ After a wake, `run` rises RUN_WAIT + 1 to RUN_WAIT + 2 clk100 cycles after `wake
 
 What is not met or not built is listed in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the review findings and the test that covers each, and `doc/failures.rst` the design failures met so far, with the attempts on each open one.
 
-- The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern, each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The loop now crosses over at 10.6 to 17.7 MHz, set by the slow corner with every pole and zero moved 25 %, and a ripple capacitor at ctlp takes away the flat proportional path of its lag-lead network. Its wander fell to 6.4 to 13.9 mV on the worse channel (amp_settle, la_first extracted), still two to four times what ideal detectors pass through a first-order loop just fast enough for 60 ns (ripple_to_bound). offset_settle, offset_ripple, offset_settle_model and ripple_to_bound are missed, with the attempts recorded in doc/failures.rst and doc/attempts/offset_loop.
+- The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern, each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The loop now crosses over at 10.6 to 17.7 MHz, set by the slow corner with every pole and zero moved 25 %, and a ripple capacitor at ctlp takes away the flat proportional path of its lag-lead network. Its wander reads 13.1 to 16.3 mV on the worse channel (amp_settle, la_first extracted, CI run on 4b8fc92), four to five times what ideal detectors pass through a first-order loop just fast enough for 60 ns (ripple_to_bound). Since that run the held window that the bench reads before `run` starts a whole PRBS7 period into the data, which alone moved the short channel's wander at tt from 8.7 to 13.5 mV on the same circuits. offset_settle, offset_ripple, offset_settle_model and ripple_to_bound are missed, with the attempts recorded in doc/failures.rst and doc/attempts/offset_loop.
 - la_first takes its correction at the split tails' sources, through a pfet pair that moves the stage's whole transfer along its input axis, so the loop's balanced peaks stand for a centred input at any swing. `make loop-settle` leaves 0.63 mV or less of a 20 mV step apart from the pattern at every corner on both channels (commit ae26c36, la_first extracted). final_error still reads 0.40 to 2.65 mV on the short channel and 3.05 to 5.44 mV on the long one, because the 44 bits it reads hold the loop's pattern wander. A first attempt at the move was left unmerged after a bench window that read the detectors while they were still charging (doc/failures.rst).
 - The long shunt has 1.09 kOhm halves in place of 298 Ohm, which takes the long setting's DC gain to -12.7 dB at tt in place of -19.5 dB while la_first stays under 70 % at ss_hot. The -7 to -9 dB of the plan is not reached, because boost_long then falls under 14 dB at ff_cold or la_first passes 70 % at ss_hot. A 12 dB line on the long setting ran with la_first at 79.9 % at ss_hot and no error (hand run, doc/datasheet.rst).
-- The residual offset after the loop (offset_mc) is 13.8 to 137.2 mV over twelve mismatch samples on the extracted block against 5 mV (4.4 to 58.7 mV before the long shunt, which lowers the gain that refers it to the pad by 12 dB on the long channel). On the schematic a split by device (`make offset-split`, which instruments the schematic) put 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
-- `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is met at every corner (0.35 to 0.51 mV) and start_offset_short missed at every corner (1.74 to 2.28 mV), from the held value's distance to the settled one and the pattern wander behind offset_ripple (CI run on 1eaf05d).
-- The model's compensator carries the ripple capacitor, whose value the characterisation fits beside the lag-lead branch. The model's ripple agrees with the transistors' within 0.3 mV at tt (0.05 mV) and ss_hot (0.07 mV) but not at ff_cold (0.36 mV) with la_first extracted.
+- The residual offset after the loop (offset_mc) is 3.9 to 68.6 mV over twelve mismatch samples on the extracted block against 5 mV (13.8 to 137.2 mV with the 298 Ohm long shunt, which lowered the gain that refers it to the pad by 12 dB on the long channel, and 4.4 to 58.7 mV before that shunt). On the schematic a split by device (`make offset-split`, which instruments the schematic) put 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
+- `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is met at every corner (0.02 to 0.93 mV) and start_offset_short missed at every corner (3.04 to 3.29 mV, 1.74 to 2.28 mV with the output correction pair), because under the short channel's data the detectors balance about 2.3 mV from where they balance on the idle line, and 5 ns after `run` the loop has taken little of it (CI run on 4b8fc92).
+- The model's compensator carries the ripple capacitor, whose value the characterisation fits beside the lag-lead branch. With the output correction pair the model's ripple agreed with the block run's within 0.3 mV at tt and ss_hot. With the correction at the sources they differ by 1.33 to 1.88 mV, because the block run drives la_first to its limits, where the held peaks no longer follow the correction, and the model's tanh never limits flat (doc/failures.rst).
 - The compensator_capacitor fault cannot be caught while offset_settle_model misses without it. Two circuit slips were tried in its place on patched copies: ctle_stage's long select inverted stops the model bench at tt and ff_cold, and the second CTLE stage tied to the short setting fails eye_agreement at ss_hot only (see doc/failures.rst). Seven slips in la_first followed on commit eadae65 (doc/attempts/fourth_fault). The model never sees la_first's offset, so a load resistor a tenth long only stops the bench on its detector fits. The outp hold capacitor drawn 4 um square in place of 14 um reads 0.380 mV on model_ripple_agreement at tt, but the faults check judges a row over every corner and that row misses at ff_cold without a fault. wake_short and wake_long, the model bench's only rows met at every corner, are set by the sequencer and move only where the long channel's eye is about to close.
 - On a quiet machine a lane bench costs up to 669 CPU s a corner and CI 29 minutes (run on 1eaf05d), but CPU seconds double under load, as in the runs of 48 and 68 minutes before it. pi_step costs 1138 CPU s over its three corners, more than twice what pi_sweep costs, most of it in the demultiplexer. The flow runs on one core under sign-off and starts after the corner benches (see doc/failures.rst).
 
