@@ -23,7 +23,7 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 4b8fc92, on a clean clone. lucor ended SIGNOFF OPEN with every miss in signoff/pending, and la_first ended SIGNOFF PASS.
+Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 4b8fc92, on a clean clone. lucor ended SIGNOFF OPEN with every miss in signoff/pending, and la_first ended SIGNOFF PASS. A second clean-clone run on commit 46c567b, after the saturation flag's threshold moved and the compensator fault followed the scaled capacitor, gave the same verdicts, with every figure within 0.07 mV of these (the lowest offset_mc sample) and all others within 0.01.
 
 | Row | Figure | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -96,22 +96,22 @@ Other figures of the CI run on commit 4b8fc92: the lanes ran at the codes that t
 
 The lane draws 14.27 mA at tt (16.0 pJ/bit on the long channel), of which the two interpolators take 36 %, the CTLE stages 28 %, the limiting stages 16 % and la_first 13 %. Each block's supply runs through its own zero-volt source in `rx_front` and `rx_lane`, and the datasheet gives the whole table. pi_step steps the code 7 to 8, 15 to 16, 31 to 32 and 63 to 0 and back through both interpolators, the demultiplexer and the four slicers, with the bits skewed by 50 ps each and arriving at eight instants over a period in each direction. It counts no runt pulse and no divider slip at any corner, and one step changes a clock period by at most 28 to 32 ps. The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`, `make flow`), and the `flow` bench times the routed block once for each Liberty corner with the flow's SDC and SPEF. Its input window on clk200 falling (0.20 to 0.38 ns) comes from demux_timing at ff_cold and ss_hot, and the demux_window row holds every corner's measured delays inside it.
 
-The CI run on commit 1eaf05d took 29 minutes on 8 cores, against the 30-minute aim, with no other work of the project running beside it. Its CPU by bench, as `make test` prints it:
+The CI run on commit 46c567b took 47 minutes on 8 cores, against the 30-minute aim, with other simulations of the project sharing the machine (the run on 4b8fc92 took 39 minutes the same way, and the run on 1eaf05d 29 minutes on a quiet machine). Its CPU by bench, as `make test` prints it:
 
 | Bench | Runs | CPU s (all runs) | Note |
 |---|---|---|---|
-| lane_long | 3 | 1705 | 473 to 669 a corner, model characterisation included |
-| lane_short | 3 | 1724 | 469 to 665 a corner |
-| offset_mc | 12 | 2144 | 162 to 208 a sample |
-| amp_settle | 3 | 990 | 307 to 371 a corner |
-| pi_step | 3 | 1138 | four runs a corner |
-| flow | 1 | 481 | OpenROAD on one core, 480 s of wall time |
-| model | 3 | 554 | 135 to 216 a corner |
-| logic | 1 | 14 | no corner |
-| pi_sweep, demux_timing | 3 each | 472, 350 | deck wall seconds |
-| la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 97, 6, 3, 64 | deck wall seconds |
+| lane_long | 3 | 2167 | 628 to 824 a corner, model characterisation included |
+| lane_short | 3 | 2048 | 603 to 760 a corner |
+| offset_mc | 12 | 2799 | 213 to 254 a sample |
+| amp_settle | 3 | 1963 | 644 to 671 a corner |
+| pi_step | 3 | 889 | four runs a corner |
+| flow | 1 | 394 | OpenROAD on one core |
+| model | 3 | 768 | 241 to 272 a corner |
+| logic | 1 | 11 | no corner |
+| pi_sweep, demux_timing | 3 each | 421, 248 | deck wall seconds |
+| la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 766, 15, 6, 106 | deck wall seconds |
 
-The faults check took 152 s more. The same decks cost about twice as much CPU in the runs on fc23a6b (48 minutes) and 9ba4dbf (68 minutes): ngspice's CPU seconds follow the machine's load, and amp_settle at tt took 19.4 CPU s for a piece of its run alone and up to 37.2 s with eight copies on the eight cores (see doc/failures.rst). Sign-off starts the flow, a command with no corner, after the corner benches, and under sign-off it runs on one core, so it ends the spec check. The extracted la_first made the benches that hold it slower: Magic extracts each finger as its own transistor, 180 against the schematic's 45 instances, and a front-end detector run took 63 CPU s against 27 s on the schematic (56 s without the wiring capacitors). The benches are not cut.
+amp_settle's transients grew from 400 to 512 UI when its held window moved a PRBS7 period into the data, and la_dc's new sweeps cost about 0.25 CPU s a point on the extracted block, where every point starts with gmin stepping (see doc/failures.rst). The faults check took 354 s more. The same decks cost about twice as much CPU in the runs on fc23a6b (48 minutes) and 9ba4dbf (68 minutes): ngspice's CPU seconds follow the machine's load, and amp_settle at tt took 19.4 CPU s for a piece of its run alone and up to 37.2 s with eight copies on the eight cores (see doc/failures.rst). Sign-off starts the flow, a command with no corner, after the corner benches, and under sign-off it runs on one core, so it ends the spec check. The extracted la_first made the benches that hold it slower: Magic extracts each finger as its own transistor, 180 against the schematic's 45 instances, and a front-end detector run took 63 CPU s against 27 s on the schematic (56 s without the wiring capacitors). The benches are not cut.
 
 ![Eye at the slicer inputs, long channel, tt](doc/eye_long_tt.png)
 ![Channel loss](doc/channel_loss.png)
@@ -178,7 +178,7 @@ What is not met or not built is listed in `signoff/pending`, which CI prints. `d
 - `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is met at every corner (0.02 to 0.93 mV) and start_offset_short missed at every corner (3.04 to 3.29 mV, 1.74 to 2.28 mV with the output correction pair), because under the short channel's data the detectors balance about 2.3 mV from where they balance on the idle line, and 5 ns after `run` the loop has taken little of it (CI run on 4b8fc92).
 - The model's compensator carries the ripple capacitor, whose value the characterisation fits beside the lag-lead branch. With the output correction pair the model's ripple agreed with the block run's within 0.3 mV at tt and ss_hot. With the correction at the sources they differ by 1.33 to 1.88 mV, because the block run drives la_first to its limits, where the held peaks no longer follow the correction, and the model's tanh never limits flat (doc/failures.rst).
 - The compensator_capacitor fault cannot be caught while offset_settle_model misses without it. Two circuit slips were tried in its place on patched copies: ctle_stage's long select inverted stops the model bench at tt and ff_cold, and the second CTLE stage tied to the short setting fails eye_agreement at ss_hot only (see doc/failures.rst). Seven slips in la_first followed on commit eadae65 (doc/attempts/fourth_fault). The model never sees la_first's offset, so a load resistor a tenth long only stops the bench on its detector fits. The outp hold capacitor drawn 4 um square in place of 14 um reads 0.380 mV on model_ripple_agreement at tt, but the faults check judges a row over every corner and that row misses at ff_cold without a fault. wake_short and wake_long, the model bench's only rows met at every corner, are set by the sequencer and move only where the long channel's eye is about to close.
-- On a quiet machine a lane bench costs up to 669 CPU s a corner and CI 29 minutes (run on 1eaf05d), but CPU seconds double under load, as in the runs of 48 and 68 minutes before it. pi_step costs 1138 CPU s over its three corners, more than twice what pi_sweep costs, most of it in the demultiplexer. The flow runs on one core under sign-off and starts after the corner benches (see doc/failures.rst).
+- On a quiet machine a lane bench cost up to 669 CPU s a corner and CI 29 minutes (run on 1eaf05d), but CPU seconds double under load, as in the runs of 39 and 47 minutes on 4b8fc92 and 46c567b, which shared the machine with other simulations. pi_step costs 1138 CPU s over its three corners, more than twice what pi_sweep costs, most of it in the demultiplexer. The flow runs on one core under sign-off and starts after the corner benches (see doc/failures.rst).
 
 ## Files
 
