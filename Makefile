@@ -113,7 +113,7 @@ crossed: build
 
 # Real-number model harnesses under build/model/, each its own top
 MODEL_SOURCES := $(shell cat model/files.f)
-MODEL_BINARIES := $(foreach top,lucor_settle_tb lucor_sweep_tb lucor_check_tb lucor_eye_tb,build/model/$(top)/V$(top))
+MODEL_BINARIES := $(foreach top,lucor_settle_tb lucor_sweep_tb lucor_check_tb lucor_eye_tb lucor_dfe_eye_tb,build/model/$(top)/V$(top))
 
 model: $(MODEL_BINARIES)
 

@@ -2,14 +2,16 @@
 module ctle_stage (
   input logic tick,
   input logic long,
+  input logic shunt,  // long shunt across the outputs, meaningful only with long
   input real in,
   output real out
 );
   import lucor_model_pkg::*;
 
-  real b[2][3];  // [setting][tap], setting 1 is long
-  real a[2][3];
+  real b[3][3];  // [setting][tap], settings short, long with its shunt, long without it
+  real a[3][3];
   real state1 = 0.0, state2 = 0.0;
+  bit unshunted_loaded = 0;
 
   function automatic void set_coefficients(int setting, string name);
     real gain, zero, pole1, pole2, c, n0, n1, d0, d1, d2, a0;
@@ -43,12 +45,20 @@ module ctle_stage (
     set_coefficients(1, "long");
   end
 
+  // Read on first use, so that the NRZ benches' parameter files need not carry these entries
+  task automatic load_unshunted();
+    set_coefficients(2, "long_unshunted");
+    unshunted_loaded = 1;
+  endtask
+
   // TRANSPOSED DIRECT FORM II
   always @(posedge tick) begin
     real y;
     int s;
     assert (in == in && in < 2.0 && in > -2.0) else $fatal(1, "ctle_stage: input %g", in);
-    s = long ? 1 : 0;
+    assert (long || !shunt) else $fatal(1, "ctle_stage: the shunt is given only with the long setting");
+    if (long && !shunt && !unshunted_loaded) load_unshunted();
+    s = !long ? 0 : shunt ? 1 : 2;
     y = b[s][0] * in + state1;
     state1 <= b[s][1] * in - a[s][1] * y + state2;
     state2 <= b[s][2] * in - a[s][2] * y;

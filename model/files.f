@@ -10,7 +10,10 @@ model/la_first.sv
 model/offset_comp.sv
 model/la_stage.sv
 model/slicer.sv
+model/th_dac.sv
 model/phase_interp.sv
 model/demux.sv
+model/lucor_chain.sv
 model/lucor_front.sv
 model/lucor_link_model.sv
+model/lucor_dfe_link_model.sv

@@ -9,7 +9,7 @@ module lucor_check_tb;
 
   step_clock steps (.tick);
   channel_short #(.LEAD(0.0)) channel (.tick, .level, .start, .event_toggle, .pads);
-  slicer #(.SALT(7)) sampler (.tick, .clk, .in(ramp), .q, .instant);
+  slicer #(.SALT(7)) sampler (.tick, .clk, .in(ramp), .threshold(0.0), .q, .instant);
 
   // CHANNEL: unipolar PRBS7 bits from FIRST_BIT, one line per step
   localparam real FIRST_BIT = 1007.3;  // ps, off the step grid

@@ -1,4 +1,4 @@
-// Pad to slicer inputs: channel, CTLE, limiting amplifier and offset loop.
+// Pad to slicer inputs in the NRZ settings: channel, CTLE, limiting amplifier and offset loop.
 module lucor_front #(
   parameter real DETECTOR_SCALE = 1.0,
   parameter real ZERO_SCALE = 1.0,
@@ -21,7 +21,7 @@ module lucor_front #(
   // The channel looks ahead by the six registered stages behind it, so slicer_in is on time.
   localparam real LEAD = 6.0 * STEP;
 
-  real short_pads, long_pads, pads, ctle1, ctle2, first, second, ctl, pkp, pkn;
+  real short_pads, long_pads, pads, first, second;
   real short_level, long_level;
 
   // CHANNELS
@@ -38,19 +38,8 @@ module lucor_front #(
 
   always @(posedge tick) pads <= channel_long ? long_pads : short_pads;
 
-  // EQUALISER
-  ctle_stage ctle_first (.tick, .long, .in(pads), .out(ctle1));
-  ctle_stage ctle_second (.tick, .long, .in(ctle1), .out(ctle2));
-
-  // LIMITING AMPLIFIER AND OFFSET LOOP
-  la_first #(.DETECTOR_SCALE(DETECTOR_SCALE)) amplifier (
-    .tick, .in(ctle2), .offset_v, .ctl, .out(first), .correction, .pkp, .pkn
+  // The NRZ long setting always carries its shunt, and the limiting stages never run lin.
+  lucor_chain #(.DETECTOR_SCALE(DETECTOR_SCALE), .ZERO_SCALE(ZERO_SCALE), .POLE_SCALE(POLE_SCALE)) chain (
+    .tick, .pads, .long, .shunt(long), .lin(1'b0), .run, .offset_v, .first, .second, .slicer_in, .correction, .sat
   );
-
-  offset_comp #(.ZERO_SCALE(ZERO_SCALE), .POLE_SCALE(POLE_SCALE)) compensator (
-    .tick, .pkp, .pkn, .run, .ctl, .sat
-  );
-
-  la_stage second_stage (.tick, .in(first), .out(second));
-  la_stage third_stage (.tick, .in(second), .out(slicer_in));
 endmodule

@@ -32,10 +32,14 @@ module lucor_link_model (
   phase_interp #(.NAME("edge")) edge_interp (.code, .rstb, .clk(cke), .clk_b(cke_b));
 
   // SLICERS
-  slicer #(.SALT(1)) slicer_d0 (.tick, .clk(ckd), .in(slicer_in), .q(d0), .instant(d0_instant));
-  slicer #(.SALT(2)) slicer_e0 (.tick, .clk(cke), .in(slicer_in), .q(e0), .instant(e0_instant));
-  slicer #(.SALT(3)) slicer_d1 (.tick, .clk(ckd_b), .in(slicer_in), .q(d1), .instant(d1_instant));
-  slicer #(.SALT(4)) slicer_e1 (.tick, .clk(cke_b), .in(slicer_in), .q(e1), .instant(e1_instant));
+  slicer #(.SALT(1)) slicer_d0 (.tick, .clk(ckd), .in(slicer_in), .threshold(0.0), .q(d0), .instant(d0_instant));
+  slicer #(.SALT(2)) slicer_e0 (.tick, .clk(cke), .in(slicer_in), .threshold(0.0), .q(e0), .instant(e0_instant));
+  slicer #(.SALT(3)) slicer_d1 (.tick, .clk(ckd_b), .in(slicer_in), .threshold(0.0), .q(d1), .instant(d1_instant));
+  slicer #(.SALT(4)) slicer_e1 (.tick, .clk(cke_b), .in(slicer_in), .threshold(0.0), .q(e1), .instant(e1_instant));
 
-  demux outputs (.ckd, .ckd_b, .d0, .d1, .e0, .e1, .rstb, .data, .edges(\edge ), .clk200);
+  // NRZ: each data slicer stands for both speculative inputs, and no error slicer is fitted.
+  demux outputs (
+    .ckd, .ckd_b, .d0p(d0), .d0m(d0), .x0(1'b0), .e0, .d1p(d1), .d1m(d1), .x1(1'b0), .e1, .rstb,
+    .data_p(data), .data_m(), .err(), .edges(\edge ), .clk200
+  );
 endmodule

@@ -76,7 +76,7 @@ module lucor_settle_tb;
 
   always @(posedge tick) block_in <= BLOCK_SWING / 2.0 * block_level($realtime);
 
-  ctle_stage block_stage (.tick, .long(1'b0), .in(block_in), .out(block_ctle));
+  ctle_stage block_stage (.tick, .long(1'b0), .shunt(1'b0), .in(block_in), .out(block_ctle));
   la_first block_first (
     .tick, .in(block_ctle), .offset_v(0.0), .ctl(block_ctl), .out(block_out), .correction(block_correction),
     .pkp(block_pkp), .pkn(block_pkn)

@@ -5,6 +5,7 @@ module slicer #(
   input logic tick,
   input logic clk,
   input real in,
+  input real threshold,  // volts at the input, from th_dac's pair
   output logic q,
   output real instant  // ps, last sampling instant, for the benches
 );
@@ -70,7 +71,9 @@ module slicer #(
 
     // Wait until the step after the instant is in the history.
     if (instant + STEP > $realtime) #(instant - $realtime + STEP + 0.01);
-    decided = value_at(instant) + offset + noise * gaussian(noise_state);
+    assert (threshold == threshold && threshold > -0.5 && threshold < 0.5)
+      else $fatal(1, "slicer: threshold %g V", threshold);
+    decided = value_at(instant) + offset + noise * gaussian(noise_state) - threshold;
     #(edge_time + clock_to_q - $realtime);
     q = decided > 0.0;
   end
