@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from lucor import channel  # noqa: E402
 
 OUTPUT = ROOT / "doc" / "channel_loss.png"
-COLOURS = {"short": "tab:blue", "long": "tab:red"}
+COLOURS = {"short": "tab:blue", "long": "tab:red", "dfe": "tab:green"}
 
 
 def main():
@@ -30,11 +30,11 @@ def main():
                           label=f"channel_{name}, telegrapher reference")
             axes.plot([channel.F_LOSS], [-loss], "o", color=colour, ms=5)
             axes.annotate(f"{loss:.2f} dB", (channel.F_LOSS, -loss), textcoords="offset points",
-                          xytext=(-58, -4 if name == "long" else 6), color=colour, fontsize=9)
+                          xytext=(6, 4), color=colour, fontsize=9)
 
     axes.axvline(channel.F_LOSS, color="grey", lw=0.8, ls=":")
     axes.set_xlim(10e6, 3e9)
-    axes.set_ylim(-45, 1)
+    axes.set_ylim(-70, 1)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("S21 (dB), 50 ohm terminations, pads excluded")
     axes.set_title("Bench channels: ladder and telegrapher reference (schematic of bench parts)", fontsize=10)

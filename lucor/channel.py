@@ -45,6 +45,12 @@ LINES = {
     # line cards, connectors and backplane as one 100 um stripline, 18 um copper, FR-4 at er 4.2
     "long": Line("long", r_dc=9.8, r_skin=66.0, l=342e-9, c=136.7e-12, tan_d=0.020,
                  length=1.978, loss_db=16.0, sections=4),
+    # DFE mode's line: the long line's stripline lengthened to 26 dB, where the CTLE alone gives out.
+    # Seven sections, none longer than the long line's (0.46 m each): with the long line's four (0.80 m)
+    # the ladder's phase strays 5.8 degrees from the line's at 2 GHz, 2 allowed, where the line is 50 dB
+    # down and the fit, which weights phase by the magnitude of S21, hardly sees it.
+    "dfe": Line("dfe", r_dc=9.8, r_skin=66.0, l=342e-9, c=136.7e-12, tan_d=0.020,
+                length=3.214, loss_db=26.0, sections=7),
 }
 
 

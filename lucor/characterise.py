@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from lucor import measure, spice, waveform, wake
+from lucor.channel import LINES
 from lucor.prbs import nrz_pwl, prbs7
 from lucor.tx import PAD_FARADS, RAMP_PER_20_80, SOURCE_OHMS, pwl
 
@@ -18,7 +19,9 @@ TX_EDGE = 30e-12  # 20-80 %
 
 PULSE_START = 1e-9
 # The record doubles until the response has stayed under the floor for a round trip at its end. The
-# project's short line settles in the first record and its long line in the third.
+# project's short line settles in the first record and its long line in the third. The dfe line's flight
+# time (21.9 ns) is longer than the first record, which is skipped, and at tt it settles in the fourth. At
+# ss_hot and ff_cold its echo off the transmitter is over the floor, and the taps run past PULSE_TAPS.
 PULSE_RECORD = 21e-9
 PULSE_DOUBLINGS = 3  # to 168 ns
 PULSE_FLOOR = 2e-3  # of the peak; the skin-effect tail below it is cut
@@ -85,7 +88,7 @@ def pulse_deck(env, channel, record):
     level = [(0.0, 0.0), (PULSE_START - ramp / 2, 0.0), (PULSE_START + ramp / 2, 1.0),
              (PULSE_START + UI - ramp / 2, 1.0), (PULSE_START + UI + ramp / 2, 0.0)]
     legs = {sign: [(t, COMMON_MODE + sign * 0.4 * value) for t, value in level] for sign in (1, -1)}
-    long = env["SIGNOFF_VDD"] if channel == "long" else "0"
+    long = env["SIGNOFF_VDD"] if channel in ("long", "dfe") else "0"  # DFE mode runs the long setting
     return preamble(env, f"LUCOR pulse response, transmitter to pads, {channel} channel") + f"""
 .include {ROOT}/benches/channel_{channel}.spice
 Vp emfp 0 {pwl(legs[1])}
@@ -134,13 +137,18 @@ def require_round_trip(start, taps, end):
                         "of the end of the record")
 
 
-def sized_pulse(run):
+def sized_pulse(run, arrival=0.0):
     """Start and taps from the first record of the doubling series that holds the response and its echo.
 
-    run(record) simulates record seconds after PULSE_START and returns the time and the response.
+    run(record) simulates record seconds after PULSE_START and returns the time and the response. Records
+    that end before arrival (s after the bit, the line's flight time) cannot hold the response and are
+    not run.
     """
     record = PULSE_RECORD
     for doubling in range(PULSE_DOUBLINGS + 1):
+        if record <= arrival and doubling < PULSE_DOUBLINGS:
+            record *= 2
+            continue
         try:
             t, response = run(record)
             start, taps = pulse_taps(t, response)
@@ -170,7 +178,8 @@ def channel(env, name):
         t, v = simulate(env, pulse_deck(env, name, record), f"pulse_{name}", ["v(padp)", "v(padn)"])
         return t, v["v(padp)"] - v["v(padn)"]
 
-    start, taps = sized_pulse(run)
+    line = LINES[name]
+    start, taps = sized_pulse(run, line.length * np.sqrt(line.l * line.c))
     return {f"channel_{name}_step": [STEP], f"channel_{name}_start": [start],
             f"channel_{name}_taps": [taps.size], f"channel_{name}_pulse": list(taps)}
 

@@ -5,6 +5,7 @@ model/bench_tx.sv
 model/channel_fir.sv
 model/channel_short.sv
 model/channel_long.sv
+model/channel_dfe.sv
 model/ctle_stage.sv
 model/la_first.sv
 model/offset_comp.sv

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +58,19 @@ def test_wrong_loss_fails(ac):
         channel.check_loss(LINES["short"], short, target=16.0)
     with pytest.raises(ChannelError):
         channel.check_loss(LINES["long"], short)
+    with pytest.raises(ChannelError, match="26"):
+        channel.check_loss(LINES["dfe"], channel.loss_db(ac["long"][3]))
+
+
+def test_dfe_line_is_the_long_line_at_26db(ac):
+    dfe, long = LINES["dfe"], LINES["long"]
+    assert dfe.loss_db == 26.0
+    assert dataclasses.replace(dfe, name="long", length=long.length, loss_db=long.loss_db,
+                               sections=long.sections) == long
+    assert 3.1 < dfe.length < 3.3
+    _, _, _, positive, negative = ac["dfe"]
+    for s21 in (positive, negative):
+        assert abs(channel.loss_db(s21) - 26.0) <= 0.3
 
 
 @pytest.mark.parametrize("name", LINES)
@@ -82,6 +96,16 @@ def test_reference_loss_matches_target():
 @pytest.mark.parametrize("name", LINES)
 def test_pulse_response(pulses, name):
     t, ladder, reference = pulses[name]
+    agreement = channel.pulse_agreement(t, ladder, reference)
+    assert abs(agreement["peak_error"]) < PEAK
+    assert abs(agreement["time_error"]) < PEAK_TIME
+    assert agreement["residual"] < RESIDUAL
+
+
+def test_dfe_pulse_against_its_s21(pulses):
+    t, ladder, reference = pulses["dfe"]
+    line = LINES["dfe"]
+    assert t[-1] > line.length * np.sqrt(line.l * line.c) + 10e-9  # the record holds the peak and its tail
     agreement = channel.pulse_agreement(t, ladder, reference)
     assert abs(agreement["peak_error"]) < PEAK
     assert abs(agreement["time_error"]) < PEAK_TIME
