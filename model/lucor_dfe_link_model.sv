@@ -27,7 +27,7 @@ module lucor_dfe_link_model (
 
   logic tick, event_toggle, ckd, ckd_b, cke, cke_b;
   logic d0p, d0m, x0, e0, d1p, d1m, x1, e1;
-  real level, start, long_level, long_pads, pads;
+  real level, start, long_level, dfe_level, long_pads, dfe_pads, pads;
   real first, second, slicer_in, correction;  // read by the benches
   real h1_plus, h1_minus, t;
   real instant[8];
@@ -38,10 +38,12 @@ module lucor_dfe_link_model (
 
   // CHANNELS
   always_comb long_level = channel_dfe ? 0.0 : level;
+  always_comb dfe_level = channel_dfe ? level : 0.0;
 
   channel_long #(.LEAD(LEAD)) long_channel (.tick, .level(long_level), .start, .event_toggle, .pads(long_pads));
+  channel_dfe #(.LEAD(LEAD)) dfe_channel (.tick, .level(dfe_level), .start, .event_toggle, .pads(dfe_pads));
 
-  always @(posedge tick) pads <= long_pads;
+  always @(posedge tick) pads <= channel_dfe ? dfe_pads : long_pads;
 
   lucor_chain chain (
     .tick, .pads, .long, .shunt, .lin, .run, .offset_v, .first, .second, .slicer_in, .correction, .sat

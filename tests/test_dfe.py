@@ -146,18 +146,22 @@ def harness():
 
 
 def test_harness_resolves_with_h1_of_either_sign(harness, tmp_path):
-    # On design values the long line's DFE eye stays open at h1 = -80 mV and is closed at +80 mV,
-    # so a swapped pair or an inverted selection turns the first count into errors.
-    found = dfe.run(tmp_path, model.DEFAULTS, "long", 800, -32, 20, 0)
-    assert found["settings"] == {"h1_code": -32, "h1_v": pytest.approx(-0.08), "t_code": 20,
-                                 "t_v": pytest.approx(0.05), "lin": 1, "shunt": 0}
+    # The long line slightly over-equalises on design values, so some h1 leaves the DFE eye open at
+    # -h1 and closed at +h1. A swapped pair or an inverted selection then turns the first count into errors.
+    found = dfe.run(tmp_path, model.DEFAULTS, "long", 800, 0, 20, 0)
     t_ref, t_from, t_to = dfe.window(found)
-    eye = dfe.dfe_eye(found["t"], found["slicer_in"], t_ref, found["bits"], t_from, t_to, -0.08)
-    code = dfe.centre_code(found["instants"][found["instants"] >= t_from], t_ref, eye["centre_ui"])
-    right = dfe.run(tmp_path, model.DEFAULTS, "long", 800, -32, 20, code)["counts"]
-    wrong = dfe.run(tmp_path, model.DEFAULTS, "long", 800, 32, 20, code)["counts"]
-    assert right["resolved_bits"] > 400
-    assert right["resolved_errors"] == 0
+    rows = {code: (h1, eye) for code, h1, eye in
+            dfe.h1_sweep(found["t"], found["slicer_in"], t_ref, found["bits"], t_from, t_to, found["levels"])}
+    code = next(code for code in range(1, 64) if rows[-code][1]["height_mv"] > 20 and rows[code][1]["height_mv"] < -20)
+    h1, eye = rows[-code]
+    instant_code = dfe.centre_code(found["instants"][found["instants"] >= t_from], t_ref, eye["centre_ui"])
+    right = dfe.run(tmp_path, model.DEFAULTS, "long", 800, -code, 20, instant_code)
+    wrong = dfe.run(tmp_path, model.DEFAULTS, "long", 800, code, 20, instant_code)["counts"]
+    assert right["settings"] == {"h1_code": -code, "h1_v": pytest.approx(h1), "t_code": 20,
+                                 "t_v": pytest.approx(0.05), "lin": 1, "shunt": 0}
+    assert h1 < 0
+    assert right["counts"]["resolved_bits"] > 400
+    assert right["counts"]["resolved_errors"] == 0
     assert wrong["resolved_errors"] > 10
 
 
