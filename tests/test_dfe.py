@@ -116,6 +116,20 @@ def test_lin_droop_of_a_tanh():
         dfe.lin_droop_pct(np.array([0.5]), 0.95)
 
 
+def test_corner_params_scale_only_their_entries():
+    values = {"la_stage_lin_gain": [0.75], "la_stage_gain": [1.78], "channel_long_pulse": [0.1, 0.2]}
+    slow = dfe.corner_params(values, "ss_hot")
+    assert slow["la_stage_lin_gain"] == [pytest.approx(0.75 * 0.927)]
+    assert slow["la_stage_gain"] == [1.78]
+    assert slow["channel_long_pulse"] == [pytest.approx(0.1118), pytest.approx(0.2236)]
+    assert "channel_dfe_pulse" not in slow
+    assert values["la_stage_lin_gain"] == [0.75]
+    fast = dfe.corner_params(values, "ff_cold")
+    assert fast["la_stage_lin_gain"] == [pytest.approx(0.75 * 1.022)]
+    with pytest.raises(ValueError):
+        dfe.corner_params(values, "tt")
+
+
 # RECORDS
 
 def test_record_without_its_header_fails(tmp_path):
