@@ -77,7 +77,10 @@ def dfe_eye(t, v, t_ref, bits, t_from, t_to, h1, ui=UI, points=128):
 
 
 def h1_sweep(t, v, t_ref, bits, t_from, t_to, levels):
-    """(signed code, h1 in V, DFE eye) at every code of the DAC, the sign bit swapping the pair."""
+    """(signed code, h1 in V, DFE eye) at every code of the DAC, the sign bit swapping the pair.
+
+    The thresholds never reach the analog path, so one record serves every code.
+    """
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (CODES,) or not np.all(np.diff(levels) > 0):
         raise ValueError("the DAC table must hold 64 rising levels")
