@@ -17,8 +17,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # DEMUX BYTES
 # Launched on clk200 falling. The window is demux_timing's loaded output delay, out_delay_min_ps at
 # ff_cold (209.9 ps) and out_delay_max_ps at ss_hot (371.0 ps), rounded outward to 10 ps.
-set_input_delay -clock clk200 -clock_fall -min 0.20 [get_ports {data[*] edge[*]}]
-set_input_delay -clock clk200 -clock_fall -max 0.38 [get_ports {data[*] edge[*]}]
+set_input_delay -clock clk200 -clock_fall -min 0.20 [get_ports {data[*] data_m[*] err[*] edge[*]}]
+set_input_delay -clock clk200 -clock_fall -max 0.38 [get_ports {data[*] data_m[*] err[*] edge[*]}]
 
 # The pair registers load on the clk200 edge that lowers clk100, half a clk100 period from either
 # rising edge of clk100 that reads them. Hold is therefore checked one clk200 period earlier.
@@ -36,11 +36,11 @@ set_output_delay -clock clk100_host -max 4.0 $host_outputs
 set_output_delay -clock clk100_host -min -0.5 $host_outputs
 
 # LANE OUTPUTS
-# The interpolators retime the Gray code on their own 800 MHz clock, so code, long and run have no
-# hold check. Each code must leave room in the 10 ns cycle that launched it for 3.0 ns of routing
-# to the interpolators at ss_hot (design review, S1) and one 1.25 ns retiming period:
-# 10 - 3.0 - 1.25 = 5.75 ns.
-set lane_outputs [get_ports {code[*] long run}]
+# The interpolators retime the Gray code on their own 800 MHz clock, and the mode bits and th_dac's
+# codes set DC levels, so none of these has a hold check. Each code must leave room in the 10 ns
+# cycle that launched it for 3.0 ns of routing to the interpolators at ss_hot (design review, S1)
+# and one 1.25 ns retiming period: 10 - 3.0 - 1.25 = 5.75 ns. th_dac's codes take the same bound.
+set lane_outputs [get_ports {code[*] long shunt lin run h1_sign h1_code[*] t_code[*]}]
 set_max_delay 5.75 -to $lane_outputs
 
 # ASYNCHRONOUS INPUTS

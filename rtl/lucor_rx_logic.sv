@@ -1,10 +1,12 @@
-// Receive logic of the LUCOR lane: 2:1 stage, CDR, PRBS7 checker, sequencer and registers.
+// Receive logic of the LUCOR lane: 2:1 stage, DFE tap, CDR, PRBS7 checker, sequencer and registers.
 module lucor_rx_logic
   import lucor_pkg::*;
 (
   input  logic        clk200,
   input  logic        rstb,
-  input  logic [7:0]  data,
+  input  logic [7:0]  data,           // D+ in DFE mode
+  input  logic [7:0]  data_m,         // D-
+  input  logic [7:0]  err,            // error slicers, high above t
   input  logic [7:0]  \edge ,         // keyword, so the port name is escaped
   input  logic        wake,           // asynchronous, low is idle
   input  logic        sat,
@@ -17,7 +19,12 @@ module lucor_rx_logic
 
   output logic [5:0]  code,           // Gray
   output logic        long,
+  output logic        shunt,
+  output logic        lin,
   output logic        run,
+  output logic        h1_sign,
+  output logic [5:0]  h1_code,
+  output logic [5:0]  t_code,
 
   output logic [15:0] word,
   output logic        word_valid,
@@ -28,7 +35,7 @@ module lucor_rx_logic
 
   // RESETS AND CLOCKS
   logic        rst200_n, rst100_n;
-  logic [15:0] pair_data, pair_edge;
+  logic [15:0] pair_data, pair_data_m, pair_err, pair_edge;
 
   lucor_reset_sync u_reset200 (
     .clk_i  (clk200),
@@ -40,9 +47,13 @@ module lucor_rx_logic
     .clk200_i (clk200),
     .rst_ni   (rst200_n),
     .data_i   (data),
+    .data_m_i (data_m),
+    .err_i    (err),
     .edge_i   (\edge ),
     .clk100_o (clk100),
     .data_o   (pair_data),
+    .data_m_o (pair_data_m),
+    .err_o    (pair_err),
     .edge_o   (pair_edge)
   );
 
@@ -80,15 +91,18 @@ module lucor_rx_logic
   );
 
   // REGISTERS
-  logic                enable;
-  logic [3:0]          kp_shift, ki_shift;
-  logic [7:0]          settle;
-  logic [3:0]          run_wait;
-  seq_state_e          state;
-  logic [3:0]          cause;
-  logic [5:0]          code_binary;
-  logic [FreqBits-1:0] freq;
-  logic [15:0]         errors;
+  logic                 enable, dfe;
+  logic [3:0]           kp_shift, ki_shift;
+  logic [7:0]           settle;
+  logic [3:0]           run_wait;
+  seq_state_e           state;
+  logic [CauseBits-1:0] cause;
+  logic [5:0]           code_binary;
+  logic [FreqBits-1:0]  freq;
+  logic [15:0]          errors;
+  logic [6:0]           h1_preset;
+  logic [5:0]           level_a_preset, level_b_preset, level_a, level_b;
+  logic                 converged;
 
   lucor_regs u_regs (
     .clk_i       (clk100),
@@ -99,10 +113,15 @@ module lucor_rx_logic
     .reg_rdata_o (reg_rdata),
     .enable_o    (enable),
     .long_o      (long),
+    .shunt_o     (shunt),
+    .dfe_o       (dfe),
     .kp_shift_o  (kp_shift),
     .ki_shift_o  (ki_shift),
     .settle_o    (settle),
     .run_wait_o  (run_wait),
+    .h1_preset_o (h1_preset),
+    .level_a_preset_o (level_a_preset),
+    .level_b_preset_o (level_b_preset),
     .trained_i   (trained),
     .locked_i    (locked),
     .fail_i      (fail),
@@ -110,8 +129,15 @@ module lucor_rx_logic
     .cause_i     (cause),
     .code_i      (code_binary),
     .freq_i      (freq),
-    .errors_i    (errors)
+    .errors_i    (errors),
+    .level_a_i   (level_a),
+    .level_b_i   (level_b),
+    .h1_sign_i   (h1_sign),
+    .h1_code_i   (h1_code),
+    .converged_i (converged)
   );
+
+  assign lin = dfe;
 
   // run falls with wake itself, ahead of the synchroniser, so the loop holds before the idle line
   // reaches the detectors. This AND is constrained as an asynchronous path.
@@ -119,14 +145,56 @@ module lucor_rx_logic
 
   assign run = wake & enable & run_waited;
 
+  // DFE SELECTION
+  logic [15:0] bits, bits_edge, bits_err;
+  logic        bits_last;
+
+  lucor_dfe_select u_select (
+    .clk_i    (clk100),
+    .rst_ni   (rst100_n),
+    .dfe_i    (dfe),
+    .data_p_i (pair_data),
+    .data_m_i (pair_data_m),
+    .edge_i   (pair_edge),
+    .err_i    (pair_err),
+    .data_o   (bits),
+    .edge_o   (bits_edge),
+    .err_o    (bits_err),
+    .last_o   (bits_last)
+  );
+
+  // DFE ADAPTATION
+  logic preset, adapt, level_end;
+
+  lucor_dfe_adapt u_adapt (
+    .clk_i            (clk100),
+    .rst_ni           (rst100_n),
+    .dfe_i            (dfe),
+    .preset_i         (preset),
+    .adapt_i          (adapt),
+    .h1_preset_i      (h1_preset),
+    .level_a_preset_i (level_a_preset),
+    .level_b_preset_i (level_b_preset),
+    .data_i           (bits),
+    .last_i           (bits_last),
+    .err_i            (bits_err),
+    .t_code_o         (t_code),
+    .h1_sign_o        (h1_sign),
+    .h1_code_o        (h1_code),
+    .level_a_o        (level_a),
+    .level_b_o        (level_b),
+    .converged_o      (converged),
+    .level_end_o      (level_end)
+  );
+
   // CDR
   logic track, clear_freq, transition, window_done, balanced;
 
   lucor_cdr u_cdr (
     .clk_i         (clk100),
     .rst_ni        (rst100_n),
-    .data_i        (pair_data),
-    .edge_i        (pair_edge),
+    .data_i        (bits),
+    .edge_i        (bits_edge),
     .track_i       (track),
     .clear_freq_i  (clear_freq),
     .kp_shift_i    (kp_shift),
@@ -147,7 +215,7 @@ module lucor_rx_logic
   lucor_prbs_check u_check (
     .clk_i       (clk100),
     .rst_ni      (rst100_n),
-    .word_i      (pair_data),
+    .word_i      (bits),
     .seed_i      (seed),
     .zero_seed_o (zero_seed),
     .check_i     (check),
@@ -171,6 +239,9 @@ module lucor_rx_logic
     .checked_i     (checked),
     .error_i       (word_error),
     .zero_seed_i   (zero_seed),
+    .dfe_i         (dfe),
+    .converged_i   (converged),
+    .level_end_i   (level_end),
     .run_o         (run_waited),
     .state_o       (state),
     .track_o       (track),
@@ -181,7 +252,9 @@ module lucor_rx_logic
     .trained_o     (trained),
     .locked_o      (locked),
     .fail_o        (fail),
-    .cause_o       (cause)
+    .cause_o       (cause),
+    .preset_o      (preset),
+    .adapt_o       (adapt)
   );
 
   // WORD OUTPUT
@@ -190,7 +263,7 @@ module lucor_rx_logic
       word_q       <= '0;
       word_valid_q <= 1'b0;
     end else begin
-      word_q       <= pair_data;
+      word_q       <= bits;
       word_valid_q <= valid;
     end
   end

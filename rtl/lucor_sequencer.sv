@@ -15,6 +15,9 @@ module lucor_sequencer
   input  logic       checked_i,
   input  logic       error_i,
   input  logic       zero_seed_i,
+  input  logic       dfe_i,
+  input  logic       converged_i,
+  input  logic       level_end_i,
 
   output logic       run_o,           // wait after wake done, gated with wake outside
   output seq_state_e state_o,
@@ -26,14 +29,16 @@ module lucor_sequencer
   output logic       trained_o,
   output logic       locked_o,
   output logic       fail_o,
-  output logic [3:0] cause_o
+  output logic [CauseBits-1:0] cause_o,
+  output logic       preset_o,        // DFE levels and h1 at their presets
+  output logic       adapt_o          // DFE levels step
 );
 
   seq_state_e  state_q, state_d;
   logic [15:0] count_q, count_d;
   logic [7:0]  quiet_q, quiet_d;
   logic [3:0]  good_q, good_d;
-  logic [3:0]  cause_q, cause_d;
+  logic [CauseBits-1:0] cause_q, cause_d;
   logic        trained_q, trained_d;
   logic        locked_q, locked_d;
   logic        seed_due_q, seed_due;
@@ -58,7 +63,7 @@ module lucor_sequencer
 
   // The transition watch starts after the settle wait, which has its own end. From cold, a quiet
   // line halts acquisition before sat is read, and the cause then names the line alone.
-  assign watching      = (state_q == ACQUIRE) || (state_q == SEED);
+  assign watching      = (state_q == ACQUIRE) || (state_q == ADAPT) || (state_q == SEED);
   assign quiet_timeout = watching && (quiet_q >= 8'(NoTransitionCycles - 1)) && !transition_i;
 
   assign seed_due = seed_due_q || (checked_i && error_i);
@@ -114,6 +119,7 @@ module lucor_sequencer
           if (count_q >= 16'(AcquireMinCycles) && window_done_i && balanced_i) begin
             if (sat_i) cause_d[CauseSat] = 1'b1;
             state_d = SEED;
+            if (dfe_i) state_d = ADAPT;
           end else if (count_q >= 16'(LockTimeoutCycles)) begin
             if (sat_i) cause_d[CauseSat] = 1'b1;
             cause_d[CauseNoLock] = 1'b1;
@@ -141,7 +147,23 @@ module lucor_sequencer
           end
         end
 
-        TRACK: ;
+        // DFE levels from their presets until both have settled
+        ADAPT: begin
+          if (level_end_i) begin
+            cause_d[CauseLevelEnd] = 1'b1;
+            state_d = HALT;
+          end else if (converged_i) begin
+            state_d = SEED;
+          end else if (count_q >= 16'(AdaptTimeoutCycles)) begin
+            cause_d[CauseNoConverge] = 1'b1;
+            state_d = HALT;
+          end
+        end
+
+        // A level that runs to a range end while tracking flags it and tracking goes on
+        TRACK: begin
+          if (dfe_i && level_end_i) cause_d[CauseLevelEnd] = 1'b1;
+        end
 
         HALT: ;
 
@@ -179,12 +201,19 @@ module lucor_sequencer
 
   assign run_o        = run_q;
   assign state_o      = state_q;
-  assign track_o      = (state_q == SETTLE) || (state_q == ACQUIRE) || (state_q == SEED) || (state_q == TRACK);
+  assign track_o      = (state_q == SETTLE) || (state_q == ACQUIRE) || (state_q == ADAPT) || (state_q == SEED)
+                     || (state_q == TRACK);
   assign check_o      = ((state_q == SEED) && !seed_due) || (state_q == TRACK);
-  assign word_valid_o = (state_q == ACQUIRE) || (state_q == SEED) || (state_q == TRACK);
+  assign word_valid_o = (state_q == ACQUIRE) || (state_q == ADAPT) || (state_q == SEED) || (state_q == TRACK);
   assign trained_o    = trained_q;
   assign locked_o     = locked_q;
   assign fail_o       = cause_q != '0;
   assign cause_o      = cause_q;
+
+  // DFE LEVELS
+  // Cold training holds the presets through the settle wait and acquisition. After that the
+  // levels and h1 are kept through idle, seeding and the settle wait of a wake.
+  assign preset_o = !trained_q && ((state_q == SETTLE) || (state_q == ACQUIRE));
+  assign adapt_o  = dfe_i && ((state_q == ADAPT) || (state_q == TRACK));
 
 endmodule

@@ -29,6 +29,8 @@ module lucor_tb;
   logic        clk200, clk100, sat;
   logic [5:0]  code;
   logic        long, run;
+  logic        shunt, lin, h1_sign;
+  logic [5:0]  h1_code, t_code;
   logic [5:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
   logic        reg_write = 1'b0;
@@ -41,10 +43,12 @@ module lucor_tb;
     .data, .\edge (edge_bits), .clk200, .sat
   );
 
+  // The model has no D- or error slicers yet, so D- repeats D+ and the error bits are low.
   lucor_rx_logic u_logic (
-    .clk200, .rstb, .data, .\edge (edge_bits), .wake, .sat, .clk100,
+    .clk200, .rstb, .data, .data_m (data), .err (8'h00), .\edge (edge_bits), .wake, .sat, .clk100,
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
-    .code, .long, .run, .word, .word_valid, .locked, .trained, .fail
+    .code, .long, .shunt, .lin, .run, .h1_sign, .h1_code, .t_code,
+    .word, .word_valid, .locked, .trained, .fail
   );
 
   // TRAINING TRACE
