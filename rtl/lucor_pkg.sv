@@ -47,7 +47,7 @@ package lucor_pkg;
   localparam int unsigned AcquireMinCycles   = 512;
   localparam int unsigned LockTimeoutCycles  = 1536;
   localparam int unsigned SeedTimeoutCycles  = 64;
-  localparam int unsigned AdaptTimeoutCycles = 4096;
+  localparam int unsigned AdaptTimeoutCycles = 4096;  // past a full-range climb and 16 windows at the end
 
   // LOCK DETECTOR
   localparam int unsigned LockWindowBits = 6;     // 64 updates a window
@@ -59,12 +59,12 @@ package lucor_pkg;
   localparam int unsigned WakeGoodWords = 1;
 
   // DFE ADAPTATION
-  localparam int unsigned LevelBits       = 6;
-  localparam int unsigned WindowBits      = 6;   // 64 cycles a window
-  localparam int unsigned SkipCycles      = 8;   // error bits still taken at the other level
-  localparam int unsigned StepCycles      = 8;   // cycles summed for each step
-  localparam int unsigned ReversalsMin    = 2;   // over a level's last four windows
-  localparam int unsigned EndWindowsMax   = 16;  // own windows held at a range end
+  localparam int unsigned LevelBits     = 6;
+  localparam int unsigned WindowBits    = 6;   // 64 cycles a window
+  localparam int unsigned SkipCycles    = 8;   // error bits still taken at the other level
+  localparam int unsigned StepCycles    = 8;   // cycles summed for each step
+  localparam int unsigned ReversalsMin  = 2;   // over a level's last four windows
+  localparam int unsigned EndWindowsMax = 16;  // own windows held at a range end
 
   // CAUSE BITS
   localparam int unsigned CauseSat          = 0;
