@@ -85,24 +85,11 @@ module lucor_cdr
   // the votes ahead of them.
   logic [PhaseBits-1:0]       phase_q, phase_d, phase_hold, phase_up, phase_down;
   logic signed [FreqBits-1:0] freq_q, freq_d, freq_up, freq_down;
-  logic signed [StepBits-1:0] kp_q;
   logic signed [FreqBits-1:0] ki_q;
   logic                       up, down;
 
   assign up   = track_i && vote_up;
   assign down = track_i && vote_down;
-
-  // The gains are decoded from their shifts into registers, which keeps the decode off the
-  // one-cycle path to the code. A written gain reaches the loop a cycle later.
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      kp_q <= StepBits'(1) <<< KpShiftReset;
-      ki_q <= FreqBits'(1) <<< KiShiftReset;
-    end else begin
-      kp_q <= StepBits'(1) <<< kp_shift_i;
-      ki_q <= FreqBits'(1) <<< ki_shift_i;
-    end
-  end
 
   // At most one code an update, so the Gray code changes one bit at a time
   function automatic logic signed [StepBits-1:0] limit(logic signed [StepBits-1:0] step);
@@ -114,9 +101,31 @@ module lucor_cdr
     return step;
   endfunction
 
-  assign phase_hold = phase_q + PhaseBits'(limit(StepBits'(freq_q)));
-  assign phase_up   = phase_q + PhaseBits'(limit(StepBits'(freq_q) + kp_q));
-  assign phase_down = phase_q + PhaseBits'(limit(StepBits'(freq_q) - kp_q));
+  // The gains are decoded from their shifts into registers, and the three limited phase steps are
+  // formed from the next frequency word, so the path to the code holds one adder. Each step register
+  // holds limit(freq_q +/- kp) for the cycle it is read in, and a written gain reaches the loop a
+  // cycle later.
+  logic signed [StepBits-1:0] kp_next, advance_hold_q, advance_up_q, advance_down_q;
+
+  assign kp_next = StepBits'(1) <<< kp_shift_i;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ki_q           <= FreqBits'(1) <<< KiShiftReset;
+      advance_hold_q <= '0;
+      advance_up_q   <= limit(StepBits'(1) <<< KpShiftReset);
+      advance_down_q <= limit(-(StepBits'(1) <<< KpShiftReset));
+    end else begin
+      ki_q           <= FreqBits'(1) <<< ki_shift_i;
+      advance_hold_q <= limit(StepBits'(freq_d));
+      advance_up_q   <= limit(StepBits'(freq_d) + kp_next);
+      advance_down_q <= limit(StepBits'(freq_d) - kp_next);
+    end
+  end
+
+  assign phase_hold = phase_q + PhaseBits'(advance_hold_q);
+  assign phase_up   = phase_q + PhaseBits'(advance_up_q);
+  assign phase_down = phase_q + PhaseBits'(advance_down_q);
   assign freq_up    = (freq_q > FreqMax - ki_q) ? FreqMax : freq_q + ki_q;
   assign freq_down  = (freq_q < -FreqMax + ki_q) ? -FreqMax : freq_q - ki_q;
 
