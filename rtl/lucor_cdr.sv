@@ -101,31 +101,29 @@ module lucor_cdr
     return step;
   endfunction
 
-  // The gains are decoded from their shifts into registers, and the three limited phase steps are
-  // formed from the next frequency word, so the path to the code holds one adder. Each step register
-  // holds limit(freq_q +/- kp) for the cycle it is read in, and a written gain reaches the loop a
-  // cycle later.
-  logic signed [StepBits-1:0] kp_next, advance_hold_q, advance_up_q, advance_down_q;
+  // The gains are decoded from their shifts into registers, and the proportional sums are formed
+  // from the next frequency word and registered, so the vote and the phase each meet one adder in
+  // their cycle. Each sum register holds freq_q +/- kp for the cycle it is read in, and a written
+  // gain reaches the loop a cycle later.
+  logic signed [StepBits-1:0] kp_next, sum_up_q, sum_down_q;
 
   assign kp_next = StepBits'(1) <<< kp_shift_i;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      ki_q           <= FreqBits'(1) <<< KiShiftReset;
-      advance_hold_q <= '0;
-      advance_up_q   <= limit(StepBits'(1) <<< KpShiftReset);
-      advance_down_q <= limit(-(StepBits'(1) <<< KpShiftReset));
+      ki_q       <= FreqBits'(1) <<< KiShiftReset;
+      sum_up_q   <= StepBits'(1) <<< KpShiftReset;
+      sum_down_q <= -(StepBits'(1) <<< KpShiftReset);
     end else begin
-      ki_q           <= FreqBits'(1) <<< ki_shift_i;
-      advance_hold_q <= limit(StepBits'(freq_d));
-      advance_up_q   <= limit(StepBits'(freq_d) + kp_next);
-      advance_down_q <= limit(StepBits'(freq_d) - kp_next);
+      ki_q       <= FreqBits'(1) <<< ki_shift_i;
+      sum_up_q   <= StepBits'(freq_d) + kp_next;
+      sum_down_q <= StepBits'(freq_d) - kp_next;
     end
   end
 
-  assign phase_hold = phase_q + PhaseBits'(advance_hold_q);
-  assign phase_up   = phase_q + PhaseBits'(advance_up_q);
-  assign phase_down = phase_q + PhaseBits'(advance_down_q);
+  assign phase_hold = phase_q + PhaseBits'(limit(StepBits'(freq_q)));
+  assign phase_up   = phase_q + PhaseBits'(limit(sum_up_q));
+  assign phase_down = phase_q + PhaseBits'(limit(sum_down_q));
   assign freq_up    = (freq_q > FreqMax - ki_q) ? FreqMax : freq_q + ki_q;
   assign freq_down  = (freq_q < -FreqMax + ki_q) ? -FreqMax : freq_q - ki_q;
 

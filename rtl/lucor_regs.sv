@@ -37,7 +37,9 @@ module lucor_regs
 );
 
   // CONTROL REGISTERS
-  logic       enable_q, dfe_shunt_q;
+  // ENABLE is kept inverted, because the kit's set flop is about 0.3 ns slower from clock to Q
+  // than its reset flop and run has little time left after the clk100 tree.
+  logic       disable_q, dfe_shunt_q;
   mode_e      mode_q;
   logic [3:0] kp_shift_q, ki_shift_q;
   logic [7:0] settle_q;
@@ -57,7 +59,7 @@ module lucor_regs
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      enable_q         <= EnableReset;
+      disable_q        <= !EnableReset;
       mode_q           <= ModeReset;
       dfe_shunt_q      <= DfeShuntReset;
       kp_shift_q       <= KpShiftReset;
@@ -71,8 +73,8 @@ module lucor_regs
     end else if (reg_write_i) begin
       unique case (reg_addr_i)
         AddrCtrl: begin
-          enable_q <= reg_wdata_i[0];
-          mode_q   <= written_mode(reg_wdata_i[2:1]);
+          disable_q <= !reg_wdata_i[0];
+          mode_q    <= written_mode(reg_wdata_i[2:1]);
         end
         AddrCdrGain: begin
           kp_shift_q <= reg_wdata_i[3:0];
@@ -99,7 +101,7 @@ module lucor_regs
 
   always_comb begin
     unique case (reg_addr_i)
-      AddrCtrl:        rdata_d = {13'd0, mode_q, enable_q};
+      AddrCtrl:        rdata_d = {13'd0, mode_q, !disable_q};
       AddrCdrGain:     rdata_d = {8'd0, ki_shift_q, kp_shift_q};
       AddrSettle:      rdata_d = {8'd0, settle_q};
       AddrStatus:      rdata_d = {9'd0, state_i, 1'b0, fail_i, locked_i, trained_i};
@@ -127,16 +129,31 @@ module lucor_regs
 
   // MODE OUTPUTS
   // The long setting keeps its shunt. DFE mode runs the long boost with the shunt under its own bit.
-  assign long_o  = mode_q != MODE_SHORT;
-  assign shunt_o = (mode_q == MODE_LONG) || ((mode_q == MODE_DFE) && dfe_shunt_q);
-  assign dfe_o   = mode_q == MODE_DFE;
+  // The settings are decoded into registers, so the lane ports leave from flops, a cycle after a write.
+  logic long_q, shunt_q, dfe_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      long_q  <= ModeReset != MODE_SHORT;
+      shunt_q <= (ModeReset == MODE_LONG) || ((ModeReset == MODE_DFE) && DfeShuntReset);
+      dfe_q   <= ModeReset == MODE_DFE;
+    end else begin
+      long_q  <= mode_q != MODE_SHORT;
+      shunt_q <= (mode_q == MODE_LONG) || ((mode_q == MODE_DFE) && dfe_shunt_q);
+      dfe_q   <= mode_q == MODE_DFE;
+    end
+  end
+
+  assign long_o  = long_q;
+  assign shunt_o = shunt_q;
+  assign dfe_o   = dfe_q;
 
   assign reg_rdata_o      = rdata_q;
-  assign enable_o         = enable_q;
+  assign enable_o         = !disable_q;
   assign kp_shift_o       = kp_shift_q;
   assign ki_shift_o       = ki_shift_q;
   assign settle_o         = settle_q;
-  assign run_wait_o       = long_o ? run_wait_long_q : run_wait_short_q;
+  assign run_wait_o       = (mode_q == MODE_SHORT) ? run_wait_short_q : run_wait_long_q;
   assign h1_preset_o      = h1_preset_q;
   assign level_a_preset_o = level_a_preset_q;
   assign level_b_preset_o = level_b_preset_q;
