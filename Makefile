@@ -93,12 +93,19 @@ demux-stimulus:
 LOGIC_SOURCES := rtl/lucor_pkg.sv $(filter-out rtl/lucor_pkg.sv,$(wildcard rtl/*.sv))
 LOGIC_MODEL := $(shell cat model/files.f)
 
-logic-bin: build/tb/Vlucor_tb
+# The DFE cases run a second build of the bench with the DFE lane, and cold_dfe reads the model's h1 sweep.
+logic-bin: build/tb/Vlucor_tb build/tb_dfe/Vlucor_tb build/model/lucor_dfe_eye_tb/Vlucor_dfe_eye_tb
 
 build/tb/Vlucor_tb: $(LOGIC_SOURCES) model/files.f $(LOGIC_MODEL) tb/lucor_tb.sv tb/lint.vlt
 	mkdir -p build/tb
 	verilator --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style -CFLAGS -O2 \
 	  tb/lint.vlt $(LOGIC_SOURCES) -f model/files.f tb/lucor_tb.sv --top-module lucor_tb -Mdir build/tb -o Vlucor_tb
+
+build/tb_dfe/Vlucor_tb: $(LOGIC_SOURCES) model/files.f $(LOGIC_MODEL) tb/lucor_tb.sv tb/lint.vlt
+	mkdir -p build/tb_dfe
+	verilator --binary --timing -j 2 --timescale 1ps/1fs -Wno-fatal -Wno-lint -Wno-style -CFLAGS -O2 \
+	  tb/lint.vlt $(LOGIC_SOURCES) -f model/files.f tb/lucor_tb.sv --top-module lucor_tb -GDfeLane=1 \
+	  -Mdir build/tb_dfe -o Vlucor_tb
 
 logic: build logic-bin
 	$(PYTHON) -m lucor.logic

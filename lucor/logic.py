@@ -6,10 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from lucor import cdr, cpu
+from lucor import cdr, characterise, cpu, dfe
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "tb" / "Vlucor_tb"
+DFE_BINARY = ROOT / "build" / "tb_dfe" / "Vlucor_tb"
 PARAMS = ROOT / "model" / "default.params"
 SEED = 1
 
@@ -22,6 +23,18 @@ CASES = [
 ]
 RANGE_CASES = {"offset_below", "offset_above", "offset_twice", "offset_four", "no_transitions",
                "silent_wake_neg", "silent_wake_pos"}
+
+# DFE cases run on the bench built with the DFE lane, each with the logic's selection and again, under
+# the name with _ref, with the bench's reference selection.
+DFE_BASES = ["cold_dfe", "dfe_negative", "dfe_wake", "dfe_fail", "dfe_flip", "dfe_mode_change"]
+DFE_CASES = [name for base in DFE_BASES for name in (base, base + "_ref")]
+ALL_CASES = CASES + DFE_CASES
+
+# The 26 dB line's pulse response three times over puts ones after a one near 280 mV at the slicers,
+# where la_first limits, beyond the DAC's top code of about 157 mV.
+FAIL_PULSE_SCALE = 5.0
+FLIP_PS = 45e6  # after cold training in DFE mode, which the sequencer bounds at 57.6 us
+H1_SWEEP_T_CODE = 32
 
 RESET_SOURCES = ["rtl/lucor_pkg.sv"]
 RESET_BENCH = "tb/reset_tb.sv"
@@ -93,8 +106,42 @@ def parse_case(name, text):
     return failed, figures
 
 
-def run_case(binary, name, folder, params_file, seed, range_v):
-    command = [str(binary), f"+case={name}", f"+params={params_file}", f"+seed={seed}"]
+def base_name(name):
+    return name[:-4] if name.endswith("_ref") else name
+
+
+def model_sweep(folder, params_file, seed):
+    """Best h1 code of lucor.dfe's sweep on the 26 dB line, with the raw and DFE eyes of that record."""
+    try:
+        record = dfe.run(Path(folder) / "dfe_sweep", params_file, "dfe", dfe.BITS, 0, H1_SWEEP_T_CODE, 0, seed)
+        figures, _, (t_ref, t_from, t_to) = dfe.figures_of(record, params_file)
+        rows = dfe.h1_sweep(record["t"], record["slicer_in"], t_ref, record["bits"], t_from, t_to, record["levels"])
+    except (dfe.DfeError, ValueError, OSError) as problem:
+        raise LogicError(f"the model's h1 sweep failed: {problem}") from problem
+    best = dfe.best_code(rows)
+    widest = next(eye for code, _, eye in rows if code == best)
+    return {"best_h1_code": best, "raw_eye_width_ui": figures["raw_eye_width_ui"],
+            "raw_eye_height_mv": figures["raw_eye_height_mv"], "model_dfe_eye_width_ui": widest["width_ui"],
+            "model_dfe_eye_height_mv": widest["height_mv"]}
+
+
+def fail_params(folder, params_file):
+    """Copy of the parameters with the 26 dB line's pulse response scaled by FAIL_PULSE_SCALE."""
+    try:
+        values = characterise.read_params(params_file)
+    except (ValueError, OSError) as problem:
+        raise LogicError(f"{params_file}: {problem}") from problem
+    if "channel_dfe_pulse" not in values:
+        raise LogicError(f"{params_file}: no channel_dfe_pulse to scale")
+    values["channel_dfe_pulse"] = [FAIL_PULSE_SCALE * value for value in values["channel_dfe_pulse"]]
+    path = Path(folder) / "dfe_fail.params"
+    path.write_text(f"# The 26 dB line's pulse response scaled by {FAIL_PULSE_SCALE:g}\n"
+                    + characterise.format_params(values, {}))
+    return path
+
+
+def run_case(binary, name, folder, params_file, seed, range_v, extra=()):
+    command = [str(binary), f"+case={name}", f"+params={params_file}", f"+seed={seed}"] + list(extra)
     if name in RANGE_CASES:
         command.append(f"+range={range_v:.6g}")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -130,7 +177,8 @@ def main(argv=None):
     parser.add_argument("--params", default=str(PARAMS))
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--binary", default=str(BINARY))
-    parser.add_argument("--case", action="append", choices=CASES, help="run only these cases")
+    parser.add_argument("--dfe-binary", default=str(DFE_BINARY))
+    parser.add_argument("--case", action="append", choices=ALL_CASES, help="run only these cases")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
@@ -138,16 +186,33 @@ def main(argv=None):
     broken = []
     try:
         range_v = correction_range(read_params(args.params))
-        if not Path(args.binary).is_file():
-            raise LogicError(f"no bench binary {args.binary} (make logic-bin)")
+        names = args.case or ALL_CASES
+        for binary in {args.dfe_binary if name in DFE_CASES else args.binary for name in names}:
+            if not Path(binary).is_file():
+                raise LogicError(f"no bench binary {binary} (make logic-bin)")
     except LogicError as problem:
         print(problem, file=sys.stderr)
         return 1
 
     failures, cases = 0, 0
-    for name in args.case or CASES:
+    sweep = None
+    for name in names:
         try:
-            failed, figures = run_case(args.binary, name, folder, args.params, args.seed, range_v)
+            binary, params_file, extra, known = args.binary, args.params, [], {}
+            if name in DFE_CASES:
+                binary = args.dfe_binary
+            if base_name(name) == "cold_dfe":
+                if sweep is None:
+                    sweep = model_sweep(folder, args.params, args.seed)
+                known = sweep
+                extra.append(f"+h1_best={sweep['best_h1_code']}")
+            elif base_name(name) == "dfe_fail":
+                params_file = fail_params(folder, args.params)
+            elif base_name(name) == "dfe_flip":
+                extra.append(f"+flip_ps={FLIP_PS:.0f}")
+            failed, figures = run_case(binary, name, folder, params_file, args.seed, range_v, extra)
+            for figure, value in known.items():
+                figures.setdefault(figure, value)
         except LogicError as problem:
             print(problem, file=sys.stderr)
             broken.append(name)

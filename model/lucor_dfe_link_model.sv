@@ -26,7 +26,7 @@ module lucor_dfe_link_model (
   localparam real LEAD = 6.0 * STEP;
 
   logic tick, event_toggle, ckd, ckd_b, cke, cke_b;
-  logic d0p, d0m, x0, e0, d1p, d1m, x1, e1;
+  logic d0p, d0m, d0p_q, d0m_q, x0, e0, d1p, d1m, x1, e1;
   real level, start, long_level, dfe_level, long_pads, dfe_pads, pads;
   real first, second, slicer_in, correction;  // read by the benches
   real h1_plus, h1_minus, t;
@@ -56,14 +56,31 @@ module lucor_dfe_link_model (
   // SLICERS
   th_dac thresholds (.h1_sign, .h1_code, .t_code, .h1_plus, .h1_minus, .t);
 
-  slicer #(.SALT(1)) slicer_d0p (.tick, .clk(ckd), .in(slicer_in), .threshold(h1_plus), .q(d0p), .instant(instant[0]));
-  slicer #(.SALT(5)) slicer_d0m (.tick, .clk(ckd), .in(slicer_in), .threshold(h1_minus), .q(d0m), .instant(instant[1]));
+  slicer #(.SALT(1)) slicer_d0p (.tick, .clk(ckd), .in(slicer_in), .threshold(h1_plus), .q(d0p_q), .instant(instant[0]));
+  slicer #(.SALT(5)) slicer_d0m (.tick, .clk(ckd), .in(slicer_in), .threshold(h1_minus), .q(d0m_q), .instant(instant[1]));
   slicer #(.SALT(6)) slicer_x0 (.tick, .clk(ckd), .in(slicer_in), .threshold(t), .q(x0), .instant(instant[2]));
   slicer #(.SALT(2)) slicer_e0 (.tick, .clk(cke), .in(slicer_in), .threshold(0.0), .q(e0), .instant(instant[3]));
   slicer #(.SALT(3)) slicer_d1p (.tick, .clk(ckd_b), .in(slicer_in), .threshold(h1_plus), .q(d1p), .instant(instant[4]));
   slicer #(.SALT(7)) slicer_d1m (.tick, .clk(ckd_b), .in(slicer_in), .threshold(h1_minus), .q(d1m), .instant(instant[5]));
   slicer #(.SALT(8)) slicer_x1 (.tick, .clk(ckd_b), .in(slicer_in), .threshold(t), .q(x1), .instant(instant[6]));
   slicer #(.SALT(4)) slicer_e1 (.tick, .clk(cke_b), .in(slicer_in), .threshold(0.0), .q(e1), .instant(instant[7]));
+
+  // BENCH FLIP
+  // With +flip_ps=T the D0+ and D0- decisions of the first ckd period after T are inverted, so the
+  // resolved bit of that instant is wrong whichever of the pair the logic takes.
+  real flip_at = -1.0;
+  logic flip_q = 1'b0;
+  bit flipped = 1'b0;
+
+  initial void'($value$plusargs("flip_ps=%f", flip_at));
+
+  always @(posedge ckd) begin
+    flip_q <= !flipped && flip_at >= 0.0 && $realtime >= flip_at;
+    if (flip_q) flipped = 1'b1;
+  end
+
+  assign d0p = d0p_q ^ flip_q;
+  assign d0m = d0m_q ^ flip_q;
 
   demux outputs (
     .ckd, .ckd_b, .d0p, .d0m, .x0, .e0, .d1p, .d1m, .x1, .e1, .rstb, .data_p, .data_m, .err, .edges(\edge ), .clk200

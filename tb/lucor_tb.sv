@@ -1,6 +1,8 @@
-// Self-checking bench of lucor_rx_logic closed around lucor_link_model, one case a run.
+// Self-checking bench of lucor_rx_logic closed around the lane model, one case a run.
 `timescale 1ps/1fs
-module lucor_tb;
+module lucor_tb #(
+  parameter bit DfeLane = 1'b0  // lucor_dfe_link_model in place of lucor_link_model
+);
 
   localparam longint TrainLimitPs = 25_000_000; // cold training must end within this
   localparam longint SeqEndLimitPs = 30_000_000; // a case with a flag or a time-out must end within this
@@ -11,10 +13,12 @@ module lucor_tb;
   // REGISTER ADDRESSES AND FIELDS
   localparam logic [5:0] AddrCtrl = 6'h00, AddrCdrGain = 6'h01, AddrSettle = 6'h02, AddrStatus = 6'h03;
   localparam logic [5:0] AddrCause = 6'h04, AddrCode = 6'h05, AddrFreq = 6'h06, AddrErrors = 6'h07;
-  localparam logic [5:0] AddrRunWait = 6'h08;
+  localparam logic [5:0] AddrRunWait = 6'h08, AddrDfeCtrl = 6'h09, AddrLevels = 6'h0c, AddrH1 = 6'h0d;
+  localparam logic [15:0] CtrlLong = 16'h0003, CtrlDfe = 16'h0005;
   localparam logic [15:0] RunWaitReset = 16'h0054;
   localparam logic [3:0] CauseSat = 4'b0001, CauseTimeouts = 4'b1110, CauseNoTransition = 4'b0010;
   localparam logic [3:0] CauseNoLock = 4'b0100, CauseNoSeed = 4'b1000;
+  localparam logic [5:0] CauseLevelEnd = 6'b010000;
   localparam logic [2:0] StateSettle = 3'd1, StateTrack = 3'd4, StateHalt = 3'd5;
   localparam int ColdSettleCycles = 64;
 
@@ -22,6 +26,7 @@ module lucor_tb;
   logic        rstb = 1'b0;
   logic        wake = 1'b0;
   logic        channel_long = 1'b0;
+  logic        channel_dfe = 1'b1;    // DFE lane: the 26 dB line, else the 16 dB long line
   logic        tx_active = 1'b1;
   real         tx_ppm = 0.0;
   real         offset_v = 0.0;
@@ -38,14 +43,52 @@ module lucor_tb;
   logic [15:0] word;
   logic        word_valid, locked, trained, fail;
 
-  lucor_link_model u_model (
-    .rstb, .code, .long, .run, .channel_long, .tx_active, .tx_ppm, .offset_v,
-    .data, .\edge (edge_bits), .clk200, .sat
-  );
+  logic [7:0]  data_m, err, lane_data, lane_data_m;
+  logic        model_tick;
+  real         correction;
 
-  // The model has no D- or error slicers yet, so D- repeats D+ and the error bits are low.
+  if (DfeLane) begin : lane
+    lucor_dfe_link_model u_model (
+      .rstb, .code, .channel_dfe, .long, .shunt, .lin, .run, .h1_sign, .h1_code, .t_code, .tx_active, .tx_ppm,
+      .offset_v, .data_p (data), .data_m, .err, .\edge (edge_bits), .clk200, .sat
+    );
+    assign model_tick = u_model.tick;
+    assign correction = u_model.correction;
+  end else begin : lane
+    // No D- or error slicers in the NRZ lane, so D- repeats D+ and the error bits are low
+    lucor_link_model u_model (
+      .rstb, .code, .long, .run, .channel_long, .tx_active, .tx_ppm, .offset_v,
+      .data, .\edge (edge_bits), .clk200, .sat
+    );
+    assign data_m = data;
+    assign err = 8'h00;
+    assign model_tick = u_model.tick;
+    assign correction = u_model.correction;
+  end
+
+  // REFERENCE SELECTION
+  // In the _ref cases the bench resolves d[i] = d[i-1] ? D+[i] : D-[i] itself in DFE mode and hands
+  // the logic the resolved word on both inputs, so that the logic's own choice has no effect.
+  bit          reference_select = 1'b0;
+  logic        reference_last = 1'b0;
+  logic [7:0]  reference_word;
+
+  always_comb begin
+    logic prior;
+    prior = reference_last;
+    for (int i = 0; i < 8; i++) begin
+      reference_word[i] = prior ? data[i] : data_m[i];
+      prior = reference_word[i];
+    end
+  end
+
+  always @(posedge clk200) reference_last <= reference_word[7];
+
+  assign lane_data = (reference_select && u_logic.dfe) ? reference_word : data;
+  assign lane_data_m = (reference_select && u_logic.dfe) ? reference_word : data_m;
+
   lucor_rx_logic u_logic (
-    .clk200, .rstb, .data, .data_m (data), .err (8'h00), .\edge (edge_bits), .wake, .sat, .clk100,
+    .clk200, .rstb, .data (lane_data), .data_m (lane_data_m), .err, .\edge (edge_bits), .wake, .sat, .clk100,
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .code, .long, .shunt, .lin, .run, .h1_sign, .h1_code, .t_code,
     .word, .word_valid, .locked, .trained, .fail
@@ -64,7 +107,7 @@ module lucor_tb;
   end
 
   always @(posedge clk100)
-    if (trace_file != 0) $fwrite(trace_file, "%.0f %0d %.6e\n", $realtime, gray_to_binary(code), u_model.correction);
+    if (trace_file != 0) $fwrite(trace_file, "%.0f %0d %.6e\n", $realtime, gray_to_binary(code), correction);
 
   // WAKE TRACE
   // With +wake_trace=FILE, the applied correction at every model step from 20 ns before run rises after
@@ -87,11 +130,11 @@ module lucor_tb;
 
   real    wake_history[$];
 
-  always @(posedge u_model.tick) begin
+  always @(posedge model_tick) begin
     if (wake_tracing) begin
       if (wake_run < 0) begin
         wake_history.push_back($realtime);
-        wake_history.push_back(u_model.correction);
+        wake_history.push_back(correction);
         while (wake_history.size() > 2 * 1024) void'(wake_history.pop_front());
       end else if ($time <= wake_run + WakeTracePs) begin
         while (wake_history.size() > 0) begin
@@ -100,7 +143,7 @@ module lucor_tb;
           value = wake_history.pop_front();
           $fwrite(wake_file, "%.1f %.6e\n", t, value);
         end
-        $fwrite(wake_file, "%.1f %.6e\n", $realtime, u_model.correction);
+        $fwrite(wake_file, "%.1f %.6e\n", $realtime, correction);
       end else begin
         wake_tracing = 1'b0;
         $fclose(wake_file);
@@ -170,6 +213,7 @@ module lucor_tb;
   int         equal_bits = 0;           // length of the run that ends at the newest bit
   longint     run_start = -1;           // first word of the current error-free run
   longint     word_errors = 0;          // bit errors since counting was armed
+  longint     bad_words = 0;            // words with an error since counting was armed
   bit         count_errors = 1'b0;
 
   always @(posedge clk100) begin
@@ -179,13 +223,16 @@ module lucor_tb;
       equal_bits = 0;
       run_start = -1;
     end else begin
-      bit bad;
+      bit bad, bad_word;
       bad = 1'b0;
+      bad_word = 1'b0;
       for (int i = 0; i < 16; i++) begin
         equal_bits = (history_bits > 0 && word[i] == history[6]) ? equal_bits + 1 : 1;
         if ((history_bits >= 7 && word[i] != (history[0] ^ history[1])) || equal_bits > LongestRun) begin
           bad = 1'b1;
           if (count_errors) word_errors++;
+          if (count_errors && !bad_word) bad_words++;
+          bad_word = 1'b1;
         end
         history = {word[i], history[6:1]};
         if (history_bits < 7) history_bits++;
@@ -303,16 +350,11 @@ module lucor_tb;
     if (ok) $display("trained_us = %.3f", real'(trained_time - reset_release) / 1.0e6);
   endtask
 
-  task automatic wake_case(bit long_channel, real ppm);
-    bit ok;
+  // Idle line for IdlePs, then a wake with the burst; the first error-free word must follow within
+  // WakeLimitNs.
+  task automatic idle_and_wake();
     longint wake_time;
     real wake_ns;
-    start_link(long_channel, ppm);
-    wait_trained(ok);
-    check(ok, "cold training did not end in trained within 25 us");
-    #3_000_000;
-
-    // Idle line, then wake with the burst
     tick();
     #3210;
     wake = 1'b0;
@@ -337,6 +379,15 @@ module lucor_tb;
       $display("wake_ns = %.1f", wake_ns);
       check(wake_ns <= WakeLimitNs, $sformatf("wake took %.1f ns", wake_ns));
     end
+  endtask
+
+  task automatic wake_case(bit long_channel, real ppm);
+    bit ok;
+    start_link(long_channel, ppm);
+    wait_trained(ok);
+    check(ok, "cold training did not end in trained within 25 us");
+    #3_000_000;
+    idle_and_wake();
   endtask
 
   // Trained, then a wake on a silent line with the offset moved by half the range while idle, so
@@ -719,11 +770,267 @@ module lucor_tb;
     expect_clean_run("lane code");
   endtask
 
+
+  // DFE MODE
+  // The sequencer's own limits bound cold training in DFE mode: the cold settle wait, the lock
+  // time-out, the adaptation time-out and the seed time-out, 5760 clk100 cycles in all.
+  localparam longint DfeTrainLimitPs = 60_000_000;
+  localparam int CleanWords = 2048;
+  localparam int FlipErrorsMax = 4;     // the flipped bit and three more taken from the wrong slicer
+  localparam int FlipWordsMax = 2;
+  localparam logic [2:0] StateIdle = 3'd0;
+
+  task automatic start_mode(logic [15:0] ctrl, bit line_dfe, real ppm);
+    if (!DfeLane) $fatal(1, "case %s needs the bench built with the DFE lane", case_name);
+    channel_dfe = line_dfe;
+    tx_ppm = ppm;
+    tx_active = 1'b1;
+    #20000;
+    rstb = 1'b1;
+    reset_release = $time;
+    set_ctrl(ctrl);
+    wake = 1'b1;
+  endtask
+
+  task automatic wait_dfe_trained(output bit ok);
+    longint start;
+    start = $time;
+    ok = 1'b0;
+    while ($time - start < DfeTrainLimitPs) begin
+      tick();
+      if (trained && locked) begin
+        ok = 1'b1;
+        trained_time = $time - 1;
+        break;
+      end
+      if (u_logic.state == StateHalt) break;
+    end
+    if (ok) $display("trained_us = %.3f", real'(trained_time - reset_release) / 1.0e6);
+  endtask
+
+  // h1 as a signed code, from the register that the host reads
+  task automatic read_h1(output int h1, output bit converged);
+    logic [15:0] value;
+    read_reg(AddrH1, value);
+    h1 = value[6] ? -int'(value[5:0]) : int'(value[5:0]);
+    converged = value[8];
+  endtask
+
+  task automatic print_levels();
+    logic [15:0] value;
+    read_reg(AddrLevels, value);
+    $display("level_a = %0d", value[5:0]);
+    $display("level_b = %0d", value[13:8]);
+  endtask
+
+  // CleanWords words counted from trained, with no bit error and the sequencer in TRACK
+  task automatic clean_words(string what);
+    longint errors_before;
+    count_errors = 1'b1;
+    errors_before = word_errors;
+    repeat (CleanWords) tick();
+    $display("clean_words = %0d", CleanWords);
+    check(word_errors == errors_before, $sformatf("%s: %0d bit errors in %0d words", what,
+          word_errors - errors_before, CleanWords));
+    check(u_logic.state == StateTrack, {what, ": sequencer left TRACK"});
+    expect_clean_run(what);
+  endtask
+
+  // Adapted h1 against the signed code of the widest DFE eye in lucor.dfe's sweep of the same line,
+  // design values and seed
+  task automatic cold_dfe_case();
+    bit ok, converged;
+    int h1, best;
+    if (!$value$plusargs("h1_best=%d", best)) $fatal(1, "cold_dfe needs +h1_best=CODE from the model's h1 sweep");
+    start_mode(CtrlDfe, 1'b1, 100.0);
+    wait_dfe_trained(ok);
+    check(ok, "cold training in DFE mode did not end in trained within 60 us");
+    $display("h1_at_trained = %0d", h1_sign ? -int'(h1_code) : int'(h1_code));
+    clean_words("cold DFE");
+    read_h1(h1, converged);
+    print_levels();
+    $display("h1_code = %0d", h1);
+    $display("converged = %0d", converged);
+    $display("best_h1_code = %0d", best);
+    $display("h1_from_best = %0d", h1 - best);
+    check(h1 - best <= 2 && best - h1 <= 2, $sformatf("adapted h1 code %0d is not within two steps of %0d", h1, best));
+  endtask
+
+  task automatic dfe_negative_case();
+    bit ok, converged;
+    int h1;
+    start_mode(CtrlDfe, 1'b0, 100.0);
+    wait_dfe_trained(ok);
+    check(ok, "cold training in DFE mode on the 16 dB line did not end in trained within 60 us");
+    clean_words("16 dB line");
+    read_h1(h1, converged);
+    print_levels();
+    $display("h1_code = %0d", h1);
+    $display("converged = %0d", converged);
+    check(h1 < 0, $sformatf("h1 code %0d on the 16 dB line is not negative", h1));
+  endtask
+
+  // The codes must be kept through idle, so h1 at the wake is the h1 of the trained link.
+  task automatic dfe_wake_case();
+    bit ok;
+    int h1_before, h1_after;
+    start_mode(CtrlDfe, 1'b1, 100.0);
+    wait_dfe_trained(ok);
+    check(ok, "cold training in DFE mode did not end in trained within 60 us");
+    #3_000_000;
+
+    // Adaptation may still step until the sequencer sees the idle line, so h1 is taken in IDLE
+    fork
+      begin
+        wait (u_logic.state == StateIdle);
+        wait_cycles(2);
+        h1_before = h1_sign ? -int'(h1_code) : int'(h1_code);
+        wait (u_logic.state != StateIdle);
+        h1_after = h1_sign ? -int'(h1_code) : int'(h1_code);
+      end
+    join_none
+    idle_and_wake();
+    $display("h1_before_idle = %0d", h1_before);
+    $display("h1_at_wake = %0d", h1_after);
+    check(h1_after == h1_before, "h1 not kept through idle");
+    check(u_logic.state == StateTrack, "sequencer not in TRACK after the wake");
+  endtask
+
+  // The line given by +params carries levels beyond the DAC's top code.
+  task automatic dfe_fail_case();
+    bit ended;
+    longint start;
+    logic [15:0] cause, levels;
+    start_mode(CtrlDfe, 1'b1, 100.0);
+    start = $time;
+    ended = 1'b0;
+    while ($time - start < DfeTrainLimitPs) begin
+      tick();
+      if (u_logic.state == StateTrack || u_logic.state == StateHalt) begin
+        ended = 1'b1;
+        break;
+      end
+    end
+    check(ended, "sequencer neither trained nor stopped within 60 us");
+    if (ended) $display("fail_us = %.3f", real'($time - reset_release) / 1.0e6);
+    read_reg(AddrCause, cause);
+    read_reg(AddrLevels, levels);
+    $display("cause = %0d", cause);
+    $display("level_a = %0d", levels[5:0]);
+    $display("level_b = %0d", levels[13:8]);
+    check(u_logic.state == StateHalt, "sequencer is not halted");
+    check((cause[5:0] & CauseLevelEnd) != 0, $sformatf("cause %0d does not name a level at its range end", cause));
+    check(fail, "fail is not set");
+    check(!trained, "trained with the levels beyond the DAC");
+  endtask
+
+  // One resolved bit made wrong at the slicers by the model's +flip_ps hook. The burst is counted by
+  // the checker and by the bench, and the link must stay in TRACK without reseeding.
+  task automatic dfe_flip_case();
+    bit ok, left_track;
+    real flip_at;
+    logic [15:0] errors_before, errors_after;
+    longint bad_before;
+    if (!$value$plusargs("flip_ps=%f", flip_at)) $fatal(1, "dfe_flip needs +flip_ps=T for the model's flip");
+    start_mode(CtrlDfe, 1'b1, 100.0);
+    wait_dfe_trained(ok);
+    check(ok, "cold training in DFE mode did not end in trained within 60 us");
+    count_errors = 1'b1;
+    check($realtime < flip_at - 2.0e6, "trained less than 2 us ahead of the flip");
+    while ($realtime < flip_at - 1.0e6) tick();
+    check(word_errors == 0, "bit errors ahead of the flip");
+    read_reg(AddrErrors, errors_before);
+    bad_before = bad_words;
+    left_track = 1'b0;
+    repeat (300) begin
+      tick();
+      if (u_logic.state != StateTrack || !locked || !trained) left_track = 1'b1;
+    end
+    read_reg(AddrErrors, errors_after);
+    $display("flip_errors = %0d", errors_after - errors_before);
+    $display("flip_words = %0d", bad_words - bad_before);
+    check(errors_after > errors_before, "the checker counted no error from the flip");
+    check(errors_after - errors_before <= FlipErrorsMax,
+          $sformatf("the flip cost %0d bit errors", errors_after - errors_before));
+    check(bad_words - bad_before <= FlipWordsMax, $sformatf("the flip cost %0d words", bad_words - bad_before));
+    check(!left_track, "the link left TRACK or lost lock after the flip");
+    errors_before = errors_after;
+    repeat (CleanWords) tick();
+    read_reg(AddrErrors, errors_after);
+    check(errors_after == errors_before, "errors after the burst");
+    expect_clean_run_after_flip();
+  endtask
+
+  task automatic expect_clean_run_after_flip();
+    check(run_start >= 0, "no error-free run after the flip");
+    check(u_logic.state == StateTrack, "sequencer not in TRACK after the flip");
+    check(!fail, "fail is set after the flip");
+  endtask
+
+  // DAC codes away from zero in an NRZ mode while the link runs
+  int stale_cycles = 0;
+
+  always @(posedge clk100) begin
+    #1;
+    if (DfeLane && rstb && run && !u_logic.dfe && (h1_code != 0 || t_code != 0 || h1_sign))
+      stale_cycles++;
+  end
+
+  // Host procedure for a new mode: idle the line, write the mode, wake.
+  task automatic change_mode(logic [15:0] ctrl, string what);
+    longint start;
+    tick();
+    wake = 1'b0;
+    tx_active = 1'b0;
+    #(IdlePs);
+    write_reg(AddrCtrl, ctrl);
+    wait_cycles(2);
+    wake = 1'b1;
+    tx_active = 1'b1;
+    start = $time;
+    while (!(trained && locked && u_logic.state == StateTrack) && $time - start < DfeTrainLimitPs) tick();
+    check(trained && locked && u_logic.state == StateTrack, {what, ": not locked in TRACK within 60 us"});
+    $display("%s_lock_us = %.3f", what, real'($time - start) / 1.0e6);
+  endtask
+
+  // Long to DFE and back on the 16 dB line, each retrained and run clean
+  task automatic dfe_mode_change_case();
+    bit ok, converged;
+    int h1;
+    start_mode(CtrlLong, 1'b0, 100.0);
+    wait_trained(ok);
+    check(ok, "cold training in the long setting did not end in trained within 25 us");
+    clean_words("long");
+
+    change_mode(CtrlDfe, "dfe");
+    check(u_logic.dfe, "DFE mode not set");
+    $display("h1_at_change = %0d", h1_sign ? -int'(h1_code) : int'(h1_code));
+    clean_words("long to DFE");
+    read_h1(h1, converged);
+    print_levels();
+    $display("h1_code = %0d", h1);
+    $display("converged = %0d", converged);
+    check(t_code != 0, "t code still at zero in DFE mode");
+
+    change_mode(CtrlLong, "long");
+    check(!u_logic.dfe, "DFE mode still set");
+    clean_words("DFE to long");
+    $display("stale_cycles = %0d", stale_cycles);
+    check(stale_cycles == 0, $sformatf("threshold codes away from zero in the long setting for %0d cycles", stale_cycles));
+  endtask
+
   // CASE SELECTION
+  // A name ending in _ref runs its case with the reference selection.
   initial begin
+    string base;
     last_code = '0;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME");
-    case (case_name)
+    base = case_name;
+    if (base.len() > 4 && base.substr(base.len() - 4, base.len() - 1) == "_ref") begin
+      base = base.substr(0, base.len() - 5);
+      reference_select = 1'b1;
+    end
+    case (base)
       "cold_short":      cold_case(1'b0);
       "cold_long":       cold_case(1'b1);
       "wake_short_pos":  wake_case(1'b0, 100.0);
@@ -746,7 +1053,13 @@ module lucor_tb;
       "run_gap":         run_gap_case();
       "lane_code_short": lane_code_case(1'b0);
       "lane_code_long":  lane_code_case(1'b1);
-      default: $fatal(1, "unknown case %s", case_name);
+      "cold_dfe":        cold_dfe_case();
+      "dfe_negative":    dfe_negative_case();
+      "dfe_wake":        dfe_wake_case();
+      "dfe_fail":        dfe_fail_case();
+      "dfe_flip":        dfe_flip_case();
+      "dfe_mode_change": dfe_mode_change_case();
+      default: $fatal(1, "unknown case %s", base);
     endcase
     check(code_jumps == 0, $sformatf("code moved more than one step or Gray bit %0d times", code_jumps));
     finish_case();

@@ -109,5 +109,38 @@ def test_bench_without_its_binary_fails(tmp_path, monkeypatch):
 def test_every_case_is_selected_by_the_testbench():
     bench = (Path(logic.ROOT) / "tb" / "lucor_tb.sv").read_text()
     selected = re.findall(r'^\s+"([a-z0-9_]+)":\s+\w+\(', bench, re.M)
-    assert sorted(selected) == sorted(logic.CASES)
+    assert sorted(selected) == sorted(logic.CASES + logic.DFE_BASES)
     assert logic.RANGE_CASES <= set(logic.CASES)
+
+
+def test_every_dfe_case_runs_with_both_selections():
+    assert sorted(logic.DFE_CASES) == sorted(logic.DFE_BASES + [base + "_ref" for base in logic.DFE_BASES])
+    assert {logic.base_name(name) for name in logic.DFE_CASES} == set(logic.DFE_BASES)
+    assert not set(logic.DFE_CASES) & set(logic.CASES)
+
+
+def test_dfe_case_runs_on_the_dfe_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    binary = fake_binary(tmp_path, {"dfe_negative_ref": "logic_case_pass.txt"})
+    code = logic.main(["--binary", str(tmp_path / "none"), "--dfe-binary", str(binary),
+                       "--params", str(CASES / "logic_params_ok.params"), "--case", "dfe_negative_ref"])
+    out = capsys.readouterr().out
+    # The stored output names another case, so the run has no verdict of its own
+    assert code == 1
+    assert "failures = 1\n" in out
+
+
+def test_fail_line_is_the_dfe_pulse_scaled(tmp_path):
+    params = tmp_path / "line.params"
+    params.write_text("correction_range 1 0.06\nchannel_dfe_pulse 3 0.1 -0.2 0.05\nchannel_long_pulse 1 0.3\n")
+    scaled = logic.read_params(logic.fail_params(tmp_path, params))
+    assert scaled["channel_dfe_pulse"] == pytest.approx([logic.FAIL_PULSE_SCALE * x for x in (0.1, -0.2, 0.05)])
+    assert scaled["channel_long_pulse"] == [0.3]
+    assert scaled["correction_range"] == [0.06]
+
+
+def test_fail_line_needs_the_dfe_pulse(tmp_path):
+    params = tmp_path / "line.params"
+    params.write_text("correction_range 1 0.06\n")
+    with pytest.raises(logic.LogicError):
+        logic.fail_params(tmp_path, params)
