@@ -26,13 +26,17 @@ RANGE_CASES = {"offset_below", "offset_above", "offset_twice", "offset_four", "n
 
 # DFE cases run on the bench built with the DFE lane, each with the logic's selection and again, under
 # the name with _ref, with the bench's reference selection.
-DFE_BASES = ["cold_dfe", "dfe_negative", "dfe_wake", "dfe_fail", "dfe_flip", "dfe_mode_change"]
+DFE_BASES = ["cold_dfe", "dfe_negative", "dfe_wake", "dfe_fail", "dfe_flip", "dfe_mode_change", "dfe_tap"]
 DFE_CASES = [name for base in DFE_BASES for name in (base, base + "_ref")]
 ALL_CASES = CASES + DFE_CASES
 
 # The 26 dB line's pulse response three times over puts ones after a one near 280 mV at the slicers,
 # where la_first limits, beyond the DAC's top code of about 157 mV.
 FAIL_PULSE_SCALE = 5.0
+# The 26 dB line with 0.2 of its pulse response added one UI later closes the raw eye at tt and leaves
+# the DFE eye open, so that dfe_tap decides through the speculative pair.
+TAP_ECHO = 0.2
+UI_STEPS = 32  # pulse response steps of 19.53125 ps a UI
 FLIP_PS = 45e6  # after cold training in DFE mode, which the sequencer bounds at 57.6 us
 H1_SWEEP_T_CODE = 32
 
@@ -140,6 +144,26 @@ def fail_params(folder, params_file):
     return path
 
 
+def tap_params(folder, params_file):
+    """Copy of the parameters with TAP_ECHO of the 26 dB line's pulse response added one UI later."""
+    try:
+        values = characterise.read_params(params_file)
+    except (ValueError, OSError) as problem:
+        raise LogicError(f"{params_file}: {problem}") from problem
+    if "channel_dfe_pulse" not in values:
+        raise LogicError(f"{params_file}: no channel_dfe_pulse to extend")
+    pulse = values["channel_dfe_pulse"]
+    echoed = pulse + [0.0] * UI_STEPS
+    for index, value in enumerate(pulse):
+        echoed[index + UI_STEPS] += TAP_ECHO * value
+    values["channel_dfe_pulse"] = echoed
+    values["channel_dfe_taps"] = [len(echoed)]
+    path = Path(folder) / "dfe_tap.params"
+    path.write_text(f"# The 26 dB line with {TAP_ECHO:g} of its pulse response one UI later\n"
+                    + characterise.format_params(values, {}))
+    return path
+
+
 def run_case(binary, name, folder, params_file, seed, range_v, extra=()):
     command = [str(binary), f"+case={name}", f"+params={params_file}", f"+seed={seed}"] + list(extra)
     if name in RANGE_CASES:
@@ -195,17 +219,19 @@ def main(argv=None):
         return 1
 
     failures, cases = 0, 0
-    sweep = None
+    sweeps = {}
     for name in names:
         try:
             binary, params_file, extra, known = args.binary, args.params, [], {}
             if name in DFE_CASES:
                 binary = args.dfe_binary
-            if base_name(name) == "cold_dfe":
-                if sweep is None:
-                    sweep = model_sweep(folder, args.params, args.seed)
-                known = sweep
-                extra.append(f"+h1_best={sweep['best_h1_code']}")
+            if base_name(name) == "dfe_tap":
+                params_file = tap_params(folder, args.params)
+            if base_name(name) in ("cold_dfe", "dfe_tap"):
+                if base_name(name) not in sweeps:
+                    sweeps[base_name(name)] = model_sweep(Path(folder) / base_name(name), params_file, args.seed)
+                known = sweeps[base_name(name)]
+                extra.append(f"+h1_best={known['best_h1_code']}")
             elif base_name(name) == "dfe_fail":
                 params_file = fail_params(folder, args.params)
             elif base_name(name) == "dfe_flip":

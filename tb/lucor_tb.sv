@@ -13,7 +13,8 @@ module lucor_tb #(
   // REGISTER ADDRESSES AND FIELDS
   localparam logic [5:0] AddrCtrl = 6'h00, AddrCdrGain = 6'h01, AddrSettle = 6'h02, AddrStatus = 6'h03;
   localparam logic [5:0] AddrCause = 6'h04, AddrCode = 6'h05, AddrFreq = 6'h06, AddrErrors = 6'h07;
-  localparam logic [5:0] AddrRunWait = 6'h08, AddrDfeCtrl = 6'h09, AddrLevels = 6'h0c, AddrH1 = 6'h0d;
+  localparam logic [5:0] AddrRunWait = 6'h08, AddrDfeCtrl = 6'h09, AddrH1Preset = 6'h0a, AddrLevelPreset = 6'h0b;
+  localparam logic [5:0] AddrLevels = 6'h0c, AddrH1 = 6'h0d;
   localparam logic [15:0] CtrlLong = 16'h0003, CtrlDfe = 16'h0005;
   localparam logic [15:0] RunWaitReset = 16'h0054;
   localparam logic [3:0] CauseSat = 4'b0001, CauseTimeouts = 4'b1110, CauseNoTransition = 4'b0010;
@@ -967,6 +968,37 @@ module lucor_tb #(
     check(!fail, "fail is set after the flip");
   endtask
 
+  // A line that needs the tap, with h1 and the levels preset by the host to the code of the widest
+  // DFE eye, about 2.5 mV a code, so that acquisition already decides through the speculative pair.
+  task automatic dfe_tap_case();
+    bit ok, converged;
+    int h1, best;
+    if (!DfeLane) $fatal(1, "case %s needs the bench built with the DFE lane", case_name);
+    if (!$value$plusargs("h1_best=%d", best) || best < -31 || best > 31)
+      $fatal(1, "dfe_tap needs +h1_best=CODE from the model's h1 sweep, -31 to 31");
+    channel_dfe = 1'b1;
+    tx_ppm = 100.0;
+    tx_active = 1'b1;
+    #20000;
+    rstb = 1'b1;
+    reset_release = $time;
+    wait_cycles(3);
+    write_reg(AddrH1Preset, {9'd0, best < 0, 6'(best < 0 ? -best : best)});
+    write_reg(AddrLevelPreset, {2'd0, 6'(32 - best), 2'd0, 6'(32 + best)});
+    set_ctrl(CtrlDfe);
+    wake = 1'b1;
+    wait_dfe_trained(ok);
+    check(ok, "cold training in DFE mode on the echoed line did not end in trained within 60 us");
+    clean_words("echoed line");
+    read_h1(h1, converged);
+    print_levels();
+    $display("h1_code = %0d", h1);
+    $display("converged = %0d", converged);
+    $display("best_h1_code = %0d", best);
+    $display("h1_from_best = %0d", h1 - best);
+    check(h1 - best <= 2 && best - h1 <= 2, $sformatf("adapted h1 code %0d is not within two steps of %0d", h1, best));
+  endtask
+
   // DAC codes away from zero in an NRZ mode while the link runs
   int stale_cycles = 0;
 
@@ -1059,6 +1091,7 @@ module lucor_tb #(
       "dfe_fail":        dfe_fail_case();
       "dfe_flip":        dfe_flip_case();
       "dfe_mode_change": dfe_mode_change_case();
+      "dfe_tap":         dfe_tap_case();
       default: $fatal(1, "unknown case %s", base);
     endcase
     check(code_jumps == 0, $sformatf("code moved more than one step or Gray bit %0d times", code_jumps));
