@@ -34,7 +34,7 @@ ALL_CASES = CASES + DFE_CASES
 # where la_first limits, beyond the DAC's top code of about 157 mV.
 FAIL_PULSE_SCALE = 5.0
 # The 26 dB line with 0.2 of its pulse response added one UI later closes the raw eye at tt and leaves
-# the DFE eye open, so that dfe_tap decides through the speculative pair.
+# the DFE eye open, so that dfe_tap and dfe_flip decide through the speculative pair.
 TAP_ECHO = 0.2
 UI_STEPS = 32  # pulse response steps of 19.53125 ps a UI
 FLIP_PS = 45e6  # after cold training in DFE mode, which the sequencer bounds at 57.6 us
@@ -225,16 +225,17 @@ def main(argv=None):
             binary, params_file, extra, known = args.binary, args.params, [], {}
             if name in DFE_CASES:
                 binary = args.dfe_binary
-            if base_name(name) == "dfe_tap":
+            if base_name(name) in ("dfe_tap", "dfe_flip"):
                 params_file = tap_params(folder, args.params)
-            if base_name(name) in ("cold_dfe", "dfe_tap"):
-                if base_name(name) not in sweeps:
-                    sweeps[base_name(name)] = model_sweep(Path(folder) / base_name(name), params_file, args.seed)
-                known = sweeps[base_name(name)]
+            if base_name(name) in ("cold_dfe", "dfe_tap", "dfe_flip"):
+                line = "dfe" if base_name(name) == "cold_dfe" else "tap"
+                if line not in sweeps:
+                    sweeps[line] = model_sweep(Path(folder) / f"sweep_{line}", params_file, args.seed)
+                known = sweeps[line]
                 extra.append(f"+h1_best={known['best_h1_code']}")
             elif base_name(name) == "dfe_fail":
                 params_file = fail_params(folder, args.params)
-            elif base_name(name) == "dfe_flip":
+            if base_name(name) == "dfe_flip":
                 extra.append(f"+flip_ps={FLIP_PS:.0f}")
             failed, figures = run_case(binary, name, folder, params_file, args.seed, range_v, extra)
             for figure, value in known.items():

@@ -75,8 +75,8 @@ module lucor_dfe_link_model (
   initial void'($value$plusargs("flip_ps=%f", flip_at));
 
   always @(posedge ckd) begin
-    flip_q <= !flipped && flip_at >= 0.0 && $realtime >= flip_at;
     if (flip_q) flipped = 1'b1;
+    flip_q <= !flipped && flip_at >= 0.0 && $realtime >= flip_at;
   end
 
   assign d0p = d0p_q ^ flip_q;

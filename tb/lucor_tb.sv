@@ -925,15 +925,18 @@ module lucor_tb #(
     check(!trained, "trained with the levels beyond the DAC");
   endtask
 
-  // One resolved bit made wrong at the slicers by the model's +flip_ps hook. The burst is counted by
-  // the checker and by the bench, and the link must stay in TRACK without reseeding.
+  // One resolved bit made wrong at the slicers by the model's +flip_ps hook. The line is that of
+  // dfe_tap, whose raw eye is closed, so the next bit, taken from the other slicer of the pair, can be
+  // wrong too. The burst is counted by the checker and by the bench, and the link must stay in TRACK
+  // without reseeding.
   task automatic dfe_flip_case();
     bit ok, left_track;
+    int best;
     real flip_at;
     logic [15:0] errors_before, errors_after;
     longint bad_before;
     if (!$value$plusargs("flip_ps=%f", flip_at)) $fatal(1, "dfe_flip needs +flip_ps=T for the model's flip");
-    start_mode(CtrlDfe, 1'b1, 100.0);
+    start_preset(best);
     wait_dfe_trained(ok);
     check(ok, "cold training in DFE mode did not end in trained within 60 us");
     count_errors = 1'b1;
@@ -969,13 +972,11 @@ module lucor_tb #(
   endtask
 
   // A line that needs the tap, with h1 and the levels preset by the host to the code of the widest
-  // DFE eye, about 2.5 mV a code, so that acquisition already decides through the speculative pair.
-  task automatic dfe_tap_case();
-    bit ok, converged;
-    int h1, best;
+  // DFE eye, so that acquisition already decides through the speculative pair.
+  task automatic start_preset(output int best);
     if (!DfeLane) $fatal(1, "case %s needs the bench built with the DFE lane", case_name);
     if (!$value$plusargs("h1_best=%d", best) || best < -31 || best > 31)
-      $fatal(1, "dfe_tap needs +h1_best=CODE from the model's h1 sweep, -31 to 31");
+      $fatal(1, "case %s needs +h1_best=CODE from the model's h1 sweep, -31 to 31", case_name);
     channel_dfe = 1'b1;
     tx_ppm = 100.0;
     tx_active = 1'b1;
@@ -987,6 +988,12 @@ module lucor_tb #(
     write_reg(AddrLevelPreset, {2'd0, 6'(32 - best), 2'd0, 6'(32 + best)});
     set_ctrl(CtrlDfe);
     wake = 1'b1;
+  endtask
+
+  task automatic dfe_tap_case();
+    bit ok, converged;
+    int h1, best;
+    start_preset(best);
     wait_dfe_trained(ok);
     check(ok, "cold training in DFE mode on the echoed line did not end in trained within 60 us");
     clean_words("echoed line");
