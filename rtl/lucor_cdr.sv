@@ -91,11 +91,12 @@ module lucor_cdr
   assign up   = track_i && vote_up;
   assign down = track_i && vote_down;
 
-  // At most one code an update, so the Gray code changes one bit at a time
+  // At most one code an update, so the Gray code changes one bit at a time. The bounds are read
+  // from the top bits, because a compare would be built as another carry chain.
   function automatic logic signed [StepBits-1:0] limit(logic signed [StepBits-1:0] step);
-    if (step > OneCode) begin
+    if (!step[FracBits+1] && step[FracBits] && (step[FracBits-1:0] != '0)) begin
       return OneCode;
-    end else if (step < -OneCode) begin
+    end else if (step[FracBits+1] && !step[FracBits]) begin
       return -OneCode;
     end
     return step;
@@ -105,9 +106,17 @@ module lucor_cdr
   // from the next frequency word and registered, so the vote and the phase each meet one adder in
   // their cycle. Each sum register holds freq_q +/- kp for the cycle it is read in, and a written
   // gain reaches the loop a cycle later.
-  logic signed [StepBits-1:0] kp_next, sum_up_q, sum_down_q;
+  logic signed [StepBits-1:0] kp_next, sum_up_d, sum_down_d, sum_up_q, sum_down_q;
 
   assign kp_next = StepBits'(1) <<< kp_shift_i;
+
+  lucor_adder #(.Width(StepBits)) u_sum_up (
+    .a_i (StepBits'(freq_d)), .b_i (kp_next), .carry_i (1'b0), .sum_o (sum_up_d)
+  );
+
+  lucor_adder #(.Width(StepBits)) u_sum_down (
+    .a_i (StepBits'(freq_d)), .b_i (~kp_next), .carry_i (1'b1), .sum_o (sum_down_d)
+  );
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -116,14 +125,23 @@ module lucor_cdr
       sum_down_q <= -(StepBits'(1) <<< KpShiftReset);
     end else begin
       ki_q       <= FreqBits'(1) <<< ki_shift_i;
-      sum_up_q   <= StepBits'(freq_d) + kp_next;
-      sum_down_q <= StepBits'(freq_d) - kp_next;
+      sum_up_q   <= sum_up_d;
+      sum_down_q <= sum_down_d;
     end
   end
 
-  assign phase_hold = phase_q + PhaseBits'(limit(StepBits'(freq_q)));
-  assign phase_up   = phase_q + PhaseBits'(limit(sum_up_q));
-  assign phase_down = phase_q + PhaseBits'(limit(sum_down_q));
+  lucor_adder #(.Width(PhaseBits)) u_phase_hold (
+    .a_i (phase_q), .b_i (PhaseBits'(limit(StepBits'(freq_q)))), .carry_i (1'b0), .sum_o (phase_hold)
+  );
+
+  lucor_adder #(.Width(PhaseBits)) u_phase_up (
+    .a_i (phase_q), .b_i (PhaseBits'(limit(sum_up_q))), .carry_i (1'b0), .sum_o (phase_up)
+  );
+
+  lucor_adder #(.Width(PhaseBits)) u_phase_down (
+    .a_i (phase_q), .b_i (PhaseBits'(limit(sum_down_q))), .carry_i (1'b0), .sum_o (phase_down)
+  );
+
   assign freq_up    = (freq_q > FreqMax - ki_q) ? FreqMax : freq_q + ki_q;
   assign freq_down  = (freq_q < -FreqMax + ki_q) ? -FreqMax : freq_q - ki_q;
 
