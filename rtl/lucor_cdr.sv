@@ -85,7 +85,7 @@ module lucor_cdr
   // the votes ahead of them.
   logic [PhaseBits-1:0]       phase_q, phase_d, phase_hold, phase_up, phase_down;
   logic signed [FreqBits-1:0] freq_q, freq_d, freq_up, freq_down;
-  logic signed [FreqBits-1:0] ki_q;
+  logic signed [FreqBits-1:0] ki_q, raise_limit_q, lower_limit_q;
   logic                       up, down;
 
   assign up   = track_i && vote_up;
@@ -118,15 +118,25 @@ module lucor_cdr
     .a_i (StepBits'(freq_d)), .b_i (~kp_next), .carry_i (1'b1), .sum_o (sum_down_d)
   );
 
+  // The frequency word's saturation limits are decoded with its gain, so that each limit is a
+  // register and the compares below are single subtractions.
+  logic signed [FreqBits-1:0] ki_next;
+
+  assign ki_next = FreqBits'(1) <<< ki_shift_i;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      ki_q       <= FreqBits'(1) <<< KiShiftReset;
-      sum_up_q   <= StepBits'(1) <<< KpShiftReset;
-      sum_down_q <= -(StepBits'(1) <<< KpShiftReset);
+      ki_q          <= FreqBits'(1) <<< KiShiftReset;
+      raise_limit_q <= FreqMax - (FreqBits'(1) <<< KiShiftReset);
+      lower_limit_q <= -FreqMax + (FreqBits'(1) <<< KiShiftReset);
+      sum_up_q      <= StepBits'(1) <<< KpShiftReset;
+      sum_down_q    <= -(StepBits'(1) <<< KpShiftReset);
     end else begin
-      ki_q       <= FreqBits'(1) <<< ki_shift_i;
-      sum_up_q   <= sum_up_d;
-      sum_down_q <= sum_down_d;
+      ki_q          <= ki_next;
+      raise_limit_q <= FreqMax - ki_next;
+      lower_limit_q <= -FreqMax + ki_next;
+      sum_up_q      <= sum_up_d;
+      sum_down_q    <= sum_down_d;
     end
   end
 
@@ -142,8 +152,29 @@ module lucor_cdr
     .a_i (phase_q), .b_i (PhaseBits'(limit(sum_down_q))), .carry_i (1'b0), .sum_o (phase_down)
   );
 
-  assign freq_up    = (freq_q > FreqMax - ki_q) ? FreqMax : freq_q + ki_q;
-  assign freq_down  = (freq_q < -FreqMax + ki_q) ? -FreqMax : freq_q - ki_q;
+  // FREQUENCY WORD
+  // Saturates at +/-FreqMax. A compare is the sign of a difference taken one bit wider.
+  logic [FreqBits:0]          raise_room, lower_room;
+  logic signed [FreqBits-1:0] freq_raised, freq_lowered;
+
+  lucor_adder #(.Width(FreqBits+1)) u_raise_room (
+    .a_i ((FreqBits+1)'(raise_limit_q)), .b_i (~((FreqBits+1)'(freq_q))), .carry_i (1'b1), .sum_o (raise_room)
+  );
+
+  lucor_adder #(.Width(FreqBits+1)) u_lower_room (
+    .a_i ((FreqBits+1)'(freq_q)), .b_i (~((FreqBits+1)'(lower_limit_q))), .carry_i (1'b1), .sum_o (lower_room)
+  );
+
+  lucor_adder #(.Width(FreqBits)) u_raise (
+    .a_i (freq_q), .b_i (ki_q), .carry_i (1'b0), .sum_o (freq_raised)
+  );
+
+  lucor_adder #(.Width(FreqBits)) u_lower (
+    .a_i (freq_q), .b_i (~ki_q), .carry_i (1'b1), .sum_o (freq_lowered)
+  );
+
+  assign freq_up   = raise_room[FreqBits] ? FreqMax : freq_raised;
+  assign freq_down = lower_room[FreqBits] ? -FreqMax : freq_lowered;
 
   logic keep_phase, keep_freq, step_up, step_down;
 
