@@ -85,17 +85,18 @@ module lucor_cdr
   // the votes ahead of them.
   logic [PhaseBits-1:0]       phase_q, phase_d, phase_hold, phase_up, phase_down;
   logic signed [FreqBits-1:0] freq_q, freq_d, freq_up, freq_down;
-  logic signed [FreqBits-1:0] ki_q;
+  logic signed [FreqBits-1:0] ki_q, raise_limit_q, lower_limit_q;
   logic                       up, down;
 
   assign up   = track_i && vote_up;
   assign down = track_i && vote_down;
 
-  // At most one code an update, so the Gray code changes one bit at a time
+  // At most one code an update, so the Gray code changes one bit at a time. The bounds are read
+  // from the top bits, because a compare would be built as another carry chain.
   function automatic logic signed [StepBits-1:0] limit(logic signed [StepBits-1:0] step);
-    if (step > OneCode) begin
+    if (!step[FracBits+1] && step[FracBits] && (step[FracBits-1:0] != '0)) begin
       return OneCode;
-    end else if (step < -OneCode) begin
+    end else if (step[FracBits+1] && !step[FracBits]) begin
       return -OneCode;
     end
     return step;
@@ -105,27 +106,75 @@ module lucor_cdr
   // from the next frequency word and registered, so the vote and the phase each meet one adder in
   // their cycle. Each sum register holds freq_q +/- kp for the cycle it is read in, and a written
   // gain reaches the loop a cycle later.
-  logic signed [StepBits-1:0] kp_next, sum_up_q, sum_down_q;
+  logic signed [StepBits-1:0] kp_next, sum_up_d, sum_down_d, sum_up_q, sum_down_q;
 
   assign kp_next = StepBits'(1) <<< kp_shift_i;
 
+  lucor_adder #(.Width(StepBits)) u_sum_up (
+    .a_i (StepBits'(freq_d)), .b_i (kp_next), .carry_i (1'b0), .sum_o (sum_up_d)
+  );
+
+  lucor_adder #(.Width(StepBits)) u_sum_down (
+    .a_i (StepBits'(freq_d)), .b_i (~kp_next), .carry_i (1'b1), .sum_o (sum_down_d)
+  );
+
+  // The frequency word's saturation limits are decoded with its gain, so that each limit is a
+  // register and the compares below are single subtractions.
+  logic signed [FreqBits-1:0] ki_next;
+
+  assign ki_next = FreqBits'(1) <<< ki_shift_i;
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      ki_q       <= FreqBits'(1) <<< KiShiftReset;
-      sum_up_q   <= StepBits'(1) <<< KpShiftReset;
-      sum_down_q <= -(StepBits'(1) <<< KpShiftReset);
+      ki_q          <= FreqBits'(1) <<< KiShiftReset;
+      raise_limit_q <= FreqMax - (FreqBits'(1) <<< KiShiftReset);
+      lower_limit_q <= -FreqMax + (FreqBits'(1) <<< KiShiftReset);
+      sum_up_q      <= StepBits'(1) <<< KpShiftReset;
+      sum_down_q    <= -(StepBits'(1) <<< KpShiftReset);
     end else begin
-      ki_q       <= FreqBits'(1) <<< ki_shift_i;
-      sum_up_q   <= StepBits'(freq_d) + kp_next;
-      sum_down_q <= StepBits'(freq_d) - kp_next;
+      ki_q          <= ki_next;
+      raise_limit_q <= FreqMax - ki_next;
+      lower_limit_q <= -FreqMax + ki_next;
+      sum_up_q      <= sum_up_d;
+      sum_down_q    <= sum_down_d;
     end
   end
 
-  assign phase_hold = phase_q + PhaseBits'(limit(StepBits'(freq_q)));
-  assign phase_up   = phase_q + PhaseBits'(limit(sum_up_q));
-  assign phase_down = phase_q + PhaseBits'(limit(sum_down_q));
-  assign freq_up    = (freq_q > FreqMax - ki_q) ? FreqMax : freq_q + ki_q;
-  assign freq_down  = (freq_q < -FreqMax + ki_q) ? -FreqMax : freq_q - ki_q;
+  lucor_adder #(.Width(PhaseBits)) u_phase_hold (
+    .a_i (phase_q), .b_i (PhaseBits'(limit(StepBits'(freq_q)))), .carry_i (1'b0), .sum_o (phase_hold)
+  );
+
+  lucor_adder #(.Width(PhaseBits)) u_phase_up (
+    .a_i (phase_q), .b_i (PhaseBits'(limit(sum_up_q))), .carry_i (1'b0), .sum_o (phase_up)
+  );
+
+  lucor_adder #(.Width(PhaseBits)) u_phase_down (
+    .a_i (phase_q), .b_i (PhaseBits'(limit(sum_down_q))), .carry_i (1'b0), .sum_o (phase_down)
+  );
+
+  // FREQUENCY WORD
+  // Saturates at +/-FreqMax. A compare is the sign of a difference taken one bit wider.
+  logic [FreqBits:0]          raise_room, lower_room;
+  logic signed [FreqBits-1:0] freq_raised, freq_lowered;
+
+  lucor_adder #(.Width(FreqBits+1)) u_raise_room (
+    .a_i ((FreqBits+1)'(raise_limit_q)), .b_i (~((FreqBits+1)'(freq_q))), .carry_i (1'b1), .sum_o (raise_room)
+  );
+
+  lucor_adder #(.Width(FreqBits+1)) u_lower_room (
+    .a_i ((FreqBits+1)'(freq_q)), .b_i (~((FreqBits+1)'(lower_limit_q))), .carry_i (1'b1), .sum_o (lower_room)
+  );
+
+  lucor_adder #(.Width(FreqBits)) u_raise (
+    .a_i (freq_q), .b_i (ki_q), .carry_i (1'b0), .sum_o (freq_raised)
+  );
+
+  lucor_adder #(.Width(FreqBits)) u_lower (
+    .a_i (freq_q), .b_i (~ki_q), .carry_i (1'b1), .sum_o (freq_lowered)
+  );
+
+  assign freq_up   = raise_room[FreqBits] ? FreqMax : freq_raised;
+  assign freq_down = lower_room[FreqBits] ? -FreqMax : freq_lowered;
 
   logic keep_phase, keep_freq, step_up, step_down;
 
