@@ -30,8 +30,8 @@ DFE_BASES = ["cold_dfe", "dfe_negative", "dfe_wake", "dfe_fail", "dfe_flip", "df
 DFE_CASES = [name for base in DFE_BASES for name in (base, base + "_ref")]
 ALL_CASES = CASES + DFE_CASES
 
-# The 26 dB line's pulse response three times over puts ones after a one near 280 mV at the slicers,
-# where la_first limits, beyond the DAC's top code of about 157 mV.
+# Five times the 26 dB line's pulse response drives la_first into limiting and puts both data levels
+# at the slicers above the DAC's top code of about 157 mV.
 FAIL_PULSE_SCALE = 5.0
 # The 26 dB line with 0.2 of its pulse response added one UI later closes the raw eye at tt and leaves
 # the DFE eye open, so that dfe_tap and dfe_flip decide through the speculative pair.
@@ -115,7 +115,7 @@ def base_name(name):
 
 
 def model_sweep(folder, params_file, seed):
-    """Best h1 code of lucor.dfe's sweep on the 26 dB line, with the raw and DFE eyes of that record."""
+    """Best h1 code of lucor.dfe's sweep on the DFE line of params_file, with the raw and DFE eyes there."""
     try:
         record = dfe.run(Path(folder) / "dfe_sweep", params_file, "dfe", dfe.BITS, 0, H1_SWEEP_T_CODE, 0, seed)
         figures, _, (t_ref, t_from, t_to) = dfe.figures_of(record, params_file)

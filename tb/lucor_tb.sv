@@ -13,7 +13,7 @@ module lucor_tb #(
   // REGISTER ADDRESSES AND FIELDS
   localparam logic [5:0] AddrCtrl = 6'h00, AddrCdrGain = 6'h01, AddrSettle = 6'h02, AddrStatus = 6'h03;
   localparam logic [5:0] AddrCause = 6'h04, AddrCode = 6'h05, AddrFreq = 6'h06, AddrErrors = 6'h07;
-  localparam logic [5:0] AddrRunWait = 6'h08, AddrDfeCtrl = 6'h09, AddrH1Preset = 6'h0a, AddrLevelPreset = 6'h0b;
+  localparam logic [5:0] AddrRunWait = 6'h08, AddrH1Preset = 6'h0a, AddrLevelPreset = 6'h0b;
   localparam logic [5:0] AddrLevels = 6'h0c, AddrH1 = 6'h0d;
   localparam logic [15:0] CtrlLong = 16'h0003, CtrlDfe = 16'h0005;
   localparam logic [15:0] RunWaitReset = 16'h0054;
