@@ -127,10 +127,22 @@ The logic, ``lucor_rx_logic``, sits between the lane and the host. Its lane-side
      - out
      - clk100 rising
      - interpolator code as a Gray code, retimed inside each interpolator
+   * - data_m[7:0], err[7:0]
+     - in
+     - clk200 rising
+     - DFE mode: the D- data slicers' bits and the error slicers' bits, in the order of data[7:0]; tied low by the NRZ lane
    * - long
      - out
      - clk100 rising
-     - CTLE setting from the CTRL register
+     - CTLE long boost, high in the long and dfe modes
+   * - shunt, lin
+     - out
+     - clk100 rising
+     - CTLE long shunt (long mode, and dfe mode when DFE_CTRL asks for it) and the limiting stages' linear setting (dfe mode)
+   * - h1_sign, h1_code[5:0], t_code[5:0]
+     - out
+     - clk100 rising
+     - threshold DAC codes: h1 as sign and magnitude, applied as +h1 to D+ and -h1 to D-, and the error slicers' level; zero in NRZ modes
    * - run
      - out
      - from ``wake``
@@ -608,6 +620,134 @@ The figures below come from the model with the logic, on parameters measured at 
 
 The CDR is a second-order bang-bang loop updated once a ``clk100`` cycle from 16 data and 16 edge bits. Its proportional step is 0.25 code and its integral step 1/1024 code an update at the reset values of CDR_GAIN. The phase accumulator keeps 16 fractional bits, the code moves at most one step an update, and the frequency word covers about ±490 ppm. The lane applies the circular mean of the last 64 codes after cold training at 0 ppm.
 
+DFE mode
+--------
+
+A third mode carries a 26 dB line with one loop-unrolled DFE tap (Kasturia and Winters, "Techniques for high-speed implementation of nonlinear cancellation", IEEE JSAC, 1991). Each half-rate phase has two speculative data slicers at +h1 (D+) and -h1 (D-) and an error slicer at the level t, and the edge slicers keep a zero threshold. The logic picks between D+ and D- after the demultiplexer, so no decision is fed back inside a UI. In dfe mode the limiting stages switch to their linear setting (``lin``), and the CTLE runs its long boost with the shunt out unless DFE_CTRL switches it in. So far the mode exists on the real-number model's design values and in the logic. The transistor blocks (the linear la_stage, the slicers' threshold pair, th_dac and the eight-input demultiplexer) are not built yet.
+
+The three lines are the project's RLGC ladders, each checked against the telegrapher S21 of its line and against an inverse FFT of that S21 for its pulse:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Length
+     - Loss at 800 MHz, telegrapher / ladder (dB)
+     - Sections
+     - Mode
+   * - short, microstrip
+     - 0.3235 m
+     - 4.0
+     - 4
+     - short
+   * - long, stripline
+     - 1.978 m
+     - 16.0
+     - 4
+     - long, or dfe
+   * - dfe, the long stripline lengthened
+     - 3.214 m
+     - 26.00 / 25.99
+     - 7
+     - dfe
+
+The 26 dB ladder needs seven sections, because with four its phase strays 5.8 degrees from the line's at 2 GHz. Its flight is 21.98 ns, and its pulse into rx_term and one CTLE stage in the long setting peaks at 75.0 mV, 22.85 ns after the bit (ngspice at tt, 1580 model taps).
+
+Selection and adaptation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+For each ``clk100`` cycle the logic resolves d[i] = d[i-1] ? D+[i] : D-[i] through the 16 bits, bit 0 the earliest, with d[-1] the last bit of the cycle before. In dfe mode the D+, D-, error and edge words are registered on ``clk100`` first, so the chain has a whole cycle, and the CDR loop is one cycle longer. NRZ modes take D+ with the usual latency. The CDR votes and the checker use d.
+
+Ones after a one sit at h0 + h1 and ones after a zero at h0 - h1. Two level codes, tA and tB, take turns at the error slicers' threshold in windows of 64 cycles. Within its window a level steps by one code every 8 cycles, by the sign of the summed error bits of the samples that qualify for it, and the first 8 cycles of a window are skipped, because their error bits were taken at the other level. h1 = (tA - tB) / 2 goes to the speculative slicers as sign and magnitude. Adaptation has converged when each level has reversed direction at least twice in its last four windows, and a level held at either end of its range for 16 of its windows raises FAIL with LEVEL_END. Cold training in dfe mode runs the settle wait, frequency acquisition with h1 at H1_PRESET, adaptation until it has converged, and checker seeding. The codes are kept through idle, and adaptation runs on in tracking after a wake. Since h1 is half the difference of two 6-bit codes, it can't exceed 31 codes (78 mV).
+
+Levels
+~~~~~~
+
+The levels are budgeted from the linear stages back. The slicers must see 150 mV pp or more at ss_hot and 250 mV pp or less at the highest-gain corner. The model's design values give la_stage's linear setting a gain of 0.75 (-2.5 dB), a tanh of 0.95 V full swing whose incremental gain falls 10 % at 300 mV pp, and a 4.5 GHz pole. th_dac is one table of 64 levels for both codes, 2.5 mV a code at the slicer inputs, 0 to 157.5 mV. The ss_hot and ff_cold rows below carry the design values to those corners by the ratio of each block's figure there to its tt figure in the model bench's block runs (CI run of commit 4b8fc92). The linear stage, which has no block run yet, borrows la_first's gain ratio and la_stage's swing and pole.
+
+.. list-table:: DFE harness on the model's design values (``python3 -m lucor.dfe``, seed 1, 1200 bits, eye over bits 128 to 1176), h1 at the code that gives the widest DFE eye
+   :header-rows: 1
+
+   * - Line, corner
+     - Best h1 (codes)
+     - DFE eye (UI / mV)
+     - Raw eye (UI / mV)
+     - Slicer swing (mV pp)
+     - la_first (% of full swing)
+   * - 26 dB, tt
+     - +6
+     - 0.603 / 42.2
+     - 0.489 / 35.2
+     - 199
+     - 37
+   * - 26 dB, ss_hot
+     - -1
+     - 0.769 / 90.3
+     - 0.769 / 95.3
+     - 189
+     - 44
+   * - 26 dB, ff_cold
+     - +7
+     - 0.247 / 5.6
+     - closed
+     - 194
+     - 33
+   * - 16 dB in dfe mode, tt
+     - -1
+     - 0.909 / 158.8
+     - 0.908 / 154.4
+     - 286
+     - 57
+   * - 16 dB in dfe mode, ss_hot
+     - -10
+     - 0.869 / 207.9
+     - 0.858 / 157.9
+     - 311
+     - 76
+   * - 16 dB in dfe mode, ff_cold
+     - +4
+     - 0.862 / 107.1
+     - 0.824 / 114.1
+     - 227
+     - 39
+
+On the 26 dB line the slicers see 189 to 199 mV pp, inside the window, and the raw eye closes at the ff_cold values, so the line needs the tap there. At tt its raw eye is 0.489 UI, which does not miss 0.45 UI. The long setting over-equalises the 16 dB line at tt and ss_hot, where h1 comes out negative. These are design values carried by ratios, so the DFE eye rows wait for the transistor lane.
+
+Logic bench in dfe mode
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench closes the logic around the DFE model on its design values (``make logic``). Each DFE case also runs with a reference selector in the testbench, which resolves d on the model side and feeds it to both data inputs, and both runs gave the same figures.
+
+.. list-table:: Logic bench, dfe mode, design values, seed 1
+   :header-rows: 1
+
+   * - Case
+     - What it runs
+     - Result
+   * - cold_dfe
+     - cold training on the 26 dB line from reset, then 2048 words
+     - trained at 10.38 us, no error; h1 4 codes against the widest-eye code 6 (within two steps); tA 27, tB 19, converged
+   * - dfe_negative
+     - the 16 dB line in dfe mode
+     - trained at 11.66 us, no error in 2048 words, h1 -6
+   * - dfe_wake
+     - wake after 1 us idle at 100 ppm
+     - first error-free word 126.7 ns after ``wake``, h1 kept at 3
+   * - dfe_fail
+     - the 26 dB pulse scaled by 5, so both levels lie above the DAC's range
+     - FAIL with LEVEL_END at 33.3 us, tA = tB = 63
+   * - dfe_flip
+     - one bit inverted at both D0 slicers for one ckd period
+     - one bit error in one word, no retraining, still locked
+   * - dfe_mode_change
+     - long, then dfe, then long on the 16 dB line, each after a wake
+     - each locked 0.15 us after its wake; h1 0 on entering dfe and -6 after 2048 words; no threshold code left in the long setting
+   * - dfe_tap
+     - the 26 dB pulse plus 0.2 of itself one UI later, h1 and levels preset
+     - trained at 11.02 us, no error in 2048 words, h1 8 against 10; its raw eye is closed and its DFE eye 0.483 UI
+
+On the 26 dB line at design values D+ and D- never disagree, so the selection is visible only on dfe_tap and dfe_flip, and the planted selection fault (D- after a one) is caught there (11 failed checks). The adapted h1 settles two codes under the widest-eye code on both lines where that code is positive.
+
 Register map
 ------------
 
@@ -624,10 +764,10 @@ The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_
      - Meaning
    * - 0x00
      - CTRL
-     - 0 ENABLE, 1 LONG
+     - 0 ENABLE, 2:1 MODE
      - 0x0001
      - read/write
-     - ENABLE is ANDed with ``wake`` and the RUN_WAIT wait to give ``run``. LONG drives ``long``, the long-channel CTLE setting.
+     - ENABLE is ANDed with ``wake`` and the RUN_WAIT wait to give ``run``. MODE is 0 short, 1 long, 2 dfe; a write of 3 is taken as long and reads back as 1, so a host that sets only the old LONG bit (bit 1) still gets the long setting. The mode outputs follow a write one cycle later.
    * - 0x01
      - CDR_GAIN
      - 3:0 KP_SHIFT, 7:4 KI_SHIFT
@@ -645,10 +785,10 @@ The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_
      - 0 TRAINED, 1 LOCKED, 2 FAIL, 6:4 STATE
      - 0x0000
      - read only
-     - Sequencer state: 0 idle, 1 settle, 2 frequency acquisition, 3 checker seeding, 4 tracking, 5 halted after a time-out.
+     - Sequencer state: 0 idle, 1 settle, 2 frequency acquisition, 3 checker seeding, 4 tracking, 5 halted after a time-out, 6 level adaptation (dfe mode).
    * - 0x04
      - CAUSE
-     - 0 SAT, 1 NO_TRANSITIONS, 2 NO_LOCK, 3 NO_SEED
+     - 0 SAT, 1 NO_TRANSITIONS, 2 NO_LOCK, 3 NO_SEED, 4 LEVEL_END, 5 NO_CONVERGE
      - 0x0000
      - read only
      - Why FAIL is set. Cleared when ``wake`` rises again.
@@ -672,10 +812,40 @@ The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_
      - Bit errors counted by the PRBS7 checker since it was last seeded, saturating.
    * - 0x08
      - RUN_WAIT
-     - 3:0 SHORT, 7:4 LONG
+     - 3:0 SHORT, 7:4 LONG (long and dfe modes)
      - 0x0054
      - read/write
      - ``clk100`` cycles from the wake synchroniser to ``run`` rising, for the setting that LONG selects. ``run`` rises WAIT+1 to WAIT+2 cycles after ``wake`` (0 acts as 1) and falls with ``wake`` at once. The reset values give at least 74 UI (long) and 77 UI (short) of data at la_first, with ``wake`` rising as the transmitter starts.
+   * - 0x09
+     - DFE_CTRL
+     - 0 SHUNT
+     - 0x0000
+     - read/write
+     - SHUNT switches the CTLE's long shunt in during dfe mode.
+   * - 0x0A
+     - H1_PRESET
+     - 5:0 MAGNITUDE, 6 SIGN
+     - 0x0000
+     - read/write
+     - h1 applied during frequency acquisition in dfe mode, before the levels have adapted.
+   * - 0x0B
+     - LEVEL_PRESET
+     - 5:0 TA, 13:8 TB
+     - 0x2020
+     - read/write
+     - Starting codes of the two level codes (32 is 80 mV at the slicer inputs).
+   * - 0x0C
+     - LEVELS
+     - 5:0 TA, 13:8 TB
+     - 0x0000
+     - read only
+     - Adapted level codes: tA for ones after a one, tB for ones after a zero.
+   * - 0x0D
+     - H1
+     - 5:0 MAGNITUDE, 6 SIGN, 8 CONVERGED
+     - 0x0000
+     - read only
+     - h1 = (tA - tB) / 2 as applied, and whether each level has reversed direction at least twice in its last four windows.
 
 Cold training after reset waits 64 cycles for the offset loop, because the loop starts from zero rather than from its held state. Frequency acquisition then lasts at least 512 cycles and ends on the first window of 64 updates that holds at least 16 votes, with early and late votes differing by at most 8. The checker is seeded from a received word whose seven seed bits are not all zero, because all zeros is the lock-up state of PRBS7. A word that would seed it is refused, and the next one is tried. ``locked`` rises after 8 matching words in a row in cold training, or 1 after a wake, and a word counts only if the CDR saw a transition in it. Each wait ends in a bounded number of cycles:
 
@@ -694,6 +864,12 @@ Cold training after reset waits 64 cycles for the offset loop, because the loop 
    * - checker seeding
      - 64
      - NO_SEED
+   * - level adaptation (dfe mode)
+     - 4096
+     - NO_CONVERGE
+   * - a level code held at 0 or 63 for 16 of its windows in a row (dfe mode)
+     - 16 windows of 64
+     - LEVEL_END
 
 A time-out halts the sequencer until ``wake`` falls. SAT does not halt it, so training can end with FAIL and TRAINED both set.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. A review of the model and logic section added M1 to M5, a reading of the first lane as built added L1 to L5, a review of the drawn block and the wake path added W1 to W5, a review of the loop repairs added V1 to V5, and a review of the correction's move and the DFE plan added D1 to D7, of which D2 and D5 are built so far. The table keeps each fault, what was done about it and the test or run that covers it. A row that a test still misses stands in signoff/pending with its figure.
+Before any design work, reviewers with no part in the plan worked concrete cases through it and recomputed its budgets (R1 to R12). A second reading of the revised plan added three cases (S1 to S3), found without simulation. A review of the model and logic section added M1 to M5, a reading of the first lane as built added L1 to L5, a review of the drawn block and the wake path added W1 to W5, a review of the loop repairs added V1 to V5, and a review of the correction's move and the DFE plan added D1 to D7, D2 and D5 with the correction's move, and D1 to D7 for the DFE mode on the model and in the logic, the transistor parts still open. The table keeps each fault, what was done about it and the test or run that covers it. A row that a test still misses stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -187,13 +187,38 @@ Before any design work, reviewers with no part in the plan worked concrete cases
      - major
      - Eight more attempts on la_first, recorded in doc/attempts/fourth_fault: a load resistor a tenth long, the hold capacitors at a quarter, a tenth and a dropped digit of their size, a hold capacitor across the held nodes and a steering tail one unit of three. None is counted. The model never sees la_first's offset, model_ripple_agreement misses at ff_cold without a fault, and the wake rows are set by the sequencer. compensator_capacitor stays on its out-of-reach row.
      - The faults check in CI. compensator_capacitor stands in signoff/pending.
+   * - D1
+     - Adaptation can stop with tA and tB still climbing together from reset, and h1 then sits at its preset.
+     - serious
+     - Convergence needs each level to have reversed direction at least twice in its last four windows, a level steps every 8 cycles within its window, and the first 8 cycles of each window are skipped.
+     - Logic bench case cold_dfe from reset on the 26 dB line: trained, 2048 error-free words, h1 within two codes of the widest-eye code on the model (4 against 6). dfe_fail raises LEVEL_END.
    * - D2
      - Holding la_first at 70 % down to 9 dB lines would take the long setting's DC gain to -12.25 dB or less and put the residual at the pad over its budget.
      - serious
      - The long shunt is sized for the 16 dB line alone (V4). Lighter lines on the long setting may take la_first up to 85 %, and lighter lines still use the short setting. A 12 dB line ran with la_first at 79.9 % at ss_hot, no error in 168 bits and final_error 4.49 mV (hand run, doc/datasheet.rst).
      - Row first_stage_swing_long and ``make offset-mc-slow``.
+   * - D3
+     - The DFE level plan misses both ends of the usable range, and one ``long`` bit can't serve both NRZ and DFE.
+     - serious
+     - Levels budgeted from the linear stages back, 150 to 250 mV pp at the slicers, with ``lin`` for the limiting stages and ``shunt`` as the CTLE's own control (CTRL MODE, DFE_CTRL). Built on the model's design values and in the logic; the transistor stages are not built.
+     - The DFE harness prints the slicer swing (189 to 199 mV pp on the 26 dB line over corner-scaled design values). lane_dfe on transistors stands in signoff/pending.
+   * - D4
+     - A 6-bit DAC can't reach 320 mV in steps of 5 mV, and different steps for h1 and t break h1 = (tA - tB) / 2.
+     - major
+     - One DAC table for both codes, 2.5 mV a code, 0 to 157.5 mV, whose model checks monotonic steps under 5 mV and a top level over 125 mV. Built in the model; the transistor DAC is not built.
+     - The model's th_dac assertions on every load. dfe_dac on transistors stands in signoff/pending.
    * - D5
      - A degeneration of 430 Ohm asks la_first for a gm/Id that is out of reach at 125 degC.
      - major
      - XRS is 198 Ohm with its heads, the correction tail 0.58 mA for about 60 mV of range, and the input pair 28 um at about 6.5 mS for 4.5 dB at tt.
      - la_dc (gain, range and the peaks' gain) and ctle_ac at every corner on the extracted block.
+   * - D6
+     - The 22 dB line does not need the tap.
+     - serious
+     - A 26 dB line, the long stripline at 3.214 m in seven sections (25.99 dB at 800 MHz), in the benches and in the model at tt.
+     - Unit tests of its loss and of its pulse against an inverse FFT of its S21. On design values its raw eye is 0.489 UI at tt and closed at the ff_cold-scaled values. The model bench does not yet characterise it at ss_hot and ff_cold, and the DFE eye rows wait for lane_dfe (signoff/pending).
+   * - D7
+     - h1 can be negative, and a DAC and adaptation that take it as non-negative hold the tap at zero.
+     - serious
+     - A sign bit that swaps th_dac's h1 pair (in the model) and a signed tA - tB in the logic, sent as sign and magnitude.
+     - Logic bench case dfe_negative: the 16 dB line in dfe mode trains with h1 at -6.

@@ -409,6 +409,33 @@ Longer line in the short slot outside the search
 Long line's echo cut by its pulse record at ss_hot
    Cause: the long line's round trip between the pads and the transmitter returns an echo about 40.8 ns after the bit. At ss_hot it peaks at 0.43 % of the pulse, over the 0.2 % floor, and the 42 ns record ended at a point under the floor inside it, so the record was accepted. In the CI run on 16747cd the model's long channel at ss_hot had 1443 taps, cut at 41.5 ns. Fix: a record is accepted only when the response has stayed under the floor for a round trip before its end, and twice the time from the bit to the pulse's peak (28.3 ns on the long line) stands for the round trip. The echo's peak comes 26.7 ns after the pulse's. The taps still end where the response last leaves the floor. The long line now settles in the 84 ns record at every corner and the short line in the 21 ns one. At ss_hot the long channel has 1772 taps, to 47.9 ns, and its first 1443 are unchanged. The model bench at ss_hot (la_first extracted, commit cbbd322) moves chain_ripple_mv from 16.68 to 16.63 mV and wake_swing_mv from 1.11 to 1.18 mV, and lane_long at ss_hot (same circuits and commit) moves model_eye_width_ui from 0.5588 to 0.5577 UI, so eye_width_error_pct goes from 0.20 to 0.01 %, with the transistors' eye, margins and code unchanged. At tt and ff_cold the model parameters and every model figure are unchanged. There the echo stays under the floor (tt) or falls under it at 40.9 ns (ff_cold), inside the old record.
 
+DFE mode
+--------
+
+26 dB ladder off its line's phase
+   Cause: with the long line's four sections the 3.214 m ladder's phase strayed 5.8 degrees from the telegrapher S21 at 2 GHz, against 2 allowed, where the line is 50 dB down and the fit, which weights phase by the size of S21, hardly sees it. Fix: seven sections, none longer than the long line's. The ladder then keeps within 0.069 dB and 1.14 degrees from 50 MHz to 2 GHz.
+
+26 dB pulse record ended before the pulse
+   Cause: the characterisation's first pulse record is 21 ns, shorter than the 26 dB line's 22 ns flight, so it found no positive peak and stopped instead of doubling. Fix: records that end before the line's flight are skipped within the same 168 ns cap. The short and long lines keep their records.
+
+26 dB pulse too long for the model at ss_hot and ff_cold (open)
+   Cause: at those corners the echo off the transmitter stays above the 0.2 % floor (0.54 % of the peak at ss_hot, -0.37 % at ff_cold, 66 to 72 ns after the bit), and keeping it takes 2990 and 2814 taps against the model's 2048. At tt it is 0.03 % and is cut with the tail. Not fixed: the model bench does not characterise the 26 dB line, which needs about 3072 taps and 160 bits in flight in channel_fir.
+
+Logic timing with the DFE logic
+   Cause: the DFE registers and adaptation made the die larger, and the flow builds adders as ripple chains at about 0.7 ns a bit, so the CDR's phase adder failed setup at the slow corner by 0.581 ns. Registering the limited phase step and the sums moved the worst path along the CDR (-0.333, -1.407 and -0.058 ns in three more runs). Fix: the CDR's phase, gain and frequency sums on a prefix adder (rtl/lucor_adder.sv), cycle for cycle the same, with NRZ figures unchanged. ``make flow`` on the final logic read 0.306 ns of setup and 0.290 ns of hold slack at the slow corner, 1.650 and 0.038 ns at the fast one, and no route violation. The selection chain is not named in the flow's report, which lists the worst path of each group. A separate STA query on the routed block gave 0.450 ns from the carry register at the slow corner and 3.186 ns around its loop, after synthesis made about 12 levels of the 16 muxes.
+
+Selection fault unseen on the 26 dB line
+   Cause: on the 26 dB line at design values h1 is small against h0, so D+ and D- never disagree, and the logic bench passed with the selection inverted. Fix: the case dfe_tap, the 26 dB pulse plus 0.2 of itself one UI later with h1 and the levels preset, whose raw eye is closed. The inverted selection then fails dfe_tap and dfe_flip (11 failed checks).
+
+Adapted h1 two codes under the widest eye (open)
+   Cause: on both lines where the widest-eye code is positive, the adapted h1 settles two codes under it (4 against 6 on the 26 dB line, 8 against 10 on dfe_tap), and three under at the moment ``trained`` rises. The case reads h1 after 2048 words. Not fixed: the sign-sign steps balance the error bits at the level's median, which differs from the level that gives the widest eye where the level's spread is skewed.
+
+Level held near the DAC's top without FAIL (open)
+   Cause: with the 26 dB pulse scaled by 3, tA sits at 63 and tB at 52 and training completes without FAIL, because tA steps off the top now and then and so is never held there for a whole window. The scale of 5 raises LEVEL_END. Not fixed.
+
+Mode change without acquisition (open)
+   Cause: ``trained`` is cleared only by reset, so after a mode change the link re-seeds after its wake without frequency acquisition or the adaptation step, and the levels adapt only in tracking. dfe_mode_change locks 0.15 us after each wake with h1 0 on entering dfe mode and -6 after 2048 words. Not fixed.
+
 Planted faults
 --------------
 

@@ -2,7 +2,7 @@
 
 LUCOR is the receive slice of a 1.6 Gb/s NRZ host link on SKY130 at 1.8 V ±5 % from -40 to 125 °C. It takes the stream from a pad behind a short (4 dB at 800 MHz) or a long (16 dB) channel and delivers 8 data and 8 edge bits at 200 MHz to the logic, which builds 16-bit words. Its first amplifier stage carries a peak-detector offset loop with lag-lead compensation, designed to settle the offset within 60 ns of wake so that the CDR, not the offset loop, sets wake latency. That settling is not met yet: under PRBS7 the correction wanders with the pattern (see Status).
 
-The lane is hand-written SPICE on the kit's devices, one block a file in `circuits/`. Every block of the data path is transistors. The first amplifier stage, la_first, is drawn in Magic from the kit's device generators (`layout/la_first.tcl`), and every bench that holds it simulates its extracted layout. A real-number SystemVerilog model of every block and both channels, fed by block runs at each corner, carries training and wake, and the SystemVerilog logic (`lucor_rx_logic`) trains on it. The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`).
+The lane is hand-written SPICE on the kit's devices, one block a file in `circuits/`. Every block of the data path is transistors. The first amplifier stage, la_first, is drawn in Magic from the kit's device generators (`layout/la_first.tcl`), and every bench that holds it simulates its extracted layout. A real-number SystemVerilog model of every block and both channels, fed by block runs at each corner, carries training and wake, and the SystemVerilog logic (`lucor_rx_logic`) trains on it. The logic goes through the kit's stock OpenROAD flow on sky130hd (`flow/`). A DFE mode with one loop-unrolled tap for a 26 dB line runs so far on the model's design values and in the logic, and its transistor blocks are not built yet (see Status).
 
 ## Block diagram
 
@@ -67,7 +67,7 @@ Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc
 | energy (stretch) | lane_long.energy_pj_per_bit | extracted | at most 35 pJ/bit | 16.0 | (13.3) | (19.4) |
 | cold_train_short, _long (stretch) | model.cold_train_*_us | model | at most 20 us | 0.793, 0.802 | 0.791, 0.801 | 0.793, 0.802 |
 
-Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. The planted faults correction_sign (patched in the schematic and the layout script alike), cdr_vote_sign and missing_contact (caught by LVS in signoff/la_first.toml) are caught. compensator_capacitor cannot be caught while offset_settle_model misses without it, and stands in signoff/pending with nine recorded attempts at a replacement. offset_settle, offset_settle_model, offset_ripple and offset_residual are out of reach by analysis and three or more recorded attempts, with their records in doc/attempts/offset_loop and doc/attempts/offset_residual.
+Figures in parentheses are printed at corners that the row does not hold. Figures in bold miss their row and stand in signoff/pending. The planted faults correction_sign (patched in the schematic and the layout script alike), cdr_vote_sign, dfe_select (the logic taking D- after a one, caught by the logic bench's dfe_tap and dfe_flip cases) and missing_contact (caught by LVS in signoff/la_first.toml) are caught. compensator_capacitor cannot be caught while offset_settle_model misses without it, and stands in signoff/pending with nine recorded attempts at a replacement. offset_settle, offset_settle_model, offset_ripple and offset_residual are out of reach by analysis and three or more recorded attempts, with their records in doc/attempts/offset_loop and doc/attempts/offset_residual.
 
 ### What moved with extraction
 
@@ -174,6 +174,7 @@ What is not met or not built is listed in `signoff/pending`, which CI prints. `d
 - The offset loop does not settle under PRBS7. The peaks at la_first's output depend on the pattern, each detector follows its own side's peaks, and a loop fast enough for 60 ns passes PRBS7's 12.6 MHz line. The loop now crosses over at 10.6 to 17.7 MHz, set by the slow corner with every pole and zero moved 25 %, and a ripple capacitor at ctlp takes away the flat proportional path of its lag-lead network. Its wander reads 13.1 to 16.3 mV on the worse channel (amp_settle, la_first extracted, CI run on 4b8fc92), four to five times what ideal detectors pass through a first-order loop just fast enough for 60 ns (ripple_to_bound). Since that run the held window that the bench reads before `run` starts a whole PRBS7 period into the data, which alone moved the short channel's wander at tt from 8.7 to 13.5 mV on the same circuits. offset_settle, offset_ripple, offset_settle_model and ripple_to_bound are missed, with the attempts recorded in doc/failures.rst and doc/attempts/offset_loop.
 - la_first takes its correction at the split tails' sources, through a pfet pair that moves the stage's whole transfer along its input axis, so the loop's balanced peaks stand for a centred input at any swing. `make loop-settle` leaves 0.63 mV or less of a 20 mV step apart from the pattern at every corner on both channels (commit ae26c36, la_first extracted). final_error still reads 0.40 to 2.65 mV on the short channel and 3.05 to 5.44 mV on the long one, because the 44 bits it reads hold the loop's pattern wander. A first attempt at the move was left unmerged after a bench window that read the detectors while they were still charging (doc/failures.rst).
 - The long shunt has 1.09 kOhm halves in place of 298 Ohm, which takes the long setting's DC gain to -12.7 dB at tt in place of -19.5 dB while la_first stays under 70 % at ss_hot. The -7 to -9 dB of the plan is not reached, because boost_long then falls under 14 dB at ff_cold or la_first passes 70 % at ss_hot. A 12 dB line on the long setting ran with la_first at 79.9 % at ss_hot and no error (hand run, doc/datasheet.rst).
+- DFE mode exists on the real-number model and in the logic. The model has la_stage's linear setting, the slicers' threshold input, th_dac (2.5 mV a code for h1 and t), the CTLE's own shunt control and an eight-input demultiplexer, and a third channel, the long stripline lengthened to 26 dB. The logic has the mode register, the D+/D- selection after the demultiplexer and the sign-sign adaptation of tA and tB with a signed h1, and the logic bench's seven DFE cases pass on design values (doc/datasheet.rst, "DFE mode"). On the 26 dB line at tt the raw eye is 0.489 UI on design values, and it closes only at the ff_cold-scaled values. None of the DFE blocks is built in transistors, and the model bench does not characterise the 26 dB line yet, because its echo at ss_hot and ff_cold needs more taps than the model holds.
 - The residual offset after the loop (offset_mc) is 3.9 to 68.6 mV over twelve mismatch samples on the extracted block against 5 mV (13.8 to 137.2 mV with the 298 Ohm long shunt, which lowered the gain that refers it to the pad by 12 dB on the long channel, and 4.4 to 58.7 mV before that shunt). On the schematic a split by device (`make offset-split`, which instruments the schematic) put 12.7 of the 13.2 mV sigma at the sense node on the peak detectors, and three recorded attempts traded it for ripple or phase margin. By Pelgrom's law the followers would need about 460 um2 each, which takes la_first's bandwidth from 2.59 to 0.36 GHz.
 - `run` waits RUN_WAIT cycles after `wake`, so both detectors charge before the loop runs, and the correction swing at a wake from an idle line is gone (0.63 mV at tt on the long channel with la_first extracted, against 22.98 mV with no wait, `make wake-sweep` on commit c2dede6). start_offset is read at the data clock edge that sampled the first counted bit, about 5 ns after `run` rises, where the correction is still near its held value. start_offset_long is met at every corner (0.02 to 0.93 mV) and start_offset_short missed at every corner (3.04 to 3.29 mV, 1.74 to 2.28 mV with the output correction pair), because under the short channel's data the detectors balance about 2.3 mV from where they balance on the idle line, and 5 ns after `run` the loop has taken little of it (CI run on 4b8fc92).
 - The model's compensator carries the ripple capacitor, whose value the characterisation fits beside the lag-lead branch. With the output correction pair the model's ripple agreed with the block run's within 0.3 mV at tt and ss_hot. With the correction at the sources they differ by 1.33 to 1.88 mV, because the block run drives la_first to its limits, where the held peaks no longer follow the correction, and the model's tanh never limits flat (doc/failures.rst).
