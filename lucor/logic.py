@@ -129,14 +129,20 @@ def model_sweep(folder, params_file, seed):
             "model_dfe_eye_height_mv": widest["height_mv"]}
 
 
-def fail_params(folder, params_file):
-    """Copy of the parameters with the 26 dB line's pulse response scaled by FAIL_PULSE_SCALE."""
+def dfe_values(params_file):
+    """The parameters of params_file, which must hold the 26 dB line's pulse response."""
     try:
         values = characterise.read_params(params_file)
     except (ValueError, OSError) as problem:
         raise LogicError(f"{params_file}: {problem}") from problem
     if "channel_dfe_pulse" not in values:
-        raise LogicError(f"{params_file}: no channel_dfe_pulse to scale")
+        raise LogicError(f"{params_file}: no channel_dfe_pulse")
+    return values
+
+
+def fail_params(folder, params_file):
+    """Copy of the parameters with the 26 dB line's pulse response scaled by FAIL_PULSE_SCALE."""
+    values = dfe_values(params_file)
     values["channel_dfe_pulse"] = [FAIL_PULSE_SCALE * value for value in values["channel_dfe_pulse"]]
     path = Path(folder) / "dfe_fail.params"
     path.write_text(f"# The 26 dB line's pulse response scaled by {FAIL_PULSE_SCALE:g}\n"
@@ -146,12 +152,7 @@ def fail_params(folder, params_file):
 
 def tap_params(folder, params_file):
     """Copy of the parameters with TAP_ECHO of the 26 dB line's pulse response added one UI later."""
-    try:
-        values = characterise.read_params(params_file)
-    except (ValueError, OSError) as problem:
-        raise LogicError(f"{params_file}: {problem}") from problem
-    if "channel_dfe_pulse" not in values:
-        raise LogicError(f"{params_file}: no channel_dfe_pulse to extend")
+    values = dfe_values(params_file)
     pulse = values["channel_dfe_pulse"]
     echoed = pulse + [0.0] * UI_STEPS
     for index, value in enumerate(pulse):

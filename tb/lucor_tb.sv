@@ -303,11 +303,11 @@ module lucor_tb #(
   endtask
 
   // Waits for trained, or for the sequencer to stop in a time-out, within the bound.
-  task automatic wait_trained(output bit ok);
+  task automatic wait_trained(output bit ok, input longint limit = TrainLimitPs);
     longint start;
     start = $time;
     ok = 1'b0;
-    while ($time - start < TrainLimitPs) begin
+    while ($time - start < limit) begin
       tick();
       if (trained && locked) begin
         ok = 1'b1;
@@ -794,18 +794,7 @@ module lucor_tb #(
   endtask
 
   task automatic wait_dfe_trained(output bit ok);
-    longint start;
-    start = $time;
-    ok = 1'b0;
-    while ($time - start < DfeTrainLimitPs) begin
-      tick();
-      if (trained && locked) begin
-        ok = 1'b1;
-        trained_time = $time - 1;
-        break;
-      end
-      if (u_logic.state == StateHalt) break;
-    end
+    wait_trained(ok, DfeTrainLimitPs);
     if (ok) $display("trained_us = %.3f", real'(trained_time - reset_release) / 1.0e6);
   endtask
 
