@@ -828,15 +828,9 @@ module lucor_tb #(
 
   // Adapted h1 against the signed code of the widest DFE eye in lucor.dfe's sweep of the same line,
   // design values and seed
-  task automatic cold_dfe_case();
-    bit ok, converged;
-    int h1, best;
-    if (!$value$plusargs("h1_best=%d", best)) $fatal(1, "cold_dfe needs +h1_best=CODE from the model's h1 sweep");
-    start_mode(CtrlDfe, 1'b1, 100.0);
-    wait_dfe_trained(ok);
-    check(ok, "cold training in DFE mode did not end in trained within 60 us");
-    $display("h1_at_trained = %0d", h1_sign ? -int'(h1_code) : int'(h1_code));
-    clean_words("cold DFE");
+  task automatic check_h1_near(int best);
+    bit converged;
+    int h1;
     read_h1(h1, converged);
     print_levels();
     $display("h1_code = %0d", h1);
@@ -844,6 +838,19 @@ module lucor_tb #(
     $display("best_h1_code = %0d", best);
     $display("h1_from_best = %0d", h1 - best);
     check(h1 - best <= 2 && best - h1 <= 2, $sformatf("adapted h1 code %0d is not within two steps of %0d", h1, best));
+  endtask
+
+  // Cold training in DFE mode on the 26 dB line
+  task automatic cold_dfe_case();
+    bit ok;
+    int best;
+    if (!$value$plusargs("h1_best=%d", best)) $fatal(1, "cold_dfe needs +h1_best=CODE from the model's h1 sweep");
+    start_mode(CtrlDfe, 1'b1, 100.0);
+    wait_dfe_trained(ok);
+    check(ok, "cold training in DFE mode did not end in trained within 60 us");
+    $display("h1_at_trained = %0d", h1_sign ? -int'(h1_code) : int'(h1_code));
+    clean_words("cold DFE");
+    check_h1_near(best);
   endtask
 
   task automatic dfe_negative_case();
@@ -980,19 +987,13 @@ module lucor_tb #(
   endtask
 
   task automatic dfe_tap_case();
-    bit ok, converged;
-    int h1, best;
+    bit ok;
+    int best;
     start_preset(best);
     wait_dfe_trained(ok);
     check(ok, "cold training in DFE mode on the echoed line did not end in trained within 60 us");
     clean_words("echoed line");
-    read_h1(h1, converged);
-    print_levels();
-    $display("h1_code = %0d", h1);
-    $display("converged = %0d", converged);
-    $display("best_h1_code = %0d", best);
-    $display("h1_from_best = %0d", h1 - best);
-    check(h1 - best <= 2 && best - h1 <= 2, $sformatf("adapted h1 code %0d is not within two steps of %0d", h1, best));
+    check_h1_near(best);
   endtask
 
   // DAC codes away from zero in an NRZ mode while the link runs
