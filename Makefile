@@ -140,6 +140,11 @@ plots: logic-bin layout model
 	  build/tb/Vlucor_tb +case=cold_$$channel +params=model/default.params +seed=1 +trace=build/plots/training_$$channel.txt || exit 1; \
 	done
 	$(PYTHON) doc/plot_training.py doc/training_trace.png build/plots/training_short.txt build/plots/training_long.txt
+	$(PYTHON) -m lucor.dfe --channel dfe --h1 6 --t 20 --sweep --eye build/plots/dfe_eye.txt --out build/plots/dfe \
+	  > build/plots/dfe_sweep.log
+	build/tb_dfe/Vlucor_tb +case=cold_dfe +params=model/default.params +seed=1 \
+	  +h1_best=$$(sed -n 's/^best_h1_code = //p' build/plots/dfe_sweep.log) +trace=build/plots/training_dfe.txt
+	$(PYTHON) doc/plot_dfe.py build/plots/training_dfe.txt build/plots/dfe_eye.txt doc/dfe_adaptation.png doc/dfe_eyes.png
 	$(PYTHON) doc/plot_eye.py build/signoff/lucor.sim.lane_long/spec/lane_long/tt/eye.txt doc/eye_long_tt.png
 	$(PYTHON) doc/plot_eye.py build/signoff/lucor.sim.lane_long.ss_hot/spec/lane_long/ss_hot/eye.txt doc/eye_long_ss_hot.png \
 	  "Slicer inputs, lane_long at ss_hot, la_first extracted, commit $(COMMIT)"

@@ -45,10 +45,10 @@ class DfeError(model.ModelError):
 
 # EYES
 
-def dfe_eye(t, v, t_ref, bits, t_from, t_to, h1, ui=UI, points=128):
-    """Eye of v less h1 times the previous bit taken as +1 or -1, bit k occupying the UI from t_ref + k*ui.
+def eye_samples(t, v, t_ref, bits, t_from, t_to, h1, ui=UI, points=128):
+    """(phases in UI, bits, values, inside) of v less h1 times the previous bit taken as +1 or -1.
 
-    With h1 = 0 this is the raw eye. Opening, height and edges are read as measure.eye reads them.
+    Bit k occupies the UI from t_ref + k*ui, and values and inside are indexed [phase, bit].
     """
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     bits = measure.bit_array(bits, allow_unknown=False)
@@ -65,6 +65,15 @@ def dfe_eye(t, v, t_ref, bits, t_from, t_to, h1, ui=UI, points=128):
     inside = (times >= t_from) & (times <= t_to) & (index[None, :] >= 1)
     previous = np.concatenate(([0], 2 * bits[:-1] - 1))
     values = np.interp(times, t, v) - h1 * previous[None, :]
+    return phases, bits, values, inside
+
+
+def dfe_eye(t, v, t_ref, bits, t_from, t_to, h1, ui=UI, points=128):
+    """Eye of v less h1 times the previous bit taken as +1 or -1, bit k occupying the UI from t_ref + k*ui.
+
+    With h1 = 0 this is the raw eye. Opening, height and edges are read as measure.eye reads them.
+    """
+    _, bits, values, inside = eye_samples(t, v, t_ref, bits, t_from, t_to, h1, ui, points)
     ones = np.where(inside & (bits == 1), values, np.inf).min(axis=1)
     zeros = np.where(inside & (bits == 0), values, -np.inf).max(axis=1)
     if not (np.all(np.isfinite(ones)) and np.all(np.isfinite(zeros))):
@@ -202,6 +211,27 @@ def figures_of(record, params):
     return figures, dfe, (t_ref, t_from, t_to)
 
 
+def write_eye_samples(path, record, params, seed, window_times, raw, dfe):
+    """Raw and DFE slicer-input samples of the eye window, one row a phase of a bit, in mV."""
+    t_ref, t_from, t_to = window_times
+    h1 = record["settings"]["h1_v"]
+    phases, bits, raw_values, inside = eye_samples(record["t"], record["slicer_in"], t_ref, record["bits"],
+                                                   t_from, t_to, 0.0)
+    _, _, dfe_values, _ = eye_samples(record["t"], record["slicer_in"], t_ref, record["bits"], t_from, t_to, h1)
+    phase_index, bit_index = np.nonzero(inside)
+    rows = np.column_stack([bit_index, phases[phase_index], bits[bit_index],
+                            1e3 * raw_values[inside], 1e3 * dfe_values[inside]])
+    order = np.lexsort((rows[:, 1], rows[:, 0]))
+    settings = record["settings"]
+    header = [f"params {Path(params).name} seed {seed} h1_code {settings['h1_code']} h1_mv {1e3 * h1:.4f} "
+              f"t_code {settings['t_code']}"]
+    for name, eye in (("raw", raw), ("dfe", dfe)):
+        header.append(f"{name} width_ui {eye['width_ui']:.6g} height_mv {eye['height_mv']:.6g} "
+                      f"left_ui {eye['left_ui']:.6g} right_ui {eye['right_ui']:.6g}")
+    header.append("bit_index phase_ui bit raw_mv dfe_mv")
+    np.savetxt(path, rows[order], fmt=["%d", "%.6f", "%d", "%.4f", "%.4f"], header="\n".join(header))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DFE-mode eye of the lane model at fixed codes")
     parser.add_argument("--channel", choices=["long", "dfe"], required=True)
@@ -213,6 +243,7 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=model.SEED)
     parser.add_argument("--corner", choices=sorted(CORNER_FACTORS), help="design values carried to this corner")
     parser.add_argument("--out", default=str(model.ROOT / "build" / "dfe"))
+    parser.add_argument("--eye", help="write the raw and DFE eye samples to this file")
     args = parser.parse_args(argv)
     if not (-CODES < args.h1 < CODES and 0 <= args.t < CODES):
         parser.error("h1 must lie in -63..63 and t in 0..63")
@@ -226,6 +257,9 @@ def main(argv=None):
                                          + characterise.format_params(scaled, {}))
         record = run(args.out, args.params, args.channel, args.bits, args.h1, args.t, 0, args.seed)
         figures, dfe, (t_ref, t_from, t_to) = figures_of(record, args.params)
+        if args.eye:
+            raw = dfe_eye(record["t"], record["slicer_in"], t_ref, record["bits"], t_from, t_to, 0.0)
+            write_eye_samples(args.eye, record, args.params, args.seed, (t_ref, t_from, t_to), raw, dfe)
         rows = []
         if args.sweep:
             rows = h1_sweep(record["t"], record["slicer_in"], t_ref, record["bits"], t_from, t_to, record["levels"])

@@ -96,7 +96,8 @@ module lucor_tb #(
   );
 
   // TRAINING TRACE
-  // With +trace=FILE, the code and the model's applied correction at every clk100 edge.
+  // With +trace=FILE, the code and the model's applied correction at every clk100 edge, and on the
+  // DFE lane also tA, tB, the h1 sign and the h1 magnitude after them.
   int trace_file = 0;
 
   initial begin
@@ -108,7 +109,13 @@ module lucor_tb #(
   end
 
   always @(posedge clk100)
-    if (trace_file != 0) $fwrite(trace_file, "%.0f %0d %.6e\n", $realtime, gray_to_binary(code), correction);
+    if (trace_file != 0) begin
+      if (DfeLane)
+        $fwrite(trace_file, "%.0f %0d %.6e %0d %0d %0d %0d\n", $realtime, gray_to_binary(code), correction,
+                u_logic.level_a, u_logic.level_b, h1_sign, h1_code);
+      else
+        $fwrite(trace_file, "%.0f %0d %.6e\n", $realtime, gray_to_binary(code), correction);
+    end
 
   // WAKE TRACE
   // With +wake_trace=FILE, the applied correction at every model step from 20 ns before run rises after
