@@ -660,6 +660,10 @@ For each ``clk100`` cycle the logic resolves d[i] = d[i-1] ? D+[i] : D-[i] throu
 
 Ones after a one sit at h0 + h1 and ones after a zero at h0 - h1. Two level codes, tA and tB, take turns at the error slicers' threshold in windows of 64 cycles. Within its window a level steps by one code every 8 cycles, by the sign of the summed error bits of the samples that qualify for it, and the first 8 cycles of a window are skipped, because their error bits were taken at the other level. h1 = (tA - tB) / 2 goes to the speculative slicers as sign and magnitude. Adaptation has converged when each level has reversed direction at least twice in its last four windows, and a level held at either end of its range for 16 of its windows raises FAIL with LEVEL_END. Cold training in dfe mode runs the settle wait, frequency acquisition with h1 at H1_PRESET, adaptation until it has converged, and checker seeding. The codes are kept through idle, and adaptation runs on in tracking after a wake. Since h1 is half the difference of two 6-bit codes, it can't exceed 31 codes (78 mV).
 
+.. image:: dfe_adaptation.png
+
+The trace comes from the logic bench's cold_dfe case on the model's design values (seed 1, +100 ppm, ``make plots``). Both levels hold their presets through acquisition and adapt in about 1.5 us once it ends.
+
 Levels
 ~~~~~~
 
@@ -710,6 +714,10 @@ The levels are budgeted from the linear stages back. The slicers must see 150 mV
      - 0.824 / 114.1
      - 227
      - 39
+
+.. image:: dfe_eyes.png
+
+The eyes come from the DFE harness on the 26 dB line at tt design values, h1 code 6 (``python3 -m lucor.dfe --channel dfe --h1 6 --t 20 --eye``, seed 1, ``make plots``).
 
 On the 26 dB line the slicers see 189 to 199 mV pp, inside the window, and the raw eye closes at the ff_cold values, so the line needs the tap there. At tt its raw eye is 0.489 UI, which does not miss 0.45 UI. The long setting over-equalises the 16 dB line at tt and ss_hot, where h1 comes out negative. These are design values carried by ratios, so the DFE eye rows wait for the transistor lane.
 

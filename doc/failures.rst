@@ -428,7 +428,7 @@ Selection fault unseen on the 26 dB line
    Cause: on the 26 dB line at design values h1 is small against h0, so D+ and D- never disagree, and the logic bench passed with the selection inverted. Fix: the case dfe_tap, the 26 dB pulse plus 0.2 of itself one UI later with h1 and the levels preset, whose raw eye is closed. The inverted selection then fails dfe_tap and dfe_flip (11 failed checks).
 
 Adapted h1 two codes under the widest eye (open)
-   Cause: on both lines where the widest-eye code is positive, the adapted h1 settles two codes under it (4 against 6 on the 26 dB line, 8 against 10 on dfe_tap), and three under at the moment ``trained`` rises. The case reads h1 after 2048 words. Not fixed: the sign-sign steps balance the error bits at the level's median, which differs from the level that gives the widest eye where the level's spread is skewed.
+   Cause: on both lines where the widest-eye code is positive, the adapted h1 settles two codes under it (4 against 6 on the 26 dB line, 8 against 10 on dfe_tap), and three under at the moment ``trained`` rises. The case reads h1 after 2048 words. On the 26 dB line the DFE eye width hardly moves from code 4 to 7 (0.602 to 0.603 UI) while its height falls from 50.4 to 42.2 mV, so the widest-eye code is a weak target there. Not fixed: the sign-sign steps balance the error bits at the level's median, which differs from the level that gives the widest eye where the level's spread is skewed.
 
 Level held near the DAC's top without FAIL (open)
    Cause: with the 26 dB pulse scaled by 3, tA sits at 63 and tB at 52 and training completes without FAIL, because tA steps off the top now and then and so is never held there for a whole window. The scale of 5 raises LEVEL_END. Not fixed.
