@@ -141,10 +141,11 @@ make wake-sweep    # correction swing at a wake against the wait before run, out
 make offset-split  # residual offset after the loop split by device at tt, outside CI
 make loop-settle   # amp_settle's running case with and without the step at every corner, outside CI (about 56 CPU minutes)
 make offset-mc-slow  # offset_mc's twelve samples on the long channel at ss_hot, outside CI (about 40 CPU minutes)
+python3 -m lucor.dfe --channel dfe --h1 6 --t 20 [--sweep]  # DFE and raw eyes of the model on the 26 dB line, design values
 bash .ci/run       # installs what the tests use, runs the unit tests and signoff run on both configurations
 ```
 
-Each target that runs a bench first builds what that bench needs (the la_first layout, the model harnesses and the logic testbench), so `make lane` runs on a fresh clone as it stands. `make test` is the test command that `.ci/run` calls. It byte-compiles the measurement package, runs the unit tests in `tests/`, builds the model and the logic testbench with Verilator, draws la_first, runs `signoff run signoff/lucor.toml` whole (the logic's OpenROAD flow runs there once, as the `flow` bench), prints `signoff/pending` and the CPU seconds of each bench (elapsed seconds for the decks that print no CPU time), then runs `signoff run signoff/la_first.toml`, and fails unless each sign-off ends in PASS or OPEN. `make plots` redraws the PNGs in `doc/` (it needs matplotlib).
+Each target that runs a bench first builds what that bench needs (the la_first layout, the model harnesses and the logic testbench), so `make lane` runs on a fresh clone as it stands. `make test` is the test command that `.ci/run` calls. It byte-compiles the measurement package, runs the unit tests in `tests/`, builds the model and the logic testbench with Verilator, draws la_first, runs `signoff run signoff/lucor.toml` whole (the logic's OpenROAD flow runs there once, as the `flow` bench), prints `signoff/pending` and the CPU seconds of each bench (elapsed seconds for the decks that print no CPU time), then runs `signoff run signoff/la_first.toml`, and fails unless each sign-off ends in PASS or OPEN. `make plots` redraws the PNGs in `doc/` (it needs matplotlib, which `.ci/run` does not install).
 
 ## How the lane benches work
 
