@@ -50,7 +50,7 @@ Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc
 | pi_monotonic | pi_sweep.min_step_deg | schematic | at least 0 deg | 4.67 | 4.29 | 4.20 |
 | pi_inl | pi_sweep.inl_deg | schematic | at most 15 deg | 1.48 | 3.11 | 3.87 |
 | wake_short, wake_long | model.wake_short_ns, wake_long_ns | model | at most 250 ns | 116.9, 126.9 | 116.9, 126.9 | 116.9, 126.9 |
-| logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 22, 0 | | |
+| logic_bench, logic_cases, logic_reset | logic failures, cases, unknown outputs | model (design values) | 0, at least 6, 0 | 0, 36, 0 | | |
 | edge_pairing_long, _short | edge_errors | extracted | 0 bits | 0, 0 | 0, 0 | 0, 0 |
 | margin_left_long, _right_long | lane_long margins | extracted | at least 0.15 UI | 0.41, 0.43 | 0.32, 0.35 | 0.47, 0.41 |
 | margin_left_short, _right_short | lane_short margins | extracted | at least 0.15 UI | 0.48, 0.45 | 0.46, 0.48 | 0.51, 0.42 |
@@ -61,7 +61,7 @@ Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc
 | demux_window | demux_timing.input_window_margin_ps | schematic | at least 0 ps | 70.7 | 9.0 | 9.9 |
 | pi_runts, pi_slips | pi_step.runt_pulses, divider_slips | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | flow_violations | flow.route_violations | routed logic | 0 markers | 0 | | |
-| flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns, slow and fast Liberty with 5 % derate | routed logic | at least 0 ns | 0.488, 0.112 | | |
+| flow_setup, flow_hold | flow.setup_slack_ns, hold_slack_ns, slow and fast Liberty with 5 % derate | routed logic | at least 0 ns | 0.306, 0.038 | | |
 | loop_phase_margin | loop_ac.phase_margin_deg | extracted | at least 45 deg | 75.7 | 77.8 | 71.0 |
 | bias_start | bias_dc.start_core_ua, -40 and 125 C at 1.71 and 1.89 V | schematic | at least 10 uA | 16.5 to 25.0 | 13.4 to 19.3 | 20.1 to 32.3 |
 | energy (stretch) | lane_long.energy_pj_per_bit | extracted | at most 35 pJ/bit | 16.0 | (13.3) | (19.4) |
