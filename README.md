@@ -23,7 +23,7 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 4b8fc92, on a clean clone. lucor ended SIGNOFF OPEN with every miss in signoff/pending, and la_first ended SIGNOFF PASS. A second clean-clone run on commit 46c567b, after the saturation flag's threshold moved and the compensator fault followed the scaled capacitor, gave the same verdicts, with every figure within 0.07 mV of these (the lowest offset_mc sample) and all others within 0.01.
+Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 4b8fc92, on a clean clone. lucor ended SIGNOFF OPEN with every miss in signoff/pending, and la_first ended SIGNOFF PASS. A second clean-clone run on commit 46c567b, after the saturation flag's threshold moved and the compensator fault followed the scaled capacitor, gave the same verdicts, with every figure within 0.07 mV of these (the lowest offset_mc sample) and all others within 0.01. The logic bench and flow rows come from the clean-clone run on commit 1e10b65, with the DFE mode in the model and the logic: 36 cases with no failure, setup and hold slack of 0.306 and 0.038 ns, and the dfe_select fault caught, with every other row as here.
 
 | Row | Figure | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ The CI run on commit 46c567b took 47 minutes on 8 cores, against the 30-minute a
 | pi_step | 3 | 889 | four runs a corner |
 | flow | 1 | 394 | OpenROAD on one core |
 | model | 3 | 768 | 241 to 272 a corner |
-| logic | 1 | 11 | no corner |
+| logic | 1 | 11 | no corner (64 with the DFE cases, run on 1e10b65) |
 | pi_sweep, demux_timing | 3 each | 421, 248 | deck wall seconds |
 | la_dc, loop_ac, ctle_ac, bias_dc | 3, 3, 3, 12 | 766, 15, 6, 106 | deck wall seconds |
 
