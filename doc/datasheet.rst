@@ -751,8 +751,8 @@ The logic bench closes the logic around the DFE model on its design values (``ma
      - one bit inverted at both D0 slicers for one ckd period
      - one bit error in one word, no retraining, still locked
    * - dfe_mode_change
-     - long, then dfe, then long on the 16 dB line, each after a wake
-     - each locked 0.15 us after its wake; h1 0 on entering dfe and -6 after 2048 words; no threshold code left in the long setting
+     - long, then dfe, then long on the 16 dB line, each mode written on an idle line and then woken
+     - each change cleared TRAINED and ran frequency acquisition once, and adaptation once from the presets in dfe mode only; locked in TRACK 11.74 us after the wake into dfe and 6.56 us after the wake back into long; h1 -6 at lock and -7 after 2048 words; no threshold code left in the long setting
    * - dfe_tap
      - the 26 dB pulse plus 0.2 of itself one UI later, h1 and levels preset
      - trained at 11.02 us, no error in 2048 words, h1 8 against 10; its raw eye is closed and its DFE eye 0.483 UI
@@ -778,7 +778,7 @@ The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_
      - 0 ENABLE, 2:1 MODE
      - 0x0001
      - read/write
-     - ENABLE is ANDed with ``wake`` and the RUN_WAIT wait to give ``run``. MODE is 0 short, 1 long, 2 dfe; a write of 3 is taken as long and reads back as 1, so a host that sets only the old LONG bit (bit 1) still gets the long setting. The mode outputs follow a write one cycle later.
+     - ENABLE is ANDed with ``wake`` and the RUN_WAIT wait to give ``run``. MODE is 0 short, 1 long, 2 dfe; a write of 3 is taken as long and reads back as 1, so a host that sets only the old LONG bit (bit 1) still gets the long setting. The mode outputs follow a write one cycle later. A write that changes the mode clears TRAINED and LOCKED, and training starts again from cold: the settle wait, frequency acquisition from zero, level adaptation from the presets in dfe mode, and checker seeding. If ``wake`` is high the sequencer goes straight to its settle wait.
    * - 0x01
      - CDR_GAIN
      - 3:0 KP_SHIFT, 7:4 KI_SHIFT
@@ -832,7 +832,7 @@ The host reaches the logic's registers on ``clk100``, the clock that ``lucor_rx_
      - 0 SHUNT
      - 0x0000
      - read/write
-     - SHUNT switches the CTLE's long shunt in during dfe mode.
+     - SHUNT switches the CTLE's long shunt in during dfe mode. Changing it in dfe mode retrains from cold, as a mode change does.
    * - 0x0A
      - H1_PRESET
      - 5:0 MAGNITUDE, 6 SIGN

@@ -433,8 +433,8 @@ Adapted h1 two codes under the widest eye (open)
 Level held near the DAC's top without FAIL (open)
    Cause: with the 26 dB pulse scaled by 3, tA sits at 63 and tB at 52 and training completes without FAIL, because tA steps off the top now and then and so is never held there for a whole window. The scale of 5 raises LEVEL_END. Not fixed.
 
-Mode change without acquisition (open)
-   Cause: ``trained`` is cleared only by reset, so after a mode change the link re-seeds after its wake without frequency acquisition or the adaptation step, and the levels adapt only in tracking. dfe_mode_change locks 0.15 us after each wake with h1 0 on entering dfe mode and -6 after 2048 words. Not fixed.
+Mode change without acquisition
+   Cause: ``trained`` was cleared only by reset, so after a mode change the link re-seeded after its wake without frequency acquisition or the adaptation step, and the levels adapted only in tracking. dfe_mode_change locked 0.15 us after each wake with h1 0 on entering dfe mode. Fix: the register block raises ``retrain`` for one cycle when the long, shunt or dfe output changes, and the sequencer then clears ``trained`` and ``locked`` and trains from cold. dfe_mode_change now counts the acquisitions and adaptations after each change (one and one into dfe, one and none back into long) and checks that adaptation starts from the presets. Without the fix it fails five checks.
 
 Planted faults
 --------------

@@ -145,19 +145,9 @@ module lucor_dfe_adapt
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      moved_q     <= '0;
-      rising_q    <= '0;
-      reversals_q <= '0;
-      history_a_q <= '0;
-      history_b_q <= '0;
-      converged_q <= 1'b0;
+      {moved_q, rising_q, reversals_q, history_a_q, history_b_q, converged_q} <= '0;
     end else if (preset_i) begin
-      moved_q     <= '0;
-      rising_q    <= '0;
-      reversals_q <= '0;
-      history_a_q <= '0;
-      history_b_q <= '0;
-      converged_q <= 1'b0;
+      {moved_q, rising_q, reversals_q, history_a_q, history_b_q, converged_q} <= '0;
     end else begin
       if (step_up || step_down) begin
         moved_q[window_b_q]  <= 1'b1;
@@ -182,13 +172,9 @@ module lucor_dfe_adapt
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      away_q   <= 1'b0;
-      ends_a_q <= '0;
-      ends_b_q <= '0;
+      {away_q, ends_a_q, ends_b_q} <= '0;
     end else if (preset_i) begin
-      away_q   <= 1'b0;
-      ends_a_q <= '0;
-      ends_b_q <= '0;
+      {away_q, ends_a_q, ends_b_q} <= '0;
     end else begin
       away_q <= !window_end && (away_q || !at_end);
       if (record && !window_b_q) ends_a_q <= ends_d;

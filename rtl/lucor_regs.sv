@@ -13,6 +13,7 @@ module lucor_regs
   output logic                long_o,         // CTLE long boost, long and dfe modes
   output logic                shunt_o,        // CTLE long shunt
   output logic                dfe_o,
+  output logic                retrain_o,      // a lane setting changed: train again from cold
   output logic [3:0]          kp_shift_o,
   output logic [3:0]          ki_shift_o,
   output logic [7:0]          settle_o,
@@ -130,23 +131,34 @@ module lucor_regs
   // MODE OUTPUTS
   // The long setting keeps its shunt. DFE mode runs the long boost with the shunt under its own bit.
   // The settings are decoded into registers, so the lane ports leave from flops, a cycle after a write.
-  logic long_q, shunt_q, dfe_q;
+  // A change of any of them leaves the frequency word, the DFE levels and the checker's seed
+  // trained on another equaliser, so retrain rises with the new setting and the sequencer trains
+  // from cold.
+  logic long_q, shunt_q, dfe_q, retrain_q;
+  logic long_d, shunt_d, dfe_d;
+
+  assign long_d  = mode_q != MODE_SHORT;
+  assign shunt_d = (mode_q == MODE_LONG) || ((mode_q == MODE_DFE) && dfe_shunt_q);
+  assign dfe_d   = mode_q == MODE_DFE;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      long_q  <= ModeReset != MODE_SHORT;
-      shunt_q <= (ModeReset == MODE_LONG) || ((ModeReset == MODE_DFE) && DfeShuntReset);
-      dfe_q   <= ModeReset == MODE_DFE;
+      long_q    <= ModeReset != MODE_SHORT;
+      shunt_q   <= (ModeReset == MODE_LONG) || ((ModeReset == MODE_DFE) && DfeShuntReset);
+      dfe_q     <= ModeReset == MODE_DFE;
+      retrain_q <= 1'b0;
     end else begin
-      long_q  <= mode_q != MODE_SHORT;
-      shunt_q <= (mode_q == MODE_LONG) || ((mode_q == MODE_DFE) && dfe_shunt_q);
-      dfe_q   <= mode_q == MODE_DFE;
+      long_q    <= long_d;
+      shunt_q   <= shunt_d;
+      dfe_q     <= dfe_d;
+      retrain_q <= (long_d != long_q) || (shunt_d != shunt_q) || (dfe_d != dfe_q);
     end
   end
 
   assign long_o  = long_q;
   assign shunt_o = shunt_q;
   assign dfe_o   = dfe_q;
+  assign retrain_o = retrain_q;
 
   assign reg_rdata_o      = rdata_q;
   assign enable_o         = !disable_q;

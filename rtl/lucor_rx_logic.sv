@@ -103,6 +103,7 @@ module lucor_rx_logic
   logic [6:0]           h1_preset;
   logic [5:0]           level_a_preset, level_b_preset, level_a, level_b;
   logic                 converged;
+  logic                 retrain;
 
   lucor_regs u_regs (
     .clk_i       (clk100),
@@ -115,6 +116,7 @@ module lucor_rx_logic
     .long_o      (long),
     .shunt_o     (shunt),
     .dfe_o       (dfe),
+    .retrain_o   (retrain),
     .kp_shift_o  (kp_shift),
     .ki_shift_o  (ki_shift),
     .settle_o    (settle),
@@ -240,6 +242,7 @@ module lucor_rx_logic
     .error_i       (word_error),
     .zero_seed_i   (zero_seed),
     .dfe_i         (dfe),
+    .retrain_i     (retrain),
     .converged_i   (converged),
     .level_end_i   (level_end),
     .run_o         (run_waited),

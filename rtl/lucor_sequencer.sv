@@ -16,6 +16,7 @@ module lucor_sequencer
   input  logic       error_i,
   input  logic       zero_seed_i,
   input  logic       dfe_i,
+  input  logic       retrain_i,       // a lane setting changed
   input  logic       converged_i,
   input  logic       level_end_i,
 
@@ -79,7 +80,15 @@ module lucor_sequencer
     clear_freq_o = 1'b0;
     seed_o       = 1'b0;
 
-    if (!wake_i && state_q != IDLE) begin
+    if (retrain_i) begin
+      // A new equaliser setting: cold training again, from the settle wait if the line is up
+      trained_d = 1'b0;
+      locked_d  = 1'b0;
+      cause_d   = '0;
+      state_d   = IDLE;
+      if (wake_i) state_d = SETTLE;
+      count_d   = '0;
+    end else if (!wake_i && state_q != IDLE) begin
       // Idle line: the offset loop holds through run and the CDR turns at its frequency word
       state_d  = IDLE;
       locked_d = 1'b0;

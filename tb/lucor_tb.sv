@@ -902,19 +902,11 @@ module lucor_tb #(
 
   // The line given by +params carries levels beyond the DAC's top code.
   task automatic dfe_fail_case();
-    bit ended;
-    longint start;
+    bit ended, ok;
     logic [15:0] cause, levels;
     start_mode(CtrlDfe, 1'b1, 100.0);
-    start = $time;
-    ended = 1'b0;
-    while ($time - start < DfeTrainLimitPs) begin
-      tick();
-      if (u_logic.state == StateTrack || u_logic.state == StateHalt) begin
-        ended = 1'b1;
-        break;
-      end
-    end
+    wait_trained(ok, DfeTrainLimitPs);
+    ended = ok || u_logic.state == StateHalt;
     check(ended, "sequencer neither trained nor stopped within 60 us");
     if (ended) $display("fail_us = %.3f", real'($time - reset_release) / 1.0e6);
     read_reg(AddrCause, cause);
@@ -1012,21 +1004,51 @@ module lucor_tb #(
       stale_cycles++;
   end
 
-  // Host procedure for a new mode: idle the line, write the mode, wake.
+  // Entries into frequency acquisition and into adaptation, and the levels as adaptation starts
+  localparam logic [2:0] StateAcquire = 3'd2, StateAdapt = 3'd6;
+  int acquisitions = 0, adaptations = 0;
+  bit adapt_from_preset = 1'b1;
+  logic [2:0] state_seen = 3'd0;
+
+  always @(posedge clk100) begin
+    #1;
+    if (rstb && u_logic.state != state_seen) begin
+      if (u_logic.state == StateAcquire) acquisitions++;
+      if (u_logic.state == StateAdapt) begin
+        adaptations++;
+        if (u_logic.u_adapt.level_a_q != u_logic.level_a_preset || u_logic.u_adapt.level_b_q != u_logic.level_b_preset)
+          adapt_from_preset = 1'b0;
+      end
+    end
+    state_seen = u_logic.state;
+  end
+
+  // Host procedure for a new mode: idle the line, write the mode, wake. The new setting must
+  // clear trained and train again from cold: acquisition, and adaptation in DFE mode.
   task automatic change_mode(logic [15:0] ctrl, string what);
     longint start;
+    int acquired, adapted;
     tick();
     wake = 1'b0;
     tx_active = 1'b0;
     #(IdlePs);
+    acquired = acquisitions;
+    adapted = adaptations;
     write_reg(AddrCtrl, ctrl);
     wait_cycles(2);
+    check(!trained, {what, ": trained still set after the mode write"});
     wake = 1'b1;
     tx_active = 1'b1;
     start = $time;
     while (!(trained && locked && u_logic.state == StateTrack) && $time - start < DfeTrainLimitPs) tick();
     check(trained && locked && u_logic.state == StateTrack, {what, ": not locked in TRACK within 60 us"});
     $display("%s_lock_us = %.3f", what, real'($time - start) / 1.0e6);
+    $display("%s_acquisitions = %0d", what, acquisitions - acquired);
+    $display("%s_adaptations = %0d", what, adaptations - adapted);
+    check(acquisitions - acquired == 1, {what, ": frequency acquisition did not run once after the mode change"});
+    check(adaptations - adapted == (ctrl == CtrlDfe ? 1 : 0),
+          {what, ": adaptation did not run once in DFE mode, or ran in an NRZ mode"});
+    check(adapt_from_preset, {what, ": adaptation started away from the level presets"});
   endtask
 
   // Long to DFE and back on the 16 dB line, each retrained and run clean
