@@ -471,3 +471,6 @@ Outp hold capacitor with a dropped digit, not counted by the faults check
 
 Wake figures fixed by the sequencer
    Cause: wake_short and wake_long are the only rows of the model bench met at every corner. On the tt parameters of commit eadae65 the four wake cases read 116.7 to 126.9 ns under changes of 3 to 20 times in the stage poles, the detector attack and idle droop, the OTA gm, the integrating capacitance and the correction range, and a long-setting CTLE zero up to 2.62 times its value. At 2.66 times wake_long_neg reads 2037.1 ns, at 2.70 it ends with no error-free run, and from 2.77 cold training fails on the long channel. The wake time is the sequencer's, and a slip must land in that narrow window at one corner while the other corners still train. Not fixed. Record: doc/attempts/fourth_fault/8-wake-sensitivity.rst.
+
+Setup missed at the slow corner after the retrain path
+   Cause: the clean-clone run on commit eab0635 read flow_setup at -0.037 ns (slow Liberty, 5 % derate) on the path from dfe_select's last_o through its 16-mux selection chain into the CDR's vote counts, which met at 0.306 ns before the register block's retrain flop moved the placement. The chain is serial because each bit picks D+ or D- on the bit before it. Fix: each bit's choice is held as a map of the bit before it (its value after a one and after a zero), the maps compose in a prefix of four mux levels, and last_o picks from the composed pair in one more mux. A yosys SAT induction proves the new select equal to the old one at every cycle from reset. make flow on the fix reads 0.282 ns setup and 0.023 ns hold, and the logic bench 36 cases with 0 failures.

@@ -39,14 +39,30 @@ module lucor_dfe_select (
 
   // SELECTION
   // Bit 0 is the earliest, so each bit takes D+ after a one and D- after a zero in the bit
-  // before it, and bit 0 follows bit 15 of the previous word.
+  // before it, and bit 0 follows bit 15 of the previous word. Written as a chain that is 16
+  // muxes deep from last_q, which missed setup at the slow corner. Each bit is instead a map of
+  // the bit before it, held as its value after a one (hi) and after a zero (lo); maps compose in
+  // a prefix of four levels, and last_q picks from the composed pair in one last mux.
+  logic [15:0] hi [5];
+  logic [15:0] lo [5];
+
   always_comb begin
-    logic prior;
-    prior = last_q;
-    for (int i = 0; i < 16; i++) begin
-      chosen[i] = prior ? data_p_q[i] : data_m_q[i];
-      prior     = chosen[i];
+    hi[0] = data_p_q;
+    lo[0] = data_m_q;
+    for (int level = 0; level < 4; level++) begin
+      for (int i = 0; i < 16; i++) begin
+        // Bits in the upper half of each block of 2^(level+1) take the map that ends at the
+        // top of the lower half first, so bit i then covers bits 0 to i.
+        if (i[level]) begin
+          hi[level + 1][i] = hi[level][((i >> level) << level) - 1] ? hi[level][i] : lo[level][i];
+          lo[level + 1][i] = lo[level][((i >> level) << level) - 1] ? hi[level][i] : lo[level][i];
+        end else begin
+          hi[level + 1][i] = hi[level][i];
+          lo[level + 1][i] = lo[level][i];
+        end
+      end
     end
+    chosen = last_q ? hi[4] : lo[4];
   end
 
   assign data_o = dfe_i ? chosen : data_p_i;
