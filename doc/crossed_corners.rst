@@ -103,7 +103,7 @@ Notes on signoff
 Results
 -------
 
-All figures come from the schematic (every block as transistors, no layout extracted). They were made by ``signoff sim build/crossed/crossed.toml BENCH --corner CROSSING`` on the configuration that ``make crossed`` writes, which is the call the target makes. Figures that miss their row are in bold.
+All figures come from the schematic (every block as transistors, no layout extracted). They were made by ``signoff sim build/crossed/crossed.toml BENCH --corner CROSSING`` on the configuration that ``make crossed`` writes, which is the call the target makes, on the circuits of commit d9aba5d. The pi_sweep rows and pi_sweep's delay at code 0 were run again on commit 0338a51, which holds the interpolator's second limiter. ctle_stage, la_first, offset_comp and rx_front have changed since then (the correction at la_first's sources, the long shunt and the slower lag-lead loop), so the ctle_ac, la_dc, loop_ac, bias_dc and term_ac figures below are those of the earlier circuit. The crossings have not been run again as a whole on the present one.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,9 @@ All figures come from the schematic (every block as transistors, no layout extra
      - 16.2
      - 17.9
 
-Every row holds at every crossing. The pi_sweep figures come from the interpolator with its second limiter (see Findings), run again at every crossing. These runs used the PULSE bench clock of the time. The smooth bench clock that replaced it moves pi_sweep at the locked corners by at most 0.09 deg of smallest step and 0.37 deg of INL. The first pass, with one limiter, gave -0.34 deg of smallest step and 9.58 deg of INL at ss_cold and 3.86 to 4.23 deg and 1.94 to 3.17 deg elsewhere. The same rows at the locked corners are in the README, from the CI run.
+On those circuits every row held at every crossing. On the present circuit correction_range fails at ss_cold: la_dc reads 30.6 mV there against 40 mV, the smaller of +30.6 and -60.9 mV (``signoff sim`` of la_dc at ss_cold on the configuration that ``make crossed`` writes, commit 3747084, schematic). The other rows have not been judged at the crossings on the present circuit.
+
+The pi_sweep figures come from the interpolator with its second limiter (see Findings), run again at every crossing. These runs used the PULSE bench clock of the time. The smooth bench clock that replaced it moves pi_sweep at the locked corners by at most 0.09 deg of smallest step and 0.37 deg of INL. The first pass, with one limiter, gave -0.34 deg of smallest step and 9.58 deg of INL at ss_cold and 3.86 to 4.23 deg and 1.94 to 3.17 deg elsewhere. The same rows at the locked corners are in the README, from the CI run.
 
 Figures without a row
 ~~~~~~~~~~~~~~~~~~~~~
@@ -333,10 +335,10 @@ Interpolator not monotonic at ss_cold (fixed)
    The row cannot stand in signoff/lucor.toml on a cheap bench, since pi_sweep costs 5 to 7 CPU minutes a corner. ``make crossed`` keeps it.
 
 Correction range with the real bias current
-   la_dc and loop_ac feed la_first and offset_comp from a 20 uA bench source, but bias_gen gives them 13.2 uA at ff_rc_high and 13.4 uA at ss_cold, where cold devices and high poly lower the constant-gm current. la_dc run by hand with those currents gives 41.6 and 47.4 mV of correction range against the 40 mV limit, and loop_ac gives 87.3 and 85.3 deg of phase margin at 16.2 and 14.2 MHz of crossover. The locked corners get 18.7 to 20.9 uA, so CI does not see this.
+   la_dc and loop_ac feed la_first and offset_comp from a 20 uA bench source, and la_dc holds ctln at 1.05 V. bias_gen gives them 13.2 uA at ff_rc_high and 13.4 uA at ss_cold, where cold devices and high poly lower the constant-gm current, and that current sets la_first's correction tail. On the circuits of commit d9aba5d, la_dc run by hand with those currents gave 41.6 and 47.4 mV of correction range against the 40 mV limit, and loop_ac gave 87.3 and 85.3 deg of phase margin at 16.2 and 14.2 MHz of crossover. The present circuit fails at ss_cold with the bench's 20 uA already (see Results). No bench of the project reads the range with bias_gen's current and with ctln where the lane holds it. The locked corners get 18.7 to 20.9 uA, so CI does not see this.
 
 Gain at ff_hot_low
-   la_first gives 2.8 dB and each la_stage 2.8 dB at ff_hot_low, against 4.4 to 5.8 dB for la_stage at the locked corners. ctle_boost_long has its least margin there too (14.29 dB). The lane has not been run at this crossing.
+   On the circuits of commit d9aba5d, la_first gave 2.8 dB and each la_stage 2.8 dB at ff_hot_low, against 4.4 to 5.8 dB for la_stage at the locked corners, and ctle_boost_long had its least margin there too (14.29 dB). The lane has not been run at this crossing.
 
 Slicer and la_stage
    Neither has a short bench of its own, and demux_timing drives the demultiplexer from stand-in slicers. A hand run of the slicer (1 mV after 200 mV of the opposite sign, 640 Ohm source, 10 fF load) made no wrong decision and no stuck output at any crossing, and its clock-to-Q was at most 449 ps (ss_cold), inside the 0.6 ns that demux_timing allows. la_stage driving a second la_stage kept its output common mode between 1.25 and 1.46 V.

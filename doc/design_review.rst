@@ -222,3 +222,8 @@ Before any design work, reviewers with no part in the plan worked concrete cases
      - serious
      - A sign bit that swaps th_dac's h1 pair (in the model) and a signed tA - tB in the logic, sent as sign and magnitude.
      - Logic bench case dfe_negative: the 16 dB line in dfe mode trains with h1 at -6.
+   * - P1
+     - The documents overstated the common-mode range, ``sat``'s threshold and the crossed corners, and named no supply rise or transmitter clock through idle.
+     - major
+     - Documents corrected, circuits unchanged.
+     - No bench. The correction range at ss_cold stands in signoff/pending.

@@ -166,7 +166,7 @@ The lane starts from the operating point with `run` high and the transmitter at 
 
 After a wake, `run` rises RUN_WAIT + 1 to RUN_WAIT + 2 clk100 cycles after `wake`, and any gap in `wake` clears that wait at once. The checker is then seeded from a received word whose seven seed bits are not all zero (the lock-up state of PRBS7), and `locked` rises on the first matching word in which the CDR saw a transition. On a silent or stuck line `locked` stays low, and the sequencer halts on NO_TRANSITIONS or NO_SEED within 77 clk100 cycles of `wake` at the reset values (logic bench cases silent_wake_neg, silent_wake_pos and run_gap).
 
-`sat` compares the correction held on the loop's integrating capacitor with 90 % of the range, so the pattern wander at ctlp can't trip it. After a wake it is read at the end of SETTLE. From cold the loop overshoots a large offset two to three times for up to a microsecond (0.8 of the range on the design values: back under the flag 660 ns after `run`), so the sequencer reads `sat` as frequency acquisition ends instead (logic bench cases offset_below, offset_above, offset_twice and offset_four).
+`sat` flags a held correction near an end of its range, at a threshold that the datasheet's offset loop section describes. After a wake it is read at the end of SETTLE. From cold the loop overshoots a large offset two to three times for up to a microsecond (0.8 of the range on the design values: back under the flag 660 ns after `run`), so the sequencer reads `sat` as frequency acquisition ends instead (logic bench cases offset_below, offset_above, offset_twice and offset_four).
 
 ## Status
 
