@@ -335,7 +335,7 @@ Interpolator not monotonic at ss_cold (fixed)
    The row cannot stand in signoff/lucor.toml on a cheap bench, since pi_sweep costs 5 to 7 CPU minutes a corner. ``make crossed`` keeps it.
 
 Correction range with the real bias current
-   la_dc and loop_ac feed la_first and offset_comp from a 20 uA bench source, and la_dc holds ctln at 1.05 V. bias_gen gives them 13.2 uA at ff_rc_high and 13.4 uA at ss_cold, where cold devices and high poly lower the constant-gm current, and that current sets la_first's correction tail. On the circuits of commit d9aba5d, la_dc run by hand with those currents gave 41.6 and 47.4 mV of correction range against the 40 mV limit, and loop_ac gave 87.3 and 85.3 deg of phase margin at 16.2 and 14.2 MHz of crossover. The present circuit fails at ss_cold with the bench's 20 uA already (see Results). No bench of the project reads the range with bias_gen's current and with ctln where the lane holds it. The locked corners get 18.7 to 20.9 uA, so CI does not see this.
+   la_dc and loop_ac feed la_first and offset_comp from a 20 uA bench source, and la_dc holds ctln at 1.05 V. bias_gen gave them 13.2 uA at ff_rc_high and 13.4 uA at ss_cold (bias_dc, table above), where cold devices and high poly lower the constant-gm current, and that current sets la_first's correction tail. On the circuits of commit d9aba5d, la_dc run by hand with those currents gave 41.6 and 47.4 mV of correction range against the 40 mV limit, and loop_ac gave 87.3 and 85.3 deg of phase margin at 16.2 and 14.2 MHz of crossover. The present circuit already fails at ss_cold with the bench's 20 uA (see Results). No bench of the project reads the range with bias_gen's current and with ctln where the lane holds it. The locked corners get 18.7 to 20.9 uA, so CI does not see this.
 
 Gain at ff_hot_low
    On the circuits of commit d9aba5d, la_first gave 2.8 dB and each la_stage 2.8 dB at ff_hot_low, against 4.4 to 5.8 dB for la_stage at the locked corners, and ctle_boost_long had its least margin there too (14.29 dB). The lane has not been run at this crossing.

@@ -161,7 +161,7 @@ Conditions
 
 Unless stated, figures are at the typical corner (tt, 1.8 V, 27 C), with the bench transmitter (800 mVppd into 100 Ohm, 50 Ohm a side, 30 ps edges, 200 fF pads, 1.2 V common mode), the project's RLGC channels and a 10 fF load on every logic output. The slow corner is ss at 1.71 V and 125 C with high poly and MIM values, the fast one ff at 1.89 V and -40 C with low values.
 
-vdd rises from zero over 100 us or longer. A rise of 1 us or less can leave the offset loop at the end of its range at -40 C, with ``sat`` high and, at the fast corner, the eye at the slicer inputs closed, until leakage clears a peak detector. During a fast rise the detectors' followers charge a held node above the level that it settles to once the tails are up. The steering pair discharges a held node only while the always-on copy of its output is near it, so a node left higher falls only through the pair's tail in weak inversion, slowest in the cold, and the loop drives the correction to its rail on that one stale peak. No bench of the project runs a supply rise with the lane. The lanes start from an operating point, and bias_dc checks the bias core alone after a 1 us rise.
+vdd rises from zero over 100 us or longer. A rise of 1 us or less can leave the offset loop at the end of its range at -40 C, with ``sat`` high and, at the fast corner, the eye at the slicer inputs closed, until leakage clears a peak detector (see doc/failures.rst). No bench of the project runs a supply rise with the lane.
 
 Results
 -------
@@ -400,7 +400,7 @@ The loop cancels the offset of the front end while ``run`` is high. Each output 
 
 ctlp and ctln drive a pfet pair in la_first that steers a 0.58 mA tail between the sources of the input pair's split tails. A current difference of 2a there moves the stage's whole transfer, limits included, by a times XRS (198 Ohm) along the input axis, so the correction acts as an input voltage ahead of the compression, and balanced peaks at the output stand for a centred input. The main tails carry the injected current on top of the input pair's bias, and the common-mode replica takes its share through a copy of the pair at balance. la_dc reads the shift with the correction at 80 % of its range (see the layout section for the extracted figures). The earlier correction pair added its current at la_first's outputs, after the compression, and left 26 to 51 % of a step on the short channel.
 
-``sat`` compares the correction held on the integrating node cz, which carries none of the pattern wander at ctlp, with a window symmetric about ctln, set by XRTH and XRTL. la_first's input shift against ctlp - ctln is not symmetric, so the flag rises near the end of the range on the positive side and well before it on the negative side. At ss, 1.71 V and -40 C a negative offset inside the specification's ±40 mV can raise ``sat``, and cold training then sets ``fail`` with SAT, although the loop still corrects the offset and the link still locks. The model's flag sits at 90 % of the range on both sides, so the logic bench's offset cases do not show this.
+``sat`` compares the correction held on the integrating node cz, which carries none of the pattern wander at ctlp, with a window symmetric about ctln, set by offset_comp's XRTH and XRTL. la_first's input shift against ctlp - ctln is not symmetric, so the flag rises near the end of the range on the positive side and well before it on the negative side. At ss, 1.71 V and -40 C a negative offset inside the specification's ±40 mV can raise ``sat``, and cold training then sets ``fail`` with SAT, although the loop still corrects the offset and the link still locks. The model's flag sits at 90 % of the range on both sides, so the logic bench's offset cases do not show this.
 
 The long setting switches a shunt of two 1.09 kOhm halves across each CTLE stage's outputs, with a pfet switch at the midpoint, which carries no signal. It takes the long setting's DC gain from -7.3 to -12.7 dB at tt without moving the output common mode, and 242 fF long zero capacitors keep the boost at 800 MHz at 14.3 dB or more at the bench's 1.2 V common mode (ctle_ac, 16.6, 17.1 and 14.3 dB at tt, ss_hot and ff_cold). The shunt is sized for the 16 dB line. la_first runs at 45, 63 and 30 % of its full swing on the long channel at tt, ss_hot and ff_cold (CI run of commit 4b8fc92, extracted), against 84, 98 and 58 % before any shunt. A lighter shunt either takes la_first over 70 % at ss_hot or leaves the boost under 14 dB at ff_cold (see doc/failures.rst). The short channel stays at 51 to 62 %. Lighter lines on the long setting may take la_first up to 85 % of its full swing, and lighter lines still use the short setting. The 9 dB and 8 dB lines were run on the earlier 298 Ohm shunt only, where they reached 62 and 67 % at ss_hot.
 

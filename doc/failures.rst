@@ -72,6 +72,15 @@ Residual of 12 mV at ss_hot
 Constant-gm bias latched at ss, 1.71 V and -40 C
    Found by ``make crossed``: the start-up kick ran from g2 to g1, and g2 sits below g1 at that crossing, so the kick shorted the two gates and the core stayed at 0.46 uA. Fix: the kick runs from vdd into the unit diode. The core now gives 13.4 uA there, and the currents at the locked corners are unchanged to five digits.
 
+Correction range short at ss, 1.71 V and -40 C (open)
+   Cause: la_dc reads 30.6 mV of correction range there (+30.6 and -60.9 mV, schematic, ``signoff sim`` on the configuration that ``make crossed`` writes, commit 3747084) against 40 mV, where the crossed-corner runs on the circuits of commit d9aba5d read 69.6 mV. The move of the correction to la_first's sources was judged at the locked corners only, and the crossings were not run again. Its circuit cause has not been traced. Not fixed. The row stands in signoff/pending.
+
+Saturation flag early on the negative side (open)
+   Cause: offset_comp's flag window is symmetric about ctln, but la_first's input shift against ctlp - ctln is not, so a negative correction meets its threshold well before the end of its range. At ss, 1.71 V and -40 C a negative offset inside the specification's ±40 mV can raise ``sat``, and cold training then sets ``fail``. Not fixed. A window that follows the shift on each side has not been tried.
+
+Offset loop railed after a fast supply rise in the cold (open)
+   Cause: during a rise of 1 us or less the detectors' followers charge a held node above the level that it settles to once the tails are up. The steering pair discharges a held node only while the always-on copy of its output is near it, so a node left higher falls only through the pair's tail in weak inversion, slowest in the cold, and the loop drives the correction to its rail on that one stale peak. The lanes start from an operating point, and bias_dc checks the bias core alone, so no bench of the project runs a supply rise with the lane. Fix: none in the circuit. The datasheet asks for a rise of 100 us or longer.
+
 Limiting stages and slicers
 ---------------------------
 
@@ -366,6 +375,9 @@ Short wake gap skipped the run wait
 
 Reset test blind to two outputs
    Cause: the reset test packed 45 output bits into 64 but counted only the lowest 43, so ``clk100`` and ``reg_rdata[15]`` were never checked. Fix: it counts all 45. With the reset of the clk100 divider removed it reports 1 unknown bit, where the old count gave none.
+
+Wake after a transmitter restart at another phase (open)
+   Cause: after a wake the sequencer seeds the checker at once from the held code, so it takes for granted that data returns on the bit grid that the CDR held through idle. A transmitter that restarts at another phase can halt the wake with NO_SEED. Fix: none in the logic. The datasheet asks for the transmitter's bit clock to keep running through idle.
 
 Supply split
 ------------

@@ -23,7 +23,7 @@ The lane is hand-written SPICE on the kit's devices, one block a file in `circui
 
 ## Results
 
-Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 4b8fc92, on a clean clone. lucor ended SIGNOFF OPEN with every miss in signoff/pending, and la_first ended SIGNOFF PASS. A second clean-clone run on commit 46c567b, after the saturation flag's threshold moved and the compensator fault followed the scaled capacitor, gave the same verdicts, with every figure within 0.07 mV of these (the lowest offset_mc sample) and all others within 0.01. The logic bench and flow rows come from the clean-clone run on commit 1e10b65, with the DFE mode in the model and the logic: 36 cases with no failure, setup and hold slack of 0.306 and 0.038 ns, and the dfe_select fault caught, with every other row as here. A clean-clone run on commit 6cd362e, after the testbench's trace columns and the DFE harness's eye output, ended the same way (exit 0 in 48 minutes on a shared machine). The flow rows above come from the clean-clone run on commit f0da9c2 with the prefix-composed DFE selection: setup and hold slack of 0.282 and 0.023 ns, 36 logic cases with no failure, and the same verdicts otherwise (exit 0 in 48 minutes, with four lane runs of another branch at the lowest priority beside it, against the 30-minute aim; 11579 CPU s of ngspice and lane commands). A clean-clone run on commit c0f6374, which changed documents and the pending list only, gave the same figures and verdicts (exit 0 in 42 minutes on a quiet machine; 10202 CPU s of ngspice and lane commands).
+Every bench that holds la_first (both lanes, amp_settle, offset_mc, model, la_dc, loop_ac and ctle_ac) simulates its extracted layout (capacitance only) with the other blocks as schematics, and says "extracted" below. The other transistor figures come from the schematic. The wake, training and settle_ns figures of the `model` bench come from the real-number model on parameters measured at the corner with la_first extracted. All come from the CI run of `make test` on commit 4b8fc92, on a clean clone. lucor ended SIGNOFF OPEN with every miss in signoff/pending, and la_first ended SIGNOFF PASS. A second clean-clone run on commit 46c567b, after the saturation flag's threshold moved and the compensator fault followed the scaled capacitor, gave the same verdicts, with every figure within 0.07 mV of these (the lowest offset_mc sample) and all others within 0.01. The logic bench and flow rows come from the clean-clone run on commit 1e10b65, with the DFE mode in the model and the logic: 36 cases with no failure, setup and hold slack of 0.306 and 0.038 ns, and the dfe_select fault caught, with every other row as here. A clean-clone run on commit 6cd362e, after the testbench's trace columns and the DFE harness's eye output, ended the same way (exit 0 in 48 minutes on a shared machine). The flow rows above come from the clean-clone run on commit f0da9c2 with the prefix-composed DFE selection: setup and hold slack of 0.282 and 0.023 ns, 36 logic cases with no failure, and the same verdicts otherwise (exit 0 in 48 minutes, with four lane runs of another branch at the lowest priority beside it, against the 30-minute aim; 11579 CPU s of ngspice and lane commands). A clean-clone run on commit c0f6374, which changed documents and the pending list only, gave the same figures and verdicts (exit 0 in 42 minutes on a quiet machine, against the 30-minute aim; 10202 CPU s in the bench table that `make test` prints, the flow's 726 s included, and 1121 s of deck wall time).
 
 | Row | Figure | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
